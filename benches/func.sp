@@ -1,0 +1,44 @@
+COPAL func -- a 2 MHz and a 200 MHz tone, 50 mV each, through 50 ohm into the filter, out into 1 pF, mid code
+* pass_db: gain of the 2 MHz tone from in1 to out. rej_db: how far the 200 MHz
+* tone lies below the 2 MHz tone at out (equal tones at the source).
+* Window: 1 us .. 2 us, two periods of 2 MHz and 200 of 200 MHz, on a 50 ps grid.
+.include ../cells/copal.spice
+.param code=8
+.include copal_fixture.spice
+X1 vdd 0 in1 0 0 out iref code3 code2 code1 code0 pd copal
+Vsig src mid dc 0 sin(0 0.05 2e6)
+Vhf mid 0 dc {vdd/2} sin({vdd/2} 0.05 200e6)
+Vpd pds 0 0
+Iref vref iref 10u
+.control
+save v(out) v(in1) v(x1.xcore.xota1.tail) v(x1.xcore.xota2.tail) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
+tran 50p 2u 0 50p
+linearize
+let w = v(out)[20000,39999]
+let u = v(in1)[20000,39999]
+let tw = time[20000,39999]
+let tm1 = vecmin(v(x1.xcore.xota1.tail)[20000,39999])
+let tm2 = vecmin(v(x1.xcore.xota2.tail)[20000,39999])
+let tm3 = vecmin(v(x1.xcore.xbuf1.tail)[20000,39999])
+let tm4 = vecmin(v(x1.xcore.xdrv.tail)[20000,39999])
+let tmin = tm1
+if tm2 < tmin
+  let tmin = tm2
+end
+if tm3 < tmin
+  let tmin = tm3
+end
+if tm4 < tmin
+  let tmin = tm4
+end
+* amplitude of each tone at out and at in1, by a coherent DFT over the window
+let ao = 2*sqrt(mean(w*cos(2*pi*2e6*tw))^2 + mean(w*sin(2*pi*2e6*tw))^2)
+let ai = 2*sqrt(mean(u*cos(2*pi*2e6*tw))^2 + mean(u*sin(2*pi*2e6*tw))^2)
+let ah = 2*sqrt(mean(w*cos(2*pi*200e6*tw))^2 + mean(w*sin(2*pi*200e6*tw))^2)
+let pass_db = 20*log10(ao/ai)
+let rej_db = 20*log10(ao/ah)
+echo "tail_vds_min = $&tmin"
+echo "pass_db = $&pass_db"
+echo "rej_db = $&rej_db"
+.endc
+.end

@@ -1,0 +1,15 @@
+COPAL noise -- output noise integrated from 1 kHz to 20 MHz, mid code (.noise, no KLU)
+.include ../cells/copal.spice
+.param code=8
+.include copal_fixture.spice
+X1 vdd 0 in1 0 0 out iref code3 code2 code1 code0 pd copal
+Vsig src 0 dc {vdd/2} ac 1
+Vpd pds 0 0
+Iref vref iref 10u
+.control
+noise v(out) Vsig dec 20 1k 20Meg
+setplot noise2
+let vn_uv = onoise_total*1e6
+echo "vn_uv = $&vn_uv"
+.endc
+.end

@@ -1,0 +1,78 @@
+* copal_core -- the COPAL biquad: two VDBAs (OTA1 + BUF1, OTA2 + DRV), the two
+* MIM capacitors and the power-down clamps.
+*
+* Ports: vdd vss in1 in2 in3 out fb2 w1 fb1 vbt vbb pdb rel
+*   in1       lowpass input (also the clamp level in power-down)
+*   in2, in3  bottom plates of C1 and C2 (vss for the lowpass)
+*   out, fb2  DRV output and its feedback input (tied in the parent copal)
+*   w1, fb1   BUF1 output and its feedback input (tied in the parent copal);
+*             kept apart so the stb bench can break each buffer loop
+*   vbt, vbb  OTA tail line (set by the trim DAC) and buffer tail line
+*   pdb       1 = enabled (from copal_bias)
+*   rel       1 = clamps open (from copal_bias, delayed after the enable edge)
+*
+* VDBA: I(z) = gm (V(p) - V(n)), V(w) = V(z). With both OTAs' n inputs on z2:
+*   out/in1 = gm1 gm2 / (s^2 C1 C2 + s C1 gm2 + gm1 gm2)
+*   w0 = sqrt(gm1 gm2 / (C1 C2)),  Q = sqrt(gm1 C2 / (gm2 C1))
+* Q is set by C2/C1 and by the tail ratio nt1 : nt2 (unit fingers on one vbt
+* line), so it does not move with the code; the ratio centres the measured Q
+* against the z-node parasitics and the buffers' lag.
+.include copal_ota.spice
+.include copal_buf.spice
+.include copal_drv.spice
+.include copal_caps.spice
+
+.subckt copal_core vdd vss in1 in2 in3 out fb2 w1 fb1 vbt vbb pdb rel
+
+* OTA1: in1 against z2, integrates into C1 at z1.
+XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=8
+* BUF1: z1 to w1, drives OTA2's input only.
+XBUF1 vdd vss z1 w1 fb1 vbb pdb copal_buf
+* OTA2: w1 against z2, integrates into C2 at z2 (its own output is its n input).
+XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=17
+* DRV: z2 to out, into the 1 pF load; outside both integrator loops.
+XDRV vdd vss z2 out fb2 vbb pdb copal_drv
+* C1 = 2 pF on z1, C2 = 1 pF on z2.
+XCAPS z1 z2 in2 in3 copal_caps
+
+* Power-down clamps: transmission gates from z1, z2, w1 and out to in1, closed
+* while rel = 0. Minimum L for low Ron; W small because each gate's junctions
+* load a filter node when open (about 1.5 fF a side). Ron ~3 kohm with both
+* halves on: z1 (2 pF) settles to in1 in ~30 ns, well inside any pd slot.
+* relb: rel inverted locally, so the core needs only one clamp line.
+XIRP relb rel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverter PMOS: 1 um drives the 8 clamp NMOS gates (~8 fF) in well under 1 ns
+XIRN relb rel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* inverter NMOS: half the PMOS width for a centred switching point
+XSZ1N z1 relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clamp z1, NMOS half: conducts near VCM with Vgs ~0.9 V
+XSZ1P z1 rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp z1, PMOS half: 2x NMOS width for a like Ron at VCM
+XSZ2N z2 relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clamp z2, NMOS half
+XSZ2P z2 rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp z2, PMOS half
+XSW1N w1 relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clamp w1, NMOS half
+XSW1P w1 rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp w1, PMOS half
+XSOUN out relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clamp out, NMOS half
+XSOUP out rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp out, PMOS half
+
+* Wire loads: ESTIMATES for the schematic (removed once the core is drawn and
+* extracted). Route lengths guessed from a ~150 x 150 um core, ~0.1 fF/um.
+Cw_z1 z1 vss 20f
+* estimate: z1 runs from OTA1 and C1 to BUF1 (~200 um)
+Cw_z2 z2 vss 25f
+* estimate: z2 reaches OTA2, both OTAs' n gates, C2 and DRV (~250 um)
+Cw_w1 w1 vss 15f
+* estimate: w1 from BUF1 to OTA2's p gate and the clamp (~150 um)
+Cw_out out vss 30f
+* estimate: out from DRV to the pin (~300 um)
+Cw_vbt vbt vss 20f
+* estimate: vbt from the bias block to both OTA tails (~200 um)
+Cw_vbb vbb vss 20f
+* estimate: vbb from the bias block to both buffer tails (~200 um)
+.ends copal_core

@@ -1,0 +1,59 @@
+* copal_ota -- COPAL gm-C biquad OTA (one per integrator, OTA1 and OTA2)
+* Single-ended-output OTA: lvt NMOS differential pair in weak inversion,
+* NMOS cascodes whose gate tracks the pair's common source (PMOS follower),
+* PMOS lvt current-mirror load, standard-Vt tail of nt unit fingers on vbt.
+*
+* Ports:
+*   vdd, vss  supply
+*   p, n      non-inverting / inverting input
+*   z         output current node: I(into z) = +Gm*(V(p)-V(n))
+*   vbt       tail gate line (tail unit nfet_01v8 W=2 L=2 carries 2.0 uA at mid code)
+*   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
+* Parameter: nt = number of tail unit fingers (default 8 -> 16 uA at mid code)
+*
+* Key figures (schematic; benches in /work/scratch/ota: char_ac_<corner>_<code>.sp,
+* zg_*.sp, char_hr_*.sp, char_cmhi_*.sp, char_noise.sp, char_dc.sp, mc.sp;
+* nt=8, VCM=vdd/2, z held at VCM by a voltage source, vbt from a W=2 L=2
+* diode fed by the per-unit current):
+*   tt 1.8 V 27 C, code 8 (2.0 uA/unit): Gm 193 uS, pair gm/Id 25.3,
+*     Rout 640 kohm (Gm*Rout 123), Cout(z) 8.2 fF, Cin(p) = Cin(n) 118 fF,
+*     mirror pole (gm3/Cg) 361 MHz, Gm phase -6.1 deg at 20 MHz,
+*     block current 19.9 uA (tail 15.6 + cascode bias 3.9 + 0.4 mirror excess),
+*     input noise 16.4 nV/rtHz at 1 MHz, 15.8 nV/rtHz at 10 MHz
+*   tt codes 0 / 15: Gm 115.3 / 258.1 uS (ratio 2.24, ideal 2.36)
+*   Gm linear range (tt): -1 % at |Vd| ~ 9 mV, -10 % at |Vd| ~ 29 mV
+*   code 8: Gm ss_hot 168 uS, ff_cold 225 uS (weak-inversion gm/Id ~ 1/T)
+*   mirror pole >= 319 MHz at all five corners at code 8; 243 MHz at code 0 ff_hot
+*   ss_cold (1.7 V, -40 C), input CM 0.75 V, z 0.75/0.95 V: tail Vds 0.20 V
+*     (0.19 V at code 15), every device saturated
+*   mismatch (tt_mm, 60 runs): Gm/Itail sd 1.7 %, input offset sd 3.2 mV
+*   power-down (pdb=0, vbt=0): supply current <= 18 nA (ff_hot)
+* Bias chain inside the block (off with vbt at vss): one tail unit (XB1) feeds
+* a PMOS mirror (XB2/XB3) that biases the source follower XF; vc = V(tail) + Vsg(XF)
+* keeps the pair's Vds ~0.24 V (0.17..0.31 V over corners) whatever the input
+* common mode.
+
+.subckt copal_ota vdd vss p n z vbt pdb nt=8
+* tail: nt unit fingers W=2 L=2 each (project tail unit), std Vt per plan
+XTAIL tail vbt vss vss sky130_fd_pr__nfet_01v8 w={2*nt} l=2 nf={nt} ad={0.29*2*nt*(nt+1)/(2*nt)} as={0.29*2*nt*(nt+1)/(2*nt)} pd={2*(2+0.29)*(nt+1)/2} ps={2*(2+0.29)*(nt+1)/2}
+* lvt pair: W/L 190, IC ~0.15 at 8 uA -> gm/Id 25 (f0 linear in code); L 0.42 = lvt minimum, least drain cap per gm
+XM1 a1 p tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
+XM2 a2 n tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
+* cascodes: hide the pair's ~35 fF drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
+XC1 g vc a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+XC2 z vc a2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+* PMOS lvt mirror: Vov ~0.25 V (strong inversion); L 0.65 balances Rout (Gm*Rout 123) against the mirror pole (>= 319 MHz at code 8, all corners)
+XM3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.65 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XM4 z g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.65 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size, adds < 1 fF to the mirror node
+XSW g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode bias: one tail unit (2 uA at mid code) mirrored 1:1 by XB2/XB3 into the follower XF
+XB1 bp vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias mirror: W=1 L=1, only needs to stay saturated with vc <= 1.35 V
+XB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3 vc bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower: lvt PMOS W/L 0.5 (own n-well on vc), Vsg = Vgs(cascode) + ~0.24 V pair Vds; L 4 tracks the cascode over corners best (pair Vds 0.17..0.31 V)
+XF vss tail vc vc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-down switch of the bias mirror gate
+XSW2 bp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends copal_ota

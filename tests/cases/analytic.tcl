@@ -1,0 +1,80 @@
+# analytic.tcl -- known responses for the trim measurement's tests.
+# H(f) of a second-order lowpass, optionally with a third real pole and a
+# constant feedthrough floor added:
+#   H = 1 / (1 - (f/f0)^2 + j f/(f0 Q)) * 1 / (1 + j f/fp) + floor
+# Used by make_cases.tcl to write the sweeps and by the tests to find the
+# true -90 degree crossing by bisection.
+
+namespace eval analytic {}
+
+# Returns {re im} of H at f.
+proc analytic::h {f f0 q {fp 0} {floor 0.0}} {
+    set x [expr {double($f) / $f0}]
+    # 1 / (a + j b)
+    set a [expr {1.0 - $x * $x}]
+    set b [expr {$x / $q}]
+    set d [expr {$a * $a + $b * $b}]
+    set re [expr {$a / $d}]
+    set im [expr {-$b / $d}]
+    if {$fp > 0} {
+        # times 1 / (1 + j c)
+        set c [expr {double($f) / $fp}]
+        set d2 [expr {1.0 + $c * $c}]
+        set re2 [expr {($re + $im * $c) / $d2}]
+        set im2 [expr {($im - $re * $c) / $d2}]
+        set re $re2
+        set im $im2
+    }
+    return [list [expr {$re + $floor}] $im]
+}
+
+# Continuous phase in degrees (the lowpass's own, built from its factors so it
+# needs no unwrapping): used only for the bisection below.
+proc analytic::phase {f f0 q {fp 0} {floor 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set x [expr {double($f) / $f0}]
+    set ph [expr {-atan2($x / $q, 1.0 - $x * $x)}]
+    if {$fp > 0} {
+        set ph [expr {$ph - atan(double($f) / $fp)}]
+    }
+    if {$floor != 0.0} {
+        # add the floor to the magnitude-phase form, keep the branch near ph
+        set m [expr {1.0 / sqrt(pow(1.0 - $x * $x, 2) + pow($x / $q, 2))}]
+        if {$fp > 0} { set m [expr {$m / sqrt(1.0 + pow(double($f) / $fp, 2))}] }
+        set re [expr {$m * cos($ph) + $floor}]
+        set im [expr {$m * sin($ph)}]
+        set p2 [expr {atan2($im, $re)}]
+        while {$p2 - $ph > $pi} { set p2 [expr {$p2 - 2 * $pi}] }
+        while {$p2 - $ph < -$pi} { set p2 [expr {$p2 + 2 * $pi}] }
+        set ph $p2
+    }
+    return [expr {$ph * 180.0 / $pi}]
+}
+
+# The frequency in [lo, hi] where the phase equals -90 degrees (one crossing
+# assumed in the interval), by bisection in log f.
+proc analytic::crossing {lo hi f0 q {fp 0} {floor 0.0}} {
+    for {set i 0} {$i < 200} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {[phase $mid $f0 $q $fp $floor] > -90.0} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    return [expr {sqrt($lo * $hi)}]
+}
+
+# Writes a sweep from fstart to fstop at n points a decade, as wrdata does.
+proc analytic::write {path header fstart fstop n f0 q {fp 0} {floor 0.0}} {
+    set fh [open $path w]
+    puts $fh "# $header"
+    set k0 [expr {round(log10($fstart) * $n)}]
+    set k1 [expr {round(log10($fstop) * $n)}]
+    for {set k $k0} {$k <= $k1} {incr k} {
+        set f [expr {pow(10.0, double($k) / $n)}]
+        lassign [h $f $f0 $q $fp $floor] re im
+        puts $fh [format " %.8e  %.8e %.8e " $f $re $im]
+    }
+    close $fh
+}

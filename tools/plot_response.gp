@@ -1,0 +1,19 @@
+# plot_response.gp -- docs/response.png from the ac bench's response.dat
+# (columns: f, |out/in1| in dB, f, phase in degrees), as `make plot` calls it:
+#   gnuplot -e "data='...response.dat'; out='docs/response.png'" tools/plot_response.gp
+if (!exists("data") || !exists("out")) { print "plot_response.gp: set data and out"; exit status 1 }
+set terminal pngcairo size 640,400 font ",9"
+set output out
+set logscale x
+set grid
+set xlabel "frequency (Hz)"
+set ylabel "|out/in1| (dB)"
+set y2label "phase (deg)"
+set ytics nomirror
+set y2tics
+set yrange [-60:10]
+set y2range [-270:0]
+set key bottom left
+set title "COPAL out/in1, mid code, tt (schematic, benches/ac.sp)"
+plot data using 1:2 with lines lw 2 title "gain", \
+     data using 3:4 axes x1y2 with lines lw 2 dt 2 title "phase"
