@@ -9,12 +9,12 @@ Vsig src 0 dc {vdd/2} ac 1
 Vpd pds 0 0
 Iref vref iref 10u
 .control
-save v(in1) v(out) v(iref) v(x1.xcore.xota1.tail) v(x1.xcore.xota2.tail) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
+save v(in1) v(out) v(iref) v(x1.xcore.cs1) v(x1.xcore.cs2) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
 op
 * tail Vds: each tail's source is on vss, so its Vds is its drain node's voltage
 let vds = vector(4)
-let vds[0] = v(x1.xcore.xota1.tail)
-let vds[1] = v(x1.xcore.xota2.tail)
+let vds[0] = v(x1.xcore.cs1)
+let vds[1] = v(x1.xcore.cs2)
 let vds[2] = v(x1.xcore.xbuf1.tail)
 let vds[3] = v(x1.xcore.xdrv.tail)
 let tmin = vecmin(vds)

@@ -11,14 +11,14 @@ Vhf mid 0 dc {vdd/2} sin({vdd/2} 0.05 200e6)
 Vpd pds 0 0
 Iref vref iref 10u
 .control
-save v(out) v(in1) v(x1.xcore.xota1.tail) v(x1.xcore.xota2.tail) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
+save v(out) v(in1) v(x1.xcore.cs1) v(x1.xcore.cs2) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
 tran 50p 2u 0 50p
 linearize
 let w = v(out)[20000,39999]
 let u = v(in1)[20000,39999]
 let tw = time[20000,39999]
-let tm1 = vecmin(v(x1.xcore.xota1.tail)[20000,39999])
-let tm2 = vecmin(v(x1.xcore.xota2.tail)[20000,39999])
+let tm1 = vecmin(v(x1.xcore.cs1)[20000,39999])
+let tm2 = vecmin(v(x1.xcore.cs2)[20000,39999])
 let tm3 = vecmin(v(x1.xcore.xbuf1.tail)[20000,39999])
 let tm4 = vecmin(v(x1.xcore.xdrv.tail)[20000,39999])
 let tmin = tm1

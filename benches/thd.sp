@@ -10,14 +10,14 @@ Vsig src 0 dc {vdd/2} sin({vdd/2} 0.1 2e6)
 Vpd pds 0 0
 Iref vref iref 10u
 .control
-save v(out) v(x1.xcore.xota1.tail) v(x1.xcore.xota2.tail) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
+save v(out) v(x1.xcore.cs1) v(x1.xcore.cs2) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
 tran 0.25n 2u 0 0.25n
 linearize
 * window: samples 4000 .. 7999 of the 0.25 ns grid (1 us .. 2 us)
 let w = v(out)[4000,7999]
 let tw = time[4000,7999]
-let tm1 = vecmin(v(x1.xcore.xota1.tail)[4000,7999])
-let tm2 = vecmin(v(x1.xcore.xota2.tail)[4000,7999])
+let tm1 = vecmin(v(x1.xcore.cs1)[4000,7999])
+let tm2 = vecmin(v(x1.xcore.cs2)[4000,7999])
 let tm3 = vecmin(v(x1.xcore.xbuf1.tail)[4000,7999])
 let tm4 = vecmin(v(x1.xcore.xdrv.tail)[4000,7999])
 let tmin = tm1

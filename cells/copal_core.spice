@@ -25,15 +25,16 @@
 .subckt copal_core vdd vss in1 in2 in3 out fb2 w1 fb1 vbt vbb pdb rel
 
 * OTA1: in1 against z2, integrates into C1 at z1.
-XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=8
+XOTA1 vdd vss in1 z2 z1 cs1 vbt pdb copal_ota nt=8
 * BUF1: z1 to w1, drives OTA2's input only.
 XBUF1 vdd vss z1 w1 fb1 vbb pdb copal_buf
 * OTA2: w1 against z2, integrates into C2 at z2 (its own output is its n input).
-XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=17
+XOTA2 vdd vss w1 z2 z2 cs2 vbt pdb copal_ota nt=18
 * DRV: z2 to out, into the 1 pF load; outside both integrator loops.
 XDRV vdd vss z2 out fb2 vbb pdb copal_drv
-* C1 = 2 pF on z1, C2 = 1 pF on z2.
-XCAPS z1 z2 in2 in3 copal_caps
+* C1 = 2 pF on z1, C2 = 1 pF on z2; CT = 1 pF grounds OTA1's common source cs1
+* above f0, so in1 does not feed through the pair's Cgs to z2 (OTA2's cs2 has none).
+XCAPS z1 z2 in2 in3 cs1 vss copal_caps
 
 * Power-down clamps: transmission gates from z1, z2, w1 and out to in1, closed
 * while rel = 0. Minimum L for low Ron; W small because each gate's junctions

@@ -7,14 +7,16 @@
 *   vdd, vss  supply
 *   p, n      non-inverting / inverting input
 *   z         output current node: I(into z) = +Gm*(V(p)-V(n))
+*   cs        the pair's common source (tail drain), brought out so that the
+*             core can ground it at HF with a capacitor (OTA1: see copal_caps)
 *   vbt       tail gate line (tail unit nfet_01v8 W=2 L=2 carries 2.0 uA at mid code)
 *   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
 * Parameter: nt = number of tail unit fingers (default 8 -> 16 uA at mid code)
 *
-* Key figures (schematic; benches in /work/scratch/ota: char_ac_<corner>_<code>.sp,
-* zg_*.sp, char_hr_*.sp, char_cmhi_*.sp, char_noise.sp, char_dc.sp, mc.sp;
-* nt=8, VCM=vdd/2, z held at VCM by a voltage source, vbt from a W=2 L=2
-* diode fed by the per-unit current):
+* Key figures (schematic, from block characterisation decks run on this cell
+* alone while it was designed, not kept in benches/; nt=8, VCM=vdd/2, z held
+* at VCM by a voltage source, vbt from a W=2 L=2 diode fed by the per-unit
+* current):
 *   tt 1.8 V 27 C, code 8 (2.0 uA/unit): Gm 193 uS, pair gm/Id 25.3,
 *     Rout 640 kohm (Gm*Rout 123), Cout(z) 8.2 fF, Cin(p) = Cin(n) 118 fF,
 *     mirror pole (gm3/Cg) 361 MHz, Gm phase -6.1 deg at 20 MHz,
@@ -33,12 +35,12 @@
 * keeps the pair's Vds ~0.24 V (0.17..0.31 V over corners) whatever the input
 * common mode.
 
-.subckt copal_ota vdd vss p n z vbt pdb nt=8
+.subckt copal_ota vdd vss p n z cs vbt pdb nt=8
 * tail: nt unit fingers W=2 L=2 each (project tail unit), std Vt per plan
-XTAIL tail vbt vss vss sky130_fd_pr__nfet_01v8 w={2*nt} l=2 nf={nt} ad={0.29*2*nt*(nt+1)/(2*nt)} as={0.29*2*nt*(nt+1)/(2*nt)} pd={2*(2+0.29)*(nt+1)/2} ps={2*(2+0.29)*(nt+1)/2}
+XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={2*nt} l=2 nf={nt} ad={0.29*2*nt*(nt+1)/(2*nt)} as={0.29*2*nt*(nt+1)/(2*nt)} pd={2*(2+0.29)*(nt+1)/2} ps={2*(2+0.29)*(nt+1)/2}
 * lvt pair: W/L 190, IC ~0.15 at 8 uA -> gm/Id 25 (f0 linear in code); L 0.42 = lvt minimum, least drain cap per gm
-XM1 a1 p tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
-XM2 a2 n tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
+XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
+XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
 * cascodes: hide the pair's ~35 fF drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
 XC1 g vc a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XC2 z vc a2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
@@ -53,7 +55,7 @@ XB1 bp vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB3 vc bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * follower: lvt PMOS W/L 0.5 (own n-well on vc), Vsg = Vgs(cascode) + ~0.24 V pair Vds; L 4 tracks the cascode over corners best (pair Vds 0.17..0.31 V)
-XF vss tail vc vc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF vss cs vc vc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * power-down switch of the bias mirror gate
 XSW2 bp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends copal_ota
