@@ -8,11 +8,13 @@ Vsig src 0 dc {vdd/2}
 Vpd pds 0 0
 Iref vref iref 10u
 .control
-save i(Vdd) v(iref)
+save i(Vdd) v(vdd) v(iref)
 tran 1n 2u
 meas tran idd avg i(Vdd) from=1u to=2u
 meas tran viref avg v(iref) from=1u to=2u
-let p_mw = -idd*vdd*1e3
+* the supply voltage as a vector (the .param vdd is not visible in .control)
+meas tran vsup avg v(vdd) from=1u to=2u
+let p_mw = -idd*vsup*1e3
 let idd_ua = -idd*1e6
 echo "idd_ua = $&idd_ua"
 echo "p_mw = $&p_mw"
