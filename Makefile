@@ -28,15 +28,25 @@ test:
 	@command -v tclsh >/dev/null || { echo "error: the tool 'tclsh' is not on PATH" >&2; exit 1; }
 	tclsh tests/all.tcl
 
-# The response of the ac run at tt, plotted by tools/plot_response.gp.
+# The response of the ac run at tt (tools/plot_response.gp) and f0 against the
+# code from the trim run at tt (tools/plot_trim.gp). Both PNGs are generated.
+AC_DAT := build/signoff/copal.sim.ac/spec/ac/tt/response.dat
+TRIM_LOG := build/signoff/copal.sim.trim/spec/trim/tt/command.log
 plot:
-	@test -s build/signoff/copal.sim.ac/spec/ac/tt/response.dat || { echo "error: no ac response at tt; run 'make' first" >&2; exit 1; }
-	gnuplot -e "data='build/signoff/copal.sim.ac/spec/ac/tt/response.dat'; out='docs/response.png'" tools/plot_response.gp
-	@echo "wrote docs/response.png"
+	@test -s $(AC_DAT) || { echo "error: no ac response at tt; run 'make' first" >&2; exit 1; }
+	@test -s $(TRIM_LOG) || { echo "error: no trim run at tt; run 'make' first" >&2; exit 1; }
+	gnuplot -e "data='$(AC_DAT)'; out='docs/response.png'" tools/plot_response.gp
+	awk '/^code +[0-9]+: f0 /{ sub(":", "", $$2); print $$2, $$4 }' $(TRIM_LOG) > build/trim_f0.dat
+	@test "$$(wc -l < build/trim_f0.dat)" -eq 16 || { echo "error: the trim run did not list 16 codes" >&2; exit 1; }
+	gnuplot -e "data='build/trim_f0.dat'; out='docs/trim.png'" tools/plot_trim.gp
+	@echo "wrote docs/response.png and docs/trim.png"
 
+# The pending list is printed whatever the verdict; the first failing run's
+# status is make's.
 check: env test
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
-	@echo "== signoff/pending (what is not met yet)"; cat signoff/pending
+	@test -n "$(CONFIGS)" || { echo "error: no sign-off configuration in signoff/" >&2; exit 1; }
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; done; \
+	echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
 
 bench: env
 	@test -n "$(B)" || { echo "error: give a bench, e.g. make bench B=ac C=tt" >&2; exit 1; }

@@ -23,7 +23,7 @@ Ip1 0 w1 dc 0 ac 0
 Vp2 fb2 out dc 0 ac 0
 Ip2 0 out dc 0 ac 0
 .control
-save all
+save v(w1) v(fb1) v(out) v(fb2) i(Vp1) i(Vp2)
 * ---- BUF1: voltage, then current injection
 alter Vp1 ac = 1
 ac dec 50 1e4 2e10
@@ -44,7 +44,7 @@ ac dec 50 1e4 2e10
 let ti = (1 + i(Vp2))/(-i(Vp2))
 let t2 = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let t1 = ac2.t1
-* ---- margins: every 0 dB crossing, phase interpolated in |T|
+* ---- margins: every 0 dB crossing, phase interpolated in |T|, frequency in log f
 let pms = vector(2)
 let ok = vector(2)
 let flast = vector(2)
@@ -79,7 +79,10 @@ while loop < 2
         if abs(d) < pm
           let pm = abs(d)
         end
-        let fc = real(frequency[i])/1e6
+        let fa = real(frequency[i-1])
+        let fb = real(frequency[i])
+* crossing frequency interpolated in log f, as the phase is in |T|
+        let fc = fa*exp(fr*ln(fb/fa))/1e6
         if m1 > m2
           let ndown = ndown + 1
           let fdown = fc

@@ -11,8 +11,9 @@
 *          (vbb-derived ~1 uA discharging a MOS capacitor, gated by a vbt device, then CMOS logic)
 * In pd: iref pin (mirror gate line), vcn, vbt, vbb to vss (NMOS pull-downs); PMOS gate lines to vdd.
 *
-* Key figures (schematic; benches in the bias scratch folder: dc_<corner>.sp = all 16 codes by .op,
-* tr_<corner>_<code>.sp = pd 0-3 us, enable (pd falls, iref on) at 3 us, pd again at 5 us; bench load:
+* Key figures (schematic; from block characterisation decks run on this cell alone while it
+* was designed, not kept in benches/: all 16 codes by .op at each corner,
+* and a transient of pd 0-3 us, enable (pd falls, iref on) at 3 us, pd again at 5 us; bench load:
 * OTA tails nf=8 + nf=10 at 0.45 V, buffer tails nf=10 + nf=30 at 0.4 V, 20 fF wire, 100 fF on pdb):
 *   per-unit vbt current, tt:  code 0 1.150 uA, code 7 1.879 uA, code 8 1.983 uA (-0.8 %), code 15 2.711 uA
 *   code15/code0 = 2.356 (ideal 26/11 = 2.364), monotonic over 16 codes (step 0.104 uA), tt

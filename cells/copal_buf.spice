@@ -6,7 +6,8 @@
 *        fb = inverting gate | vbb = buffer tail gate line | pdb = 1 enabled
 * Power-down (pdb = 0, vbb = vss): XM6 pulls the mirror gate to vdd, tail off;
 *   w floats (the core clamps it); supply current 22 pA tt, 0.62 nA ff_hot.
-* Key figures (schematic, block bench /work/scratch/buf/bench.py, CL = 0.1 pF on w,
+* Key figures (schematic, from a block characterisation deck run on this cell alone
+* while it was designed, not kept in benches/; CL = 0.1 pF on w,
 *   loop gain by Tian double injection at w|fb; tt 1.8 V 27 C unless noted):
 *   supply current 100 uA; input cap on 'in' 29 fF (tt), 35 fF (ss_cold)
 *   closed-loop f-3dB 709 MHz, lag at 20 MHz 1.73 deg (ss_hot 2.04 deg)

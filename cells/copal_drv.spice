@@ -6,7 +6,8 @@
 *        fb = inverting gate | vbb = buffer tail gate line | pdb = 1 enabled
 * Power-down (pdb = 0, vbb = vss): XM6 pulls the mirror gate to vdd, tail off;
 *   out floats (the core clamps it); supply current 22 pA tt, 0.62 nA ff_hot (with BUF1).
-* Key figures (schematic, block bench /work/scratch/buf/bench.py, CL = 1.1 pF on out,
+* Key figures (schematic, from a block characterisation deck run on this cell alone
+* while it was designed, not kept in benches/; CL = 1.1 pF on out,
 *   loop gain by Tian double injection at out|fb; tt 1.8 V 27 C unless noted):
 *   supply current 340 uA; gm of a pair device 3.4 mS; input cap on 'in' 101 fF
 *   closed-loop f-3dB 434 MHz, lag at 20 MHz 2.86 deg (ss_hot 3.31 deg)

@@ -6,13 +6,15 @@ set terminal pngcairo size 640,400 font ",9"
 set output out
 set logscale x
 set grid
-set xlabel "frequency (Hz)"
+set xlabel "frequency"
+set format x "%.0s%cHz"
 set ylabel "|out/in1| (dB)"
 set y2label "phase (deg)"
 set ytics nomirror
-set y2tics
+
 set yrange [-60:10]
-set y2range [-270:0]
+set y2range [-360:0]
+set y2tics 45
 set key bottom left
 set title "COPAL out/in1, mid code, tt (schematic, benches/ac.sp)"
 plot data using 1:2 with lines lw 2 title "gain", \
