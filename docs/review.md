@@ -29,7 +29,7 @@ doc/design_review.rst.
 | Case | Test or run that covers it | State |
 |---|---|---|
 | 1 The model's cubic gm law reverses sign above sqrt(3) Vl and runs away on a 200 mV step | the model's tanh law and its 200 mV step check, written into the pending rows model and model_tanh | not built yet (listed) |
-| 2 BUF1's stb probe sees the biquad's loop | stb: least margin over every 0 dB crossing up to 20 GHz, no figure without a downward crossing; own row buf1_own_crossing (>= 100 MHz) | handled: at tt the crossings are 14.1 MHz (71.5 deg, the biquad loop's) and 425 MHz (79 deg, BUF1's own); buf1_own_crossing 381 .. 526 MHz over the corners: met |
+| 2 BUF1's stb probe sees the biquad's loop | stb: least margin over every 0 dB crossing up to 20 GHz, no figure without a downward crossing; own row buf1_own_crossing (>= 100 MHz) | handled: at tt the crossings are 14.1 MHz (71.5 deg, the biquad loop's) and 425 MHz (79 deg, BUF1's own); buf1_own_crossing 364 .. 505 MHz over the corners: met |
 
 The fault planted with the first circuit, tests/faults/ota_mirror_diode_on_output.patch
 (the OTA mirror's diode on the output side), is caught by function_tt: pass_db
