@@ -11,7 +11,6 @@ set format x "%.0s%cHz"
 set ylabel "|out/in1| (dB)"
 set y2label "phase (deg)"
 set ytics nomirror
-
 set yrange [-60:10]
 set y2range [-360:0]
 set y2tics 45

@@ -11,9 +11,10 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   wires) and BUF1's lag inside the loop raise the measured Q above
   sqrt(gm1 C2 / (gm2 C1)) = 0.707.
 - Fix: the tail ratio nt1 : nt2, unit fingers on the one vbt line, centres the
-  measured Q; Q goes as sqrt(nt1 / nt2). 8 : 17 gave q = 0.721 (ac, tt); after
-  the fix below, 8 : 18 gives q = 0.706 (ac, tt), 0.680..0.720 over the 30
-  fixed-seed mismatch samples.
+  measured Q; Q goes as sqrt(nt1 / nt2). 8 : 17 gave q = 0.709 (ac deck at tt,
+  before the fix below); that fix (CT) raised it to 0.718, and 8 : 18 then
+  gives q = 0.706 (ac, tt), 0.680..0.720 over the 30 fixed-seed mismatch
+  samples.
 
 ## A -27 dB feedthrough floor from 120 to 250 MHz
 - Seen: ac at tt: |out/in1| flattened at about -27 dB from ~120 MHz to 250 MHz
