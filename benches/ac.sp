@@ -1,4 +1,4 @@
-COPAL ac -- out/in1 at mid code: f0, Q, dc gain, and the least tail Vds at the operating point
+COPAL ac -- out/in1 at mid code: f0, Q, dc gain, and the output's DC offset from in1
 * f0: where the phase of out/in1 first crosses -90 degrees going down.
 * Q = |H(f0)| / |H(0)| (H(0) read at 10 kHz, far below f0).
 .include ../cells/copal.spice
@@ -9,17 +9,12 @@ Vsig src 0 dc {vdd/2} ac 1
 Vpd pds 0 0
 Iref vref iref 10u
 .control
-save v(in1) v(out) v(iref) v(x1.xcore.cs1) v(x1.xcore.cs2) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
+save v(in1) v(out) v(iref)
 op
-* tail Vds: each tail's source is on vss, so its Vds is its drain node's voltage
-let vds = vector(4)
-let vds[0] = v(x1.xcore.cs1)
-let vds[1] = v(x1.xcore.cs2)
-let vds[2] = v(x1.xcore.xbuf1.tail)
-let vds[3] = v(x1.xcore.xdrv.tail)
-let tmin = vecmin(vds)
+* the output's DC offset: a zero-IF receiver takes it straight to its ADC
+let offset_mv = (v(out) - v(in1))*1e3
 let vref_pin = v(iref)
-echo "tail_vds_min = $&tmin"
+echo "offset_mv = $&offset_mv"
 echo "iref_v = $&vref_pin"
 ac dec 100 1e4 1e9
 let h = v(out)/v(in1)

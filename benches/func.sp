@@ -11,33 +11,18 @@ Vhf mid 0 dc {vdd/2} sin({vdd/2} 0.05 200e6)
 Vpd pds 0 0
 Iref vref iref 10u
 .control
-save v(out) v(in1) v(x1.xcore.cs1) v(x1.xcore.cs2) v(x1.xcore.xbuf1.tail) v(x1.xcore.xdrv.tail)
+save v(out) v(in1)
 tran 50p 2u 0 50p
 linearize
 let w = v(out)[20000,39999]
 let u = v(in1)[20000,39999]
 let tw = time[20000,39999]
-let tm1 = vecmin(v(x1.xcore.cs1)[20000,39999])
-let tm2 = vecmin(v(x1.xcore.cs2)[20000,39999])
-let tm3 = vecmin(v(x1.xcore.xbuf1.tail)[20000,39999])
-let tm4 = vecmin(v(x1.xcore.xdrv.tail)[20000,39999])
-let tmin = tm1
-if tm2 < tmin
-  let tmin = tm2
-end
-if tm3 < tmin
-  let tmin = tm3
-end
-if tm4 < tmin
-  let tmin = tm4
-end
 * amplitude of each tone at out and at in1, by a coherent DFT over the window
 let ao = 2*sqrt(mean(w*cos(2*pi*2e6*tw))^2 + mean(w*sin(2*pi*2e6*tw))^2)
 let ai = 2*sqrt(mean(u*cos(2*pi*2e6*tw))^2 + mean(u*sin(2*pi*2e6*tw))^2)
 let ah = 2*sqrt(mean(w*cos(2*pi*200e6*tw))^2 + mean(w*sin(2*pi*200e6*tw))^2)
 let pass_db = 20*log10(ao/ai)
 let rej_db = 20*log10(ao/ah)
-echo "tail_vds_min = $&tmin"
 echo "pass_db = $&pass_db"
 echo "rej_db = $&rej_db"
 .endc

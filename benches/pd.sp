@@ -1,20 +1,24 @@
-COPAL pd -- power-down supply current: pd = 1, iref off, mean I(vdd) after 2 us, from a transient
+COPAL pd -- power-down from operation: enabled 1 us, then pd rises and iref stops; a 2 us slot
+* pd_current (i_ua): the mean I(vdd) over the slot's last 0.5 us, from the transient.
+* The clamp error at the slot's end: z1 - in1 and out - in1 (mV), the power-down
+* clamps' hold of the state nodes at the input's level.
 .include ../cells/copal.spice
 .param code=8
 .include copal_fixture.spice
 X1 vdd 0 in1 0 0 out iref code3 code2 code1 code0 pd copal
 Vsig src 0 dc {vdd/2}
-Vpd pds 0 {vdd}
-Iref vref iref 0
+Vpd pds 0 pwl(0 0 1u 0 1.0002u {vdd})
+Iref vref iref pwl(0 10u 1u 10u 1.0002u 0)
 .control
-save i(Vdd) v(out) v(in1)
-tran 10n 4u
-meas tran idd avg i(Vdd) from=2u to=4u
-meas tran vout avg v(out) from=2u to=4u
-meas tran vin avg v(in1) from=2u to=4u
+save i(Vdd) v(out) v(in1) v(x1.xcore.z1)
+tran 1n 3u 0 1n
+meas tran idd avg i(Vdd) from=2.5u to=3u
 let i_ua = -idd*1e6
-let clamp_mv = (vout - vin)*1e3
+let nend = length(time) - 1
+let z1_mv = (v(x1.xcore.z1)[nend] - v(in1)[nend])*1e3
+let out_mv = (v(out)[nend] - v(in1)[nend])*1e3
 echo "i_ua = $&i_ua"
-echo "out_minus_in1_mv = $&clamp_mv"
+echo "clamp_z1_mv = $&z1_mv"
+echo "clamp_out_mv = $&out_mv"
 .endc
 .end

@@ -212,7 +212,7 @@ XMPO vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=5 ad=3.48 as=3.48 pd
 * ^ 1:1 copy into the vbt diode (simple mirror)
 XPUD vgpd n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: PMOS gate line to vdd
-XMT vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMT vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 * ^ vbt diode: D = 5 OTA tail units (W2/L2): 19*Iu/5 = 2.0 uA per unit at code 8
 XPDT vbt pdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: vbt to vss
@@ -242,8 +242,11 @@ XMPBO_11 vbb vgpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16
 XMPBO_12 vbb vgpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPUB vgpb n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: PMOS gate line to vdd
-XMBB vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ^ vbb diode: one buffer tail unit (W4/L1) at 10 uA
+XMBB vbd vbb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ^ vbb diode: one buffer tail unit (W8/L1) at 10 uA, its drain held near the tails' Vds by XMBC
+XMBC vbb vbb vbd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=52.9 ps=52.9
+* ^ self-cascode on the diode (gate on vbb): wide lvt, so its Vgs is ~0.3 V below the unit's and the unit's
+*   Vds (vbd) sits near the buffer tails' (~0.2-0.3 V), not at vbb: the tails then carry the unit's current
 XPDB vbb pdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: vbb to vss
 * --- rel: ramp precharged in pd, discharged by a vbb-derived current gated by vbt, then logic ---
@@ -251,7 +254,7 @@ XPRE ramp n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2
 * ^ pd: precharge the ramp to vdd (fast)
 XMR ramp vbb xs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ ramp current from vbb (code independent), ~1 uA; W0.42/L2 sets the ~70 ns ramp
-XMS xs vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+XMS xs vbt vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 * ^ gate vbt: no discharge until vbt is up; 4 tail units (>= 4.6 uA at code 0) so it does not limit the ~1 uA ramp current
 XCR vss ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ^ MOS capacitor W3/L2.2 (~60 fF, inversion while the node is high): with XMR sets the ramp

@@ -21,11 +21,14 @@
 * input pair (lvt): W/L 47, gm/Id ~17 (near weak inversion) for gm 0.87 mS at 50 uA; W no larger: its drain cap loads the mirror node; L 0.6 (not 0.42) for gds, i.e. DC gain and matching
 XM1 x in tail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.6 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XM2 w fb tail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.6 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-* PMOS mirror load (std Vt, strong inversion): W/L 13, Vov ~0.33 V; L 0.3 keeps |Vgs| low enough (std-Vt |Vth| rises with L) and gds low; small W keeps the mirror pole ~1.4 GHz
-XM3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-XM4 w x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-* tail: 10 buffer units (W 4, L 1, 10 uA each) on vbb: kit buffer tail unit, 100 uA (5x the signal current of 2 MHz, 200 mVpp into 0.16 pF)
-XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19
+* PMOS mirror load, lvt (strong inversion): lvt so that the diode's |Vgs| leaves the pair's drain x
+* high enough at 1.7 V, -40 C (a standard-Vt diode, |Vth| ~1.05 V there, put x near 0.37 V and
+* XM1 out of saturation at the 0.95 V crest); L 0.35, the lvt PMOS minimum; small W keeps the mirror pole high
+XM3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+XM4 w x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+* tail: 10 buffer units (W 8, L 1, 10 uA each) on vbb, 100 uA (5x the signal current of 2 MHz, 200 mVpp
+* into 0.16 pF); W 8 (not 4) halves Vov^2, so Vdsat stays below the tail's Vds at the 0.75 V trough at ss_cold
+XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size so it adds little to the mirror node
 XM6 x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * local compensation on w: MIM 5 x 5.2 um, ~55 fF; puts the loop UGF at ~0.57 GHz so the mirror pole sits at 2.5x (lag at 20 MHz still 1.7 deg)

@@ -25,41 +25,42 @@
 .subckt copal_core vdd vss in1 in2 in3 out fb2 w1 fb1 vbt vbb pdb rel
 
 * OTA1: in1 against z2, integrates into C1 at z1.
-XOTA1 vdd vss in1 z2 z1 cs1 vbt pdb copal_ota nt=8
+XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=9
 * BUF1: z1 to w1, drives OTA2's input only.
 XBUF1 vdd vss z1 w1 fb1 vbb pdb copal_buf
 * OTA2: w1 against z2, integrates into C2 at z2 (its own output is its n input).
-XOTA2 vdd vss w1 z2 z2 cs2 vbt pdb copal_ota nt=18
+XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=14
 * DRV: z2 to out, into the 1 pF load; outside both integrator loops.
 XDRV vdd vss z2 out fb2 vbb pdb copal_drv
-* C1 = 2 pF on z1, C2 = 1 pF on z2; CT = 1 pF grounds OTA1's common source cs1
-* above f0, so in1 does not feed through the pair's Cgs to z2 (OTA2's cs2 has none).
-XCAPS z1 z2 in2 in3 cs1 vss copal_caps
+* C1 = 2 pF on z1, C2 = 1 pF on z2 (bottom plates on in2, in3).
+XCAPS z1 z2 in2 in3 copal_caps
 
 * Power-down clamps: transmission gates from z1, z2, w1 and out to in1, closed
-* while rel = 0. Minimum L for low Ron; W small because each gate's junctions
-* load a filter node when open (about 1.5 fF a side). Ron ~3 kohm with both
-* halves on: z1 (2 pF) settles to in1 in ~30 ns, well inside any pd slot.
+* while rel = 0. Both halves lvt: at 1.7 V, -40 C with in1 at 0.85 V a standard-Vt
+* half has Vgs 0.85 V against Vth ~1.0 V and barely conducts (the clamps then left
+* z1 8.6 mV off in1 after a 2 us slot); the lvt halves hold every corner. Minimum L
+* (0.15 NMOS, 0.35 lvt PMOS) for low Ron; W small because each gate's junctions load
+* a filter node when open (~2 fF a side).
 * relb: rel inverted locally, so the core needs only one clamp line.
 XIRP relb rel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* inverter PMOS: 1 um drives the 8 clamp NMOS gates (~8 fF) in well under 1 ns
+* inverter PMOS: 1 um drives the 4 clamp NMOS gates (~4 fF) in well under 1 ns
 XIRN relb rel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * inverter NMOS: half the PMOS width for a centred switching point
-XSZ1N z1 relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* clamp z1, NMOS half: conducts near VCM with Vgs ~0.9 V
-XSZ1P z1 rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clamp z1, PMOS half: 2x NMOS width for a like Ron at VCM
-XSZ2N z2 relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSZ1N z1 relb in1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp z1, NMOS half (lvt): Vgs ~0.85 V at ss_cold against Vth ~0.5 V
+XSZ1P z1 rel in1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clamp z1, PMOS half (lvt): 2x NMOS width
+XSZ2N z2 relb in1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp z2, NMOS half
-XSZ2P z2 rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSZ2P z2 rel in1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp z2, PMOS half
-XSW1N w1 relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW1N w1 relb in1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp w1, NMOS half
-XSW1P w1 rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW1P w1 rel in1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp w1, PMOS half
-XSOUN out relb in1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSOUN out relb in1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp out, NMOS half
-XSOUP out rel in1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOUP out rel in1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp out, PMOS half
 
 * Wire loads: ESTIMATES for the schematic (removed once the core is drawn and

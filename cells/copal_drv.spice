@@ -21,11 +21,13 @@
 * input pair (lvt): W/L 286, gm/Id ~19-20 (near weak inversion): gm ~3.4 mS at 170 uA; L at the lvt minimum 0.42 keeps Cgs/Cgd (input and output cap) down
 XM1 x in tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.42 nf=12 ad=18.85 as=18.85 pd=133.8 ps=133.8
 XM2 out fb tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.42 nf=12 ad=18.85 as=18.85 pd=133.8 ps=133.8
-* PMOS mirror load (std Vt, strong inversion): same density as BUF1's mirror scaled by 4 (W/L 53, Vov ~0.3 V); mirror pole ~1.4 GHz, 3.8x the loop UGF
-XM3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
-XM4 out x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
-* tail: 34 buffer units (W 4, L 1, 10 uA each) on vbb: 340 uA: the lvt pair gives only gm/Id ~20 at 27 C, so 3.4 mS needs ~170 uA a side (30 units gave lag 3.2 deg at 20 MHz)
-XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=136 l=1 nf=34 ad=20.3 as=20.3 pd=150.2 ps=150.2
+* PMOS mirror load, lvt (strong inversion): BUF1's mirror scaled by 4; lvt for the pair's drain
+* headroom at 1.7 V, -40 C (as BUF1); L 0.35, the lvt PMOS minimum
+XM3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+XM4 out x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+* tail: 34 buffer units (W 8, L 1, 10 uA each) on vbb: 340 uA: the lvt pair gives only gm/Id ~20 at 27 C,
+* so 3.4 mS needs ~170 uA a side (30 units gave lag 3.2 deg at 20 MHz); W 8 for Vdsat, as BUF1
+XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=272 l=1 nf=34 ad=40.6 as=40.6 pd=290.7 ps=290.7
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size so it adds little to the mirror node
 XM6 x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends copal_drv

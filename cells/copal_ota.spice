@@ -7,8 +7,6 @@
 *   vdd, vss  supply
 *   p, n      non-inverting / inverting input
 *   z         output current node: I(into z) = +Gm*(V(p)-V(n))
-*   cs        the pair's common source (tail drain), brought out so that the
-*             core can ground it at HF with a capacitor (OTA1: see copal_caps)
 *   vbt       tail gate line (tail unit nfet_01v8 W=2 L=2 carries 2.0 uA at mid code)
 *   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
 * Parameter: nt = number of tail unit fingers (default 8 -> 16 uA at mid code)
@@ -35,12 +33,16 @@
 * keeps the pair's Vds ~0.24 V (0.17..0.31 V over corners) whatever the input
 * common mode.
 
-.subckt copal_ota vdd vss p n z cs vbt pdb nt=8
+.subckt copal_ota vdd vss p n z vbt pdb nt=8
 * tail: nt unit fingers W=2 L=2 each (project tail unit), std Vt per plan
-XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={2*nt} l=2 nf={nt} ad={0.29*2*nt*(nt+1)/(2*nt)} as={0.29*2*nt*(nt+1)/(2*nt)} pd={2*(2+0.29)*(nt+1)/2} ps={2*(2+0.29)*(nt+1)/2}
-* lvt pair: W/L 190, IC ~0.15 at 8 uA -> gm/Id 25 (f0 linear in code); L 0.42 = lvt minimum, least drain cap per gm
-XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
-XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.42 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
+XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={4*nt} l=2 nf={nt} ad={0.29*4*(nt+1)/2} as={0.29*4*(nt+1)/2} pd={(4+0.29)*(nt+1)} ps={(4+0.29)*(nt+1)}
+* lvt pair: W/L 200 in weak inversion (gm/Id ~25 at 8 uA: f0 linear in code). L 0.15, the
+* shortest: OTA1's common source follows (in1 + z2)/2, so the pair's Cgs carries in1 into z2
+* (a floor of ~(Cgs/2)/C2); a 30 x 0.15 um gate has 1/7 the area of the 80 x 0.42 um first
+* cut and took the 200 MHz floor from -27 to -41 dB with no capacitor on the common source
+* (docs/failures.md). 6 fingers of 5 um.
+XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03
+XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03
 * cascodes: hide the pair's ~35 fF drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
 XC1 g vc a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XC2 z vc a2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
@@ -50,7 +52,7 @@ XM4 z g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.65 nf=1 ad=0.754 as=0.754 
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size, adds < 1 fF to the mirror node
 XSW g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cascode bias: one tail unit (2 uA at mid code) mirrored 1:1 by XB2/XB3 into the follower XF
-XB1 bp vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB1 bp vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bias mirror: W=1 L=1, only needs to stay saturated with vc <= 1.35 V
 XB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB3 vc bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
