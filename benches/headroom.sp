@@ -3,8 +3,8 @@ COPAL headroom -- Vds - Vdsat of every signal-path device at the trough and cres
 * The 2 MHz tone lies far below f0, so the swing is taken as two operating
 * points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest): every filter node
 * follows in1 there. Margin = |Vds| - |Vdsat| in mV (negative: out of saturation).
-* Also the tail currents of the two OTAs and their ratio (it sets Q), and of
-* the two buffers.
+* Also the tail currents of the two OTAs and their ratio (it sets Q), each OTA's
+* pair gm, and the two buffers' tail currents.
 .include ../cells/copal.spice
 .param code=8
 .include copal_fixture.spice
@@ -20,6 +20,13 @@ let itail2 = @m.x1.xcore.xota2.xtail.msky130_fd_pr__nfet_01v8[id]
 let ibuf1 = @m.x1.xcore.xbuf1.xm5.msky130_fd_pr__nfet_01v8[id]
 let idrv = @m.x1.xcore.xdrv.xm5.msky130_fd_pr__nfet_01v8[id]
 let ratio = itail2/itail1
+* each pair device's gm at the operating point: the OTA's Gm is about this (mirror load)
+let gm1 = @m.x1.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+let gm2 = @m.x1.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+let gmid1 = gm1/(1e6*@m.x1.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+echo "ota1_pair_gm_us = $&gm1"
+echo "ota2_pair_gm_us = $&gm2"
+echo "ota1_pair_gm_id = $&gmid1"
 let a = itail1*1e6
 let b = itail2*1e6
 let c = ibuf1*1e6

@@ -7,27 +7,20 @@
 *   vdd, vss  supply
 *   p, n      non-inverting / inverting input
 *   z         output current node: I(into z) = +Gm*(V(p)-V(n))
-*   vbt       tail gate line (tail unit nfet_01v8 W=2 L=2 carries 2.0 uA at mid code)
+*   vbt       tail gate line (tail unit nfet_01v8 W=4 L=2 carries ~1.96 uA at mid code, tt)
 *   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
-* Parameter: nt = number of tail unit fingers (default 8 -> 16 uA at mid code)
+* Parameter: nt = number of tail unit fingers (OTA1 9, OTA2 14 in copal_core)
 *
-* Key figures (schematic, from block characterisation decks run on this cell
-* alone while it was designed, not kept in benches/; nt=8, VCM=vdd/2, z held
-* at VCM by a voltage source, vbt from a W=2 L=2 diode fed by the per-unit
-* current):
-*   tt 1.8 V 27 C, code 8 (2.0 uA/unit): Gm 193 uS, pair gm/Id 25.3,
-*     Rout 640 kohm (Gm*Rout 123), Cout(z) 8.2 fF, Cin(p) = Cin(n) 118 fF,
-*     mirror pole (gm3/Cg) 361 MHz, Gm phase -6.1 deg at 20 MHz,
-*     block current 19.9 uA (tail 15.6 + cascode bias 3.9 + 0.4 mirror excess),
-*     input noise 16.4 nV/rtHz at 1 MHz, 15.8 nV/rtHz at 10 MHz
-*   tt codes 0 / 15: Gm 115.3 / 258.1 uS (ratio 2.24, ideal 2.36)
-*   Gm linear range (tt): -1 % at |Vd| ~ 9 mV, -10 % at |Vd| ~ 29 mV
-*   code 8: Gm ss_hot 168 uS, ff_cold 225 uS (weak-inversion gm/Id ~ 1/T)
-*   mirror pole >= 319 MHz at all five corners at code 8; 243 MHz at code 0 ff_hot
-*   ss_cold (1.7 V, -40 C), input CM 0.75 V, z 0.75/0.95 V: tail Vds 0.20 V
-*     (0.19 V at code 15), every device saturated
-*   mismatch (tt_mm, 60 runs): Gm/Itail sd 1.7 %, input offset sd 3.2 mV
-*   power-down (pdb=0, vbt=0): supply current <= 18 nA (ff_hot)
+* Figures (schematic, whole filter, mid code, from the headroom record
+* docs/headroom.md, `make headroom`):
+*   tt: tails 17.65 / 27.39 uA (OTA1 / OTA2, ratio 1.552 against 14/9 = 1.556);
+*     pair gm 204 / 314 uS a device, gm/Id 23.6 (weak inversion)
+*   pair gm ss_hot 175 / 269 uS, ff_cold 245 / 373 uS (weak-inversion gm/Id ~ 1/T)
+*   every device at least 30 mV out of triode (Vds - Vdsat) at the trough and
+*   crest of the 200 mVpp swing at every corner and crossing; least at ss_cold
+*   (OTA2 tail, trough)
+* The first cut's block decks (an 80 x 0.42 um pair, 2 x 2 um tail units) are
+* not repeated for this pair; the whole-filter benches judge it.
 * Bias chain inside the block (off with vbt at vss): one tail unit (XB1) feeds
 * a PMOS mirror (XB2/XB3) that biases the source follower XF; vc = V(tail) + Vsg(XF)
 * keeps the pair's Vds ~0.24 V (0.17..0.31 V over corners) whatever the input

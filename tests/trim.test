@@ -44,6 +44,29 @@ test feedthrough-2 {the floor case really has a later upward crossing that a nai
     set up
 } -result 1
 
+# ---- Q at f0: |H(f0)| / |H(first point)|
+
+test q-1 {the analytic biquad: Q within 1% of 0.83 (a factor of 2 or an inverse is caught)} -body {
+    set pts [trim::read_sweep [file join $cases biquad.dat]]
+    set f0 [trim::f0_of $pts biquad]
+    lassign [lindex $pts 0] f1 re im
+    lassign [analytic::h $f1 17.3e6 0.83] hr hi
+    # the truth: |H(f0)| = Q for the pure biquad, over |H| at the first point
+    rel_err [trim::q_of $pts $f0] [expr {0.83 / hypot($hr, $hi)}]
+} -match below -result 0.01
+
+test q-2 {a peaked and a damped biquad in both orders give their own Q, not each other's} -body {
+    set hi_q [trim::read_sweep [file join $cases biquad.dat]]
+    set lo_q [trim::read_sweep [file join $cases code_00.dat]]
+    set a [trim::q_of $hi_q [trim::f0_of $hi_q hi]]
+    set b [trim::q_of $lo_q [trim::f0_of $lo_q lo]]
+    list [expr {$a > 0.8 && $a < 0.86}] [expr {$b > 0.6 && $b < 0.8}] [expr {$a > $b}]
+} -result {1 1 1}
+
+test q-3 {an f0 outside the sweep fails} -body {
+    trim::q_of [trim::read_sweep [file join $cases biquad.dat]] 1e12
+} -returnCodes error -match glob -result {*outside the sweep*}
+
 # ---- bad inputs fail, each with its own message
 
 test bad-1 {a sweep that never crosses -90 degrees fails} -body {
@@ -109,11 +132,18 @@ test command-1 {16 codes: the picked code, its f0 and both ends match the analyt
         lappend truth [analytic::crossing 1e6 1e8 $f0 0.74 [expr {12 * $f0}]]
     }
     set want [trim::pick $truth 20e6]
+    # Q at the picked code: |H| at its true crossing over |H| at the sweep's first point
+    set f0w [expr {19.3e6 * (11.0 + $want) / 18.0}]
+    set first [lindex [trim::read_sweep [lindex $files $want]] 0 0]
+    lassign [analytic::h [lindex $truth $want] $f0w 0.74 [expr {12 * $f0w}]] ar ai
+    lassign [analytic::h $first $f0w 0.74 [expr {12 * $f0w}]] br bi
+    set qtrue [expr {hypot($ar, $ai) / hypot($br, $bi)}]
     list $code [expr {[figure $out code] == $want}] \
+        [expr {[rel_err [figure $out q_trimmed] $qtrue] < 0.01}] \
         [expr {[rel_err [expr {[figure $out f0_mhz] * 1e6}] [lindex $truth $want]] < 0.005}] \
         [expr {[rel_err [expr {[figure $out f0_top_mhz] * 1e6}] [lindex $truth 15]] < 0.005}] \
         [expr {[rel_err [expr {[figure $out f0_bottom_mhz] * 1e6}] [lindex $truth 0]] < 0.005}]
-} -result {0 1 1 1 1}
+} -result {0 1 1 1 1 1}
 
 test command-2 {a garbled sweep among the codes: non-zero exit and a message} -body {
     run_trim [file join $cases code_00.dat] [file join $cases garbled.dat]

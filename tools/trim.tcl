@@ -12,7 +12,8 @@
 #
 # Usage: tclsh tools/trim.tcl ?-target MHZ? SWEEP_CODE0 SWEEP_CODE1 ...
 #   The n-th file is code n-1. Prints, as "name = number":
-#     f0_mhz (the picked code's f0), code, f0_top_mhz (last code), f0_bottom_mhz (code 0)
+#     f0_mhz (the picked code's f0), code, q_trimmed (Q at the picked code:
+#     |H(f0)| / |H| at the sweep's first point), f0_top_mhz (last code), f0_bottom_mhz (code 0)
 #   and each code's f0 as a plain line. Any bad input: a message on stderr, exit 1.
 
 namespace eval trim {
@@ -106,6 +107,27 @@ proc trim::f0_of {points {name sweep}} {
     error "trim: $name: the phase never crosses -90 degrees going down"
 }
 
+# Q of one sweep at its f0: |H(f0)| / |H(f_first)|, |H| interpolated linearly
+# between the two points around f0 (in log f), f_first the sweep's lowest
+# frequency, which must lie in the passband (f0_of checks its phase).
+proc trim::q_of {points f0} {
+    set n [llength $points]
+    lassign [lindex $points 0] f re im
+    set m0 [expr {hypot($re, $im)}]
+    if {$m0 == 0.0} { error "trim: zero response at the sweep's first point" }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lindex $points $i] fa ra ia
+        lassign [lindex $points [expr {$i + 1}]] fb rb ib
+        if {$fa <= $f0 && $f0 <= $fb} {
+            set t [expr {(log($f0) - log($fa)) / (log($fb) - log($fa))}]
+            set ma [expr {hypot($ra, $ia)}]
+            set mb [expr {hypot($rb, $ib)}]
+            return [expr {($ma + $t * ($mb - $ma)) / $m0}]
+        }
+    }
+    error "trim: f0 [format %.4g $f0] Hz lies outside the sweep"
+}
+
 # The index (code) whose f0 lies closest to the target; on a tie, the lower code.
 proc trim::pick {f0s target} {
     if {[llength $f0s] == 0} {
@@ -146,10 +168,14 @@ proc trim::main {argv} {
         error "usage: trim.tcl ?-target MHZ? SWEEP_CODE0 SWEEP_CODE1 ... (at least two codes)"
     }
     set f0s {}
+    set sweeps {}
     foreach path $files {
-        lappend f0s [f0_of [read_sweep $path] $path]
+        set pts [read_sweep $path]
+        lappend sweeps $pts
+        lappend f0s [f0_of $pts $path]
     }
     set code [pick $f0s [expr {$target_mhz * 1e6}]]
+    set q [q_of [lindex $sweeps $code] [lindex $f0s $code]]
     set i 0
     foreach f $f0s {
         puts [format "code %2d: f0 %.4f MHz" $i [expr {$f / 1e6}]]
@@ -157,6 +183,7 @@ proc trim::main {argv} {
     }
     puts [format "f0_mhz = %.5f" [expr {[lindex $f0s $code] / 1e6}]]
     puts "code = $code"
+    puts [format "q_trimmed = %.5f" $q]
     puts [format "f0_top_mhz = %.5f" [expr {[lindex $f0s end] / 1e6}]]
     puts [format "f0_bottom_mhz = %.5f" [expr {[lindex $f0s 0] / 1e6}]]
 }
