@@ -1,17 +1,19 @@
 # COPAL -- make targets.
-#   make          the main job: the whole filter at typical (ac, trim, func through
-#                 signoff sim) and the response plot docs/response.png
+#   make          the main job: the drawn core, then the whole filter at typical (ac,
+#                 trim, func through signoff sim, the core extracted) and the plots in docs/
+#   make layout   the drawn core: layout/copal_core.tcl in Magic -> build/layout/copal_core.gds
 #   make test     the trim measurement's tcltest suite
-#   make check    CI: the tests, then `signoff run` whole on each configuration in
-#                 signoff/, then the pending list
+#   make check    CI: the layout, the tests, then `signoff run` whole on each configuration
+#                 in signoff/, then the pending list
 #   make bench B=name [C=corner]   one bench at one corner while designing
+#   make headroom, make crossings  records outside CI (tools/records.sh -> docs/*.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 
-.PHONY: all env test check bench plot clean
-all: env
+.PHONY: all env env-layout layout layout-png test check bench plot headroom crossings clean
+all: env layout
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
 	signoff sim signoff/copal.toml func --corner tt
@@ -23,6 +25,25 @@ env:
 	@if [ ! -d "$$PDK_ROOT/sky130A/libs.tech/combined" ]; then echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; fi
 	@for t in ngspice tclsh signoff gnuplot; do \
 	  command -v $$t >/dev/null || { echo "error: the tool '$$t' is not on PATH" >&2; exit 1; }; done
+
+# The drawn core needs Magic (drawing, extraction), Netgen (LVS) and KLayout (DRC, picture).
+env-layout: env
+	@for t in magic netgen klayout; do \
+	  command -v $$t >/dev/null || { echo "error: the tool '$$t' is not on PATH (the layout needs it)" >&2; exit 1; }; done
+	@test -f "$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
+
+# Headless Magic in its own folder (a stale .mag there would be loaded and painted over).
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: env-layout
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal_core.tcl > magic.log 2>&1 || { tail -20 build/layout/magic.log 2>/dev/null; echo "error: magic failed (build/layout/magic.log)" >&2; exit 1; }
+	@test -s build/layout/copal_core.gds || { tail -20 build/layout/magic.log; echo "error: magic wrote no build/layout/copal_core.gds" >&2; exit 1; }
+	@echo "wrote build/layout/copal_core.gds"
+
+# The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python module).
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds docs/layout.png
 
 test:
 	@command -v tclsh >/dev/null || { echo "error: the tool 'tclsh' is not on PATH" >&2; exit 1; }
@@ -43,7 +64,7 @@ plot:
 
 # The pending list is printed whatever the verdict; the first failing run's
 # status is make's.
-check: env test
+check: env layout test
 	@test -n "$(CONFIGS)" || { echo "error: no sign-off configuration in signoff/" >&2; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; done; \
 	echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
@@ -51,6 +72,12 @@ check: env test
 bench: env
 	@test -n "$(B)" || { echo "error: give a bench, e.g. make bench B=ac C=tt" >&2; exit 1; }
 	signoff sim signoff/copal.toml $(B) --corner $(C)
+
+# Records outside CI, on the schematic: written to docs/headroom.md and docs/crossings.md.
+headroom: env
+	tools/records.sh headroom
+crossings: env
+	tools/records.sh crossings
 
 clean:
 	rm -rf build

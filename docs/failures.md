@@ -16,7 +16,7 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   gives q = 0.706 (ac, tt), 0.680..0.720 over the 30 fixed-seed mismatch
   samples.
 
-## A -27 dB feedthrough floor from 120 to 250 MHz
+## A -27 dB feedthrough floor from 120 to 250 MHz (CT: superseded, see the CT entry below)
 - Seen: ac at tt: |out/in1| flattened at about -27 dB from ~120 MHz to 250 MHz
   with excess phase; func at tt gave rej_db = 27.2 against 26 (1.2 dB margin).
 - Cause: OTA1's common source was a floating node (a tail current source). The
@@ -58,13 +58,79 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
 - Fix: the crossing frequency is interpolated in log f with the same fraction
   as the phase (425.2 MHz at tt).
 
-## THD at ss_cold misses by 0.3 dB (open)
-- Seen: signoff run: thd -39.71 dBc at ss_cold against at most -40 dBc
-  (-44.3 at tt, -41.1 at ss_hot, -47.8 at ff_cold, -46.0 at ff_hot).
-- Likely cause, not yet shown by a run of the whole filter: the buffers at
-  1.7 V and -40 C. BUF1 alone gave -40.6 dBc and DRV alone -44.4 dBc there in
-  their block decks; the least tail Vds in the thd run is 0.117 V at ss_cold.
-- Fix: not yet; corner tuning comes next. On signoff/pending.
+## THD at ss_cold missed by 0.3 dB: the buffers out of input range
+- Seen: signoff run: thd -39.71 dBc at ss_cold against at most -40 dBc, mostly HD2.
+- Cause (review R1): the buffers' standard-Vt PMOS mirror diodes (L 0.3, |Vsg| ~1.3 V at
+  1.7 V, -40 C) put the pair's drain near 0.37 V, so BUF1's XM1 left saturation at the
+  0.95 V crest; the W 4 tails sat at their Vdsat at the 0.75 V trough.
+- Fix: mirrors at L 0.2 (|Vsg| ~1.1 V there), tails W 8 per unit, OTA tails W 4 per unit
+  (next entries). thd at ss_cold, mid code: -53.2 dBc (signoff sim, schematic).
+  `make headroom` now records Vds - Vdsat of every signal-path device at trough and crest.
+
+## lvt buffer mirrors leaked 3.8 uA in power-down at ff_hot
+- Seen: pd at ff_hot with lvt PMOS mirrors (L 0.35) in BUF1 and DRV: i_ua = 3.77 against
+  at most 1 (signoff sim, schematic). A probe deck read 2.96 uA through DRV's XM4 and
+  0.77 uA through BUF1's.
+- Cause: in power-down the mirror gate is pulled to vdd, so XM4 is off with Vgs = 0 and
+  |Vds| ~0.95 V into the clamped output; an lvt PMOS at L 0.35 leaks ~185 nA/um there.
+- Tried: a standard-Vt header (W 48 / 16, L 0.15) in series with the mirrors: 0.88 uA,
+  the short header leaking itself. Device probe at ff_hot, |Vds| 0.95 V, W 16: standard
+  Vt L 0.15 88 nA, L 0.3 0.002 nA; lvt L 0.35 2971 nA, L 0.5 421 nA, L 0.7 117 nA; and
+  |Vsg| at 170 uA at ss_cold 1.08, 1.32, 0.84, 0.91, 0.95 V.
+- Fix: standard-Vt mirrors at L 0.2 (below).
+
+## A mirror at L 0.15 cost the filter 0.3 dB of DC gain
+- Seen: ac at tt with DRV's mirror at L 0.15: dc_gain_db -0.64, pass_db -0.71 (0.29 dB
+  from the function row's edge).
+- Cause: the out/in1 DC gain is DRV's closed-loop gain A / (1 + A); a short mirror's gds
+  took A from ~27 to ~13.
+- Fix: L 0.2. Whole-filter runs of DRV's mirror length, schematic: L 0.15 / 0.2 / 0.25 /
+  0.3 gave dc gain -0.64 / -0.37 / -0.34 / -0.34 dB at tt, THD at ss_cold -53.0 / -51.8 /
+  -49.9 / -44.5 dBc and the pair's crest margin there - / 139 / 85 / 35 mV; pd at ff_hot
+  0.15 / 0.07 / 0.07 / 0.07 uA. BUF1 takes the same length.
+
+## The OTA tails 7 mV from triode at the ss_cold trough
+- Seen: headroom at ss_cold with W 2 / L 2 tail units: OTA2's tail 7.2 mV above Vdsat at
+  in1 = 0.75 V (the short pair's Vgs is higher than the first cut's).
+- Fix: tail unit W 4 / L 2 (and the vbt diode, XB1 and the rel gate device with it): 30 mV
+  (make headroom). The per-unit current did not move (17.65 uA for OTA1's 9 units at tt).
+
+## The buffers carried 92 and 316 uA, not 100 and 340
+- Seen: headroom at tt: BUF1 92.6 uA, DRV 316 uA (review R3).
+- Cause: the vbb diode sat at Vds = Vgs ~0.7 V, the tails near 0.25 V; at L 1 the unit's
+  current depends on Vds.
+- Fix: a self-cascode on the diode (an lvt device on top, gate on vbb) puts the unit's
+  drain near the tails' Vds. A narrow top device (W 6) lowered it the wrong way (0.09 V,
+  tails at 111 / 380 uA); W 40 / L 0.5 gives 0.17 V and 99.9 / 340.4 uA at tt, 98.1 / 333.8
+  at ss_cold.
+
+## The power-down clamps did not conduct at ss_cold
+- Seen (review R2): entering power-down from operation at 1.7 V, -40 C, z1 stayed 8.6 mV
+  off in1 after a 2 us slot; the pd and enable benches started in power-down and could not
+  see it.
+- Cause: standard-Vt halves with Vgs 0.85 V against Vth ~1.0 V.
+- Fix: lvt halves (NMOS W 1 L 0.15, PMOS W 2 L 0.35); both benches now start from
+  operation through a 2 us slot and print the clamp error: at most 0.04 mV at every
+  corner (pd, schematic).
+
+## CT, the common-source capacitor, made HD2 at low codes
+- Seen (review R6): thd at tt code 0 -35.9 dBc (schematic): OTA1's inputs in1 and z2 both
+  carry the signal, so its common source follows a ~100 mV common mode and CT (1 pF)
+  drew ~1.3 uA at 2 MHz out of a 9-16 uA tail.
+- Tried, tt, schematic (thd code 0 / code 8, rej_db): CT's other plate on out 24.7 dB of
+  rejection (the pair, a follower from in1, pushed gm vin into out); on w1 -54.6 / -59.4
+  dBc, 32.2 dB, BUF1 loaded; on z1 58.6 dB but Q 0.51 (a path into the integrator); on
+  DRV's tail node -47.8 / -54.3 dBc, 33.5 dB (2 pF there: 32.7 dB).
+- Fix: no capacitor. The feedthrough is the pair's Cgs, so the pair is drawn at L 0.15
+  (W 30, 6 fingers) instead of 0.42 (W 80), a seventh of the gate area: thd -49.7 / -55.3
+  dBc, rej_db 41.3 at tt, with nothing on the common source. The smaller parasitics
+  lowered Q, and the tails went from 8 : 18 to 9 : 14 (below).
+
+## Q and f0 re-centred after the repairs
+- Q 0.622 with 8 : 18 once the pair shrank; 8 : 14 gave 0.683, 8 : 13 0.696; the buffer
+  changes then gave 0.679; 10 : 15 0.727 at tt (ff_cold 0.750), 10 : 16 0.709 but
+  ff_cold trimmed to code 0; 9 : 14 gives Q 0.711 at tt (0.693 ss_hot .. 0.733 ff_cold)
+  and trimmed codes 2 (ff_cold) to 12 (ss_hot) (ac, trim, schematic).
 
 ## power gave no figure
 - Seen: power at tt: `RHS "-idd*vdd*1e3" invalid`.
@@ -83,7 +149,13 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   single-unit cascode-bias device, carries 12 % less than a tail finger (same
   binning), which only shifts the cascode bias.
 
-## Risks seen while the blocks were built (not failures yet; the corner runs judge them)
+## headroom.sp: ngspice's control language
+- Seen: `@m.x1.xcore.$dev[vds]` read [vds] as an index into the variable dev; vectors
+  made before an `op` were gone after it (a new plot); `if '$side' eq 'trough'` never held.
+- Fix: `{$dev}[vds]`; the levels kept as `set` variables; the side chosen by comparing
+  numbers.
+
+## Risks seen while the first cut's blocks were built (superseded where the entries above say so)
 From the block characterisation decks, schematic:
 - BUF1 and DRV have DC gain ~0.97 (single-stage, loop gain ~33 dB): the filter's
   DC gain is -0.31 dB (ac, tt).
