@@ -14,10 +14,12 @@ C ?= tt
 
 .PHONY: all env env-layout layout layout-png test check bench plot headroom crossings clean
 all: env layout
+	@$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
 	signoff sim signoff/copal.toml func --corner tt
 	$(MAKE) plot
+	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds docs/layout.png 1000
 
 # Stops with a clear message when the kit or a tool is missing.
 env:
@@ -42,8 +44,9 @@ layout: env-layout
 
 # The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python module).
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 layout-png: layout
-	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds docs/layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds docs/layout.png 1000
 
 test:
 	@command -v tclsh >/dev/null || { echo "error: the tool 'tclsh' is not on PATH" >&2; exit 1; }

@@ -29,7 +29,7 @@ XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=9
 * BUF1: z1 to w1, drives OTA2's input only.
 XBUF1 vdd vss z1 w1 fb1 vbb pdb copal_buf
 * OTA2: w1 against z2, integrates into C2 at z2 (its own output is its n input).
-XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=14
+XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=15
 * DRV: z2 to out, into the 1 pF load; outside both integrator loops.
 XDRV vdd vss z2 out fb2 vbb pdb copal_drv
 * C1 = 2 pF on z1, C2 = 1 pF on z2 (bottom plates on in2, in3).
@@ -63,18 +63,6 @@ XSOUN out relb in1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XSOUP out rel in1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp out, PMOS half
 
-* Wire loads: ESTIMATES for the schematic (removed once the core is drawn and
-* extracted). Route lengths guessed from a ~150 x 150 um core, ~0.1 fF/um.
-Cw_z1 z1 vss 20f
-* estimate: z1 runs from OTA1 and C1 to BUF1 (~200 um)
-Cw_z2 z2 vss 25f
-* estimate: z2 reaches OTA2, both OTAs' n gates, C2 and DRV (~250 um)
-Cw_w1 w1 vss 15f
-* estimate: w1 from BUF1 to OTA2's p gate and the clamp (~150 um)
-Cw_out out vss 30f
-* estimate: out from DRV to the pin (~300 um)
-Cw_vbt vbt vss 20f
-* estimate: vbt from the bias block to both OTA tails (~200 um)
-Cw_vbb vbb vss 20f
-* estimate: vbb from the bias block to both buffer tails (~200 um)
+* No wire-load estimates: the core is drawn (layout/copal_core.tcl), and every
+* run on it simulates Magic's extraction of the layout with its wiring capacitance.
 .ends copal_core

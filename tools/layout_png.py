@@ -2,13 +2,18 @@
 """layout_png.py -- a small picture of a drawn GDS cell, for the README and datasheet.
 
 Usage: $PYTHON_EXE tools/layout_png.py IN.gds OUT.png [WIDTH_PX]
-Draws the top cell with KLayout's own layer colours (no layer properties file:
-each GDS layer gets KLayout's default palette), all levels of hierarchy, white
-background, and writes a PNG. Any missing input or a GDS with no top cell fails
+Draws the top cell with KLayout's default palette (no layer properties file),
+all levels of hierarchy, white background, and only the drawing layers of a
+SKY130 analog cell (wells, diffusion, poly, local interconnect, metals 1-4, the
+MIM), so that boundary and marker layers do not cover the picture; writes a PNG. Any missing input or a GDS with no top cell fails
 with a message and exit 1.
 """
 import os
 import sys
+
+# SKY130 GDS layer/datatype pairs shown: nwell, diff, tap, poly, li1, met1..met4, capm
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20),
+         (70, 20), (71, 20), (89, 44)}
 
 
 def main(argv):
@@ -34,6 +39,12 @@ def main(argv):
     if cv.cell is None:
         print(f"layout_png.py: {src} has no top cell", file=sys.stderr)
         return 1
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        lp.visible = (lp.source_layer, lp.source_datatype) in SHOWN
+        view.set_layer_properties(it, lp)
+        it.next()
     view.max_hier()
     view.zoom_fit()
     bbox = cv.cell.dbbox()
