@@ -79,7 +79,7 @@ bench: env
 # Records outside CI, on the schematic: written to docs/headroom.md and docs/crossings.md.
 headroom: env
 	tools/records.sh headroom
-crossings: env
+crossings: env layout
 	tools/records.sh crossings
 
 clean:

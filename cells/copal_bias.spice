@@ -40,7 +40,7 @@
 * match nf=1 units (seen: W4/L2 nf=4 carries 0.6x per finger) and some W/L edges fail
 * (Pclm/Dsub negative, e.g. W6 L2). All ratioed mirror devices are therefore separate nf=1
 * instances of one geometry; only the vbt diode (nf=5, W=20) uses nf: its unit current against the tails' is printed at every
-* corner by the headroom record (OTA1 9 units 17.65 uA, OTA2 14 units 27.39 uA at tt: 1.96 a unit).
+* corner by the headroom record (OTA1 9 units 17.65 uA, OTA2 15 units 29.34 uA at tt: 1.96 a unit).
 *
 .subckt copal_bias vdd vss iref code3 code2 code1 code0 pd vbt vbb pdb rel
 * --- pd buffers: pd -> n1 (= pdb, internal) -> pdx (= pd, internal) -> pdb (output, 100 fF) ---

@@ -14,9 +14,10 @@
 * VDBA: I(z) = gm (V(p) - V(n)), V(w) = V(z). With both OTAs' n inputs on z2:
 *   out/in1 = gm1 gm2 / (s^2 C1 C2 + s C1 gm2 + gm1 gm2)
 *   w0 = sqrt(gm1 gm2 / (C1 C2)),  Q = sqrt(gm1 C2 / (gm2 C1))
-* Q is set by C2/C1 and by the tail ratio nt1 : nt2 (unit fingers on one vbt
-* line), so it does not move with the code; the ratio centres the measured Q
-* against the z-node parasitics and the buffers' lag.
+* Q is set by C2/C1 and by the tail ratio nt1 : nt2 = 9 : 15 (unit fingers on one
+* vbt line); the ratio centres the measured Q against the z-node parasitics and the
+* buffers' lag. Q still moves a little with the code (0.683 at code 0 to 0.731 at
+* code 15, tt, extracted core: the trim sweeps).
 .include copal_ota.spice
 .include copal_buf.spice
 .include copal_drv.spice
@@ -40,7 +41,10 @@ XCAPS z1 z2 in2 in3 copal_caps
 * half has Vgs 0.85 V against Vth ~1.0 V and barely conducts (the clamps then left
 * z1 8.6 mV off in1 after a 2 us slot); the lvt halves hold every corner. Minimum L
 * (0.15 NMOS, 0.35 lvt PMOS) for low Ron; W small because each gate's junctions load
-* a filter node when open (~2 fF a side).
+* a filter node when open (drain areas 0.29 + 0.58 um2, ~1-2 fF a side). Ron of one
+* gate at VCM, both halves on (a probe deck at the kit's corners, not kept): 2.65 kohm
+* tt, 9.4 kohm ss at 1.7 V -40 C, 1.66 kohm ff at 1.9 V 85 C; z1 (2 pF) then settles
+* in ~20 ns at worst, and the pd bench reads the clamp error under 0.03 mV at every corner.
 * relb: rel inverted locally, so the core needs only one clamp line.
 XIRP relb rel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * inverter PMOS: 1 um drives the 4 clamp NMOS gates (~4 fF) in well under 1 ns

@@ -9,16 +9,16 @@
 *   z         output current node: I(into z) = +Gm*(V(p)-V(n))
 *   vbt       tail gate line (tail unit nfet_01v8 W=4 L=2 carries ~1.96 uA at mid code, tt)
 *   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
-* Parameter: nt = number of tail unit fingers (OTA1 9, OTA2 14 in copal_core)
+* Parameter: nt = number of tail unit fingers (OTA1 9, OTA2 15 in copal_core)
 *
 * Figures (schematic, whole filter, mid code, from the headroom record
 * docs/headroom.md, `make headroom`):
-*   tt: tails 17.65 / 27.39 uA (OTA1 / OTA2, ratio 1.552 against 14/9 = 1.556);
-*     pair gm 204 / 314 uS a device, gm/Id 23.6 (weak inversion)
-*   pair gm ss_hot 175 / 269 uS, ff_cold 245 / 373 uS (weak-inversion gm/Id ~ 1/T)
-*   every device at least 30 mV out of triode (Vds - Vdsat) at the trough and
+*   tt: tails 17.65 / 29.34 uA (OTA1 / OTA2, ratio 1.662 against 15/9 = 1.667);
+*     pair gm 204 / 335 uS a device, gm/Id 23.6 (weak inversion)
+*   pair gm ss_hot 175 / 288 uS, ff_cold 245 / 398 uS (weak-inversion gm/Id ~ 1/T)
+*   every device at least 27 mV out of triode (Vds - Vdsat) at the trough and
 *   crest of the 200 mVpp swing at every corner and crossing; least at ss_cold
-*   (OTA2 tail, trough)
+*   (OTA2 tail, trough: 27.9 mV)
 * The first cut's block decks (an 80 x 0.42 um pair, 2 x 2 um tail units) are
 * not repeated for this pair; the whole-filter benches judge it.
 * Bias chain inside the block (off with vbt at vss): one tail unit (XB1) feeds
@@ -39,7 +39,7 @@ XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 p
 * cascodes: hide the pair's ~35 fF drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
 XC1 g vc a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XC2 z vc a2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-* PMOS lvt mirror: Vov ~0.25 V (strong inversion); L 0.65 balances Rout (Gm*Rout 123) against the mirror pole (>= 319 MHz at code 8, all corners)
+* PMOS lvt mirror: Vov ~0.25 V (strong inversion); L 0.65 balances Rout against the mirror pole (first cut's block deck: Gm*Rout 123, pole >= 319 MHz at code 8)
 XM3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.65 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XM4 z g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.65 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size, adds < 1 fF to the mirror node

@@ -10,7 +10,7 @@ set ylabel "f0 (MHz)"
 set xrange [-0.5:15.5]
 set xtics 1
 set key top left
-set title "COPAL f0 against code, tt (schematic, benches/trim.sh + tools/trim.tcl)"
+set title "COPAL f0 against code, tt (extracted core, benches/trim.sh + tools/trim.tcl)"
 f(x) = a + b*x
 set fit quiet
 set fit logfile "/dev/null"

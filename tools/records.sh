@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
-# records.sh -- COPAL's records outside CI, on the schematic, through `signoff sim`
-# on records/records.toml (signoff/copal.toml plus the crossings and the headroom bench).
+# records.sh -- COPAL's records outside CI, through `signoff sim` on records/records.toml
+# (signoff/copal.toml plus the crossings and the headroom bench).
 #   tools/records.sh headroom    Vds - Vdsat of the signal path at trough and crest at the
-#                                five corners and the eight crossings -> docs/headroom.md
-#   tools/records.sh crossings   every bench once at each crossing -> docs/crossings.md
+#                                five corners and the eight crossings, on the schematic
+#                                (device names need it) -> docs/headroom.md
+#   tools/records.sh crossings   every bench once at each crossing, on the extracted core
+#                                (build/layout/copal_core.gds, `make layout`) and the bias
+#                                schematic, as CI simulates them -> docs/crossings.md
 # Each corner runs in its own copy of the sources under build/records/MODE/CORNER (one run
 # folder a worker), four at a time. A bench that gives no figure stops the record with a
 # non-zero exit after the file is written; a row missed at a crossing is recorded, not an error.
@@ -18,6 +21,9 @@ case "$mode" in
   *) echo "usage: tools/records.sh headroom|crossings" >&2; exit 2 ;;
 esac
 command -v signoff >/dev/null || { echo "error: the tool 'signoff' is not on PATH" >&2; exit 1; }
+if [ "$mode" = crossings ] && [ ! -s build/layout/copal_core.gds ]; then
+  echo "error: no build/layout/copal_core.gds: run 'make layout' first" >&2; exit 1
+fi
 top=build/records/$mode
 rm -rf "$top"; mkdir -p "$top"
 
@@ -26,6 +32,7 @@ run_corner() {
   local c=$1 d=$top/$1
   mkdir -p "$d"
   cp -r Makefile benches cells signoff records tools "$d"/
+  if [ -s build/layout/copal_core.gds ]; then mkdir -p "$d/build/layout"; cp build/layout/copal_core.gds "$d/build/layout/"; fi
   (
     cd "$d"
     if [ "$mode" = headroom ]; then
@@ -52,14 +59,14 @@ bad=0
     echo
     echo "Made by \`make headroom\` (tools/records.sh headroom): benches/headroom.sp through"
     echo "\`signoff sim records/records.toml headroom --corner C --schematic\` at the five corners"
-    echo "and the eight crossings of records/records.toml. Schematic with estimated wire loads,"
-    echo "mid code (8). The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two"
+    echo "and the eight crossings of records/records.toml. Schematic (device names need it; the"
+    echo "operating point does not depend on wiring capacitance), mid code (8). The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two"
     echo "operating points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest). Margin ="
     echo "|Vds| - |Vdsat| (mV) of every device of the signal path: both OTAs' tails, pairs,"
     echo "cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A"
     echo "record, not a row: nothing gates on it."
     echo
-    echo "| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (14/9 = 1.556) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |"
+    echo "| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (15/9 = 1.667) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |"
     echo "|---|---|---|---|---|---|---|"
     for c in $list; do
       f=$top/$c/headroom_run.log
@@ -82,14 +89,17 @@ bad=0
       echo "- $c: $(awk '$1=="hr" && $3!="in1" {printf "%.1f %s %s\n", $4, $2, $3}' "$f" | sort -g | head -5 | sed 's/\.msky130[a-z0-9_]*//' | paste -sd ';' | sed 's/;/; /g')"
     done
   else
-    echo "# COPAL at the crossings (schematic)"
+    echo "# COPAL at the crossings (extracted core)"
     echo
     echo "Made by \`make crossings\` (tools/records.sh crossings): every bench once, through"
     echo "\`signoff sim records/records.toml BENCH --corner C\` (thd also at codes 0 and 15), at the"
     echo "crossings of the specification's ranges that its five corners leave out (records/records.toml;"
-    echo "res and cap move together on sky130). Schematic with estimated wire loads; no mismatch."
-    echo "Each row line is signoff's own verdict on that figure at that crossing; the power row"
-    echo "holds at tt only and is not run here. Misses are listed as they came."
+    echo "res and cap move together on sky130). copal_core is Magic's extraction of the drawn core,"
+    echo "copal_bias its schematic, as in CI (signoff's row lines say \"on the schematic\" because the"
+    echo "bias block is one); no mismatch. Each row line is signoff's own verdict on that figure at"
+    echo "that crossing; the power row holds at tt only and is not run here. f0_top_slow is the"
+    echo "specification's stretch row, asked of ss_hot alone; signoff sim prints it at every corner it"
+    echo "runs. Misses are listed as they came."
     for c in $list; do
       echo
       echo "## $c"

@@ -8,9 +8,13 @@ capacitor node, then a closed-loop unity-gain buffer) and two grounded MIM
 capacitors, biased by a cascode mirror from an outside reference current, tuned
 by a 4-bit binary current DAC on both gm, and shut off by a power-down pin.
 
-The whole filter is built as transistors (hand-written SPICE on the kit's
-sky130_fd_pr devices, with junction areas and estimated wire loads). The core's
-layout and the Verilog-A model are not built yet (signoff/pending).
+The whole filter is built as transistors: hand-written SPICE on the kit's
+sky130_fd_pr devices with junction areas, and the core (both VDBAs, their
+power-down clamps and the two capacitors) drawn in Magic over the kit's device
+generators (layout/), DRC-clean in KLayout's and Magic's decks and LVS-matched.
+Every row is simulated with Magic's extraction of that drawn core inside the whole
+filter; the bias block is still a schematic with estimated wire loads. The
+Verilog-A model is not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -20,11 +24,10 @@ layout and the Verilog-A model are not built yet (signoff/pending).
                 === C1 = 2 pF                        === C2 = 1 pF
                  |                                    |
  in1 -->[p OTA1 z]--z1--[BUF1 w1|fb1]--w1-->[p OTA2 z]--z2--[DRV out|fb2]--> out --| 1 pF
-        [n    cs ]                           [n       ]   |
-          ^    |                               ^          |
-          |   === CT = 1 pF                    |          |
+        [n       ]                           [n       ]   |
+          ^                                    ^          |
           +------------------------------------+----------+    both n inputs on z2
- iref ------>[ copal_bias: cascode mirror, 4-bit binary DAC ]--vbt--> OTA tails (8 : 18 units)
+ iref ------>[ copal_bias: cascode mirror, 4-bit binary DAC ]--vbt--> OTA tails (9 : 15 units)
  code3..0 -->[                                              ]--vbb--> buffer tails
  pd -------->[ pd buffers, clamp-release delay              ]--pdb, rel--> core switches
 ```
@@ -34,70 +37,113 @@ layout and the Verilog-A model are not built yet (signoff/pending).
 
 | Cell (cells/) | What it is |
 |---|---|
-| copal_ota | lvt NMOS pair in weak inversion, tracking NMOS cascodes, lvt PMOS mirror load in strong inversion, standard-Vt tail of nt unit fingers on vbt |
-| copal_buf | BUF1: single-stage unity-gain buffer z1 -> w1, 100 uA, 55 fF local compensation |
+| copal_ota | lvt NMOS pair in weak inversion (30 x 0.15 um), tracking NMOS cascodes, lvt PMOS mirror load in strong inversion, standard-Vt tail of nt unit fingers (W 4 L 2) on vbt |
+| copal_buf | BUF1: single-stage unity-gain buffer z1 -> w1, 100 uA, standard-Vt L 0.2 mirror, 55 fF local compensation |
 | copal_drv | DRV: the same topology for the 1 pF load, 340 uA, compensated by its load |
-| copal_caps | C1 = 4, C2 = 2 and CT = 2 units of cap_mim_m3_1 (0.5 pF each) |
-| copal_core | both OTAs, BUF1, DRV, the capacitors, the power-down transmission gates; w1/fb1 and out/fb2 as separate ports |
-| copal_bias | low-voltage cascode NMOS diode on iref, DAC tail line Iu (11 + code), buffer line vbb, pd buffers, clamp-release delay rel |
+| copal_caps | C1 = 4 and C2 = 2 units of cap_mim_m3_1 (0.5 pF each) |
+| copal_core | both OTAs, BUF1, DRV, the capacitors, the lvt power-down transmission gates; w1/fb1 and out/fb2 as separate ports |
+| copal_bias | low-voltage cascode NMOS diode on iref, DAC tail line Iu (11 + code), self-cascoded buffer line vbb, pd buffers, clamp-release delay rel |
 | copal | the macro: copal_bias + copal_core, fb1 = w1, fb2 = out |
+
+| Layout (layout/) | What it draws |
+|---|---|
+| copal_core.tcl | the core, 257 x 86 um: places the four blocks below and wires them with explicit metal2 tracks and metal3 risers; writes build/layout/copal_core.gds (`make layout`) |
+| copal_ota.tcl | both OTAs in one cell, 48.4 x 31 um: each pair ABBA common-centroid with end dummies in its own guard ring, the 9 + 15 tail units interleaved in one array on vbt |
+| copal_buf.tcl | BUF1, DRV (pairs ABBA common-centroid, end dummies, guard rings) and the clamps |
+| copal_caps.tcl | C1 and C2 in a 3 x 2 common-centroid array (C1 C2 C1 / C1 C2 C1) inside a ring of 14 dummy units |
+
+![the drawn core](docs/layout.png)
 
 ## Results
 
-All figures are from the schematic (transistors, estimated wire loads; no
-layout is extracted yet). "signoff run" is the whole sign-off run of `make check`
-(five corners, 30 fixed-seed mismatch samples at tt); the tt column is the same
-run's typical corner. Each figure's bench is in benches/.
+Figures from the whole sign-off run (`signoff run signoff/copal.toml` of `make
+check`: five corners, 30 fixed-seed mismatch samples at tt, each run on Magic's
+extraction of the drawn copal_core with the bias schematic). signoff's own table
+labels these "met on the schematic", since copal_bias is not drawn; each run's
+cells.spice reads "copal_core, extracted by Magic". The schematic column is the
+last whole run before the layout (9 : 14 tails, estimated wire loads in place of
+the drawing, otherwise the same circuits). Each row's bench is in benches/.
 
-| Row (limit) | Bench | tt | Worst over the five corners | State |
-|---|---|---|---|---|
-| f0 after trim (19..21 MHz) | trim | 20.50 MHz, code 6 | 19.89 MHz (ss_cold, code 5); codes 1 (ff_cold) .. 11 (ss_hot) | met |
-| Q before trim, mid code (0.601..0.813) | ac | 0.706 | 0.676 (ss_hot) .. 0.744 (ff_cold) | met |
-| Q, 30 mismatch samples (0.601..0.813) | ac | 0.680 .. 0.720 | (tt only) | met |
-| THD, 2 MHz, 200 mVpp (<= -40 dBc) | thd | -44.3 dBc | -39.7 dBc (ss_cold) | missed at ss_cold (pending) |
-| Output noise, 1 kHz-20 MHz (<= 400 uVrms) | noise | 80 uVrms | 97 uVrms (ss_hot) | met |
-| Supply power, mid code, iref excluded (<= 1.6 mW) | power | 0.90 mW | (tt only) | met |
-| Power-down current (<= 1 uA) | pd | 0.4 nA | 36 nA (ff_hot) | met |
-| Enable to 2 mV (<= 1 us) | enable | 0.17 us | 0.19 us (ss_hot) | met |
-| 2 MHz tone gain (-1..+1 dB) | func | -0.35 dB | -0.42 dB (ss_cold) | met |
-| 200 MHz tone rejection (>= 26 dB) | func | 38.8 dB | 35.4 dB (ff_cold) | met |
-| Buffer phase margin (>= 60 deg) | stb | 71.5 deg | 69.9 deg (ff_cold) | met |
-| f0 at top code, ss_hot (stretch, >= 35 MHz) | trim | 29.4 MHz | 23.0 MHz (ss_hot) | missed (stretch, gates nothing) |
-| Model f0 against transistors (<= 3 %) | model | - | - | not built (pending) |
+| Row (limit) | Bench | Extracted core, tt | Extracted core, worst of five corners | Schematic, worst | State |
+|---|---|---|---|---|---|
+| f0 after trim (19..21 MHz) | trim | 19.78 MHz, code 7 | 19.71 (ss_cold) .. 20.32 (ss_hot); codes 2 (ff_cold) .. 14 (ss_hot) | 19.61 .. 20.53 | met |
+| f0 after trim, 30 mismatch samples (19..21 MHz; project row) | trim | 19.46 .. 20.46 | (tt only) | 19.47 .. 20.52 | met |
+| Q before trim, mid code (0.601..0.813) | ac | 0.710 | 0.691 (ss_hot) .. 0.734 (ff_cold) | 0.693 .. 0.733 | met |
+| Q, 30 mismatch samples (0.601..0.813) | ac | 0.690 .. 0.731 | (tt only) | 0.693 .. 0.729 | met |
+| THD, 2 MHz, 200 mVpp, mid code (<= -40 dBc) | thd | -55.8 dBc | -51.6 (ss_cold) | -53.0 | met |
+| THD at codes 0 and 15 (<= -40 dBc; project row) | thd | -52.0 (code 0) | -45.2 (ss_hot, code 0) | -47.9 | met |
+| Output noise, 1 kHz-20 MHz (<= 400 uVrms) | noise | 82 uVrms | 101 (ss_hot) | 101 | met |
+| Supply power, mid code, iref excluded (<= 1.6 mW) | power | 0.95 mW | (tt only) | 0.95 | met |
+| Power-down current (<= 1 uA) | pd | 0.012 uA | 0.047 (ff_hot) | 0.044 | met |
+| Enable to 2 mV (<= 1 us) | enable | 0.31 us | 0.35 (ss_cold) | 0.35 | met |
+| 2 MHz tone gain (-1..+1 dB) | func | -0.42 dB | -0.50 (ss_cold) | -0.47 | met |
+| 200 MHz tone rejection (>= 26 dB) | func | 39.7 dB | 36.5 (ff_cold) | 36.4 | met |
+| Buffer phase margin (>= 60 deg) | stb | 70.7 deg | 69.9 (ff_cold) | 69.9 | met |
+| BUF1's own loop crossing (>= 100 MHz; project row) | stb | 597 MHz | 501 (ss_hot) | 612 | met |
+| f0 at top code, ss_hot (stretch, >= 35 MHz) | trim | 27.3 MHz | 21.0 (ss_hot) | 22.1 | missed (stretch, gates nothing) |
+| Model f0 against transistors (<= 3 %) | model | - | - | - | not built (pending) |
 
-Other figures at tt, same run: f0 at mid code 22.56 MHz, DC gain -0.32 dB, iref
-pin 0.64 V (0.70 V at ss_cold), least OTA and buffer tail Vds 0.29 V in ac
-(0.12 V in thd at ss_cold), trim range 13.98 .. 29.38 MHz.
+The drawn core alone (`signoff run signoff/core.toml`): zero DRC errors (KLayout,
+Magic), LVS match, C-only extraction, 22,102 um2; core_function (the 2 MHz tone
+through the whole filter on the extracted core) -0.42 .. -0.50 dB over the five
+corners: SIGNOFF PASS.
+
+Other figures of the same run, extracted core: f0 at mid code 20.75 MHz at tt
+(15.95 ss_hot .. 27.68 ff_cold); trim range 12.68 .. 27.29 MHz at tt (2.15x);
+DC gain -0.36 dB; output DC offset from in1 -3.1 mV at tt, -10.0 mV at ss_cold,
++5.5 mV at ff_hot, and over the 30 mismatch samples of the schematic run -3.7 mV
+mean, 5.4 mV sigma, -15.6 .. +6.5 mV (a zero-IF receiver takes it to its ADC);
+iref pin 0.64 V (0.70 V at ss_cold); clamp error at the end of a 2 us power-down
+slot under 0.03 mV at every corner.
+
+Q moves with the code: at tt 0.683 (code 0), 0.710 (code 8), 0.731 (code 15);
+0.704 .. 0.757 at ff_cold, 0.666 .. 0.710 at ss_hot (the trim sweeps of the same
+run, extracted). The 9 : 15 tail ratio centres a rise of the measured Q that comes
+from node parasitics and buffer lag: equal tails gave Q 0.946 in the first cut, and
+the drawing's wiring moved it again. Q at the picked code (q_trimmed) 0.698 ..
+0.720. The trimmed codes run from 2 (ff_cold) to 14 (ss_hot): two codes of room at
+the bottom and 1.3 at the top (code 15 gives 21.0 MHz at ss_hot).
 
 ![out/in1 at mid code, tt](docs/response.png)
 ![f0 against code, tt](docs/trim.png)
 
 Both plots are generated by `make` (tools/plot_response.gp, tools/plot_trim.gp)
-from the ac and trim runs at tt, schematic.
+from the ac and trim runs at tt, extracted core; docs/layout.png by
+tools/layout_png.py from the GDS that `make layout` writes.
 
 ## What sets the design apart
 
-- The OTA input pairs run in weak inversion (gm/Id about 25, inversion
-  coefficient about 0.15), so gm is proportional to the tail current and f0 is
-  linear in the DAC code: a plain binary DAC with the tail line at
-  Iu (11 + code) gives near-uniform steps (1.13 MHz at the bottom, 0.94 MHz at
-  the top at tt) and a range of 2.1x.
-- Q is set by ratios: C2 / C1 (units of one capacitor) and the tails of the two
-  OTAs drawn as 8 : 18 unit fingers on one DAC line, so Q does not move with
-  the code; that ratio centres the measured Q against the node parasitics.
+- The OTA input pairs run in weak inversion (gm/Id about 24 at tt), so gm is
+  proportional to the tail current and f0 is nearly linear in the DAC code: a
+  plain binary DAC with the tail line at Iu (11 + code) gives near-uniform steps
+  and a range of 2.15x (extracted, tt).
+- Q is set by ratios: C2 / C1 (units of one capacitor, common-centroid) and the
+  tails of the two OTAs drawn as 9 : 15 interleaved unit fingers on one DAC
+  line; that ratio centres the measured Q against the node parasitics. Q still
+  moves a little with the code (above).
+- Nothing hangs on the OTAs' common sources: OTA1's inputs both carry the
+  signal, so a capacitor there (the first cut's CT) modulated the tail and made
+  HD2; the in1 feedthrough it cured is instead kept down by a short pair
+  (L 0.15, a seventh of the gate area).
 - Power-down parks z1, z2, w1 and out at in1 through transmission gates that
   open only after the bias is up, so wake-up is a small-signal settle.
 
 ## The two commands
 
-    make          the main job: the whole filter at typical (ac, trim and func
-                  through `signoff sim`) and the two plots in docs/
-    make check    CI: the trim measurement's tests, then `signoff run` whole on each
-                  configuration in signoff/, then the pending list
+    make          the main job: the drawn core (`make layout`), then the whole filter
+                  at typical on it (ac, trim and func through `signoff sim`), the
+                  two plots and the layout picture in docs/
+    make check    CI: the drawn core, the trim measurement's tests, then `signoff
+                  run` whole on each configuration in signoff/, then the pending list
 
 `make test` runs the tcltest suite alone; `make bench B=NAME C=CORNER` runs one
-bench at one corner. `.ci/run` installs what the checks need and calls
-`make check`. Without PDK_ROOT (holding sky130A) or with a tool missing, make
+bench at one corner; `make layout` draws the core into build/layout/ (never
+committed). Outside CI: `make headroom` (docs/headroom.md: Vds - Vdsat of every
+signal-path device at the trough and crest of the swing, five corners and eight
+crossings, schematic) and `make crossings` (docs/crossings.md: every bench at the
+crossings of the specification's ranges, extracted core). `.ci/run` installs what
+the checks need and calls `make check`. Without PDK_ROOT (holding sky130A) or with
+a tool missing (ngspice, signoff, tclsh, gnuplot, magic, netgen, klayout), make
 stops with a clear message and a non-zero exit.
 
 ## Sign-off
@@ -105,18 +151,23 @@ stops with a clear message and a non-zero exit.
 The project needs `signoff`, the installed sign-off command (`signoff help`):
 `signoff run signoff/copal.toml` runs every bench at the five corners of
 signoff/copal.limits.toml, the locked copy of the specification's limits, plus
-the mismatch run and the planted fault, and holds each figure to its row. Only
-a last line of SIGNOFF PASS is signed off. Until every row is met and every
-part built, the run ends SIGNOFF OPEN, and signoff/pending lists what is open,
-each row with its figure and reason.
+the mismatch run and the planted circuit fault, and holds each figure to its row;
+`signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction, the
+row core_function at every corner) and its planted layout fault. Only a last line
+of SIGNOFF PASS is signed off: core.toml ends SIGNOFF PASS, copal.toml SIGNOFF
+OPEN until the model is built; signoff/pending lists what is open, each row with
+its figure and reason.
 
 ## Files
 
-- cells/: the circuits, one block a file. benches/: the ngspice decks and the
-  trim command bench. tools/trim.tcl: the trim measurement (product code),
-  tested by tests/trim.test on cases in tests/cases/ (written here by
-  tests/cases/make_cases.tcl).
-- tests/faults/: planted faults, each a patch that the sign-off applies to a copy.
-- docs/review.md: the design-review findings and the test or run that covers
-  each. docs/failures.md: design failures met, with cause and fix.
-  doc/design_review.rst: cases from a second reading of the plan.
+- cells/: the circuits, one block a file. layout/: the drawn core, one block a
+  file. benches/: the ngspice decks and the trim command bench. tools/trim.tcl:
+  the trim measurement (product code), tested by tests/trim.test on cases in
+  tests/cases/ (written here by tests/cases/make_cases.tcl).
+- tests/faults/: planted faults, each a patch that the sign-off applies to a copy:
+  the OTA mirror's diode on the output side (schematic and layout; function_tt)
+  and one of C2's units drawn on z1 (layout; lvs).
+- records/records.toml and tools/records.sh: the crossings and the headroom
+  record (generated docs/crossings.md, docs/headroom.md).
+- docs/review.md: every design-review finding and the test or run that covers
+  it. docs/failures.md: design failures met, with cause and fix.

@@ -149,6 +149,40 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   single-unit cascode-bias device, carries 12 % less than a tail finger (same
   binning), which only shifts the cascode bias.
 
+## The trim crowded the top code once the core was drawn
+- Seen: signoff run, extracted core, 9 : 14 tails: f0 at mid code fell from 21.66 to
+  20.24 MHz at tt (the drawing's wiring and the capacitor array's fringe), and ss_hot
+  trimmed to code 14 with ff_cold at 2; Q 0.710 .. 0.754 (ff_cold).
+- Fix: OTA2's tail 14 -> 15 units (the array's centre dummy became an OTA2 unit, so
+  both sets keep their x centroid on the centre line): Q 0.691 .. 0.734 and trimmed
+  codes 2 .. 14, with two codes of room at the bottom and 1.3 at the top (ss_hot
+  needs 13.35 by interpolation; code 14 is the nearer).
+
+## The first circuit fault went uncaught on the drawn core
+- Seen: signoff run after copal_core got its layout key: "no item of spec:function_tt
+  went from pass to fail" for ota_mirror_diode_on_output.
+- Cause: the patch changed cells/copal_ota.spice only; every row now simulates the
+  extraction of the layout, which the patch did not touch.
+- Fix: the patch moves the mirror's diode in the schematic and in layout/copal_ota.tcl
+  alike (LVS still matches), and its [[fault]] rebuilds the core (build = "make
+  layout"): pass_db -14.2 dB at tt on the patched copy.
+
+## Layout: what the drawing met
+- LVS refused the schematic: copal_core's estimated wire loads are ideal capacitors,
+  which can't be drawn; they went with the layout key.
+- copal_core.tcl's own `port` procedure hid Magic's `port make` inside its namespace
+  ("wrong # args"); renamed portlabel.
+- OTAs: a via1 pad on a narrower metal1 stripe left notches (met1.2); one metal1
+  block over the tail array's end dummies was wider than 3 um and took the wide-metal
+  spacing (met1.3a). Fixed by widening stripes under pads and narrow joins.
+- Buffers: the vdd strap's metal1 reached 0.13 um past the mirror's gate strap and
+  shorted x to vdd (LVS); the generator's ring with viagr and viagt/viagb overlapped
+  contacts at its corners (ct.2, mcon.2); pair dummies with the gate on vss and both
+  diffusions on tail stayed in the netlist (LVS: 3 devices against 2) until their
+  gates went to tail too; `::box` failed inside a namespace (Magic's is magic::box).
+- Capacitors: 0.8 um z1 and z2 lanes 0.4 um apart coupled 12.5 fF; 0.4 um lanes 1.4 um
+  apart give 6.9 fF (0.7 % of C2, extraction).
+
 ## headroom.sp: ngspice's control language
 - Seen: `@m.x1.xcore.$dev[vds]` read [vds] as an index into the variable dev; vectors
   made before an `op` were gone after it (a new plot); `if '$side' eq 'trough'` never held.

@@ -3,41 +3,41 @@
 
 Made by `make headroom` (tools/records.sh headroom): benches/headroom.sp through
 `signoff sim records/records.toml headroom --corner C --schematic` at the five corners
-and the eight crossings of records/records.toml. Schematic with estimated wire loads,
-mid code (8). The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two
+and the eight crossings of records/records.toml. Schematic (device names need it; the
+operating point does not depend on wiring capacitance), mid code (8). The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two
 operating points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest). Margin =
 |Vds| - |Vdsat| (mV) of every device of the signal path: both OTAs' tails, pairs,
 cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A
 record, not a row: nothing gates on it.
 
-| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (14/9 = 1.556) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |
+| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (15/9 = 1.667) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |
 |---|---|---|---|---|---|---|
-| tt | 98.8 (xbuf1.xm5) | 157.0 (xota2.xm2) | 17.65 / 27.39 | 1.5519 | 99.9 / 340.4 | 0.170 |
-| ss_hot | 42.2 (xbuf1.xm5) | 156.9 (xota2.xm1) | 17.63 / 27.36 | 1.5519 | 99.1 / 338.0 | 0.175 |
-| ff_cold | 151.4 (xbuf1.xm5) | 156.6 (xota2.xm2) | 17.60 / 27.30 | 1.5510 | 100.9 / 343.3 | 0.165 |
-| ss_cold | 27.3 (xbuf1.xm5) | 96.9 (xbuf1.xm1) | 16.94 / 26.28 | 1.5515 | 98.1 / 333.8 | 0.152 |
-| ff_hot | 92.0 (xota2.xm2) | 68.1 (xota2.xm2) | 18.11 / 28.09 | 1.5512 | 101.1 / 344.5 | 0.188 |
-| x_ss_cold_caplo | 27.3 (xbuf1.xm5) | 96.9 (xbuf1.xm1) | 16.94 / 26.28 | 1.5515 | 98.1 / 333.8 | 0.152 |
-| x_ff_hot_1v7 | 85.3 (xbuf1.xm5) | 75.4 (xota2.xm2) | 17.84 / 27.67 | 1.5507 | 98.2 / 334.5 | 0.188 |
-| x_ff_cold_caphi | 151.4 (xbuf1.xm5) | 156.6 (xota2.xm2) | 17.60 / 27.30 | 1.5510 | 100.9 / 343.3 | 0.165 |
-| x_ss_hot_1v9_caplo | 124.7 (xbuf1.xm5) | 150.9 (xota2.xm2) | 17.92 / 27.84 | 1.5530 | 102.3 / 348.8 | 0.175 |
-| x_tt_1v7_cold | 47.7 (xbuf1.xm5) | 118.1 (xbuf1.xm1) | 17.10 / 26.53 | 1.5512 | 97.6 / 332.2 | 0.158 |
-| x_tt_1v7_hot | 63.7 (xbuf1.xm5) | 115.9 (xota2.xm2) | 17.74 / 27.52 | 1.5514 | 98.6 / 336.3 | 0.181 |
-| x_tt_1v9_cold | 130.3 (xbuf1.xm5) | 196.6 (xota2.xm2) | 17.46 / 27.10 | 1.5522 | 101.6 / 345.7 | 0.158 |
-| x_tt_1v9_hot | 132.3 (xota2.xm2) | 108.7 (xota2.xm2) | 18.01 / 27.96 | 1.5522 | 101.7 / 346.6 | 0.182 |
+| tt | 98.9 (xbuf1.xm5) | 154.1 (xota2.xm2) | 17.65 / 29.34 | 1.6621 | 99.9 / 340.4 | 0.170 |
+| ss_hot | 42.3 (xbuf1.xm5) | 153.2 (xota2.xm1) | 17.63 / 29.31 | 1.6620 | 99.1 / 338.0 | 0.175 |
+| ff_cold | 151.5 (xbuf1.xm5) | 154.0 (xota2.xm2) | 17.60 / 29.24 | 1.6610 | 100.9 / 343.3 | 0.165 |
+| ss_cold | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 16.94 / 28.14 | 1.6615 | 98.1 / 333.8 | 0.152 |
+| ff_hot | 88.7 (xota2.xm2) | 64.8 (xota2.xm2) | 18.11 / 30.09 | 1.6613 | 101.1 / 344.5 | 0.188 |
+| x_ss_cold_caplo | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 16.94 / 28.14 | 1.6615 | 98.1 / 333.8 | 0.152 |
+| x_ff_hot_1v7 | 85.4 (xbuf1.xm5) | 72.2 (xota2.xm2) | 17.84 / 29.63 | 1.6606 | 98.2 / 334.5 | 0.188 |
+| x_ff_cold_caphi | 151.5 (xbuf1.xm5) | 154.0 (xota2.xm2) | 17.60 / 29.24 | 1.6610 | 100.9 / 343.3 | 0.165 |
+| x_ss_hot_1v9_caplo | 124.8 (xbuf1.xm5) | 147.4 (xota2.xm2) | 17.92 / 29.81 | 1.6635 | 102.3 / 348.8 | 0.175 |
+| x_tt_1v7_cold | 47.8 (xbuf1.xm5) | 118.1 (xbuf1.xm1) | 17.10 / 28.41 | 1.6612 | 97.6 / 332.2 | 0.158 |
+| x_tt_1v7_hot | 63.8 (xbuf1.xm5) | 112.6 (xota2.xm2) | 17.74 / 29.47 | 1.6615 | 98.6 / 336.3 | 0.181 |
+| x_tt_1v9_cold | 130.4 (xbuf1.xm5) | 193.7 (xota2.xm1) | 17.46 / 29.03 | 1.6625 | 101.6 / 345.7 | 0.158 |
+| x_tt_1v9_hot | 129.0 (xota2.xm2) | 105.4 (xota2.xm2) | 18.01 / 29.95 | 1.6624 | 101.7 / 346.6 | 0.182 |
 
 The five least margins at each corner (mV, side, device):
 
-- tt: 98.8 trough xbuf1.xm5; 112.5 trough xdrv.xm5; 137.9 trough xota2.xtail; 155.6 trough xota1.xtail; 157.0 crest xota2.xm2
-- ss_hot: 42.2 trough xbuf1.xm5; 56.5 trough xdrv.xm5; 80.4 trough xota2.xtail; 100.6 trough xota1.xtail; 156.9 crest xota2.xm1
-- ff_cold: 151.4 trough xbuf1.xm5; 156.6 crest xota2.xm2; 158.3 crest xota2.xm1; 163.5 trough xdrv.xm5; 172.0 crest xota1.xm2
-- ss_cold: 27.3 trough xbuf1.xm5; 30.0 trough xota2.xtail; 30.4 trough xdrv.xm5; 43.7 trough xota1.xtail; 96.9 crest xbuf1.xm1
-- ff_hot: 68.1 crest xota2.xm2; 73.5 crest xota2.xm1; 87.7 crest xota1.xm2; 92.0 trough xota2.xm2; 95.1 crest xota1.xm1
-- x_ss_cold_caplo: 27.3 trough xbuf1.xm5; 30.0 trough xota2.xtail; 30.4 trough xdrv.xm5; 43.7 trough xota1.xtail; 96.9 crest xbuf1.xm1
-- x_ff_hot_1v7: 75.4 crest xota2.xm2; 78.6 crest xota2.xm1; 85.3 trough xbuf1.xm5; 94.8 crest xota1.xm2; 100.0 crest xota1.xm1
-- x_ff_cold_caphi: 151.4 trough xbuf1.xm5; 156.6 crest xota2.xm2; 158.3 crest xota2.xm1; 163.5 trough xdrv.xm5; 172.0 crest xota1.xm2
-- x_ss_hot_1v9_caplo: 124.7 trough xbuf1.xm5; 142.6 trough xdrv.xm5; 150.9 crest xota2.xm2; 152.3 crest xota2.xm1; 168.2 trough xota2.xtail
-- x_tt_1v7_cold: 47.7 trough xbuf1.xm5; 53.4 trough xdrv.xm5; 65.9 trough xota2.xtail; 80.1 trough xota1.xtail; 118.1 crest xbuf1.xm1
-- x_tt_1v7_hot: 63.7 trough xbuf1.xm5; 81.4 trough xdrv.xm5; 115.9 crest xota2.xm2; 116.1 trough xota2.xtail; 117.0 crest xota2.xm1
-- x_tt_1v9_cold: 130.3 trough xbuf1.xm5; 139.5 trough xdrv.xm5; 154.2 trough xota2.xtail; 168.6 trough xota1.xtail; 196.6 crest xota2.xm1
-- x_tt_1v9_hot: 108.7 crest xota2.xm2; 112.1 crest xota2.xm1; 128.9 crest xota1.xm2; 132.3 trough xota2.xm2; 134.1 crest xota1.xm1
+- tt: 98.9 trough xbuf1.xm5; 112.5 trough xdrv.xm5; 135.1 trough xota2.xtail; 154.1 crest xota2.xm2; 154.4 crest xota2.xm1
+- ss_hot: 42.3 trough xbuf1.xm5; 56.5 trough xdrv.xm5; 77.2 trough xota2.xtail; 100.6 trough xota1.xtail; 153.2 crest xota2.xm1
+- ff_cold: 151.5 trough xbuf1.xm5; 154.0 crest xota2.xm2; 155.6 crest xota2.xm1; 163.5 trough xdrv.xm5; 172.0 crest xota1.xm2
+- ss_cold: 27.4 trough xbuf1.xm5; 27.9 trough xota2.xtail; 30.4 trough xdrv.xm5; 43.7 trough xota1.xtail; 96.8 crest xbuf1.xm1
+- ff_hot: 64.8 crest xota2.xm2; 69.9 crest xota2.xm1; 87.7 crest xota1.xm2; 88.7 trough xota2.xm2; 95.1 crest xota1.xm1
+- x_ss_cold_caplo: 27.4 trough xbuf1.xm5; 27.9 trough xota2.xtail; 30.4 trough xdrv.xm5; 43.7 trough xota1.xtail; 96.8 crest xbuf1.xm1
+- x_ff_hot_1v7: 72.2 crest xota2.xm2; 75.0 crest xota2.xm1; 85.4 trough xbuf1.xm5; 94.8 crest xota1.xm2; 97.0 trough xota2.xm2
+- x_ff_cold_caphi: 151.5 trough xbuf1.xm5; 154.0 crest xota2.xm2; 155.6 crest xota2.xm1; 163.5 trough xdrv.xm5; 172.0 crest xota1.xm2
+- x_ss_hot_1v9_caplo: 124.8 trough xbuf1.xm5; 142.6 trough xdrv.xm5; 147.4 crest xota2.xm2; 148.5 crest xota2.xm1; 164.9 trough xota2.xtail
+- x_tt_1v7_cold: 47.8 trough xbuf1.xm5; 53.4 trough xdrv.xm5; 63.6 trough xota2.xtail; 80.1 trough xota1.xtail; 118.1 crest xbuf1.xm1
+- x_tt_1v7_hot: 63.8 trough xbuf1.xm5; 81.4 trough xdrv.xm5; 112.6 crest xota2.xm2; 112.8 trough xota2.xtail; 113.4 crest xota2.xm1
+- x_tt_1v9_cold: 130.4 trough xbuf1.xm5; 139.5 trough xdrv.xm5; 151.9 trough xota2.xtail; 168.6 trough xota1.xtail; 193.7 crest xota2.xm1
+- x_tt_1v9_hot: 105.4 crest xota2.xm2; 108.4 crest xota2.xm1; 128.9 crest xota1.xm2; 129.0 trough xota2.xm2; 134.1 crest xota1.xm1

@@ -9,7 +9,41 @@ table is the project's. Figures name their run: "signoff run" is the whole
 fixed-seed mismatch run at tt), "schematic" or "extracted" says which netlist of
 copal_core it simulated (copal_bias is a schematic in both).
 
-FIGURES_TABLE
+## The plan's review
+
+| Finding | Test or run that covers it | State |
+|---|---|---|
+| O1 Buffer headroom at ss_cold | `make headroom` (docs/headroom.md): Vds - Vdsat of all 24 signal-path devices at trough and crest, five corners and eight crossings, schematic; thd at every corner | least margin 27.4 mV (BUF1's tail, ss_cold trough); thd -51.6 dBc worst at mid code (ss_cold), signoff run, extracted: met |
+| O2 Measured Q above the limit at typical | ac (q) at every corner; Q centred by the tail ratio, now 9 : 15 | q 0.710 at tt, 0.691 (ss_hot) .. 0.734 (ff_cold), signoff run, extracted: met |
+| O3 Q mismatch from the load mirrors | ac in the 30-sample fixed-seed mismatch run (q_mismatch) | 0.690 .. 0.731, signoff run, extracted: met |
+| O4 Buffer loops must be breakable in a drawn cell | stb on copal_bias + the drawn copal_core through its w1/fb1 and out/fb2 ports (labelled on metal at the core's top edge) | buffer_pm 70.7 deg at tt, 69.9 worst (ff_cold), signoff run, extracted: met |
+| O5 The model misses what sets f0 | the model bench (model_f0) at every corner | open: the model is not built (signoff/pending) |
+| L1 Driver lag moves f0 at the trim ends | trim at every corner prints the picked code and both end f0s | codes 7 (tt), 14 (ss_hot), 2 (ff_cold), 6 (ss_cold), 8 (ff_hot), none at a range end; f0_trimmed 19.71 .. 20.32 MHz, signoff run, extracted: met |
+| L2 Headroom of the buffer tails at low supply | as O1 (the buffer tails are the least margins at ss_cold, x_tt_1v7_cold) | as O1 |
+| L3 The reference pin starves at 1.7 V | ac prints iref_v at every corner; pd at every corner | iref pin 0.70 V at ss_cold, 0.64 V at tt; pd_current <= 0.047 uA (ff_hot), signoff run, extracted: met |
+| L4 Wake-up is a large-signal event | enable at every corner, from operation through a 2 us power-down slot (rel_ns, the clamp release after the edge) | settle 0.27 .. 0.35 us, rel 264 .. 338 ns after the edge, signoff run, extracted: met |
+| L5 A false -90 degree crossing | tests/trim.test: third-pole-1, feedthrough-1, feedthrough-2 beside biquad-1 | 23 of 23 tests pass (`make test`) |
+| B1 Q fails at typical before mismatch | as O2; ac prints f0 at mid code | f0 at mid code 20.75 MHz at tt (15.95 ss_hot .. 27.68 ff_cold), extracted: met |
+| B2 Buffer pair headroom | as O1: the pairs' crest margins | BUF1's pair 96.8 mV at the ss_cold crest (schematic): met |
+| B3 Model f0 ~13 % off | as O5 | open with the model |
+| B4 The trim range equals the corner spread | trim at every corner (as L1); `make crossings` (docs/crossings.md) | range 12.68 .. 27.29 MHz at tt (2.15x, extracted); every corner and crossing picks a code inside the range and meets f0_trimmed. Stretch row f0_top_slow 21.0 MHz at ss_hot against 35: out of reach with this DAC, as B4 predicts (printed, gates nothing) |
+
+## Review of the first cut
+
+| Finding | Test or run that covers it | State |
+|---|---|---|
+| R1 Buffer input range at ss_cold | thd with h2_db, h3_db at every corner and at codes 0 and 15 (row thd_codes); `make headroom` | standard-Vt mirrors at L 0.2, W 8 buffer tail units, W 4 OTA tail units (docs/failures.md); thd -51.6 dBc at ss_cold (HD2 -51.9, HD3 -64.5), thd_codes -45.2 dBc worst (ss_hot, code 0), signoff run, extracted: met |
+| R2 Clamps in power-down at ss_cold | pd and enable from operation through a 2 us slot, printing the clamp error | lvt clamp halves; clamp error at the slot's end under 0.03 mV at every corner; pd_current 0.047 uA worst, signoff run, extracted: met |
+| R3 Buffer currents 91.7 and 312.3 uA | `make headroom` prints each buffer's tail current | self-cascoded vbb diode: 99.9 and 340.4 uA at tt, 98.1 and 333.8 at ss_cold, schematic: fixed |
+| R4 Q over code, centred on parasitics | trim prints q_trimmed; the trim sweeps give Q at every code; q and q_mismatch on the extracted core | Q 0.683 (code 0) .. 0.731 (code 15) at tt, 0.704 .. 0.757 at ff_cold, extracted; re-centred after the drawing (9 : 14 -> 9 : 15); stated in the README: met |
+| R5 One trim does not hold over temperature | the model's records (`make records`), not built yet | open: written into signoff/pending (records) |
+| R6 CT modulates OTA1's tail: HD2 at low codes | thd_codes (codes 0 and 15) at every corner; rejection at every corner | CT removed; the feedthrough held by a 30 x 0.15 um pair instead: thd at tt code 0 -52.0 dBc (was -35.9), rejection 36.5 dB worst (ff_cold), signoff run, extracted: met |
+
+The planted faults: tests/faults/ota_mirror_diode_on_output.patch (the OTA
+mirror's diode on the output side, in the schematic and the drawn OTA, the core
+drawn again) is caught by function_tt in signoff/copal.toml (pass_db -14.2 dB at
+tt, signoff sim on the patched copy); tests/faults/caps_c2_unit_on_z1.patch (one
+of C2's units drawn on z1) is caught by lvs in signoff/core.toml.
 
 ## Second reading of the plan
 
