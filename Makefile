@@ -14,12 +14,10 @@ C ?= tt
 
 .PHONY: all env env-layout layout layout-png test check bench plot headroom crossings clean
 all: env layout
-	@$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
 	signoff sim signoff/copal.toml func --corner tt
-	$(MAKE) plot
-	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds docs/layout.png 1000
+	$(MAKE) plot layout-png
 
 # Stops with a clear message when the kit or a tool is missing.
 env:
@@ -42,10 +40,13 @@ layout: env-layout
 	@test -s build/layout/copal_core.gds || { tail -20 build/layout/magic.log; echo "error: magic wrote no build/layout/copal_core.gds" >&2; exit 1; }
 	@echo "wrote build/layout/copal_core.gds"
 
-# The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python module).
+# The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python
+# module) from the GDS that `make layout` wrote.
 PYTHON_EXE ?= python3
 export PYTHON_EXE
-layout-png: layout
+layout-png:
+	@test -s build/layout/copal_core.gds || { echo "error: no build/layout/copal_core.gds; run 'make layout' first" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds docs/layout.png 1000
 
 test:
@@ -76,7 +77,8 @@ bench: env
 	@test -n "$(B)" || { echo "error: give a bench, e.g. make bench B=ac C=tt" >&2; exit 1; }
 	signoff sim signoff/copal.toml $(B) --corner $(C)
 
-# Records outside CI, on the schematic: written to docs/headroom.md and docs/crossings.md.
+# Records outside CI: headroom on the schematic (docs/headroom.md), the crossings on
+# the extracted core (docs/crossings.md).
 headroom: env
 	tools/records.sh headroom
 crossings: env layout

@@ -6,11 +6,12 @@
 *        fb = inverting gate | vbb = buffer tail gate line | pdb = 1 enabled
 * Power-down (pdb = 0, vbb = vss): XM6 pulls the mirror gate to vdd, tail off;
 *   w floats (the core clamps it to in1).
-* Figures (schematic, whole filter, mid code; runs named):
-*   tail 99.9 uA at tt, 98.1 at ss_cold, 101.1 at ff_hot (make headroom)
-*   loop phase margin 70.0 deg at tt, least 69.3 over the corners (stb; the
-*   least is the biquad loop's crossing near f0); own crossing 733 MHz at tt
-*   pair at the 0.95 V crest at ss_cold: Vds - Vdsat 97 mV (make headroom)
+* Figures (whole filter, mid code; runs named):
+*   tail 99.9 uA at tt, 98.1 at ss_cold, 101.1 at ff_hot (make headroom, schematic)
+*   loop phase margin 70.7 deg at tt, least 69.9 over the corners (stb, signoff run,
+*   extracted core; the least is the biquad loop's crossing near f0); own crossing
+*   597 MHz at tt, 501 MHz at ss_hot
+*   pair at the 0.95 V crest at ss_cold: Vds - Vdsat 97 mV (make headroom, schematic)
 * Why the mirror is standard Vt at L 0.2: at L 0.3 (first cut) its |Vsg| (~1.3 V at
 *   1.7 V, -40 C) put x near 0.37 V and pushed XM1 out of saturation at the crest;
 *   lvt mirrors fixed that but leak from vdd into the clamped output in power-down
@@ -29,6 +30,6 @@ XM4 w x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.87 as=0.87 pd=6.87 p
 XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size so it adds little to the mirror node
 XM6 x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* local compensation on w: MIM 5 x 5.2 um, ~55 fF; holds the buffer's own loop crossing near 0.7 GHz (stb: 733 MHz at tt), below the mirror pole
+* local compensation on w: MIM 5 x 5.2 um, ~55 fF; holds the buffer's own loop crossing near 0.6 GHz (stb, extracted: 597 MHz at tt), below the mirror pole
 XC1 w vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5.2
 .ends copal_buf

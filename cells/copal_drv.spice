@@ -6,11 +6,12 @@
 *        fb = inverting gate | vbb = buffer tail gate line | pdb = 1 enabled
 * Power-down (pdb = 0, vbb = vss): XM6 pulls the mirror gate to vdd, tail off;
 *   out floats (the core clamps it to in1).
-* Figures (schematic, whole filter, mid code; runs named):
-*   tail 340.4 uA at tt, 333.8 at ss_cold, 344.5 at ff_hot (make headroom)
-*   loop phase margin 84.5 deg at tt (stb), own crossing 363 MHz
+* Figures (whole filter, mid code; runs named):
+*   tail 340.4 uA at tt, 333.8 at ss_cold, 344.5 at ff_hot (make headroom, schematic)
+*   loop phase margin 83.8 deg at tt, own crossing 353 MHz (stb, signoff run, extracted core)
 *   DC gain of the filter (DRV's closed-loop gain) -0.36 dB at tt (ac); output
-*   offset from in1 -3.1 mV at tt, -9.9 mV at ss_cold, +5.5 mV at ff_hot (ac)
+*   offset from in1 -3.1 mV at tt, -10.0 mV at ss_cold, +5.5 mV at ff_hot (ac,
+*   signoff run, extracted core)
 * Mirror length: L 0.2 was chosen over 0.15 / 0.25 / 0.3 by whole-filter runs:
 *   0.15 drops the filter's DC gain to -0.64 dB (short-channel gds), 0.25 and 0.3
 *   leave the pair 85 / 35 mV from triode at the ss_cold crest (THD -49.9 / -44.5 dBc
