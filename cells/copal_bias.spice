@@ -279,4 +279,15 @@ XRP1 xn r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.5
 * ^ series PMOS of the NOR, 2x width
 XRP2 rel pdx xn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ series PMOS of the NOR
+* Wire loads: ESTIMATES (this block is not drawn yet). Its four output lines run from
+* the bias block to the drawn core's left-edge ports; routes guessed at ~200 um,
+* ~0.1 fF/um. The core's own wiring comes from its extraction.
+Cw_vbt vbt vss 20f
+* estimate: vbt, to the core's vbt port (the OTA tails' gate line)
+Cw_vbb vbb vss 20f
+* estimate: vbb, to the core's vbb port (both buffer tails)
+Cw_pdb pdb vss 20f
+* estimate: pdb, to the core's pdb port
+Cw_rel rel vss 20f
+* estimate: rel, to the core's rel port (the clamps' release line)
 .ends copal_bias

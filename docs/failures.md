@@ -183,6 +183,13 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
 - Capacitors: 0.8 um z1 and z2 lanes 0.4 um apart coupled 12.5 fF; 0.4 um lanes 1.4 um
   apart give 6.9 fF (0.7 % of C2, extraction).
 
+## The bias block had no wire-load estimates
+- Seen: a reading of the change: README and signoff/copal.toml said copal_bias is a
+  schematic "with estimated wire loads", but it held none; the core's estimates on vbt
+  and vbb had stood for those routes, and they went when the core was drawn.
+- Fix: copal_bias carries estimates on its four output lines (vbt, vbb, pdb, rel,
+  20 fF each, ~200 um to the core's ports) until it is drawn.
+
 ## headroom.sp: ngspice's control language
 - Seen: `@m.x1.xcore.$dev[vds]` read [vds] as an index into the variable dev; vectors
   made before an `op` were gone after it (a new plot); `if '$side' eq 'trough'` never held.
