@@ -21,7 +21,7 @@ copal_core it simulated (copal_bias is a schematic in both).
 | L1 Driver lag moves f0 at the trim ends | trim at every corner prints the picked code and both end f0s | codes 7 (tt), 14 (ss_hot), 2 (ff_cold), 6 (ss_cold), 8 (ff_hot), none at a range end; f0_trimmed 19.71 .. 20.32 MHz, signoff run, extracted: met |
 | L2 Headroom of the buffer tails at low supply | as O1 (the buffer tails are the least margins at ss_cold, x_tt_1v7_cold) | as O1 |
 | L3 The reference pin starves at 1.7 V | ac prints iref_v at every corner; pd at every corner | iref pin 0.70 V at ss_cold, 0.64 V at tt; pd_current <= 0.047 uA (ff_hot), signoff run, extracted: met |
-| L4 Wake-up is a large-signal event | enable at every corner, from operation through a 2 us power-down slot (rel_ns, the clamp release after the edge) | settle 0.27 .. 0.35 us, rel 264 .. 338 ns after the edge, signoff run, extracted: met |
+| L4 Wake-up is a large-signal event | enable at every corner, from operation through a 2 us power-down slot (rel_ns, the clamp release after the edge) | settle 0.27 .. 0.35 us, rel 266 .. 340 ns after the edge, signoff run, extracted: met |
 | L5 A false -90 degree crossing | tests/trim.test: third-pole-1, feedthrough-1, feedthrough-2 beside biquad-1 | 23 of 23 tests pass (`make test`) |
 | B1 Q fails at typical before mismatch | as O2; ac prints f0 at mid code | f0 at mid code 20.75 MHz at tt (15.95 ss_hot .. 27.68 ff_cold), extracted: met |
 | B2 Buffer pair headroom | as O1: the pairs' crest margins | BUF1's pair 96.8 mV at the ss_cold crest (schematic): met |
