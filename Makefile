@@ -2,6 +2,7 @@
 #   make          the main job: the drawn core, then the whole filter at typical (ac,
 #                 trim, func through signoff sim, the core extracted) and the plots in docs/
 #   make layout   the drawn core: layout/copal_core.tcl in Magic -> build/layout/copal_core.gds
+#   make model    the Verilog-A model: model/*.va through OpenVAF -> build/model/*.osdi
 #   make test     the trim measurement's tcltest suite
 #   make check    CI: the layout, the tests, then `signoff run` whole on each configuration
 #                 in signoff/, then the pending list
@@ -12,7 +13,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 
-.PHONY: all env env-layout layout layout-png test check bench plot headroom crossings clean
+.PHONY: all env env-layout layout layout-png model test check bench plot headroom crossings clean
 all: env layout
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
@@ -39,6 +40,16 @@ layout: env-layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal_core.tcl > magic.log 2>&1 || { tail -20 build/layout/magic.log 2>/dev/null; echo "error: magic failed (build/layout/magic.log)" >&2; exit 1; }
 	@test -s build/layout/copal_core.gds || { tail -20 build/layout/magic.log; echo "error: magic wrote no build/layout/copal_core.gds" >&2; exit 1; }
 	@echo "wrote build/layout/copal_core.gds"
+
+# The behavioural model (model/copal_vdba.va, model/copal_bias.va), compiled for
+# ngspice's OSDI loader; signoff/copal.toml loads the results in every simulation.
+VA := $(wildcard model/*.va)
+model:
+	@command -v openvaf >/dev/null || { echo "error: the tool 'openvaf' is not on PATH (the model needs it)" >&2; exit 1; }
+	@test -n "$(VA)" || { echo "error: no Verilog-A source in model/" >&2; exit 1; }
+	rm -rf build/model && mkdir -p build/model
+	for f in $(VA); do openvaf "$$f" -o build/model/$$(basename "$$f" .va).osdi || exit 1; done
+	@echo "wrote build/model/ ($(notdir $(VA:.va=.osdi)))"
 
 # The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python
 # module) from the GDS that `make layout` wrote.

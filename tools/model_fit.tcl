@@ -1,0 +1,406 @@
+#!/usr/bin/env tclsh
+# model_fit.tcl -- COPAL's model fit and its comparison with the transistors (use case 4).
+#
+#   tclsh tools/model_fit.tcl fit BLOCKS VL1 VL2 > copal_params.spice
+#     BLOCKS: the model bench's block figures, lines "name = number" (benches/model_blocks.sh);
+#     VL1, VL2: each OTA's current into its held z node against Vd, lines "x vd x i"
+#     (ngspice wrdata). Writes the parameters as .param lines and .model cards for
+#     model/copal.spice, each with its value's source in a comment.
+#   tclsh tools/model_fit.tcl compare BLOCKS MODEL STEP_TR STEP_MODEL PARAMS
+#     BLOCKS and MODEL hold f0_tr_cN, q_tr_cN and f0_mod_cN, q_mod_cN (codes 0, 8, 15);
+#     STEP_*: the 200 mV step, lines "t out t in1". Prints "name = number": f0_err_pct and
+#     q_err_pct (the worst code), each code's f0, the step's figures and step_err_pct, and
+#     the fitted parameters (read back from PARAMS).
+# Any missing file, missing figure, garbled line or unphysical result: a message on
+# stderr and exit 1.
+#
+# The laws fitted (model/copal_vdba.va, model/copal_bias.va):
+#   tail line r(code) = (n0 + code) / (n0 + 8), n0 = 11 (the DAC as designed)
+#   X(code) = X8 * r^aX, through codes 0 and 15, for X = Gm, go, tau (each OTA)
+#   tau: one pole matching Gm's phase at fhi: tau = tan(-arg Gm(fhi)) / (2 pi fhi)
+#   Gm(T) = Gm(T0) (T/T0)^-xt, through T0 and T1 at code 8
+#   vl = Imax / gm0 from the Gm-against-Vd curve (Imax: half the swing between its ends,
+#        gm0: its slope at balance); vos: its balance point
+#   cz = Im Y_z(fhi) / (2 pi fhi) - C (the filter capacitor, measured from its bottom plate)
+#   buffer: a = Re A(flo), taub = tan(-arg A(fhi)) / (2 pi fhi), rout = Re Zout(flo)
+#     (DRV's gain is measured with the fixture's load taken off, which the model's rout
+#     then drives)
+
+namespace eval mfit {
+    variable n0 11.0
+    variable flo 1e5
+    variable fhi 2e7
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ---- input
+
+proc mfit::read_kv {path} {
+    if {![file readable $path]} { error "model_fit: '$path' is missing or unreadable" }
+    set fh [open $path r]; set text [read $fh]; close $fh
+    set d [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> k v]} {
+            error "model_fit: $path line $n: not 'name = number': '$line'"
+        }
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            error "model_fit: $path line $n: '$v' is not a number"
+        }
+        if {[dict exists $d $k]} { error "model_fit: $path line $n: '$k' given twice" }
+        dict set d $k $v
+    }
+    if {[dict size $d] == 0} { error "model_fit: $path holds no figures" }
+    return $d
+}
+
+proc mfit::get {d k} {
+    if {![dict exists $d $k]} { error "model_fit: figure '$k' is missing" }
+    return [dict get $d $k]
+}
+
+# Reads a wrdata file of two vectors ("x a x b" a line); returns {a b} pairs.
+proc mfit::read_pairs {path {min 10}} {
+    if {![file readable $path]} { error "model_fit: '$path' is missing or unreadable" }
+    set fh [open $path r]; set text [read $fh]; close $fh
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 4} { error "model_fit: $path line $n: expected 4 fields, got [llength $f]" }
+        foreach x $f {
+            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
+                error "model_fit: $path line $n: '$x' is not a number"
+            }
+        }
+        lappend out [list [lindex $f 1] [lindex $f 3]]
+    }
+    if {[llength $out] < $min} { error "model_fit: $path: too few points ([llength $out], need $min)" }
+    return $out
+}
+
+# ---- the laws
+
+# phase (radians) of re + j im
+proc mfit::arg {re im} { return [expr {atan2($im, $re)}] }
+
+# One pole matching a lag phase at f: tau = tan(-phase) / (2 pi f). A lead (phase > 0)
+# is not a pole: error.
+proc mfit::pole_tau {re im f what} {
+    variable pi
+    if {$re <= 0} { error "model_fit: $what: real part $re is not positive (wrong sign or no gain)" }
+    set ph [arg $re $im]
+    if {$ph > 0} { error "model_fit: $what: phase [expr {$ph * 180 / $pi}] deg leads; a pole cannot fit it" }
+    return [expr {tan(-$ph) / (2 * $pi * $f)}]
+}
+
+# X = X8 r^a through two codes: returns {X8 a}. Both values must be positive.
+proc mfit::code_law {c0 x0 c1 x1 what} {
+    variable n0
+    if {$x0 <= 0 || $x1 <= 0} { error "model_fit: $what: values $x0, $x1 must be positive" }
+    if {$c0 == $c1} { error "model_fit: $what: the two codes are equal" }
+    set r0 [expr {($n0 + $c0) / ($n0 + 8.0)}]
+    set r1 [expr {($n0 + $c1) / ($n0 + 8.0)}]
+    set a [expr {log($x1 / $x0) / log($r1 / $r0)}]
+    set x8 [expr {$x0 / pow($r0, $a)}]
+    return [list $x8 $a]
+}
+
+# The curve I(vd) of a pair with a mirror: returns {vl vos imax gm0 rms}, rms relative to
+# imax, for I = imax tanh((vd - vos) / vl). The curve must rise, cross zero once and
+# saturate at both ends.
+proc mfit::tanh_fit {pairs what} {
+    set pairs [lsort -real -index 0 $pairs]
+    set n [llength $pairs]
+    lassign [lindex $pairs 0] vmin imin
+    lassign [lindex $pairs end] vmax imax
+    if {$imax <= 0 || $imin >= 0} {
+        error "model_fit: $what: the current does not go from negative to positive with Vd (sign or wiring)"
+    }
+    set ihalf [expr {($imax - $imin) / 2.0}]
+    # the balance point: the one zero crossing, interpolated
+    set vos ""
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lindex $pairs $i] va ia
+        lassign [lindex $pairs [expr {$i + 1}]] vb ib
+        if {$ia <= 0 && $ib > 0} {
+            if {$vos ne ""} { error "model_fit: $what: the current crosses zero more than once" }
+            set vos [expr {$va + ($vb - $va) * (-$ia) / ($ib - $ia)}]
+        }
+    }
+    if {$vos eq ""} { error "model_fit: $what: no zero crossing" }
+    # slope at balance: least squares over |vd - vos| <= 10 mV
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set m 0
+    foreach p $pairs {
+        lassign $p v i
+        set x [expr {$v - $vos}]
+        if {abs($x) <= 0.010} {
+            set sx [expr {$sx + $x}]; set sy [expr {$sy + $i}]
+            set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $i}]
+            incr m
+        }
+    }
+    if {$m < 3} { error "model_fit: $what: fewer than 3 points within 10 mV of balance" }
+    set gm0 [expr {($m * $sxy - $sx * $sy) / ($m * $sxx - $sx * $sx)}]
+    if {$gm0 <= 0} { error "model_fit: $what: slope at balance $gm0 is not positive" }
+    set vl [expr {$ihalf / $gm0}]
+    # the curve must saturate: its ends beyond 2.5 vl from balance
+    if {$vmax - $vos < 2.5 * $vl || $vos - $vmin < 2.5 * $vl} {
+        error "model_fit: $what: the sweep ([format %.3f $vmin] .. [format %.3f $vmax] V) does not reach 2.5 vl ([format %.4f $vl] V) each side: no saturation to fit"
+    }
+    set ss 0.0
+    foreach p $pairs {
+        lassign $p v i
+        set e [expr {$i - $ihalf * tanh(($v - $vos) / $vl)}]
+        set ss [expr {$ss + $e * $e}]
+    }
+    set rms [expr {sqrt($ss / $n) / $ihalf}]
+    return [list $vl $vos $ihalf $gm0 $rms]
+}
+
+# ---- the fit
+
+proc mfit::cplx {d base} { return [list [get $d ${base}_re] [get $d ${base}_im]] }
+
+proc mfit::fit {blocks vl1 vl2} {
+    variable flo; variable fhi; variable pi
+    set d [read_kv $blocks]
+    set w [expr {2 * $pi * $fhi}]
+    set p [dict create]
+    # the reference pin and the supply
+    set vpin [get $d op_iref_c8]
+    set ipin [get $d op_ipin_c8]
+    if {$ipin <= 0 || $vpin <= 0} { error "model_fit: reference pin $vpin V, $ipin A: not a sink" }
+    dict set p rpin [expr {$vpin / $ipin}]
+    dict set p iref0 $ipin
+    dict set p idd [get $d op_idd_c8]
+    # filter capacitors, from their bottom plates at fhi (code 8)
+    foreach k {1 2} {
+        lassign [cplx $d c${k}y_hi_c8] re im
+        if {$im <= 0} { error "model_fit: C$k: the bottom plate's current $im does not lead (sign)" }
+        dict set p c$k [expr {$im / $w}]
+    }
+    # the OTAs
+    set t0 [expr {[get $d t0] + 273.15}]
+    set t1 [expr {[get $d t1] + 273.15}]
+    foreach k {1 2} vl [list $vl1 $vl2] {
+        foreach c {0 15} {
+            lassign [cplx $d gm${k}_lo_c$c] re im
+            if {$re <= 0} { error "model_fit: OTA$k Gm at code $c is $re: not positive (sign)" }
+            set gm($c) $re
+            lassign [cplx $d gm${k}_hi_c$c] re im
+            set tau($c) [pole_tau $re $im $fhi "OTA$k Gm at code $c"]
+            lassign [cplx $d y${k}_lo_c$c] re im
+            if {$re <= 0} { error "model_fit: z$k conductance at code $c is $re: not positive" }
+            set go($c) $re
+            lassign [cplx $d y${k}_hi_c$c] re im
+            set cz($c) [expr {$im / $w - [dict get $p c$k]}]
+        }
+        lassign [code_law 0 $gm(0) 15 $gm(15) "OTA$k Gm"] gm8 agm
+        lassign [code_law 0 $go(0) 15 $go(15) "z$k conductance"] go8 ago
+        if {$tau(0) > 0 && $tau(15) > 0} {
+            lassign [code_law 0 $tau(0) 15 $tau(15) "OTA$k excess phase"] tau8 atau
+        } else {
+            error "model_fit: OTA$k excess phase: tau $tau(0), $tau(15) s: no pole to fit"
+        }
+        set czk [expr {($cz(0) + $cz(15)) / 2.0}]
+        if {$czk < 0} { error "model_fit: z$k: node capacitance below the filter capacitor ($czk F)" }
+        # temperature, at code 8
+        set g8 [lindex [cplx $d gm${k}_lo_c8] 0]
+        set gt [lindex [cplx $d gm${k}_t1] 0]
+        if {$g8 <= 0 || $gt <= 0} { error "model_fit: OTA$k Gm at code 8 ($g8) or at T1 ($gt) not positive" }
+        if {$t1 == $t0} { error "model_fit: the two temperatures are equal" }
+        set xt [expr {-log($gt / $g8) / log($t1 / $t0)}]
+        lassign [tanh_fit [read_pairs $vl] "OTA$k Gm against Vd"] vlk vosk imax gm0 rms
+        foreach {n v} [list gm8 $gm8 agm $agm xt $xt tfit $t0 vl $vlk vos $vosk go8 $go8 ago $ago \
+                           tau8 $tau8 atau $atau cz $czk imax $imax rms $rms] {
+            dict set p ota$k.$n $v
+        }
+    }
+    # each VDBA's operating point: OTA1 p = in1, n = z2, z = z1, w = w1; OTA2 p = w1, n = z2,
+    # z = z2, w = out
+    dict set p ota1.vz0 [get $d op_z1_c8]
+    dict set p ota1.vw0 [get $d op_w1_c8]
+    dict set p ota2.vz0 [get $d op_z2_c8]
+    dict set p ota2.vw0 [get $d op_out_c8]
+    # input capacitance at in1 (OTA1's p): from in1's admittance at fhi
+    lassign [cplx $d yin_hi_c8] re im
+    if {$im <= 0} { error "model_fit: in1's admittance $im does not lead (sign)" }
+    dict set p ota1.cp [expr {$im / $w}]
+    dict set p ota2.cp 0.0
+    # the buffers
+    foreach k {1 2} zo {zo1_lo zo2_lo} an {a1 a2u} {
+        lassign [cplx $d ${an}_lo_c8] re im
+        if {$re <= 0 || $re > 1.2} { error "model_fit: buffer $k gain $re is out of (0, 1.2]" }
+        dict set p ota$k.a $re
+        lassign [cplx $d ${an}_hi_c8] re im
+        dict set p ota$k.taub [pole_tau $re $im $fhi "buffer $k gain"]
+        lassign [cplx $d $zo] re im
+        if {$re <= 0} { error "model_fit: buffer $k output resistance $re is not positive" }
+        dict set p ota$k.rout $re
+    }
+    # power-down clamps
+    lassign [cplx $d yclamp_lo] re im
+    if {$re <= 0} { error "model_fit: clamp conductance $re is not positive" }
+    dict set p rclamp [expr {1.0 / $re}]
+    return $p
+}
+
+proc mfit::g {x} { return [format %.6g $x] }
+
+proc mfit::params_spice {p} {
+    set o {}
+    lappend o "* COPAL model parameters, generated by tools/model_fit.tcl fit from the model bench's"
+    lappend o "* block runs at one corner (benches/model.sh); for model/copal.spice"
+    lappend o ".param copal_c1 = [g [dict get $p c1]]"
+    lappend o ".param copal_c2 = [g [dict get $p c2]]"
+    lappend o ".model copal_bias_fit copal_bias n0=11 iref0=[g [dict get $p iref0]] rpin=[g [dict get $p rpin]] idd=[g [dict get $p idd]]"
+    foreach k {1 2} {
+        set l ".model copal_vdba${k}_fit copal_vdba"
+        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz tau8 atau cp a vw0 rout taub} {
+            append l " $n=[g [dict get $p ota$k.$n]]"
+        }
+        append l " rclamp=[g [dict get $p rclamp]]"
+        lappend o $l
+        lappend o "* OTA$k tanh fit: Imax [g [dict get $p ota$k.imax]] A, rms residual [format %.4f [dict get $p ota$k.rms]] of Imax"
+    }
+    return [join $o \n]
+}
+
+# ---- the comparison
+
+# worst relative error (%) over the codes, keeping its sign; returns {abs_worst code signed}
+proc mfit::worst_err {tr mod codes what} {
+    set best -1.0; set at ""; set signed 0
+    foreach c $codes {
+        set t [get $tr ${what}_tr_c$c]
+        set m [get $mod ${what}_mod_c$c]
+        if {$t <= 0} { error "model_fit: transistor $what at code $c is $t" }
+        set e [expr {100.0 * ($m - $t) / $t}]
+        if {abs($e) > $best} { set best [expr {abs($e)}]; set at $c; set signed $e }
+    }
+    return [list $best $at $signed]
+}
+
+# The step's figures from "t out t in1" lines: {initial final peak overshoot_pct step},
+# initial over 50..99 ns, final over the last 100 ns, the edge at 100 ns.
+proc mfit::step_figures {path} {
+    set pts [read_pairs_t $path]
+    set tend [lindex $pts end 0]
+    if {$tend < 0.6e-6} { error "model_fit: $path: the step run ends at $tend s, before 600 ns" }
+    set si 0.0; set ni 0; set sf 0.0; set nf 0; set peak -1e9
+    foreach p $pts {
+        lassign $p t v
+        if {$t >= 50e-9 && $t <= 99e-9} { set si [expr {$si + $v}]; incr ni }
+        if {$t >= $tend - 100e-9} { set sf [expr {$sf + $v}]; incr nf }
+        if {$t >= 100e-9 && $v > $peak} { set peak $v }
+    }
+    if {$ni == 0 || $nf == 0} { error "model_fit: $path: no points before the edge or at the end" }
+    set vi [expr {$si / $ni}]
+    set vf [expr {$sf / $nf}]
+    set step [expr {$vf - $vi}]
+    if {$step <= 0} { error "model_fit: $path: the output does not step up ($step V)" }
+    set os [expr {100.0 * ($peak - $vf) / $step}]
+    return [list $vi $vf $peak $os $step]
+}
+
+proc mfit::read_pairs_t {path} {
+    if {![file readable $path]} { error "model_fit: '$path' is missing or unreadable" }
+    set fh [open $path r]; set text [read $fh]; close $fh
+    set out {}
+    set n 0
+    set last -1
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 4} { error "model_fit: $path line $n: expected 4 fields, got [llength $f]" }
+        foreach x $f {
+            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
+                error "model_fit: $path line $n: '$x' is not a number"
+            }
+        }
+        set t [lindex $f 0]
+        if {$t < $last} { error "model_fit: $path line $n: time goes back" }
+        set last $t
+        lappend out [list $t [lindex $f 1]]
+    }
+    if {[llength $out] < 100} { error "model_fit: $path: too few points ([llength $out])" }
+    return $out
+}
+
+proc mfit::compare {blocks model step_tr step_mod params} {
+    set tr [read_kv $blocks]
+    set mod [read_kv $model]
+    set codes {0 8 15}
+    set out {}
+    lassign [worst_err $tr $mod $codes f0] fe fc fs
+    lassign [worst_err $tr $mod $codes q] qe qc qs
+    lappend out "f0_err_pct = [format %.4g $fe]" "f0_err_code = $fc" "q_err_pct = [format %.4g $qe]" "q_err_code = $qc"
+    foreach c $codes {
+        lappend out "f0_tr_c${c}_mhz = [format %.5g [expr {[get $tr f0_tr_c$c] / 1e6}]]"
+        lappend out "f0_model_c${c}_mhz = [format %.5g [expr {[get $mod f0_mod_c$c] / 1e6}]]"
+        lappend out "q_tr_c$c = [format %.4g [get $tr q_tr_c$c]]"
+        lappend out "q_model_c$c = [format %.4g [get $mod q_mod_c$c]]"
+    }
+    lassign [step_figures $step_tr] ti tf tp tos tstep
+    lassign [step_figures $step_mod] mi mf mp mos mstep
+    set dos [expr {abs($mos - $tos)}]
+    set dstep [expr {100.0 * abs($mstep - $tstep) / $tstep}]
+    lappend out "step_os_tr_pct = [format %.4g $tos]" "step_os_model_pct = [format %.4g $mos]"
+    lappend out "step_tr_mv = [format %.5g [expr {$tstep * 1e3}]]" "step_model_mv = [format %.5g [expr {$mstep * 1e3}]]"
+    lappend out "step_os_diff_pct = [format %.4g $dos]" "step_size_diff_pct = [format %.4g $dstep]"
+    lappend out "step_err_pct = [format %.4g [expr {max($dos, $dstep)}]]"
+    # the fitted parameters, read back as written
+    if {![file readable $params]} { error "model_fit: '$params' is missing" }
+    set fh [open $params r]; set text [read $fh]; close $fh
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+copal_(c[12])\s*=\s*(\S+)} $line -> n v]} {
+            lappend out "${n}_pf = [format %.5g [expr {$v * 1e12}]]"
+        }
+        if {[regexp {^\.model\s+copal_vdba([12])_fit\s+copal_vdba\s+(.*)$} $line -> k rest]} {
+            foreach kv $rest {
+                lassign [split $kv =] n v
+                switch -- $n {
+                    gm8 { lappend out "gm${k}_8_us = [format %.5g [expr {$v * 1e6}]]" }
+                    agm - xt - a { lappend out "${n}${k} = [format %.4g $v]" }
+                    vl { lappend out "vl${k}_mv = [format %.4g [expr {$v * 1e3}]]" }
+                    go8 { lappend out "go${k}_8_us = [format %.4g [expr {$v * 1e6}]]" }
+                    tau8 { lappend out "tau${k}_8_ns = [format %.4g [expr {$v * 1e9}]]" }
+                    taub { lappend out "taub${k}_ns = [format %.4g [expr {$v * 1e9}]]" }
+                    cz { lappend out "cz${k}_ff = [format %.4g [expr {$v * 1e15}]]" }
+                    rout { lappend out "rout${k}_ohm = [format %.4g $v]" }
+                }
+            }
+        }
+    }
+    return [join $out \n]
+}
+
+# ---- command line (only when run as a script)
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set cmd [lindex $argv 0]
+    if {[catch {
+        switch -- $cmd {
+            fit {
+                if {[llength $argv] != 4} { error "usage: model_fit.tcl fit BLOCKS VL1 VL2" }
+                puts [mfit::params_spice [mfit::fit {*}[lrange $argv 1 end]]]
+            }
+            compare {
+                if {[llength $argv] != 6} { error "usage: model_fit.tcl compare BLOCKS MODEL STEP_TR STEP_MODEL PARAMS" }
+                puts [mfit::compare {*}[lrange $argv 1 end]]
+            }
+            default { error "usage: model_fit.tcl fit|compare ..." }
+        }
+    } msg]} {
+        puts stderr $msg
+        exit 1
+    }
+}
