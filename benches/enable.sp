@@ -10,7 +10,7 @@ Vsig src 0 dc {vdd/2}
 Vpd pds 0 pwl(0 0 1u 0 1.0002u {vdd} 3u {vdd} 3.0002u 0)
 Iref vref iref pwl(0 10u 1u 10u 1.0002u 0 3u 0 3.0002u 10u)
 .control
-save v(out) v(in1) v(x1.rel)
+save v(out) v(in1) v(x1.rel) v(pd)
 tran 0.5n 6u 0 0.5n
 meas tran vfinal avg v(out) from=5.5u to=6u
 meas tran vslot find v(out) at=2.999u
@@ -30,5 +30,8 @@ echo "out_final_v = $&vfinal"
 echo "clamp_out_mv = $&slot_mv"
 echo "rel_ns = $&rel_ns"
 echo "t_us = $&t_us"
+* the waveforms for the datasheet (tools/plot_enable.gp): time, in1, out, pd, rel
+set wr_singlescale
+wrdata enable_wave.dat v(in1) v(out) v(pd) v(x1.rel)
 .endc
 .end

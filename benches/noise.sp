@@ -8,6 +8,9 @@ Vpd pds 0 0
 Iref vref iref 10u
 .control
 noise v(out) Vsig dec 20 1k 20Meg
+* the output noise density for the datasheet (tools/plot_noise.gp): f, V/sqrt(Hz)
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
 setplot noise2
 let vn_uv = onoise_total*1e6
 echo "vn_uv = $&vn_uv"
