@@ -7,12 +7,14 @@
 #                 in signoff/, then the pending list
 #   make bench B=name [C=corner]   one bench at one corner while designing
 #   make headroom, make crossings  records outside CI (tools/records.sh -> docs/*.md)
+#   make curves   the datasheet's curves in docs/ (trim at the five corners, noise and
+#                 enable at tt, through signoff sim on the extracted core)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 
-.PHONY: all env env-layout layout layout-png test check bench plot headroom crossings clean
+.PHONY: all env env-layout layout layout-png test check bench plot curves headroom crossings clean
 all: env layout
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
@@ -65,6 +67,43 @@ plot:
 	@test "$$(wc -l < build/trim_f0.dat)" -eq 16 || { echo "error: the trim run did not list 16 codes" >&2; exit 1; }
 	gnuplot -e "data='build/trim_f0.dat'; out='docs/trim.png'" tools/plot_trim.gp
 	@echo "wrote docs/response.png and docs/trim.png"
+
+# The datasheet's curves, each PNG from its generator in tools/ on signoff sim runs of
+# the extracted core: out/in1 at codes 0, 8 and 15 (plot_codes.gp) from the trim
+# bench's sweeps at tt; f0 against code at the five corners (plot_f0_corners.gp) from
+# its command.log at each; the output noise density (plot_noise.gp) and the
+# power-down slot and wake-up (plot_enable.gp) at tt. Every signoff sim empties its
+# bench's folder, so each run's files are copied into build/curves/ before the next.
+# The trim runs leave out the mismatch samples (--samples 0): no curve uses them.
+CURVE_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+SIM_DIR := build/signoff/copal.sim
+curves: env layout
+	rm -rf build/curves && mkdir -p build/curves
+	for c in $(CURVE_CORNERS); do \
+	  signoff sim signoff/copal.toml trim --corner $$c --samples 0 | tee build/curves/trim_$$c.txt; \
+	  d=$(SIM_DIR).trim/spec/trim/$$c; \
+	  test -s $$d/command.log || { echo "error: the trim run at $$c wrote no $$d/command.log" >&2; exit 1; }; \
+	  mkdir -p build/curves/$$c && cp $$d/command.log $$d/sweep_*.dat build/curves/$$c/; \
+	  awk '/^code +[0-9]+: f0 /{ sub(":", "", $$2); print $$2, $$4 }' build/curves/$$c/command.log > build/curves/f0_$$c.dat; \
+	  test "$$(wc -l < build/curves/f0_$$c.dat)" -eq 16 || { echo "error: the trim run at $$c did not list 16 codes" >&2; exit 1; }; \
+	done
+	signoff sim signoff/copal.toml noise --corner tt | tee build/curves/noise_tt.txt
+	d=$(SIM_DIR).noise/spec/noise/tt; \
+	test -s $$d/noise_spectrum.dat || { echo "error: the noise run wrote no $$d/noise_spectrum.dat" >&2; exit 1; }; \
+	cp $$d/noise_spectrum.dat build/curves/ && cp $$d/run.log build/curves/noise_run.log
+	signoff sim signoff/copal.toml enable --corner tt | tee build/curves/enable_tt.txt
+	d=$(SIM_DIR).enable/spec/enable/tt; \
+	test -s $$d/enable_wave.dat || { echo "error: the enable run wrote no $$d/enable_wave.dat" >&2; exit 1; }; \
+	cp $$d/enable_wave.dat build/curves/ && cp $$d/run.log build/curves/enable_run.log
+	gnuplot -e "dir='build/curves/tt'; out='docs/response_codes.png'" tools/plot_codes.gp
+	gnuplot -e "dir='build/curves'; out='docs/f0_corners.png'" tools/plot_f0_corners.gp
+	vn=$$(awk '$$1 == "vn_uv" && $$2 == "=" { print $$3 }' build/curves/noise_run.log); \
+	test -n "$$vn" || { echo "error: the noise run printed no vn_uv" >&2; exit 1; }; \
+	gnuplot -e "data='build/curves/noise_spectrum.dat'; vn='$$vn'; out='docs/noise.png'" tools/plot_noise.gp
+	tus=$$(awk '$$1 == "t_us" && $$2 == "=" { print $$3 }' build/curves/enable_run.log); \
+	test -n "$$tus" || { echo "error: the enable run printed no t_us" >&2; exit 1; }; \
+	gnuplot -e "data='build/curves/enable_wave.dat'; tus='$$tus'; out='docs/enable.png'" tools/plot_enable.gp
+	@echo "wrote docs/response_codes.png, docs/f0_corners.png, docs/noise.png and docs/enable.png"
 
 # The pending list is printed whatever the verdict; the first failing run's
 # status is make's.
