@@ -1,12 +1,15 @@
-COPAL thd -- 2 MHz, 200 mVpp at in1, mid code: THD, HD2 and HD3 of out, coherent over two periods after settling
+COPAL thd -- 2 MHz at in1 (vpp, 200 mVpp unless set), mid code: THD, HD2 and HD3 of out, coherent over two periods after settling
 * The tone starts from the operating point; 1 us (12 time constants of the
 * slowest pole, and any offset's settle) passes before the window, which is
 * exactly two periods (1 us), sampled on a uniform 0.25 ns grid. Harmonics 2-7.
 .include ../cells/copal.spice
 .param code=8
+* the tone's amplitude in Vpp: the row's 200 mVpp; the THD-against-amplitude record
+* (make records) sets it with --at vpp=VALUE
+.param vpp=0.2
 .include copal_fixture.spice
 X1 vdd 0 in1 0 0 out iref code3 code2 code1 code0 pd copal
-Vsig src 0 dc {vdd/2} sin({vdd/2} 0.1 2e6)
+Vsig src 0 dc {vdd/2} sin({vdd/2} {vpp/2} 2e6)
 Vpd pds 0 0
 Iref vref iref 10u
 .control
