@@ -7,12 +7,15 @@
 #                 in signoff/, then the pending list
 #   make bench B=name [C=corner]   one bench at one corner while designing
 #   make headroom, make crossings  records outside CI (tools/records.sh -> docs/*.md)
+#   make records  the long records on the transistors: THD against amplitude, f0 against
+#                 temperature (constant and PTAT iref), the trim over temperature and supply
+#                 (tools/records_long.sh -> docs/records.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 
-.PHONY: all env env-layout layout layout-png test check bench plot headroom crossings clean
+.PHONY: all env env-layout layout layout-png test check bench plot headroom crossings records clean
 all: env layout
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
@@ -83,6 +86,11 @@ headroom: env
 	tools/records.sh headroom
 crossings: env layout
 	tools/records.sh crossings
+# The long records on the transistors (extracted core, bias schematic), three runs at a
+# time: THD against amplitude, f0 against temperature, the trim over temperature and
+# supply (docs/records.md).
+records: env layout
+	tools/records_long.sh
 
 clean:
 	rm -rf build
