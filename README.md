@@ -104,6 +104,16 @@ the drawing's wiring moved it again. Q at the picked code (q_trimmed) 0.698 ..
 0.720. The trimmed codes run from 2 (ff_cold) to 14 (ss_hot): two codes of room at
 the bottom and 1.3 at the top (code 15 gives 21.0 MHz at ss_hot).
 
+Over temperature and amplitude (`make records`, docs/records.md; extracted core,
+bias schematic, typical process): a part trimmed once at 27 C, 1.8 V (code 7,
+19.78 MHz) is +17.9 % at -40 C and -14.4 % at 85 C with the constant 10 uA
+reference (-0.26 %/K mean), so it holds 19..21 MHz only from about 4 to 43 C; a
+reference current proportional to absolute temperature (10 uA at 27 C) holds
+-6.0 % (-40 C) .. +0.6 % (85 C). The specification's f0 row trims at each corner:
+re-trimmed at each point of -40..85 C x 1.7..1.9 V, the trim picks codes 4 .. 11
+and lands at 19.61 .. 20.43 MHz. THD at 2 MHz, mid code, rises from -68.1 dBc at
+50 mVpp to -49.1 dBc at 400 mVpp, HD2 ahead of HD3 throughout.
+
 ![out/in1 at mid code, tt](docs/response.png)
 ![f0 against code, tt](docs/trim.png)
 
@@ -141,7 +151,10 @@ bench at one corner; `make layout` draws the core into build/layout/ (never
 committed). Outside CI: `make headroom` (docs/headroom.md: Vds - Vdsat of every
 signal-path device at the trough and crest of the swing, five corners and eight
 crossings, schematic) and `make crossings` (docs/crossings.md: every bench at the
-crossings of the specification's ranges, extracted core). `.ci/run` installs what
+crossings of the specification's ranges, extracted core) and `make records`
+(docs/records.md, extracted core: THD against amplitude, f0 against temperature at
+the code trimmed at tt with a constant and a PTAT reference current, and the trim
+over -40..85 C x 1.7..1.9 V; about two minutes). `.ci/run` installs what
 the checks need and calls `make check`. Without PDK_ROOT (holding sky130A) or with
 a tool missing (ngspice, signoff, tclsh, gnuplot, magic, netgen, klayout), make
 stops with a clear message and a non-zero exit.
@@ -168,6 +181,8 @@ its figure and reason.
   the OTA mirror's diode on the output side (schematic and layout; function_tt)
   and one of C2's units drawn on z1 (layout; lvs).
 - records/records.toml and tools/records.sh: the crossings and the headroom
-  record (generated docs/crossings.md, docs/headroom.md).
+  record (generated docs/crossings.md, docs/headroom.md); tools/records_long.sh
+  and records/ac_ptat.sp (the ac deck with a PTAT reference current): the long
+  records (generated docs/records.md).
 - docs/review.md: every design-review finding and the test or run that covers
   it. docs/failures.md: design failures met, with cause and fix.
