@@ -58,12 +58,16 @@ ac_set() {
     echo "ac lin 1 $f $f"
     prc "gm1_$t" "i(vz1)/v(in1)"
     prc "yin_$t" "(v(src) - v(in1))/50/v(in1)"
+    # in1's feedthrough into z2 (OTA2 sees nothing: z1 held, so w1 is still)
+    prc "f2_$t" "i(vz2)/v(in1)"
     echo "alter vsig acmag = 0"
     # z1's own admittance and BUF1's gain: z1 moves (w1 follows through BUF1), z2 held
     echo "alter vz1 acmag = 1"
     echo "ac lin 1 $f $f"
     prc "y1_$t" "-i(vz1)/v(xcore.z1)"
     prc "a1_$t" "v(w1)/v(xcore.z1)"
+    # what reaches z2's hold: OTA2 through w1, and the coupling capacitance z1 - z2
+    prc "y21_$t" "i(vz2)/v(xcore.z1)"
     echo "alter vz1 acmag = 0"
     # OTA2's Gm: w1 held and moved, z2 held; the current into z2's hold
     echo "alter rw1 = 1e-3"

@@ -21,7 +21,11 @@
 #   Gm(T) = Gm(T0) (T/T0)^-xt, through T0 and T1 at code 8
 #   vl = Imax / gm0 from the Gm-against-Vd curve (Imax: half the swing between its ends,
 #        gm0: its slope at balance); vos: its balance point
+#   cx (z1 - z2 coupling, floating) = Im(Y21(fhi) - Gm2(fhi) A1(fhi)) / (2 pi fhi), code 8: what
+#        reaches z2's hold as z1 moves, less what OTA2 passes through w1
+#   cf2 (in1 - z2 feedthrough, floating) = Im(I_z2 / V_in1)(fhi) / (2 pi fhi), code 8
 #   cz = Im Y_z(fhi) / (2 pi fhi) - C (the filter capacitor, measured from its bottom plate)
+#        - cx (and - cf2 at z2): the node's capacitance to ground alone
 #   buffer: a = Re A(flo), taub = tan(-arg A(fhi)) / (2 pi fhi), rout = Re Zout(flo)
 #     (DRV's gain is measured with the fixture's load taken off, which the model's rout
 #     then drives)
@@ -186,6 +190,17 @@ proc mfit::fit {blocks vl1 vl2} {
         if {$im <= 0} { error "model_fit: C$k: the bottom plate's current $im does not lead (sign)" }
         dict set p c$k [expr {$im / $w}]
     }
+    # the floating capacitances between the nodes, at code 8
+    lassign [cplx $d y21_hi_c8] yr yi
+    lassign [cplx $d gm2_hi_c8] gr gi
+    lassign [cplx $d a1_hi_c8] ar ai
+    set cx [expr {($yi - ($gr * $ai + $gi * $ar)) / $w}]
+    if {$cx < 0} { error "model_fit: z1 - z2 coupling $cx F is negative" }
+    dict set p cx $cx
+    lassign [cplx $d f2_hi_c8] fr fi
+    set cf2 [expr {$fi / $w}]
+    if {$cf2 < 0} { error "model_fit: in1 - z2 feedthrough $cf2 F is negative" }
+    dict set p cf2 $cf2
     # the OTAs
     set t0 [expr {[get $d t0] + 273.15}]
     set t1 [expr {[get $d t1] + 273.15}]
@@ -200,7 +215,7 @@ proc mfit::fit {blocks vl1 vl2} {
             if {$re <= 0} { error "model_fit: z$k conductance at code $c is $re: not positive" }
             set go($c) $re
             lassign [cplx $d y${k}_hi_c$c] re im
-            set cz($c) [expr {$im / $w - [dict get $p c$k]}]
+            set cz($c) [expr {$im / $w - [dict get $p c$k] - $cx - ($k == 2 ? $cf2 : 0.0)}]
         }
         lassign [code_law 0 $gm(0) 15 $gm(15) "OTA$k Gm"] gm8 agm
         lassign [code_law 0 $go(0) 15 $go(15) "z$k conductance"] go8 ago
@@ -232,7 +247,7 @@ proc mfit::fit {blocks vl1 vl2} {
     # input capacitance at in1 (OTA1's p): from in1's admittance at fhi
     lassign [cplx $d yin_hi_c8] re im
     if {$im <= 0} { error "model_fit: in1's admittance $im does not lead (sign)" }
-    dict set p ota1.cp [expr {$im / $w}]
+    dict set p ota1.cp [expr {$im / $w - $cf2}]
     dict set p ota2.cp 0.0
     # the buffers
     foreach k {1 2} zo {zo1_lo zo2_lo} an {a1 a2u} {
@@ -260,6 +275,8 @@ proc mfit::params_spice {p} {
     lappend o "* block runs at one corner (benches/model.sh); for model/copal.spice"
     lappend o ".param copal_c1 = [g [dict get $p c1]]"
     lappend o ".param copal_c2 = [g [dict get $p c2]]"
+    lappend o ".param copal_cx = [g [dict get $p cx]]"
+    lappend o ".param copal_cf2 = [g [dict get $p cf2]]"
     lappend o ".model copal_bias_fit copal_bias n0=11 iref0=[g [dict get $p iref0]] rpin=[g [dict get $p rpin]] idd=[g [dict get $p idd]]"
     foreach k {1 2} {
         set l ".model copal_vdba${k}_fit copal_vdba"
@@ -364,6 +381,9 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     foreach line [split $text \n] {
         if {[regexp {^\.param\s+copal_(c[12])\s*=\s*(\S+)} $line -> n v]} {
             lappend out "${n}_pf = [format %.5g [expr {$v * 1e12}]]"
+        }
+        if {[regexp {^\.param\s+copal_(cx|cf2)\s*=\s*(\S+)} $line -> n v]} {
+            lappend out "${n}_ff = [format %.4g [expr {$v * 1e15}]]"
         }
         if {[regexp {^\.model\s+copal_vdba([12])_fit\s+copal_vdba\s+(.*)$} $line -> k rest]} {
             foreach kv $rest {
