@@ -1,0 +1,427 @@
+# model_fit.test -- tcltest tests of tools/model_fit.tcl, the model fit and its comparison
+# with the transistor filter. Inputs are in tests/cases/model/ (made by
+# tests/cases/make_model_cases.tcl); the known answers are the parameters in
+# tests/cases/model_truth.tcl that those inputs were made from.
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases model]
+source [file join $root tools model_fit.tcl]
+source [file join $here cases model_truth.tcl]
+
+proc case {name} { file join $::cases $name }
+proc rel_err {a b} { expr {abs($a - $b) / abs($b)} }
+# The names in NAMES whose value in dict GOT is off the truth's (truth::expected) by
+# more than TOL relative (or by more than 0.1 mV for a vos); empty when all are in.
+proc off {got names {tol 0.005} {want {}}} {
+    if {$want eq {}} { set want [truth::expected] }
+    set bad {}
+    foreach n $names {
+        set g [dict get $got $n]; set w [dict get $want $n]
+        if {[string match *.vos $n]} {
+            if {abs($g - $w) > 1e-4} { lappend bad "$n $g (want $w)" }
+        } elseif {$w == 0} {
+            if {$g != 0} { lappend bad "$n $g (want 0)" }
+        } elseif {[rel_err $g $w] > $tol} { lappend bad "$n $g (want $w)" }
+    }
+    return $bad
+}
+proc fit_good {} {
+    mfit::fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]
+}
+proc fit_blocks {name} {
+    mfit::fit [case $name] [case vl1_good.dat] [case vl2_good.dat]
+}
+# "name = number" lines into a dict
+proc figures {text} {
+    set d [dict create]
+    foreach l [split $text \n] { if {[regexp {^(\S+) = (\S+)$} $l -> k v]} { dict set d $k $v } }
+    return $d
+}
+proc run_fit {args} {
+    set code [catch {exec [info nameofexecutable] [file join $::root tools model_fit.tcl] {*}$args 2>@1} out]
+    list $code $out
+}
+
+# ---- the fit of known block figures (blocks_good.txt: 27 C, second temperature 42 C)
+
+test fit-1 {bias pin and supply: rpin = V/I, iref0, idd at code 8} -body {
+    off [fit_good] {rpin iref0 idd}
+} -result {}
+
+test fit-2 {filter capacitors from their bottom plates; each node's extra capacitance with its own C taken off} -body {
+    off [fit_good] {c1 c2 ota1.cz ota2.cz}
+} -result {}
+
+test fit-3 {OTA input capacitance: OTA1's from in1's admittance, OTA2's zero} -body {
+    off [fit_good] {ota1.cp ota2.cp}
+} -result {}
+
+test fit-4 {Gm law X8 r^a through codes 0 and 15, each OTA its own (unequal) values} -body {
+    off [fit_good] {ota1.gm8 ota1.agm ota2.gm8 ota2.agm}
+} -result {}
+
+test fit-5 {output conductance law and excess-phase law (one pole at 20 MHz, a negative exponent)} -body {
+    off [fit_good] {ota1.go8 ota1.ago ota1.tau8 ota1.atau ota2.go8 ota2.ago ota2.tau8 ota2.atau}
+} -result {}
+
+test fit-6 {Gm against temperature: xt and tfit (kelvin) from 27 C and 42 C} -body {
+    off [fit_good] {ota1.xt ota2.xt ota1.tfit ota2.tfit}
+} -result {}
+
+test fit-7 {the second temperature below the first (85 C and 70 C): the same xt, tfit 358.15 K} -body {
+    off [fit_blocks blocks_hot.txt] {ota1.xt ota2.xt ota1.tfit ota2.tfit} 0.005 [truth::expected 85.0]
+} -result {}
+
+test fit-8 {buffers: gain, pole and output resistance; DRV's gain with its load off (a2u), not a2} -body {
+    off [fit_good] {ota1.a ota1.taub ota1.rout ota2.a ota2.taub ota2.rout}
+} -result {}
+
+test fit-9 {operating points and the power-down clamp} -body {
+    off [fit_good] {ota1.vz0 ota1.vw0 ota2.vz0 ota2.vw0 rclamp}
+} -result {}
+
+test fit-10 {tanh law of each OTA from its own curve: vl within 0.5 %, vos within 0.1 mV (signs unlike)} -body {
+    off [fit_good] {ota1.vl ota1.vos ota2.vl ota2.vos}
+} -result {}
+
+test fit-11 {each OTA's Imax (the curve's half swing) near gm8 vl, within 1 %} -body {
+    off [fit_good] {ota1.imax ota2.imax} 0.01
+} -result {}
+
+test fit-12 {the command writes .param lines and .model cards whose values are the truth's} -body {
+    lassign [run_fit fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]] code out
+    set got [dict create]
+    foreach l [split $out \n] {
+        if {[regexp {^\.param copal_(c[12]) = (\S+)$} $l -> n v]} { dict set got $n $v }
+        if {[regexp {^\.model copal_bias_fit copal_bias (.*)$} $l -> rest]} {
+            foreach kv $rest { lassign [split $kv =] n v; if {$n ne "n0"} { dict set got $n $v } }
+        }
+        if {[regexp {^\.model copal_vdba([12])_fit copal_vdba (.*)$} $l -> k rest]} {
+            foreach kv $rest { lassign [split $kv =] n v; if {$n eq "rclamp"} { dict set got rclamp $v } else { dict set got ota$k.$n $v } }
+        }
+    }
+    set names [lsort [dict keys [dict remove [truth::expected] ota1.imax ota2.imax]]]
+    list $code [expr {[lsort [dict keys $got]] eq $names}] [off $got $names]
+} -result {0 1 {}}
+
+# ---- the tanh curve I = Imax tanh((vd - vos) / vl), alone
+
+proc tanh_case {name} { mfit::tanh_fit [mfit::read_pairs [case $name]] $name }
+
+test tanh-1 {OTA1's curve: vl 93 mV within 0.5 %, vos -1.9 mV within 0.1 mV} -body {
+    lassign [tanh_case vl1_good.dat] vl vos
+    list [expr {[rel_err $vl 0.093] < 0.005}] [expr {abs($vos + 1.9e-3) < 1e-4}]
+} -result {1 1}
+
+test tanh-2 {OTA2's curve: vl 97 mV, vos +1.1 mV (a sign swap of vos is caught)} -body {
+    lassign [tanh_case vl2_good.dat] vl vos
+    list [expr {[rel_err $vl 0.097] < 0.005}] [expr {abs($vos - 1.1e-3) < 1e-4}]
+} -result {1 1}
+
+test tanh-3 {a pair at -40 C: vl 72 mV, vos +0.4 mV, within 0.5 % and 0.1 mV} -body {
+    lassign [tanh_case vl_cold.dat] vl vos
+    list [format %.5f $vl] [expr {[rel_err $vl 0.072] < 0.005}] [expr {abs($vos - 0.4e-3) < 1e-4}]
+} -match glob -result {* 1 1}
+
+test tanh-4 {a pair at 85 C: vl 111 mV (the sweep's ends at 2.7 vl), vos -0.7 mV, within 0.5 % and 0.1 mV} -body {
+    lassign [tanh_case vl_hot.dat] vl vos
+    list [format %.5f $vl] [expr {[rel_err $vl 0.111] < 0.005}] [expr {abs($vos + 0.7e-3) < 1e-4}]
+} -match glob -result {* 1 1}
+
+test tanh-5 {slope at balance gm0 = Imax / vl and Imax positive, within 1 %} -body {
+    lassign [tanh_case vl1_good.dat] vl vos imax gm0
+    set want [expr {[dict get $truth::ota(1) gm8] * 0.093}]
+    list [expr {[rel_err $imax $want] < 0.01}] [expr {[rel_err $gm0 [dict get $truth::ota(1) gm8]] < 0.01}]
+} -result {1 1}
+
+test tanh-6 {a swapped sign: the current falls with vd} -body {
+    tanh_case vl_falling.dat
+} -returnCodes error -match glob -result {*does not go from negative to positive*}
+
+test tanh-7 {a curve that never crosses zero} -body {
+    tanh_case vl_positive.dat
+} -returnCodes error -match glob -result {*does not go from negative to positive*}
+
+test tanh-8 {a curve that does not saturate (the sweep's ends at 2 vl)} -body {
+    tanh_case vl_wide.dat
+} -returnCodes error -match glob -result {*does not reach 2.5 vl*}
+
+test tanh-9 {a curve that crosses zero twice} -body {
+    tanh_case vl_twice.dat
+} -returnCodes error -match glob -result {*more than once*}
+
+test tanh-10 {a curve line with 3 fields} -body {
+    tanh_case vl_fields.dat
+} -returnCodes error -match glob -result {*line 31: expected 4 fields, got 3*}
+
+test tanh-11 {a nan in a curve} -body {
+    tanh_case vl_nan.dat
+} -returnCodes error -match glob -result {*line 42: 'nan' is not a number*}
+
+test tanh-12 {a curve of 8 points} -body {
+    tanh_case vl_short.dat
+} -returnCodes error -match glob -result {*too few points*}
+
+test tanh-13 {a missing curve file, through the fit} -body {
+    mfit::fit [case blocks_good.txt] [case vl1_good.dat] [case no_such_curve.dat]
+} -returnCodes error -match glob -result {*no_such_curve.dat' is missing*}
+
+# ---- the code law X = X8 r^a, r = (11 + code) / 19
+
+test law-1 {through the truth's Gm at codes 0 and 15: X8 and a back} -body {
+    set g0 [truth::law 193e-6 0.95 0]; set g15 [truth::law 193e-6 0.95 15]
+    lassign [mfit::code_law 0 $g0 15 $g15 Gm] x8 a
+    list [expr {[rel_err $x8 193e-6] < 1e-9}] [expr {abs($a - 0.95) < 1e-9}]
+} -result {1 1}
+
+test law-2 {the two codes' values swapped: the exponent's sign swaps and the law goes through both points} -body {
+    set g0 [truth::law 193e-6 0.95 0]; set g15 [truth::law 193e-6 0.95 15]
+    lassign [mfit::code_law 0 $g15 15 $g0 Gm] x8 a
+    list [expr {abs($a + 0.95) < 1e-9}] \
+        [expr {[rel_err [truth::law $x8 $a 0] $g15] < 1e-9}] [expr {[rel_err [truth::law $x8 $a 15] $g0] < 1e-9}]
+} -result {1 1 1}
+
+test law-3 {the codes given in the other order (15 first): the same law} -body {
+    set g0 [truth::law 193e-6 0.95 0]; set g15 [truth::law 193e-6 0.95 15]
+    lassign [mfit::code_law 15 $g15 0 $g0 Gm] x8 a
+    list [expr {[rel_err $x8 193e-6] < 1e-9}] [expr {abs($a - 0.95) < 1e-9}]
+} -result {1 1}
+
+test law-4 {a falling law (tau, negative exponent) from codes 0 and 15} -body {
+    lassign [mfit::code_law 0 [truth::law 0.55e-9 -0.72 0] 15 [truth::law 0.55e-9 -0.72 15] tau] x8 a
+    list [expr {[rel_err $x8 0.55e-9] < 1e-9}] [expr {abs($a + 0.72) < 1e-9}]
+} -result {1 1}
+
+test law-5 {equal codes fail} -body {
+    mfit::code_law 8 1e-4 8 2e-4 Gm
+} -returnCodes error -match glob -result {*codes are equal*}
+
+test law-6 {a non-positive value fails} -body {
+    mfit::code_law 0 1e-4 15 -2e-4 Gm
+} -returnCodes error -match glob -result {*must be positive*}
+
+test law-7 {the fit on Gm swapped between codes 0 and 15 (Gm falls as the tail current rises): fails, agm < 0 is outside copal_vdba's [0, 2]} -body {
+    fit_blocks blocks_swapped_codes.txt
+} -returnCodes error -match glob -result {*OTA1*}
+
+# ---- one pole at 20 MHz
+
+test pole-1 {tau back from a one-pole phase at 20 MHz} -body {
+    lassign [truth::pole 2e-4 2e7 0.55e-9] re im
+    rel_err [mfit::pole_tau $re $im 2e7 Gm] 0.55e-9
+} -match glob -result {*e-1[0-9]}
+
+test pole-2 {a lead fails} -body {
+    lassign [truth::pole 2e-4 2e7 0.55e-9] re im
+    mfit::pole_tau $re [expr {-$im}] 2e7 Gm
+} -returnCodes error -match glob -result {*leads*}
+
+test pole-3 {a negative real part (a swapped sign) fails} -body {
+    lassign [truth::pole 2e-4 2e7 0.55e-9] re im
+    mfit::pole_tau [expr {-$re}] [expr {-$im}] 2e7 Gm
+} -returnCodes error -match glob -result {*not positive*}
+
+# ---- bad block figures: each fails with its own message
+
+test blocks-1 {a missing blocks file} -body {
+    mfit::fit [case no_such_blocks.txt] [case vl1_good.dat] [case vl2_good.dat]
+} -returnCodes error -match glob -result {*no_such_blocks.txt' is missing*}
+
+test blocks-2 {a missing figure} -body {
+    fit_blocks blocks_missing.txt
+} -returnCodes error -match glob -result {*figure 'gm2_hi_c15_im' is missing*}
+
+test blocks-3 {a line that is not "name = number" (no '=')} -body {
+    fit_blocks blocks_no_equals.txt
+} -returnCodes error -match glob -result {*line 102: not 'name = number'*}
+
+test blocks-4 {a garbled number} -body {
+    fit_blocks blocks_garbled.txt
+} -returnCodes error -match glob -result {*line 116: '1.9q2888e-04' is not a number*}
+
+test blocks-5 {a unit after the number} -body {
+    fit_blocks blocks_unit.txt
+} -returnCodes error -match glob -result {*line 20: not 'name = number'*}
+
+test blocks-6 {nan} -body {
+    fit_blocks blocks_nan.txt
+} -returnCodes error -match glob -result {*line 64: 'nan' is not a number*}
+
+test blocks-7 {inf} -body {
+    fit_blocks blocks_inf.txt
+} -returnCodes error -match glob -result {*line 54: 'inf' is not a number*}
+
+test blocks-8 {-nan} -body {
+    fit_blocks blocks_minus_nan.txt
+} -returnCodes error -match glob -result {*line 138: '-nan' is not a number*}
+
+test blocks-9 {1e999, beyond a double (an infinity by another spelling)} -body {
+    fit_blocks blocks_overflow.txt
+} -returnCodes error -match glob -result {*op_idd_c8*}
+
+test blocks-10 {a duplicate name} -body {
+    fit_blocks blocks_duplicate.txt
+} -returnCodes error -match glob -result {*line 160: 'gm1_lo_c8_re' given twice*}
+
+test blocks-11 {a file with no figure} -body {
+    fit_blocks blocks_empty.txt
+} -returnCodes error -match glob -result {*holds no figures*}
+
+test blocks-12 {a swapped sign: OTA2's Gm negative} -body {
+    fit_blocks blocks_neg_gm.txt
+} -returnCodes error -match glob -result {*OTA2 Gm at code 0 is -*not positive (sign)*}
+
+test blocks-13 {a swapped sign: C1's bottom-plate current lags} -body {
+    fit_blocks blocks_neg_cap.txt
+} -returnCodes error -match glob -result {*C1:*does not lead*}
+
+test blocks-14 {a lead in OTA1's Gm at 20 MHz} -body {
+    fit_blocks blocks_lead.txt
+} -returnCodes error -match glob -result {*OTA1 Gm at code 0*leads*}
+
+# ---- the comparison: the worst code of f0 and Q, unequal errors in both orders
+
+proc worst {model what} {
+    mfit::worst_err [mfit::read_kv [case blocks_good.txt]] [mfit::read_kv [case $model]] {0 8 15} $what
+}
+proc rounded {l} { lmap x $l { format %.3f $x } }
+
+test worst-1 {f0 +1 / +0.5 / -4 % at codes 0 / 8 / 15: worst 4 % at code 15, sign -} -body {
+    rounded [worst model_a.txt f0]
+} -result {4.000 15.000 -4.000}
+
+test worst-2 {f0 -4 / +0.5 / +1 %: worst 4 % at code 0, sign -} -body {
+    rounded [worst model_b.txt f0]
+} -result {4.000 0.000 -4.000}
+
+test worst-3 {f0 -1 / +4.5 / -4 %: worst 4.5 % at code 8, sign +} -body {
+    rounded [worst model_c.txt f0]
+} -result {4.500 8.000 4.500}
+
+test worst-4 {Q +3 / -0.5 / -1 %: worst 3 % at code 0, sign +} -body {
+    rounded [worst model_a.txt q]
+} -result {3.000 0.000 3.000}
+
+test worst-5 {Q -1 / -0.5 / +3 %: worst 3 % at code 15, sign +} -body {
+    rounded [worst model_b.txt q]
+} -result {3.000 15.000 3.000}
+
+test worst-6 {Q -2 / +1 / -2.5 %: worst 2.5 % at code 15, sign -} -body {
+    rounded [worst model_c.txt q]
+} -result {2.500 15.000 -2.500}
+
+test worst-7 {a transistor f0 of zero fails} -body {
+    mfit::worst_err [dict create f0_tr_c0 0] [dict create f0_mod_c0 2e7] {0} f0
+} -returnCodes error -match glob -result {*transistor f0 at code 0 is 0*}
+
+proc compare {model step_tr step_mod {params params_good.spice}} {
+    figures [mfit::compare [case blocks_good.txt] [case $model] [case $step_tr] [case $step_mod] [case $params]]
+}
+
+test compare-1 {model_a: the printed worst f0 and Q errors and their codes} -body {
+    set d [compare model_a.txt step_q0707.dat step_q0707.dat]
+    lmap n {f0_err_pct f0_err_code q_err_pct q_err_code} { dict get $d $n }
+} -result {4 15 3 0}
+
+test compare-2 {model_b: the same errors at the other codes} -body {
+    set d [compare model_b.txt step_q0707.dat step_q0707.dat]
+    lmap n {f0_err_pct f0_err_code q_err_pct q_err_code} { dict get $d $n }
+} -result {4 0 3 15}
+
+test compare-3 {each code's f0 (MHz) and Q, transistor and model, from the right files} -body {
+    set d [compare model_a.txt step_q0707.dat step_q0707.dat]
+    list [dict get $d f0_tr_c15_mhz] [dict get $d f0_model_c15_mhz] [dict get $d q_tr_c0] [dict get $d q_model_c0]
+} -result {27.29 26.198 0.6826 0.7031}
+
+test compare-4 {a model figure missing} -body {
+    compare model_missing.txt step_q0707.dat step_q0707.dat
+} -returnCodes error -match glob -result {*'q_mod_c15' is missing*}
+
+test compare-5 {the fitted parameters read back, in their units} -body {
+    set d [compare model_a.txt step_q0707.dat step_q0707.dat]
+    lmap n {c1_pf c2_pf gm1_8_us gm2_8_us agm2 xt1 vl1_mv vl2_mv go2_8_us tau1_8_ns taub2_ns cz2_ff rout1_ohm a2} { dict get $d $n }
+} -result {2.09 1.04 193 310 0.9 0.81 93 97 2.73 0.55 0.076 219 1192 0.9687}
+
+test compare-6 {a missing parameters file} -body {
+    compare model_a.txt step_q0707.dat step_q0707.dat no_such_params.spice
+} -returnCodes error -match glob -result {*no_such_params.spice' is missing*}
+
+test compare-7 {a parameters file without its .model cards: the parameters cannot be read back, so it fails} -body {
+    compare model_a.txt step_q0707.dat step_q0707.dat params_partial.spice
+} -returnCodes error -match glob -result {*model*}
+
+# ---- the step: overshoot in % of the step, the step's size
+
+test step-1 {Q 0.70711 at 20 MHz: overshoot 4.3214 % within 0.02, from 0.8009 V by 194.0 mV} -body {
+    lassign [mfit::step_figures [case step_q0707.dat]] vi vf peak os size
+    list [format %.4f $vi] [format %.4f $vf] [expr {abs($os - [truth::overshoot_pct [expr {sqrt(0.5)}]]) < 0.02}] \
+        [expr {[rel_err $size 0.1940] < 1e-3}]
+} -result {0.8009 0.9949 1 1}
+
+test step-2 {Q 0.8: overshoot 8.084 % within 0.02, by 190.0 mV} -body {
+    lassign [mfit::step_figures [case step_q0800.dat]] vi vf peak os size
+    list [expr {abs($os - [truth::overshoot_pct 0.8]) < 0.02}] [expr {[rel_err $size 0.1900] < 1e-3}]
+} -result {1 1}
+
+test step-3 {transistors Q 0.707 / 194 mV, model Q 0.8 / 190 mV: the overshoot difference is the worse} -body {
+    set d [compare model_a.txt step_q0707.dat step_q0800.dat]
+    lmap n {step_os_tr_pct step_os_model_pct step_tr_mv step_model_mv step_os_diff_pct step_size_diff_pct step_err_pct} { dict get $d $n }
+} -result {4.321 8.084 194 190 3.763 2.062 3.763}
+
+test step-4 {the same two steps the other way round: the size difference is relative to the transistors' step} -body {
+    set d [compare model_a.txt step_q0800.dat step_q0707.dat]
+    lmap n {step_os_diff_pct step_size_diff_pct step_err_pct} { dict get $d $n }
+} -result {3.763 2.105 3.763}
+
+test step-5 {transistors 194 mV, model 180 mV, the same overshoot: the size difference is the worse} -body {
+    set d [compare model_a.txt step_q0707.dat step_small.dat]
+    list [expr {[dict get $d step_os_diff_pct] < 0.01}] [dict get $d step_size_diff_pct] [dict get $d step_err_pct]
+} -result {1 7.216 7.216}
+
+test step-6 {a step down fails} -body {
+    mfit::step_figures [case step_down.dat]
+} -returnCodes error -match glob -result {*does not step up*}
+
+test step-7 {a run that ends at 500 ns fails} -body {
+    mfit::step_figures [case step_early_end.dat]
+} -returnCodes error -match glob -result {*before 600 ns*}
+
+test step-8 {a step file whose time goes back fails} -body {
+    mfit::step_figures [case step_back.dat]
+} -returnCodes error -match glob -result {*line 62: time goes back*}
+
+test step-9 {a step line with 2 fields fails} -body {
+    mfit::step_figures [case step_fields.dat]
+} -returnCodes error -match glob -result {*line 81: expected 4 fields, got 2*}
+
+test step-10 {a missing step file fails} -body {
+    mfit::step_figures [case no_such_step.dat]
+} -returnCodes error -match glob -result {*no_such_step.dat' is missing*}
+
+# ---- the command line: exit 1 and a message on a bad input
+
+test command-1 {compare end to end on the fit's own output: exit 0 and the figures} -body {
+    lassign [run_fit fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]] code params
+    set fh [file tempfile pf model_fit_params.spice]; puts $fh $params; close $fh
+    lassign [run_fit compare [case blocks_good.txt] [case model_b.txt] [case step_q0707.dat] [case step_q0800.dat] $pf] code2 out
+    file delete $pf
+    set d [figures $out]
+    list $code $code2 [dict get $d f0_err_pct] [dict get $d f0_err_code] [dict get $d step_err_pct] [dict get $d vl2_mv]
+} -result {0 0 4 0 3.763 96.8}
+
+test command-2 {a bad blocks file: exit 1 and the message} -body {
+    run_fit fit [case blocks_nan.txt] [case vl1_good.dat] [case vl2_good.dat]
+} -match glob -result {1 *'nan' is not a number*}
+
+test command-3 {a wrong count of arguments: exit 1 and the usage} -body {
+    run_fit fit [case blocks_good.txt] [case vl1_good.dat]
+} -match glob -result {1 {usage: model_fit.tcl fit BLOCKS VL1 VL2*}}
+
+test command-4 {no command: exit 1 and the usage} -body {
+    run_fit
+} -match glob -result {1 {usage:*}}
+
+cleanupTests

@@ -159,7 +159,7 @@ rel releases the clamps (0.30 us after the edge), and is within 2 mV of its fina
     make          the main job: the drawn core (`make layout`), then the whole filter
                   at typical on it (ac, trim and func through `signoff sim`), the
                   two plots and the layout picture in docs/
-    make check    CI: the drawn core, the trim measurement's tests, then `signoff
+    make check    CI: the drawn core, the tcltest suites (trim, model fit), then `signoff
                   run` whole on each configuration in signoff/, then the pending list
 
 `make curves` redraws the datasheet's curves (trim at the five corners, noise and
@@ -193,7 +193,12 @@ its figure and reason.
 - cells/: the circuits, one block a file. layout/: the drawn core, one block a
   file. benches/: the ngspice decks and the trim command bench. tools/trim.tcl:
   the trim measurement (product code), tested by tests/trim.test on cases in
-  tests/cases/ (written here by tests/cases/make_cases.tcl).
+  tests/cases/ (written here by tests/cases/make_cases.tcl). tools/model_fit.tcl:
+  the model fit and its comparison with the transistors (product code), tested by
+  tests/model_fit.test on cases in tests/cases/model/ (written by
+  tests/cases/make_model_cases.tcl from the known parameters of
+  tests/cases/model_truth.tcl). tests/misses.txt lists the tests that fail on a
+  known fault of the product code, each with its cause.
 - tests/faults/: planted faults, each a patch that the sign-off applies to a copy:
   the OTA mirror's diode on the output side (schematic and layout; function_tt)
   and one of C2's units drawn on z1 (layout; lvs).
