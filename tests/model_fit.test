@@ -95,7 +95,7 @@ test fit-12 {the command writes .param lines and .model cards whose values are t
     lassign [run_fit fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]] code out
     set got [dict create]
     foreach l [split $out \n] {
-        if {[regexp {^\.param copal_(c[12]) = (\S+)$} $l -> n v]} { dict set got $n $v }
+        if {[regexp {^\.param copal_(c[12]|cx|cf2) = (\S+)$} $l -> n v]} { dict set got $n $v }
         if {[regexp {^\.model copal_bias_fit copal_bias (.*)$} $l -> rest]} {
             foreach kv $rest { lassign [split $kv =] n v; if {$n ne "n0"} { dict set got $n $v } }
         }
@@ -143,7 +143,7 @@ test tanh-6 {a swapped sign: the current falls with vd} -body {
 
 test tanh-7 {a curve that never crosses zero} -body {
     tanh_case vl_positive.dat
-} -returnCodes error -match glob -result {*does not go from negative to positive*}
+} -returnCodes error -match glob -result {*no zero crossing*}
 
 test tanh-8 {a curve that does not saturate (the sweep's ends at 2 vl)} -body {
     tanh_case vl_wide.dat
@@ -236,35 +236,35 @@ test blocks-2 {a missing figure} -body {
 
 test blocks-3 {a line that is not "name = number" (no '=')} -body {
     fit_blocks blocks_no_equals.txt
-} -returnCodes error -match glob -result {*line 102: not 'name = number'*}
+} -returnCodes error -match glob -result {*line 120: not 'name = number'*}
 
 test blocks-4 {a garbled number} -body {
     fit_blocks blocks_garbled.txt
-} -returnCodes error -match glob -result {*line 116: '1.9q2888e-04' is not a number*}
+} -returnCodes error -match glob -result {*line 136: '1.9q2888e-04' is not a number*}
 
 test blocks-5 {a unit after the number} -body {
     fit_blocks blocks_unit.txt
-} -returnCodes error -match glob -result {*line 20: not 'name = number'*}
+} -returnCodes error -match glob -result {*line 22: not 'name = number'*}
 
 test blocks-6 {nan} -body {
     fit_blocks blocks_nan.txt
-} -returnCodes error -match glob -result {*line 64: 'nan' is not a number*}
+} -returnCodes error -match glob -result {*line 74: 'nan' is not a number*}
 
 test blocks-7 {inf} -body {
     fit_blocks blocks_inf.txt
-} -returnCodes error -match glob -result {*line 54: 'inf' is not a number*}
+} -returnCodes error -match glob -result {*line 62: 'inf' is not a number*}
 
 test blocks-8 {-nan} -body {
     fit_blocks blocks_minus_nan.txt
-} -returnCodes error -match glob -result {*line 138: '-nan' is not a number*}
+} -returnCodes error -match glob -result {*line 162: '-nan' is not a number*}
 
 test blocks-9 {1e999, beyond a double (an infinity by another spelling)} -body {
     fit_blocks blocks_overflow.txt
-} -returnCodes error -match glob -result {*op_idd_c8*}
+} -returnCodes error -match glob -result {*line 112: '1e999' is not a number*}
 
 test blocks-10 {a duplicate name} -body {
     fit_blocks blocks_duplicate.txt
-} -returnCodes error -match glob -result {*line 160: 'gm1_lo_c8_re' given twice*}
+} -returnCodes error -match glob -result {*line 184: 'gm1_lo_c8_re' given twice*}
 
 test blocks-11 {a file with no figure} -body {
     fit_blocks blocks_empty.txt
@@ -410,7 +410,7 @@ test command-1 {compare end to end on the fit's own output: exit 0 and the figur
     file delete $pf
     set d [figures $out]
     list $code $code2 [dict get $d f0_err_pct] [dict get $d f0_err_code] [dict get $d step_err_pct] [dict get $d vl2_mv]
-} -result {0 0 4 0 3.763 96.8}
+} -result {0 0 4 0 3.763 97}
 
 test command-2 {a bad blocks file: exit 1 and the message} -body {
     run_fit fit [case blocks_nan.txt] [case vl1_good.dat] [case vl2_good.dat]
@@ -423,5 +423,25 @@ test command-3 {a wrong count of arguments: exit 1 and the usage} -body {
 test command-4 {no command: exit 1 and the usage} -body {
     run_fit
 } -match glob -result {1 {usage:*}}
+
+
+# ---- the fit's checks of shape, sweep and edge
+
+test shape-1 {a curve with one zero crossing and the right end signs, but no tanh (a sine): fails} -body {
+    tanh_case vl_bump.dat
+} -returnCodes error -match glob -result {*not tanh-shaped*}
+
+test shape-2 {the good curves pass the shape check with a small residual (under 1 % of Imax)} -body {
+    lassign [tanh_case vl1_good.dat] vl vos imax gm0 rms
+    expr {$rms < 0.01}
+} -result 1
+
+test shape-3 {a curve file whose two sweep columns differ on a line: fails, naming the line} -body {
+    mfit::read_pairs [case vl_sweeps.dat]
+} -returnCodes error -match glob -result {*line 22: the two vectors' sweep values differ*}
+
+test shape-4 {a step file whose in1 does not step at 100 ns: fails} -body {
+    mfit::step_figures [case step_no_edge.dat]
+} -returnCodes error -match glob -result {*in1 does not step up*}
 
 cleanupTests

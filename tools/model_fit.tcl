@@ -39,6 +39,12 @@ namespace eval mfit {
 
 # ---- input
 
+# A figure as ngspice prints it: a decimal number, finite (no nan, inf, hex or overflow).
+proc mfit::number_ok {v} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} { return 0 }
+    return [expr {abs(double($v)) < 1e300}]
+}
+
 proc mfit::read_kv {path} {
     if {![file readable $path]} { error "model_fit: '$path' is missing or unreadable" }
     set fh [open $path r]; set text [read $fh]; close $fh
@@ -51,18 +57,23 @@ proc mfit::read_kv {path} {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> k v]} {
             error "model_fit: $path line $n: not 'name = number': '$line'"
         }
-        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+        if {![number_ok $v]} {
             error "model_fit: $path line $n: '$v' is not a number"
         }
         if {[dict exists $d $k]} { error "model_fit: $path line $n: '$k' given twice" }
         dict set d $k $v
     }
     if {[dict size $d] == 0} { error "model_fit: $path holds no figures" }
+    # where the figures came from, for the messages (not a figure's name: it has a dot)
+    dict set d .path $path
     return $d
 }
 
 proc mfit::get {d k} {
-    if {![dict exists $d $k]} { error "model_fit: figure '$k' is missing" }
+    if {![dict exists $d $k]} {
+        set from [expr {[dict exists $d .path] ? " from [dict get $d .path]" : ""}]
+        error "model_fit: figure '$k' is missing$from"
+    }
     return [dict get $d $k]
 }
 
@@ -79,9 +90,10 @@ proc mfit::read_pairs {path {min 10}} {
         set f [regexp -all -inline {\S+} $line]
         if {[llength $f] != 4} { error "model_fit: $path line $n: expected 4 fields, got [llength $f]" }
         foreach x $f {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
-                error "model_fit: $path line $n: '$x' is not a number"
-            }
+            if {![number_ok $x]} { error "model_fit: $path line $n: '$x' is not a number" }
+        }
+        if {[lindex $f 0] != [lindex $f 2]} {
+            error "model_fit: $path line $n: the two vectors' sweep values differ ([lindex $f 0], [lindex $f 2])"
         }
         lappend out [list [lindex $f 1] [lindex $f 3]]
     }
@@ -117,13 +129,19 @@ proc mfit::code_law {c0 x0 c1 x1 what} {
 }
 
 # The curve I(vd) of a pair with a mirror: returns {vl vos imax gm0 rms}, rms relative to
-# imax, for I = imax tanh((vd - vos) / vl). The curve must rise, cross zero once and
-# saturate at both ends.
-proc mfit::tanh_fit {pairs what} {
+# imax, for I = imax tanh((vd - vos) / vl), gm0 = imax / vl. vos is the curve's one zero
+# crossing; imax and vl are its least-squares tanh (for each vl the best imax is linear; vl
+# by golden section between 0.2 and 5 times the half swing over the slope at balance). The
+# curve must rise through zero once, reach 2.5 vl each side of balance, and be tanh-shaped
+# (rms residual at most maxrms of imax).
+proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
     set pairs [lsort -real -index 0 $pairs]
     set n [llength $pairs]
     lassign [lindex $pairs 0] vmin imin
     lassign [lindex $pairs end] vmax imax
+    if {($imin > 0 && $imax > 0) || ($imin < 0 && $imax < 0)} {
+        error "model_fit: $what: no zero crossing (the current keeps one sign)"
+    }
     if {$imax <= 0 || $imin >= 0} {
         error "model_fit: $what: the current does not go from negative to positive with Vd (sign or wiring)"
     }
@@ -139,7 +157,7 @@ proc mfit::tanh_fit {pairs what} {
         }
     }
     if {$vos eq ""} { error "model_fit: $what: no zero crossing" }
-    # slope at balance: least squares over |vd - vos| <= 10 mV
+    # first guess: the slope at balance by least squares over |vd - vos| <= 10 mV
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set m 0
     foreach p $pairs {
         lassign $p v i
@@ -151,21 +169,53 @@ proc mfit::tanh_fit {pairs what} {
         }
     }
     if {$m < 3} { error "model_fit: $what: fewer than 3 points within 10 mV of balance" }
-    set gm0 [expr {($m * $sxy - $sx * $sy) / ($m * $sxx - $sx * $sx)}]
-    if {$gm0 <= 0} { error "model_fit: $what: slope at balance $gm0 is not positive" }
-    set vl [expr {$ihalf / $gm0}]
-    # the curve must saturate: its ends beyond 2.5 vl from balance
+    set slope [expr {($m * $sxy - $sx * $sy) / ($m * $sxx - $sx * $sx)}]
+    if {$slope <= 0} { error "model_fit: $what: slope at balance $slope is not positive" }
+    set v0 [expr {$ihalf / $slope}]
+    # golden section on vl of the least-squares residual
+    set a [expr {0.2 * $v0}]; set b [expr {5.0 * $v0}]
+    set g [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $g * ($b - $a)}]; set d [expr {$a + $g * ($b - $a)}]
+    set fc [lindex [tanh_ls $pairs $vos $c] 1]; set fd [lindex [tanh_ls $pairs $vos $d] 1]
+    for {set k 0} {$k < 100} {incr k} {
+        if {$fc < $fd} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $g * ($b - $a)}]; set fc [lindex [tanh_ls $pairs $vos $c] 1]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $g * ($b - $a)}]; set fd [lindex [tanh_ls $pairs $vos $d] 1]
+        }
+    }
+    set vl [expr {($a + $b) / 2.0}]
+    lassign [tanh_ls $pairs $vos $vl] im ss
+    if {$im <= 0} { error "model_fit: $what: the fitted saturation current $im is not positive" }
     if {$vmax - $vos < 2.5 * $vl || $vos - $vmin < 2.5 * $vl} {
         error "model_fit: $what: the sweep ([format %.3f $vmin] .. [format %.3f $vmax] V) does not reach 2.5 vl ([format %.4f $vl] V) each side: no saturation to fit"
     }
+    set rms [expr {sqrt($ss / $n) / $im}]
+    if {$rms > $maxrms} {
+        error "model_fit: $what: not tanh-shaped (rms residual [format %.3f $rms] of Imax, at most $maxrms)"
+    }
+    return [list $vl $vos $im [expr {$im / $vl}] $rms]
+}
+
+# For one vl: the least-squares imax of I = imax tanh((vd - vos) / vl), and the residual's
+# sum of squares. Returns {imax ss}.
+proc mfit::tanh_ls {pairs vos vl} {
+    set st 0.0; set stt 0.0
+    foreach p $pairs {
+        lassign $p v i
+        set t [expr {tanh(($v - $vos) / $vl)}]
+        set st [expr {$st + $i * $t}]; set stt [expr {$stt + $t * $t}]
+    }
+    set im [expr {$st / $stt}]
     set ss 0.0
     foreach p $pairs {
         lassign $p v i
-        set e [expr {$i - $ihalf * tanh(($v - $vos) / $vl)}]
+        set e [expr {$i - $im * tanh(($v - $vos) / $vl)}]
         set ss [expr {$ss + $e * $e}]
     }
-    set rms [expr {sqrt($ss / $n) / $ihalf}]
-    return [list $vl $vos $ihalf $gm0 $rms]
+    return [list $im $ss]
 }
 
 # ---- the fit
@@ -190,17 +240,6 @@ proc mfit::fit {blocks vl1 vl2} {
         if {$im <= 0} { error "model_fit: C$k: the bottom plate's current $im does not lead (sign)" }
         dict set p c$k [expr {$im / $w}]
     }
-    # the floating capacitances between the nodes, at code 8
-    lassign [cplx $d y21_hi_c8] yr yi
-    lassign [cplx $d gm2_hi_c8] gr gi
-    lassign [cplx $d a1_hi_c8] ar ai
-    set cx [expr {($yi - ($gr * $ai + $gi * $ar)) / $w}]
-    if {$cx < 0} { error "model_fit: z1 - z2 coupling $cx F is negative" }
-    dict set p cx $cx
-    lassign [cplx $d f2_hi_c8] fr fi
-    set cf2 [expr {$fi / $w}]
-    if {$cf2 < 0} { error "model_fit: in1 - z2 feedthrough $cf2 F is negative" }
-    dict set p cf2 $cf2
     # the OTAs
     set t0 [expr {[get $d t0] + 273.15}]
     set t1 [expr {[get $d t1] + 273.15}]
@@ -215,7 +254,7 @@ proc mfit::fit {blocks vl1 vl2} {
             if {$re <= 0} { error "model_fit: z$k conductance at code $c is $re: not positive" }
             set go($c) $re
             lassign [cplx $d y${k}_hi_c$c] re im
-            set cz($c) [expr {$im / $w - [dict get $p c$k] - $cx - ($k == 2 ? $cf2 : 0.0)}]
+            set cz($c) [expr {$im / $w - [dict get $p c$k]}]
         }
         lassign [code_law 0 $gm(0) 15 $gm(15) "OTA$k Gm"] gm8 agm
         lassign [code_law 0 $go(0) 15 $go(15) "z$k conductance"] go8 ago
@@ -225,18 +264,40 @@ proc mfit::fit {blocks vl1 vl2} {
             error "model_fit: OTA$k excess phase: tau $tau(0), $tau(15) s: no pole to fit"
         }
         set czk [expr {($cz(0) + $cz(15)) / 2.0}]
-        if {$czk < 0} { error "model_fit: z$k: node capacitance below the filter capacitor ($czk F)" }
         # temperature, at code 8
         set g8 [lindex [cplx $d gm${k}_lo_c8] 0]
         set gt [lindex [cplx $d gm${k}_t1] 0]
         if {$g8 <= 0 || $gt <= 0} { error "model_fit: OTA$k Gm at code 8 ($g8) or at T1 ($gt) not positive" }
         if {$t1 == $t0} { error "model_fit: the two temperatures are equal" }
         set xt [expr {-log($gt / $g8) / log($t1 / $t0)}]
+        # the model's ranges (model/copal_vdba.va): a fit outside them is no fit
+        foreach {n v lo hi} [list agm $agm 0 2 ago $ago -2 3 atau $atau -3 3 xt $xt -3 3] {
+            if {$v < $lo || $v > $hi} {
+                error "model_fit: OTA$k $n = [format %.4g $v] lies outside the model's range \[$lo, $hi\]"
+            }
+        }
         lassign [tanh_fit [read_pairs $vl] "OTA$k Gm against Vd"] vlk vosk imax gm0 rms
         foreach {n v} [list gm8 $gm8 agm $agm xt $xt tfit $t0 vl $vlk vos $vosk go8 $go8 ago $ago \
                            tau8 $tau8 atau $atau cz $czk imax $imax rms $rms] {
             dict set p ota$k.$n $v
         }
+    }
+    # the floating capacitances between the nodes, at code 8, and the nodes' capacitances
+    # to ground alone
+    lassign [cplx $d y21_hi_c8] yr yi
+    lassign [cplx $d gm2_hi_c8] gr gi
+    lassign [cplx $d a1_hi_c8] ar ai
+    set cx [expr {($yi - ($gr * $ai + $gi * $ar)) / $w}]
+    if {$cx < 0} { error "model_fit: z1 - z2 coupling $cx F is negative" }
+    dict set p cx $cx
+    lassign [cplx $d f2_hi_c8] fr fi
+    set cf2 [expr {$fi / $w}]
+    if {$cf2 < 0} { error "model_fit: in1 - z2 feedthrough $cf2 F is negative" }
+    dict set p cf2 $cf2
+    foreach k {1 2} {
+        set czk [expr {[dict get $p ota$k.cz] - $cx - ($k == 2 ? $cf2 : 0.0)}]
+        if {$czk < 0} { error "model_fit: z$k: node capacitance below the filter and floating capacitors ($czk F)" }
+        dict set p ota$k.cz $czk
     }
     # each VDBA's operating point: OTA1 p = in1, n = z2, z = z1, w = w1; OTA2 p = w1, n = z2,
     # z = z2, w = out
@@ -306,19 +367,24 @@ proc mfit::worst_err {tr mod codes what} {
 }
 
 # The step's figures from "t out t in1" lines: {initial final peak overshoot_pct step},
-# initial over 50..99 ns, final over the last 100 ns, the edge at 100 ns.
+# initial over 50..99 ns, final over the last 100 ns, the edge at 100 ns. in1 itself must
+# step up by at least 0.1 V there (the bench's edge), or the file is not the step.
 proc mfit::step_figures {path} {
     set pts [read_pairs_t $path]
     set tend [lindex $pts end 0]
     if {$tend < 0.6e-6} { error "model_fit: $path: the step run ends at $tend s, before 600 ns" }
     set si 0.0; set ni 0; set sf 0.0; set nf 0; set peak -1e9
+    set xi 0.0; set xf 0.0
     foreach p $pts {
-        lassign $p t v
-        if {$t >= 50e-9 && $t <= 99e-9} { set si [expr {$si + $v}]; incr ni }
-        if {$t >= $tend - 100e-9} { set sf [expr {$sf + $v}]; incr nf }
+        lassign $p t v x
+        if {$t >= 50e-9 && $t <= 99e-9} { set si [expr {$si + $v}]; set xi [expr {$xi + $x}]; incr ni }
+        if {$t >= $tend - 100e-9} { set sf [expr {$sf + $v}]; set xf [expr {$xf + $x}]; incr nf }
         if {$t >= 100e-9 && $v > $peak} { set peak $v }
     }
     if {$ni == 0 || $nf == 0} { error "model_fit: $path: no points before the edge or at the end" }
+    if {$xf / $nf - $xi / $ni < 0.1} {
+        error "model_fit: $path: in1 does not step up by 0.1 V at 100 ns ([format %.4f [expr {$xf / $nf - $xi / $ni}]] V)"
+    }
     set vi [expr {$si / $ni}]
     set vf [expr {$sf / $nf}]
     set step [expr {$vf - $vi}]
@@ -340,14 +406,13 @@ proc mfit::read_pairs_t {path} {
         set f [regexp -all -inline {\S+} $line]
         if {[llength $f] != 4} { error "model_fit: $path line $n: expected 4 fields, got [llength $f]" }
         foreach x $f {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
-                error "model_fit: $path line $n: '$x' is not a number"
-            }
+            if {![number_ok $x]} { error "model_fit: $path line $n: '$x' is not a number" }
         }
         set t [lindex $f 0]
+        if {$t != [lindex $f 2]} { error "model_fit: $path line $n: the two vectors' times differ" }
         if {$t < $last} { error "model_fit: $path line $n: time goes back" }
         set last $t
-        lappend out [list $t [lindex $f 1]]
+        lappend out [list $t [lindex $f 1] [lindex $f 3]]
     }
     if {[llength $out] < 100} { error "model_fit: $path: too few points ([llength $out])" }
     return $out
@@ -360,7 +425,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     set out {}
     lassign [worst_err $tr $mod $codes f0] fe fc fs
     lassign [worst_err $tr $mod $codes q] qe qc qs
-    lappend out "f0_err_pct = [format %.4g $fe]" "f0_err_code = $fc" "q_err_pct = [format %.4g $qe]" "q_err_code = $qc"
+    lappend out "f0_err_pct = [format %.4g $fe]" "f0_err_code = $fc" "f0_err_signed_pct = [format %.4g $fs]"
+    lappend out "q_err_pct = [format %.4g $qe]" "q_err_code = $qc" "q_err_signed_pct = [format %.4g $qs]"
     foreach c $codes {
         lappend out "f0_tr_c${c}_mhz = [format %.5g [expr {[get $tr f0_tr_c$c] / 1e6}]]"
         lappend out "f0_model_c${c}_mhz = [format %.5g [expr {[get $mod f0_mod_c$c] / 1e6}]]"
@@ -378,6 +444,14 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     # the fitted parameters, read back as written
     if {![file readable $params]} { error "model_fit: '$params' is missing" }
     set fh [open $params r]; set text [read $fh]; close $fh
+    set seen {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+(copal_\w+)\s*=} $line -> n]} { lappend seen $n }
+        if {[regexp {^\.model\s+(copal_\w+)\s} $line -> n]} { lappend seen $n }
+    }
+    foreach n {copal_c1 copal_c2 copal_cx copal_cf2 copal_bias_fit copal_vdba1_fit copal_vdba2_fit} {
+        if {$n ni $seen} { error "model_fit: $params: no '$n' (the fit's output is incomplete)" }
+    }
     foreach line [split $text \n] {
         if {[regexp {^\.param\s+copal_(c[12])\s*=\s*(\S+)} $line -> n v]} {
             lappend out "${n}_pf = [format %.5g [expr {$v * 1e12}]]"

@@ -49,15 +49,22 @@ proc blocks {t0 t1} {
                 set cf [dict get $top c$k]
                 apply $cx o gm${k}_${t}_c$c [truth::pole $gm $f $tau]
                 if {$k == 1} {
-                    apply $cx o yin_${t}_c$c [list [expr {$t eq "lo" ? -1.0e-12 : -1.9e-7}] [expr {$w * [dict get $p cp]}]]
+                    apply $cx o yin_${t}_c$c [list [expr {$t eq "lo" ? -1.0e-12 : -1.9e-7}] [expr {$w * ([dict get $p cp] + [dict get $top cf2])}]]
+                    apply $cx o f2_${t}_c$c [list 2.0e-10 [expr {$w * [dict get $top cf2]}]]
                 }
-                apply $cx o y${k}_${t}_c$c [list $go [expr {$w * ($cf + $cz)}]]
+                set cfl [expr {[dict get $top cx] + ($k == 2 ? [dict get $top cf2] : 0.0)}]
+                apply $cx o y${k}_${t}_c$c [list $go [expr {$w * ($cf + $cz + $cfl)}]]
                 if {$k == 1} {
                     apply $cx o a1_${t}_c$c [truth::pole [dict get $p a] $f [dict get $p taub]]
                 } else {
                     apply $cx o a2_${t}_c$c [truth::pole $a2l $f $tb2l]
                 }
             }
+            # z2's hold as z1 moves: OTA2's Gm through BUF1, plus the coupling cx
+            lassign [truth::pole [truth::law [dict get $ota(2) gm8] [dict get $ota(2) agm] $c] $f \
+                [truth::law [dict get $ota(2) tau8] [dict get $ota(2) atau] $c]] g2r g2i
+            lassign [truth::pole [dict get $ota(1) a] $f [dict get $ota(1) taub]] a1r a1i
+            apply $cx o y21_${t}_c$c [list [expr {$g2r * $a1r - $g2i * $a1i}] [expr {$g2r * $a1i + $g2i * $a1r + $w * [dict get $top cx]}]]
             apply $cx o c1y_${t}_c$c [list 7.2e-11 [expr {$w * [dict get $top c1]}]]
             apply $cx o c2y_${t}_c$c [list 1.9e-11 [expr {$w * [dict get $top c2]}]]
         }
@@ -161,6 +168,7 @@ proc params_lines {} {
     set e [truth::expected]
     set l [list "* $::gen: the parameters of model_truth.tcl in tools/model_fit.tcl's format" \
         ".param copal_c1 = [format %.6g [dict get $e c1]]" ".param copal_c2 = [format %.6g [dict get $e c2]]" \
+        ".param copal_cx = [format %.6g [dict get $e cx]]" ".param copal_cf2 = [format %.6g [dict get $e cf2]]" \
         ".model copal_bias_fit copal_bias n0=11 iref0=[format %.6g [dict get $e iref0]] rpin=[format %.6g [dict get $e rpin]] idd=[format %.6g [dict get $e idd]]"]
     foreach k {1 2} {
         set m ".model copal_vdba${k}_fit copal_vdba"
@@ -174,7 +182,7 @@ proc params_lines {} {
 }
 set fh [open $dir/params_good.spice w]; puts $fh [join [params_lines] \n]; close $fh
 set fh [open $dir/params_partial.spice w]
-puts $fh [join [concat [list "* $gen: params_good.spice cut after its .param lines (no .model card)"] [lrange [params_lines] 1 2]] \n]
+puts $fh [join [concat [list "* $gen: params_good.spice cut after its .param lines (no .model card)"] [lrange [params_lines] 1 4]] \n]
 close $fh
 
 # ---- Gm-against-Vd curves: x from the z2 level -0.3 V to +0.3 V in 5 mV, as the bench sweeps
@@ -241,3 +249,21 @@ put $dir/step_back.dat "$gen: 5 ns points with lines 61 and 62 swapped: the time
     [concat [lrange $sl 0 58] [list [lindex $sl 60] [lindex $sl 59]] [lrange $sl 61 end]]
 put $dir/step_fields.dat "$gen: 5 ns points with line 81 cut to 2 fields" \
     [lreplace $sl 79 79 [join [lrange [split [lindex $sl 79]] 0 1] " "]]
+
+# ---- cases of the fit's later checks
+# a curve that crosses zero once and ends with the right signs, but is no tanh: a sine
+# over +/-3 rad (its ends come back towards zero)
+set bump {}
+for {set i -60} {$i <= 60} {incr i} {
+    set vd [expr {$i * 0.005}]; set x [expr {0.9019 + $vd}]
+    lappend bump [format " %.10e  %.10e  %.10e  %.10e " $x $vd $x [expr {18e-6 * sin($vd / 0.1)}]]
+}
+put $dir/vl_bump.dat "$gen: a sine, 18 uA sin(vd / 0.1 V), over +/-0.3 V: one zero crossing, not tanh-shaped" $bump
+# the two vectors' sweep columns differ on one line (not one sweep)
+set g [regexp -all -inline {\S+} [lindex $cl 20]]
+put $dir/vl_sweeps.dat "$gen: vl1_good.dat with line 22's second sweep value moved by 1 mV" \
+    [lreplace $cl 20 20 " [lindex $g 0]  [lindex $g 1]  [format %.10e [expr {[lindex $g 2] + 0.001}]]  [lindex $g 3]"]
+# in1 that does not step: the output steps but the input is flat (not the bench's step)
+set flat {}
+foreach l [step [expr {sqrt(0.5)}] 0.8009 0.1940] { lassign $l t v t2 in; lappend flat [format "%.7g %.7g %.7g %.7g" $t $v $t2 0.8] }
+put $dir/step_no_edge.dat "$gen: step_q0707.dat with in1 held at 0.8 V (no edge at 100 ns)" $flat

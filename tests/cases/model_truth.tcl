@@ -4,7 +4,9 @@
 # returns them. The laws are the fit's (tools/model_fit.tcl, model/copal_vdba.va):
 #   r(code) = (11 + code) / 19,  X(code) = X8 r^aX  (Gm, go, tau of each OTA)
 #   Gm(f) = Gm / (1 + j 2 pi f tau)               (one pole: the mirror's lag)
-#   Y_z(f) = go + j 2 pi f (C + cz)               (the capacitor node, filter capacitor C)
+#   Y_z(f) = go + j 2 pi f (C + cz + cx [+ cf2 at z2])  (the capacitor node, filter capacitor
+#                                                  C; the floating cx, cf2 seen with the far end held)
+#   Y21(f) = Gm2(f) A1(f) + j 2 pi f cx           (z2's hold as z1 moves: OTA2 via w1, and cx)
 #   A(f) = a / (1 + j 2 pi f taub)                (each buffer)
 #   Gm(T) = Gm(T0) (T / T0)^-xt                   (kelvin)
 #   I(vd) = Imax tanh((vd - vos) / vl)            (the pair's large-signal current)
@@ -19,7 +21,7 @@ namespace eval truth {
     variable fhi 2e7
     # the bias pin, the supply and the filter capacitors; t0, t1 in degrees C
     variable top [dict create vpin 0.6400 ipin 10.10e-6 idd 0.5310e-3 \
-        c1 2.090e-12 c2 1.040e-12 rclamp 2697.4 t0 27.0 t1 42.0]
+        c1 2.090e-12 c2 1.040e-12 cx 11.7e-15 cf2 16.4e-15 rclamp 2697.4 t0 27.0 t1 42.0]
     # each VDBA: cz0, cz15 the node capacitance at codes 0 and 15 (the fit takes their mean)
     variable ota
     set ota(1) [dict create gm8 193.0e-6 agm 0.95 xt 0.81 vl 0.093 vos -1.9e-3 \
@@ -56,7 +58,7 @@ proc truth::expected {{t0 27.0}} {
     variable top; variable ota
     set e [dict create rpin [expr {[dict get $top vpin] / [dict get $top ipin]}] \
         iref0 [dict get $top ipin] idd [dict get $top idd] c1 [dict get $top c1] \
-        c2 [dict get $top c2] rclamp [dict get $top rclamp]]
+        c2 [dict get $top c2] cx [dict get $top cx] cf2 [dict get $top cf2] rclamp [dict get $top rclamp]]
     foreach k {1 2} {
         foreach n {gm8 agm xt vl vos go8 ago tau8 atau cp a taub rout vz0 vw0} {
             dict set e ota$k.$n [dict get $ota($k) $n]
