@@ -10,9 +10,9 @@
 #   make headroom, make crossings  records outside CI (tools/records.sh -> docs/*.md)
 #   make curves   the datasheet's curves in docs/ (trim at the five corners, noise and
 #                 enable at tt, through signoff sim on the extracted core)
-#   make records  the long records on the transistors: THD against amplitude, f0 against
-#                 temperature (constant and PTAT iref), the trim over temperature and supply
-#                 (tools/records_long.sh -> docs/records.md)
+#   make records  the long records on the transistors and the model: THD against amplitude,
+#                 f0 against temperature (constant and PTAT iref), the trim over temperature
+#                 and supply (tools/records_long.sh -> docs/records.md, docs/records_f0_temp.png)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -136,10 +136,12 @@ headroom: env
 	tools/records.sh headroom
 crossings: env layout
 	tools/records.sh crossings
-# The long records on the transistors (extracted core, bias schematic), three runs at a
-# time: THD against amplitude, f0 against temperature, the trim over temperature and
-# supply (docs/records.md).
-records: env layout
+# The long records, three runs at a time: on the transistors (extracted core, bias
+# schematic) THD against amplitude, f0 against temperature, the trim over temperature and
+# supply; on the model (parameters fitted at tt by the model bench in the same run) THD
+# against amplitude and f0 against temperature (docs/records.md; the model's f0 every 5 K
+# in docs/records_f0_temp.png, tools/plot_f0_temp.gp).
+records: env layout model
 	tools/records_long.sh
 
 clean:

@@ -196,6 +196,15 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
 - Fix: `{$dev}[vds]`; the levels kept as `set` variables; the side chosen by comparing
   numbers.
 
+## make records gave no figure once the model was in the configuration
+- Symptom: every run of `make records` printed "spice.osdi: there is no file
+  build/model/copal_vdba.osdi" and no figure.
+- Cause: signoff loads the model's OSDI files (signoff/copal.toml, [spice] osdi) in
+  every simulation, and tools/records_long.sh copied the sources into each run folder
+  without model/ and build/model/; `make records` did not make the model.
+- Fix: each run folder takes model/ and build/model/*.osdi, and `make records` makes
+  the model first (its model bench and model decks need both).
+
 ## Risks seen while the first cut's blocks were built (superseded where the entries above say so)
 From the block characterisation decks, schematic:
 - BUF1 and DRV have DC gain ~0.97 (single-stage, loop gain ~33 dB): the filter's
