@@ -114,6 +114,19 @@ re-trimmed at each point of -40..85 C x 1.7..1.9 V, the trim picks codes 4 .. 11
 and lands at 19.61 .. 20.43 MHz. THD at 2 MHz, mid code, rises from -68.1 dBc at
 50 mVpp to -49.1 dBc at 400 mVpp, HD2 ahead of HD3 throughout.
 
+The same records carry the model's columns (`make records`: the model bench fits the
+parameters at tt, then records/model_*.sp run the model in the same fixture with the
+same measurement). The model carries temperature only in its OTAs' Gm (an exponent
+fitted at 27 and 42 C), yet its f0 at code 7 stays within -0.62 .. +1.17 % of the
+transistors' at all five temperatures with either reference (its Q within -2.0 ..
++2.3 %: it drifts more, 0.731 at -40 C to 0.687 at 85 C with the constant reference,
+against the transistors' 0.715 .. 0.701). Drawn every 5 K, it holds 19..21 MHz from
+about 1 to 42 C with the constant reference and from -37 to 85 C with the PTAT one.
+It does not stand for the distortion: its tanh law is odd, so it makes HD3 alone,
+-70.4 dBc at 200 mVpp against the transistors' HD2-led -55.8 dBc.
+
+![f0 against temperature at code 7: the model every 5 K, the transistors' points](docs/records_f0_temp.png)
+
 ![out/in1 at mid code, tt](docs/response.png)
 ![f0 against code, tt](docs/trim.png)
 
@@ -171,7 +184,9 @@ crossings, schematic) and `make crossings` (docs/crossings.md: every bench at th
 crossings of the specification's ranges, extracted core) and `make records`
 (docs/records.md, extracted core: THD against amplitude, f0 against temperature at
 the code trimmed at tt with a constant and a PTAT reference current, and the trim
-over -40..85 C x 1.7..1.9 V; about two minutes). `.ci/run` installs what
+over -40..85 C x 1.7..1.9 V; the model, fitted at tt in the same run, beside the
+first two, and its f0 every 5 K in docs/records_f0_temp.png; about two and a half
+minutes). `.ci/run` installs what
 the checks need and calls `make check`. Without PDK_ROOT (holding sky130A) or with
 a tool missing (ngspice, signoff, tclsh, gnuplot, magic, netgen, klayout), make
 stops with a clear message and a non-zero exit.
@@ -203,8 +218,9 @@ its figure and reason.
   the OTA mirror's diode on the output side (schematic and layout; function_tt)
   and one of C2's units drawn on z1 (layout; lvs).
 - records/records.toml and tools/records.sh: the crossings and the headroom
-  record (generated docs/crossings.md, docs/headroom.md); tools/records_long.sh
-  and records/ac_ptat.sp (the ac deck with a PTAT reference current): the long
-  records (generated docs/records.md).
+  record (generated docs/crossings.md, docs/headroom.md); tools/records_long.sh,
+  records/ac_ptat.sp (the ac deck with a PTAT reference current) and the model's
+  decks records/model_ac.sp, model_ac_ptat.sp and model_thd.sp: the long records
+  (generated docs/records.md, and docs/records_f0_temp.png by tools/plot_f0_temp.gp).
 - docs/review.md: every design-review finding and the test or run that covers
   it. docs/failures.md: design failures met, with cause and fix.

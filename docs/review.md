@@ -36,7 +36,7 @@ copal_core it simulated (copal_bias is a schematic in both).
 | R2 Clamps in power-down at ss_cold | pd and enable from operation through a 2 us slot, printing the clamp error | lvt clamp halves; clamp error at the slot's end under 0.03 mV at every corner; pd_current 0.047 uA worst, signoff run, extracted: met |
 | R3 Buffer currents 91.7 and 312.3 uA | `make headroom` prints each buffer's tail current | self-cascoded vbb diode: 99.9 and 340.4 uA at tt, 98.1 and 333.8 at ss_cold, schematic: fixed |
 | R4 Q over code, centred on parasitics | trim prints q_trimmed; the trim sweeps give Q at every code; q and q_mismatch on the extracted core | Q 0.683 (code 0) .. 0.731 (code 15) at tt, 0.704 .. 0.757 at ff_cold, extracted; re-centred after the drawing (9 : 14 -> 9 : 15); stated in the README: met |
-| R5 One trim does not hold over temperature | `make records` (docs/records.md), extracted core: f0 at the code trimmed at tt (7) held over -40..85 C, 1.8 V, with the fixture's constant iref and a PTAT iref; the trim over -40..85 C x 1.7..1.9 V | constant iref: +17.9 % (-40 C) .. -14.4 % (85 C), -0.26 %/K mean, 19..21 MHz only from about 4 to 43 C (stated in the README); PTAT iref: -6.0 % .. +0.6 %; re-trimmed at every grid point: codes 4 .. 11, 19.61 .. 20.43 MHz. The model's column of the records: open (signoff/pending, records) |
+| R5 One trim does not hold over temperature | `make records` (docs/records.md), extracted core and the model: f0 at the code trimmed at tt (7) held over -40..85 C, 1.8 V, with the fixture's constant iref and a PTAT iref; the trim over -40..85 C x 1.7..1.9 V | constant iref: +17.9 % (-40 C) .. -14.4 % (85 C), -0.26 %/K mean, 19..21 MHz only from about 4 to 43 C (stated in the README); PTAT iref: -6.0 % .. +0.6 %; re-trimmed at every grid point: codes 4 .. 11, 19.61 .. 20.43 MHz. The model's records (`make records`, the model fitted at tt in the same run, records/model_ac.sp and model_ac_ptat.sp; its temperature in Gm alone): f0 within -0.62 .. +1.17 % of the transistors' at the five temperatures with either iref; drawn every 5 K (docs/records_f0_temp.png), 19..21 MHz from about 1 to 42 C with the constant iref, -37 to 85 C with the PTAT iref: recorded |
 | R6 CT modulates OTA1's tail: HD2 at low codes | thd_codes (codes 0 and 15) at every corner; rejection at every corner | CT removed; the feedthrough held by a 30 x 0.15 um pair instead: thd at tt code 0 -52.0 dBc (was -35.9), rejection 36.5 dB worst (ff_cold), signoff run, extracted: met |
 
 The planted faults: tests/faults/ota_mirror_diode_on_output.patch (the OTA
