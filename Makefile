@@ -19,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 
 .PHONY: all env env-layout layout layout-png model test check bench plot curves headroom crossings records clean
-all: env layout
+all: env layout model
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
 	signoff sim signoff/copal.toml func --corner tt
@@ -91,7 +91,7 @@ plot:
 # The trim runs leave out the mismatch samples (--samples 0): no curve uses them.
 CURVE_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 SIM_DIR := build/signoff/copal.sim
-curves: env layout
+curves: env layout model
 	rm -rf build/curves && mkdir -p build/curves
 	for c in $(CURVE_CORNERS); do \
 	  signoff sim signoff/copal.toml trim --corner $$c --samples 0 | tee build/curves/trim_$$c.txt; \
@@ -121,20 +121,20 @@ curves: env layout
 
 # The pending list is printed whatever the verdict; the first failing run's
 # status is make's.
-check: env layout test
+check: env layout model test
 	@test -n "$(CONFIGS)" || { echo "error: no sign-off configuration in signoff/" >&2; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; done; \
 	echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
 
-bench: env
+bench: env model
 	@test -n "$(B)" || { echo "error: give a bench, e.g. make bench B=ac C=tt" >&2; exit 1; }
 	signoff sim signoff/copal.toml $(B) --corner $(C)
 
 # Records outside CI: headroom on the schematic (docs/headroom.md), the crossings on
 # the extracted core (docs/crossings.md).
-headroom: env
+headroom: env model
 	tools/records.sh headroom
-crossings: env layout
+crossings: env layout model
 	tools/records.sh crossings
 # The long records, three runs at a time: on the transistors (extracted core, bias
 # schematic) THD against amplitude, f0 against temperature, the trim over temperature and

@@ -21,6 +21,7 @@ case "$mode" in
   *) echo "usage: tools/records.sh headroom|crossings" >&2; exit 2 ;;
 esac
 command -v signoff >/dev/null || { echo "error: the tool 'signoff' is not on PATH" >&2; exit 1; }
+ls build/model/*.osdi >/dev/null 2>&1 || { echo "error: no build/model/*.osdi: run 'make model' first" >&2; exit 1; }
 if [ "$mode" = crossings ] && [ ! -s build/layout/copal_core.gds ]; then
   echo "error: no build/layout/copal_core.gds: run 'make layout' first" >&2; exit 1
 fi
@@ -31,8 +32,10 @@ rm -rf "$top"; mkdir -p "$top"
 run_corner() {
   local c=$1 d=$top/$1
   mkdir -p "$d"
-  cp -r Makefile benches cells signoff records tools "$d"/
+  cp -r Makefile benches cells model signoff records tools "$d"/
   if [ -s build/layout/copal_core.gds ]; then mkdir -p "$d/build/layout"; cp build/layout/copal_core.gds "$d/build/layout/"; fi
+  # signoff loads the model's OSDI files in every simulation (signoff/copal.toml [spice])
+  mkdir -p "$d/build/model"; cp build/model/*.osdi "$d/build/model/"
   (
     cd "$d"
     if [ "$mode" = headroom ]; then
