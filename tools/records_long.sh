@@ -261,13 +261,17 @@ span() {
     }' "$1"
 }
 
-# docs/records_f0_temp.png from the model's line and the transistors' points; non-zero
-# when gnuplot is missing or fails
+# docs/records_f0_temp.png from the model's line and the transistors' points, and
+# docs/records_thd_amp.png (THD against amplitude, both); non-zero when gnuplot is missing
+# or fails
 write_plot() {
   command -v gnuplot >/dev/null || { echo "error: the tool 'gnuplot' is not on PATH; docs/records_f0_temp.png not drawn" >&2; return 1; }
   gnuplot -e "model='$top/model_temp.dat'; tr='$top/temp.dat'; out='docs/records_f0_temp.png'" tools/plot_f0_temp.gp ||
     { echo "error: tools/plot_f0_temp.gp failed; docs/records_f0_temp.png not drawn" >&2; return 1; }
   echo "wrote docs/records_f0_temp.png"
+  gnuplot -e "tr='$top/thd.dat'; model='$top/model_thd.dat'; out='docs/records_thd_amp.png'" tools/plot_thd_amp.gp ||
+    { echo "error: tools/plot_thd_amp.gp failed; docs/records_thd_amp.png not drawn" >&2; return 1; }
+  echo "wrote docs/records_thd_amp.png"
 }
 
 # the data files -> docs/records.md; the model's columns beside the transistors'
@@ -328,7 +332,8 @@ write_doc() {
     echo "at 200 mVpp; the other amplitudes are recorded against the same figure. The model's only"
     echo "large-signal law is each OTA's I = gm vl tanh(vd / vl), an odd function: it makes HD3 and"
     echo "no HD2 (its HD2 is the solver's floor, shown as < -150), so its THD is its HD3, while the"
-    echo "transistors' THD is their HD2."
+    echo "transistors' THD is their HD2. docs/records_thd_amp.png draws both (tools/plot_thd_amp.gp,"
+    echo "from build/records/thd.dat and model_thd.dat, by the same \`make records\`)."
     echo
     echo "| in1 (mVpp) | out fundamental (mV peak), transistors | THD (dBc), transistors | HD2 (dBc), transistors | HD3 (dBc), transistors | out fundamental (mV peak), model | THD (dBc), model | HD2 (dBc), model | HD3 (dBc), model |"
     echo "|---|---|---|---|---|---|---|---|---|"

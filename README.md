@@ -13,8 +13,12 @@ sky130_fd_pr devices with junction areas, and the core (both VDBAs, their
 power-down clamps and the two capacitors) drawn in Magic over the kit's device
 generators (layout/), DRC-clean in KLayout's and Magic's decks and LVS-matched.
 Every row is simulated with Magic's extraction of that drawn core inside the whole
-filter; the bias block is still a schematic with estimated wire loads. The
-Verilog-A model is not built yet (signoff/pending).
+filter; the bias block is still a schematic with estimated wire loads. A
+Verilog-A model (model/, OpenVAF) carries Gm against code and temperature, the
+buffers' gain and output resistance, the OTAs' tanh compression and a smooth
+enable; its parameters are fitted at each corner from block runs of the same
+netlists, and its f0 agrees with the transistors' within 2.4 % at every corner.
+The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -64,24 +68,31 @@ cells.spice reads "copal_core, extracted by Magic". The schematic column is the
 last whole run before the layout (9 : 14 tails, estimated wire loads in place of
 the drawing, otherwise the same circuits). Each row's bench is in benches/.
 
-| Row (limit) | Bench | Extracted core, tt | Extracted core, worst of five corners | Schematic, worst | State |
-|---|---|---|---|---|---|
-| f0 after trim (19..21 MHz) | trim | 19.78 MHz, code 7 | 19.71 (ss_cold) .. 20.32 (ss_hot); codes 2 (ff_cold) .. 14 (ss_hot) | 19.61 .. 20.53 | met |
-| f0 after trim, 30 mismatch samples (19..21 MHz; project row) | trim | 19.46 .. 20.46 | (tt only) | 19.47 .. 20.52 | met |
-| Q before trim, mid code (0.601..0.813) | ac | 0.710 | 0.691 (ss_hot) .. 0.734 (ff_cold) | 0.693 .. 0.733 | met |
-| Q, 30 mismatch samples (0.601..0.813) | ac | 0.690 .. 0.731 | (tt only) | 0.693 .. 0.729 | met |
-| THD, 2 MHz, 200 mVpp, mid code (<= -40 dBc) | thd | -55.8 dBc | -51.6 (ss_cold) | -53.0 | met |
-| THD at codes 0 and 15 (<= -40 dBc; project row) | thd | -52.0 (code 0) | -45.2 (ss_hot, code 0) | -47.9 | met |
-| Output noise, 1 kHz-20 MHz (<= 400 uVrms) | noise | 82 uVrms | 101 (ss_hot) | 101 | met |
-| Supply power, mid code, iref excluded (<= 1.6 mW) | power | 0.95 mW | (tt only) | 0.95 | met |
-| Power-down current (<= 1 uA) | pd | 0.012 uA | 0.047 (ff_hot) | 0.044 | met |
-| Enable to 2 mV (<= 1 us) | enable | 0.31 us | 0.35 (ss_cold) | 0.35 | met |
-| 2 MHz tone gain (-1..+1 dB) | func | -0.42 dB | -0.50 (ss_cold) | -0.47 | met |
-| 200 MHz tone rejection (>= 26 dB) | func | 39.7 dB | 36.5 (ff_cold) | 36.4 | met |
-| Buffer phase margin (>= 60 deg) | stb | 70.7 deg | 69.9 (ff_cold) | 69.9 | met |
-| BUF1's own loop crossing (>= 100 MHz; project row) | stb | 597 MHz | 501 (ss_hot) | 612 | met |
-| f0 at top code, ss_hot (stretch, >= 35 MHz) | trim | 27.3 MHz | 21.0 (ss_hot) | 22.1 | missed (stretch, gates nothing) |
-| Model f0 against transistors (<= 3 %) | model | - | - | - | not built (pending) |
+| Row (limit) | Bench | Extracted core, tt | Extracted core, worst of five corners | Schematic, worst | Model | State |
+|---|---|---|---|---|---|---|
+| f0 after trim (19..21 MHz) | trim | 19.78 MHz, code 7 | 19.71 (ss_cold) .. 20.32 (ss_hot); codes 2 (ff_cold) .. 14 (ss_hot) | 19.61 .. 20.53 | not run (the model is not trimmed) | met |
+| f0 after trim, 30 mismatch samples (19..21 MHz; project row) | trim | 19.46 .. 20.46 | (tt only) | 19.47 .. 20.52 | not modelled (no mismatch) | met |
+| Q before trim, mid code (0.601..0.813) | ac | 0.710 | 0.691 (ss_hot) .. 0.734 (ff_cold) | 0.693 .. 0.733 | 0.707 at tt; 0.689 (ss_hot) .. 0.729 (ff_cold) (model bench) | met |
+| Q, 30 mismatch samples (0.601..0.813) | ac | 0.690 .. 0.731 | (tt only) | 0.693 .. 0.729 | not modelled | met |
+| THD, 2 MHz, 200 mVpp, mid code (<= -40 dBc) | thd | -55.8 dBc | -51.6 (ss_cold) | -53.0 | -70.3 at tt, HD3 alone (`make records`) | met |
+| THD at codes 0 and 15 (<= -40 dBc; project row) | thd | -52.0 (code 0) | -45.2 (ss_hot, code 0) | -47.9 | not run | met |
+| Output noise, 1 kHz-20 MHz (<= 400 uVrms) | noise | 82 uVrms | 101 (ss_hot) | 101 | not modelled | met |
+| Supply power, mid code, iref excluded (<= 1.6 mW) | power | 0.95 mW | (tt only) | 0.95 | 0.95 (its fitted supply current) | met |
+| Power-down current (<= 1 uA) | pd | 0.012 uA | 0.047 (ff_hot) | 0.044 | not modelled | met |
+| Enable to 2 mV (<= 1 us) | enable | 0.31 us | 0.35 (ss_cold) | 0.35 | not modelled (its enable is immediate) | met |
+| 2 MHz tone gain (-1..+1 dB) | func | -0.42 dB | -0.50 (ss_cold) | -0.47 | not run | met |
+| 200 MHz tone rejection (>= 26 dB) | func | 39.7 dB | 36.5 (ff_cold) | 36.4 | not run | met |
+| Buffer phase margin (>= 60 deg) | stb | 70.7 deg | 69.9 (ff_cold) | 69.9 | not modelled | met |
+| BUF1's own loop crossing (>= 100 MHz; project row) | stb | 597 MHz | 501 (ss_hot) | 612 | not modelled | met |
+| f0 at top code, ss_hot (stretch, >= 35 MHz) | trim | 27.3 MHz | 21.0 (ss_hot) | 22.1 | 20.99 at ss_hot (model bench) | missed (stretch, gates nothing) |
+| Model f0 against the transistors, codes 0, 8, 15 (<= 3 %) | model | 0.45 % | 2.37 % (ff_hot, code 8) | - | (the row compares the two) | met |
+| Model's 200 mV step against the transistors (<= 1 %; project row) | model | 0.04 % | 0.12 % (ff_hot) | - | (the row compares the two) | met |
+
+The model column is the model bench (`signoff sim signoff/copal.toml model`, the
+same run as CI's model rows: the model fitted at each corner from that corner's
+block runs on the extracted core and the bias schematic, then run in the same
+fixture) unless it names `make records`. f0 at mid code: transistors 20.75 MHz at
+tt (15.95 ss_hot .. 27.68 ff_cold), model 20.66 (15.88 .. 27.55).
 
 The drawn core alone (`signoff run signoff/core.toml`): zero DRC errors (KLayout,
 Magic), LVS match, C-only extraction, 22,102 um2; core_function (the 2 MHz tone
@@ -123,7 +134,7 @@ transistors' at all five temperatures with either reference (its Q within -2.0 .
 against the transistors' 0.715 .. 0.701). Drawn every 5 K, it holds 19..21 MHz from
 about 1 to 42 C with the constant reference and from -37 to 85 C with the PTAT one.
 It does not stand for the distortion: its tanh law is odd, so it makes HD3 alone,
--70.4 dBc at 200 mVpp against the transistors' HD2-led -55.8 dBc.
+-70.3 dBc at 200 mVpp against the transistors' HD2-led -55.8 dBc.
 
 ![f0 against temperature at code 7: the model every 5 K, the transistors' points](docs/records_f0_temp.png)
 
@@ -172,11 +183,13 @@ rel releases the clamps (0.30 us after the edge), and is within 2 mV of its fina
     make          the main job: the drawn core (`make layout`), then the whole filter
                   at typical on it (ac, trim and func through `signoff sim`), the
                   two plots and the layout picture in docs/
-    make check    CI: the drawn core, the tcltest suites (trim, model fit), then `signoff
-                  run` whole on each configuration in signoff/, then the pending list
+    make check    CI: the drawn core, the model (`make model`: OpenVAF), the tcltest
+                  suites (trim, model fit), then `signoff run` whole on each
+                  configuration in signoff/, then the pending list
 
 `make curves` redraws the datasheet's curves (trim at the five corners, noise and
-enable at tt, extracted core). `make test` runs the tcltest suite alone; `make bench B=NAME C=CORNER` runs one
+enable at tt, extracted core); `make model-params` writes the model's parameters at
+the five corners; `make datasheet` the datasheet's rows from the last `make check`. `make test` runs the tcltest suite alone; `make bench B=NAME C=CORNER` runs one
 bench at one corner; `make layout` draws the core into build/layout/ (never
 committed). Outside CI: `make headroom` (docs/headroom.md: Vds - Vdsat of every
 signal-path device at the trough and crest of the swing, five corners and eight
@@ -188,7 +201,7 @@ over -40..85 C x 1.7..1.9 V; the model, fitted at tt in the same run, beside the
 first two, and its f0 every 5 K in docs/records_f0_temp.png; about two and a half
 minutes). `.ci/run` installs what
 the checks need and calls `make check`. Without PDK_ROOT (holding sky130A) or with
-a tool missing (ngspice, signoff, tclsh, gnuplot, magic, netgen, klayout), make
+a tool missing (ngspice, signoff, tclsh, gnuplot, openvaf, magic, netgen, klayout), make
 stops with a clear message and a non-zero exit.
 
 ## Sign-off
@@ -196,12 +209,21 @@ stops with a clear message and a non-zero exit.
 The project needs `signoff`, the installed sign-off command (`signoff help`):
 `signoff run signoff/copal.toml` runs every bench at the five corners of
 signoff/copal.limits.toml, the locked copy of the specification's limits, plus
-the mismatch run and the planted circuit fault, and holds each figure to its row;
+the mismatch run and the planted faults, and holds each figure to its row;
 `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction, the
 row core_function at every corner) and its planted layout fault. Only a last line
-of SIGNOFF PASS is signed off: core.toml ends SIGNOFF PASS, copal.toml SIGNOFF
-OPEN until the model is built; signoff/pending lists what is open, each row with
-its figure and reason.
+of SIGNOFF PASS is signed off. signoff/pending lists what is open, each row with
+its figure and reason, and keeps the note on the stretch row f0_top_slow (printed,
+gating nothing).
+
+The model bench (benches/model.sh, a command bench over copal_core and
+copal_bias) builds on `make model`, which signoff/copal.toml loads in every
+simulation ([spice] osdi). The planted faults: the OTA mirror's diode on the
+output side (schematic and drawn OTA; row function_tt), the DAC's most significant
+bit built with half its units (bias schematic; the model's fitted code law then
+misses f0 at code 8, row model_f0), the model's OTA law written as the cubic series
+in place of the tanh (row model_step: the 200 mV step runs away), and one of C2's
+units drawn on z1 (layout; lvs in signoff/core.toml).
 
 ## Files
 
@@ -214,9 +236,17 @@ its figure and reason.
   tests/cases/make_model_cases.tcl from the known parameters of
   tests/cases/model_truth.tcl). tests/misses.txt lists the tests that fail on a
   known fault of the product code, each with its cause.
+- model/: the Verilog-A model, one block a file (copal_vdba.va, copal_bias.va), the
+  macro wired of them (copal.spice, subcircuit copal_model, the transistor macro's
+  ports) and its fitted parameters at the five corners (model/params/, generated by
+  `make model-params`). benches/model.sh with model_blocks.sh and model_filter.sh:
+  the model bench (blocks in place, fit, model against transistors).
 - tests/faults/: planted faults, each a patch that the sign-off applies to a copy:
-  the OTA mirror's diode on the output side (schematic and layout; function_tt)
-  and one of C2's units drawn on z1 (layout; lvs).
+  the OTA mirror's diode on the output side (schematic and layout; function_tt),
+  the DAC's MSB with half its units (bias schematic; model_f0), the model's OTA law
+  as a cubic (model; model_step) and one of C2's units drawn on z1 (layout; lvs).
+- docs/datasheet.md: the datasheet (its rows table generated by
+  tools/datasheet_rows.py, `make datasheet`, from the last `make check`).
 - records/records.toml and tools/records.sh: the crossings and the headroom
   record (generated docs/crossings.md, docs/headroom.md); tools/records_long.sh,
   records/ac_ptat.sp (the ac deck with a PTAT reference current) and the model's

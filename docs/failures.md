@@ -205,6 +205,57 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
 - Fix: each run folder takes model/ and build/model/*.osdi, and `make records` makes
   the model first (its model bench and model decks need both).
 
+## The model's f0 read low at every corner
+- Symptom: the first model bench at five corners gave the model's f0 0.6 .. 0.8 % below
+  the transistors' at tt, ss_hot, ff_cold and ss_cold, even at codes 0 and 15 where
+  its Gm is fitted, and 2.7 % below at ff_hot (code 8).
+- Cause: each capacitor node's capacitance was measured with the other node held, so
+  the 12.5 fF of wiring between z1 and z2 (the extraction's z1 - z2 capacitor) and
+  in1's 17 fF into z2 counted as capacitance to ground at both ends; in the filter z1
+  and z2 move apart and those capacitors act across them.
+- Fix: the model carries them as floating capacitors (CX, CF2 in model/copal.spice),
+  fitted from what reaches z2's hold as z1 moves (less OTA2's current through BUF1)
+  and as in1 moves; the nodes keep only their capacitance to ground. The model's f0
+  then reads 0.38 .. 0.47 % low, and 2.37 % at ff_hot (next entry).
+
+## At ff_hot OTA2 loses Gm at code 0: the model's code law bends
+- Seen: at ff_hot the model's f0 at code 8 is 2.4 % low while codes 0 and 15, its fit
+  points, are within 0.7 %. OTA2's Gm is 139.8 uS at code 0, 85 % of its input pair's
+  gm (164.9 uS, schematic), against 93 % at codes 8 and 15; the pair's Vds - Vdsat at
+  the crest is 3 mV and -4 mV at code 0 (`signoff sim records/records.toml headroom
+  --corner ff_hot --schematic --at code=0`), 65 mV at code 8 (docs/headroom.md).
+- Cause: at ff_hot and low tail current OTA2's pair sits at the edge of saturation at
+  the crest, so less of its signal current reaches z2 (why its cascode leaves so little
+  room there at code 0 was not traced); the fitted exponent of Gm against the tail
+  current rises to 1.10 (0.95 at tt).
+- State: not repaired. Every row holds (ff_hot trims to code 8, where the margin is
+  65 mV; thd_codes at ff_hot code 0 is met); model_f0 is met with 0.6 % to spare. The
+  headroom record runs at mid code only; the trim ends are not recorded there.
+
+## The model's step started at VCM instead of VCM - 100 mV
+- Symptom: "Note: vsig: dc value used for op instead of transient time=0 value" in the
+  model bench's log, and the first line of the step's waveform at VCM.
+- Cause: ngspice takes a source's dc value, not its pulse's first level, for the
+  transient's operating point.
+- Fix: the step's deck alters the source's dc to VCM - 100 mV before the transient.
+
+## A note split a figure's line
+- Symptom: the fit stopped on "a1_hiNote: vsig: ..." (not 'name = number').
+- Cause: ngspice's notes go to stderr and the deck's echoes to stdout, both into one log.
+- Fix: benches/model.sh keeps stdout and stderr apart and checks both for errors.
+
+## The model fit's own faults, found by its tests
+- Seen (tests/model_fit.test, cases written by tests/cases/make_model_cases.tcl): vl 0.73 %
+  low on a curve that ends at 2.7 vl (Imax taken as the half swing between the sweep's
+  ends); Gm falling with the code fitted to agm = -0.95 and written out, outside the
+  model's range; "1e999" read as a number (an infinity); a parameters file without its
+  model cards compared without complaint.
+- Fix: the tanh is fitted by least squares over the whole curve (vl by golden section,
+  Imax linear) and must be tanh-shaped (rms residual at most 5 % of Imax); the fitted
+  exponents must lie in the model's ranges; a figure must be a finite decimal number;
+  compare needs every parameter line; the curve and step files' sweep columns must
+  agree and in1 must step at 100 ns. The four tests that had failed pass; 104 of 104.
+
 ## Risks seen while the first cut's blocks were built (superseded where the entries above say so)
 From the block characterisation decks, schematic:
 - BUF1 and DRV have DC gain ~0.97 (single-stage, loop gain ~33 dB): the filter's

@@ -17,7 +17,7 @@ copal_core it simulated (copal_bias is a schematic in both).
 | O2 Measured Q above the limit at typical | ac (q) at every corner; Q centred by the tail ratio, now 9 : 15 | q 0.710 at tt, 0.691 (ss_hot) .. 0.734 (ff_cold), signoff run, extracted: met |
 | O3 Q mismatch from the load mirrors | ac in the 30-sample fixed-seed mismatch run (q_mismatch) | 0.690 .. 0.731, signoff run, extracted: met |
 | O4 Buffer loops must be breakable in a drawn cell | stb on copal_bias + the drawn copal_core through its w1/fb1 and out/fb2 ports (labelled on metal at the core's top edge) | buffer_pm 70.7 deg at tt, 69.9 worst (ff_cold), signoff run, extracted: met |
-| O5 The model misses what sets f0 | the model bench (model_f0) at every corner | open: the model is not built (signoff/pending) |
+| O5 The model misses what sets f0 | the model bench (benches/model.sh, row model_f0) at every corner: the model carries each capacitor node's capacitance to ground and conductance, the floating z1 - z2 and in1 - z2 capacitances, the OTAs' excess phase (one pole from Gm's phase at 20 MHz) and each buffer's gain, pole and output resistance, all fitted from the same corner's block runs on the extracted core and bias schematic | f0 of the model against the transistors at codes 0, 8, 15: worst 0.45 % at tt, 2.37 % at ff_hot (code 8), under 0.5 % at the other corners; Q within 0.79 %; `signoff sim signoff/copal.toml model`, extracted: met |
 | L1 Driver lag moves f0 at the trim ends | trim at every corner prints the picked code and both end f0s | codes 7 (tt), 14 (ss_hot), 2 (ff_cold), 6 (ss_cold), 8 (ff_hot), none at a range end; f0_trimmed 19.71 .. 20.32 MHz, signoff run, extracted: met |
 | L2 Headroom of the buffer tails at low supply | as O1 (the buffer tails are the least margins at ss_cold, x_tt_1v7_cold) | as O1 |
 | L3 The reference pin starves at 1.7 V | ac prints iref_v at every corner; pd at every corner | iref pin 0.70 V at ss_cold, 0.64 V at tt; pd_current <= 0.047 uA (ff_hot), signoff run, extracted: met |
@@ -25,7 +25,7 @@ copal_core it simulated (copal_bias is a schematic in both).
 | L5 A false -90 degree crossing | tests/trim.test: third-pole-1, feedthrough-1, feedthrough-2 beside biquad-1 | 23 of 23 tests pass (`make test`) |
 | B1 Q fails at typical before mismatch | as O2; ac prints f0 at mid code | f0 at mid code 20.75 MHz at tt (15.95 ss_hot .. 27.68 ff_cold), extracted: met |
 | B2 Buffer pair headroom | as O1: the pairs' crest margins | BUF1's pair 96.8 mV at the ss_cold crest (schematic): met |
-| B3 Model f0 ~13 % off | as O5 | open with the model |
+| B3 Model f0 ~13 % off | as O5; without the z1 - z2 coupling as its own floating capacitor the model read 0.6 .. 0.8 % low at four corners and 2.7 % low at ff_hot (docs/failures.md) | as O5: met |
 | B4 The trim range equals the corner spread | trim at every corner (as L1); `make crossings` (docs/crossings.md) | range 12.68 .. 27.29 MHz at tt (2.15x, extracted); every corner and crossing picks a code inside the range and meets f0_trimmed. Stretch row f0_top_slow 21.0 MHz at ss_hot against 35: out of reach with this DAC, as B4 predicts (printed, gates nothing) |
 
 ## Review of the first cut
@@ -42,8 +42,13 @@ copal_core it simulated (copal_bias is a schematic in both).
 The planted faults: tests/faults/ota_mirror_diode_on_output.patch (the OTA
 mirror's diode on the output side, in the schematic and the drawn OTA, the core
 drawn again) is caught by function_tt in signoff/copal.toml (pass_db -14.2 dB at
-tt, signoff sim on the patched copy); tests/faults/caps_c2_unit_on_z1.patch (one
-of C2's units drawn on z1) is caught by lvs in signoff/core.toml.
+tt, signoff sim on the patched copy); tests/faults/dac_msb_half_units.patch (the
+DAC's most significant bit built with four units where it needs eight, in the bias
+schematic) is caught by model_f0: the model's code law, fitted at codes 0 and 15,
+puts f0 at code 8 at 18.82 MHz where the transistors give 16.81 (+12.0 %, tt, the
+model bench run by hand on the patched netlist); tests/faults/model_cubic_gm.patch
+(the model's cubic law) by model_step (case 1 below); tests/faults/caps_c2_unit_on_z1.patch
+(one of C2's units drawn on z1) is caught by lvs in signoff/core.toml.
 
 ## Second reading of the plan
 
@@ -57,8 +62,15 @@ A second reading of the plan and the specification raised two cases.
    f0 and would not see it. Rule for the model: I = gm Vl tanh(vd / Vl) en, which
    saturates at gm Vl (the pair's tail current, as the real pair does) and whose
    series gives the third-order compression gm vd^3 / (3 Vl^2) that the specification
-   asks for; its bench must also step in1 by 200 mV and see the output settle. Not
-   simulated: the model is not built yet (signoff/pending: model, model_tanh).
+   asks for; its bench must also step in1 by 200 mV and see the output settle.
+   **Covered**: model/copal_vdba.va uses the tanh law; the model bench steps in1 from
+   VCM - 100 mV to VCM + 100 mV at mid code, on the model and on the transistors in
+   the same run, and the project row model_step holds the model's overshoot within
+   1 point and its step within 1 % of the transistors': 0.12 % worst (ff_hot), 0.04 %
+   at tt (`signoff sim signoff/copal.toml model`, extracted). The planted fault
+   tests/faults/model_cubic_gm.patch writes the law as the cubic series: f0 and Q do
+   not move, but the step overshoots by 604 % before it recovers (tt, run by hand on a
+   patched copy) and model_step fails.
 2. **BUF1's stability probe sees the biquad's loop.** BUF1 sits inside the biquad's
    main loop, so the loop broken between w1 and fb1 crosses 0 dB near f0 (the biquad
    loop's crossing) before the buffer's own crossing. benches/stb.sp takes the least
