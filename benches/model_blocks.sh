@@ -171,9 +171,11 @@ for f in $flo $fhi; do
     echo "alter iout acmag = 0"
     echo "alter cload = 1e-12"
 done
-echo "* ---- code 8: Gm against Vd, +/-300 mV about each OTA's operating point"
-echo "let lo = \$sz2 - 0.3"
-echo "let hi = \$sz2 + 0.3"
+# +/-400 mV: the tanh fit needs the curve to reach 2.5 vl each side of balance, and vl
+# reaches ~120 mV at ff_hot
+echo "* ---- code 8: Gm against Vd, +/-400 mV about each OTA's operating point"
+echo "let lo = \$sz2 - 0.4"
+echo "let hi = \$sz2 + 0.4"
 echo "set slo = \"\$&lo\""
 echo "set shi = \"\$&hi\""
 echo "dc vsig \$slo \$shi 5m"

@@ -185,7 +185,7 @@ set fh [open $dir/params_partial.spice w]
 puts $fh [join [concat [list "* $gen: params_good.spice cut after its .param lines (no .model card)"] [lrange [params_lines] 1 4]] \n]
 close $fh
 
-# ---- Gm-against-Vd curves: x from the z2 level -0.3 V to +0.3 V in 5 mV, as the bench sweeps
+# ---- Gm-against-Vd curves: x from the z2 level -0.3 V to +0.3 V in 5 mV (the bench sweeps +/-0.4 V)
 proc curve {vl vos imax {shift 0.0} {sign 1.0} {from -60} {to 60}} {
     set l {}
     for {set i $from} {$i <= $to} {incr i} {

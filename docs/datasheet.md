@@ -188,8 +188,11 @@ reference pin and the enable), wired as the macro in model/copal.spice, subcircu
     X1 vdd vss in1 in2 in3 out iref code3 code2 code1 code0 pd copal_model
 
 **Build.** `make model` compiles both with OpenVAF into build/model/copal_vdba.osdi and
-copal_bias.osdi. ngspice loads them with `osdi build/model/copal_vdba.osdi` (and the
-other) in a .spiceinit or a control section before the deck is parsed.
+copal_bias.osdi. ngspice loads them before it parses the deck: `pre_osdi FILE` in a
+control section of the deck, or `osdi FILE` in a .spiceinit. model/example.sp is a whole
+deck (run from the project's root: `ngspice -b model/example.sp`): the model with the tt
+parameters in the characterisation's fixture, out/in1 at mid code; it prints
+f0_mhz = 20.6586 (model; the transistors give 20.75 MHz there).
 
 **Parameters.** `make model-params` runs the model bench at the five corners and writes
 each corner's fitted parameters to model/params/CORNER.spice (generated; each file
