@@ -50,7 +50,7 @@ code 8
 # transient's operating point)
 echo "alter vsig dc = $(awk -v v="$vdd" 'BEGIN { print v / 2 - 0.1 }')"
 echo "tran 0.1n 1.1u 0 0.1n"
-echo "wrdata $dir/step_model.dat v(out) v(in1)"
+echo "wrdata $dir/step_model.dat v(out) v(src)"
 echo "quit"
 echo ".endc"
 echo ".end"

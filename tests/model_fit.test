@@ -353,37 +353,42 @@ test compare-7 {a parameters file without its .model cards: the parameters canno
     compare model_a.txt step_q0707.dat step_q0707.dat params_partial.spice
 } -returnCodes error -match glob -result {*model*}
 
-# ---- the step: overshoot in % of the step, the step's size
+# ---- the step: overshoot in % of the stimulus's step (0.2 V in these cases), the step's size
 
-test step-1 {Q 0.70711 at 20 MHz: overshoot 4.3214 % within 0.02, from 0.8009 V by 194.0 mV} -body {
+test step-1 {Q 0.70711 at 20 MHz, 194.0 mV from 0.8009 V: overshoot 4.3214 % of the output's step, so 4.1918 % of the 0.2 V stimulus, within 0.02} -body {
     lassign [mfit::step_figures [case step_q0707.dat]] vi vf peak os size
-    list [format %.4f $vi] [format %.4f $vf] [expr {abs($os - [truth::overshoot_pct [expr {sqrt(0.5)}]]) < 0.02}] \
+    list [format %.4f $vi] [format %.4f $vf] [expr {abs($os - [truth::overshoot_pct [expr {sqrt(0.5)}]] * 0.194 / 0.2) < 0.02}] \
         [expr {[rel_err $size 0.1940] < 1e-3}]
 } -result {0.8009 0.9949 1 1}
 
-test step-2 {Q 0.8: overshoot 8.084 % within 0.02, by 190.0 mV} -body {
+test step-2 {Q 0.8, by 190.0 mV: overshoot 8.084 % of the output's step, 7.680 % of the stimulus's, within 0.02} -body {
     lassign [mfit::step_figures [case step_q0800.dat]] vi vf peak os size
-    list [expr {abs($os - [truth::overshoot_pct 0.8]) < 0.02}] [expr {[rel_err $size 0.1900] < 1e-3}]
+    list [expr {abs($os - [truth::overshoot_pct 0.8] * 0.190 / 0.2) < 0.02}] [expr {[rel_err $size 0.1900] < 1e-3}]
 } -result {1 1}
 
 test step-3 {transistors Q 0.707 / 194 mV, model Q 0.8 / 190 mV: the overshoot difference is the worse} -body {
     set d [compare model_a.txt step_q0707.dat step_q0800.dat]
     lmap n {step_os_tr_pct step_os_model_pct step_tr_mv step_model_mv step_os_diff_pct step_size_diff_pct step_err_pct} { dict get $d $n }
-} -result {4.321 8.084 194 190 3.763 2.062 3.763}
+} -result {4.191 7.679 194 190 3.488 2.062 3.488}
 
 test step-4 {the same two steps the other way round: the size difference is relative to the transistors' step} -body {
     set d [compare model_a.txt step_q0800.dat step_q0707.dat]
     lmap n {step_os_diff_pct step_size_diff_pct step_err_pct} { dict get $d $n }
-} -result {3.763 2.105 3.763}
+} -result {3.488 2.105 3.488}
 
-test step-5 {transistors 194 mV, model 180 mV, the same overshoot: the size difference is the worse} -body {
+test step-5 {transistors 194 mV, model 180 mV, the same Q: the size difference is the worse} -body {
     set d [compare model_a.txt step_q0707.dat step_small.dat]
-    list [expr {[dict get $d step_os_diff_pct] < 0.01}] [dict get $d step_size_diff_pct] [dict get $d step_err_pct]
-} -result {1 7.216 7.216}
+    list [dict get $d step_os_diff_pct] [dict get $d step_size_diff_pct] [dict get $d step_err_pct]
+} -result {0.3024 7.216 7.216}
 
-test step-6 {a step down fails} -body {
-    mfit::step_figures [case step_down.dat]
-} -returnCodes error -match glob -result {*does not step up*}
+test step-6 {transistors whose output steps down: compare fails} -body {
+    compare model_a.txt step_down.dat step_q0707.dat
+} -returnCodes error -match glob -result {*the transistors' output does not step up*}
+
+test step-6b {a model whose output steps down (as a runaway may): figures, not an error, and a large error figure} -body {
+    set d [compare model_a.txt step_q0707.dat step_down.dat]
+    list [expr {[dict get $d step_model_mv] < -190}] [expr {[dict get $d step_err_pct] > 190}]
+} -result {1 1}
 
 test step-7 {a run that ends at 500 ns fails} -body {
     mfit::step_figures [case step_early_end.dat]
@@ -410,7 +415,7 @@ test command-1 {compare end to end on the fit's own output: exit 0 and the figur
     file delete $pf
     set d [figures $out]
     list $code $code2 [dict get $d f0_err_pct] [dict get $d f0_err_code] [dict get $d step_err_pct] [dict get $d vl2_mv]
-} -result {0 0 4 0 3.763 97}
+} -result {0 0 4 0 3.488 97}
 
 test command-2 {a bad blocks file: exit 1 and the message} -body {
     run_fit fit [case blocks_nan.txt] [case vl1_good.dat] [case vl2_good.dat]
@@ -440,8 +445,8 @@ test shape-3 {a curve file whose two sweep columns differ on a line: fails, nami
     mfit::read_pairs [case vl_sweeps.dat]
 } -returnCodes error -match glob -result {*line 22: the two vectors' sweep values differ*}
 
-test shape-4 {a step file whose in1 does not step at 100 ns: fails} -body {
+test shape-4 {a step file whose stimulus does not step at 100 ns: fails} -body {
     mfit::step_figures [case step_no_edge.dat]
-} -returnCodes error -match glob -result {*in1 does not step up*}
+} -returnCodes error -match glob -result {*the stimulus does not step up*}
 
 cleanupTests

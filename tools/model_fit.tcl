@@ -8,7 +8,7 @@
 #     model/copal.spice, each with its value's source in a comment.
 #   tclsh tools/model_fit.tcl compare BLOCKS MODEL STEP_TR STEP_MODEL PARAMS
 #     BLOCKS and MODEL hold f0_tr_cN, q_tr_cN and f0_mod_cN, q_mod_cN (codes 0, 8, 15);
-#     STEP_*: the 200 mV step, lines "t out t in1". Prints "name = number": f0_err_pct and
+#     STEP_*: the 200 mV step, lines "t out t src" (src: the stimulus behind 50 ohm). Prints "name = number": f0_err_pct and
 #     q_err_pct (the worst code), each code's f0, the step's figures and step_err_pct, and
 #     the fitted parameters (read back from PARAMS).
 # Any missing file, missing figure, garbled line or unphysical result: a message on
@@ -366,30 +366,32 @@ proc mfit::worst_err {tr mod codes what} {
     return [list $best $at $signed]
 }
 
-# The step's figures from "t out t in1" lines: {initial final peak overshoot_pct step},
-# initial over 50..99 ns, final over the last 100 ns, the edge at 100 ns. in1 itself must
-# step up by at least 0.1 V there (the bench's edge), or the file is not the step.
+# The step's figures from "t out t src" lines (src: the stimulus behind the source
+# resistance): {initial final peak overshoot_pct step}, initial over 50..99 ns, final over
+# the last 100 ns, the edge at 100 ns; the overshoot (peak - final) in % of the stimulus's
+# step, which must rise by at least 0.1 V (or the file is not the step). The output may
+# do anything, run away included: its figures are numbers whatever it does.
 proc mfit::step_figures {path} {
     set pts [read_pairs_t $path]
     set tend [lindex $pts end 0]
     if {$tend < 0.6e-6} { error "model_fit: $path: the step run ends at $tend s, before 600 ns" }
-    set si 0.0; set ni 0; set sf 0.0; set nf 0; set peak -1e9
+    set si 0.0; set ni 0; set sf 0.0; set nf 0; set peak ""
     set xi 0.0; set xf 0.0
     foreach p $pts {
         lassign $p t v x
         if {$t >= 50e-9 && $t <= 99e-9} { set si [expr {$si + $v}]; set xi [expr {$xi + $x}]; incr ni }
         if {$t >= $tend - 100e-9} { set sf [expr {$sf + $v}]; set xf [expr {$xf + $x}]; incr nf }
-        if {$t >= 100e-9 && $v > $peak} { set peak $v }
+        if {$t >= 100e-9 && ($peak eq "" || $v > $peak)} { set peak $v }
     }
     if {$ni == 0 || $nf == 0} { error "model_fit: $path: no points before the edge or at the end" }
-    if {$xf / $nf - $xi / $ni < 0.1} {
-        error "model_fit: $path: in1 does not step up by 0.1 V at 100 ns ([format %.4f [expr {$xf / $nf - $xi / $ni}]] V)"
+    set dx [expr {$xf / $nf - $xi / $ni}]
+    if {$dx < 0.1} {
+        error "model_fit: $path: the stimulus does not step up by 0.1 V at 100 ns ([format %.4f $dx] V)"
     }
     set vi [expr {$si / $ni}]
     set vf [expr {$sf / $nf}]
     set step [expr {$vf - $vi}]
-    if {$step <= 0} { error "model_fit: $path: the output does not step up ($step V)" }
-    set os [expr {100.0 * ($peak - $vf) / $step}]
+    set os [expr {100.0 * ($peak - $vf) / $dx}]
     return [list $vi $vf $peak $os $step]
 }
 
@@ -434,6 +436,7 @@ proc mfit::compare {blocks model step_tr step_mod params} {
         lappend out "q_model_c$c = [format %.4g [get $mod q_mod_c$c]]"
     }
     lassign [step_figures $step_tr] ti tf tp tos tstep
+    if {$tstep <= 0} { error "model_fit: $step_tr: the transistors' output does not step up ($tstep V)" }
     lassign [step_figures $step_mod] mi mf mp mos mstep
     set dos [expr {abs($mos - $tos)}]
     set dstep [expr {100.0 * abs($mstep - $tstep) / $tstep}]

@@ -41,6 +41,11 @@ run_corner() {
     if [ "$mode" = headroom ]; then
       signoff sim records/records.toml headroom --corner "$c" --schematic > sim_headroom.txt 2>&1 || true
       cp build/signoff/copal.sim.headroom/spec/headroom/"$c"/run.log headroom_run.log 2>/dev/null || true
+      # the trim range's ends: the tails' current, so the pairs' Vgs, moves with the code
+      for code in 0 15; do
+        signoff sim records/records.toml headroom --corner "$c" --schematic --at code=$code > sim_headroom_c$code.txt 2>&1 || true
+        cp build/signoff/copal.sim.headroom/spec/headroom/"${c}_code_$code.0"/run.log headroom_run_c$code.log 2>/dev/null || true
+      done
     else
       for b in ac trim func stb noise pd enable; do
         signoff sim records/records.toml $b --corner "$c" --samples 0 > sim_$b.txt 2>&1 || true
@@ -63,7 +68,7 @@ bad=0
     echo "Made by \`make headroom\` (tools/records.sh headroom): benches/headroom.sp through"
     echo "\`signoff sim records/records.toml headroom --corner C --schematic\` at the five corners"
     echo "and the eight crossings of records/records.toml. Schematic (device names need it; the"
-    echo "operating point does not depend on wiring capacitance), mid code (8). The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two"
+    echo "operating point does not depend on wiring capacitance), mid code (8), and codes 0 and 15. The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two"
     echo "operating points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest). Margin ="
     echo "|Vds| - |Vdsat| (mV) of every device of the signal path: both OTAs' tails, pairs,"
     echo "cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A"
@@ -84,7 +89,28 @@ bad=0
         "$(g ota1_tail_ua)" "$(g ota2_tail_ua)" "$(g tail_ratio)" "$(g buf1_tail_ua)" "$(g drv_tail_ua)" "$(g vbb_unit_vds)"
     done
     echo
-    echo "The five least margins at each corner (mV, side, device):"
+    echo "At the ends of the trim range (the same bench with \`--at code=0\` and \`--at code=15\`):"
+    echo "the least margin of the signal path's devices at each corner (mV, side, device)."
+    echo
+    echo "| Corner | code 0, trough | code 0, crest | code 15, trough | code 15, crest |"
+    echo "|---|---|---|---|---|"
+    for c in $list; do
+      row="| $c"
+      for code in 0 15; do
+        f=$top/$c/headroom_run_c$code.log
+        if [ ! -s "$f" ] || ! grep -q "^headroom_min_mv" "$f"; then
+          row="$row | FAILED: no figures (see $top/$c/sim_headroom_c$code.txt) | FAILED"; bad=1; continue
+        fi
+        for side in trough crest; do
+          m=$(awk -v s=$side '$1=="hr" && $2==s && $3!="in1" {print $4, $3}' "$f" | sort -g | head -1)
+          set -- $m
+          row="$row | $(printf '%.1f (%s)' "$1" "${2%%.msky130*}")"
+        done
+      done
+      echo "$row |"
+    done
+    echo
+    echo "The five least margins at each corner, mid code (mV, side, device):"
     echo
     for c in $list; do
       f=$top/$c/headroom_run.log

@@ -10,7 +10,7 @@
 #                  against blocks_good.txt's transistor filter
 #   params_*.spice the fit's output written by hand from the truth (good), and cut (partial)
 #   vl_*.dat       Gm-against-Vd curves "x vd x i" (wrdata), I = Imax tanh((vd - vos) / vl)
-#   step_*.dat     200 mV steps "t out t in1" (wrdata), ideal second-order responses at
+#   step_*.dat     200 mV steps "t out t src" (wrdata; src the stimulus), ideal second-order responses at
 #                  100 ns, and bad ones
 source [file join [file dirname [info script]] model_truth.tcl]
 set dir [file join [file dirname [file normalize [info script]]] model]
@@ -263,7 +263,7 @@ put $dir/vl_bump.dat "$gen: a sine, 18 uA sin(vd / 0.1 V), over +/-0.3 V: one ze
 set g [regexp -all -inline {\S+} [lindex $cl 20]]
 put $dir/vl_sweeps.dat "$gen: vl1_good.dat with line 22's second sweep value moved by 1 mV" \
     [lreplace $cl 20 20 " [lindex $g 0]  [lindex $g 1]  [format %.10e [expr {[lindex $g 2] + 0.001}]]  [lindex $g 3]"]
-# in1 that does not step: the output steps but the input is flat (not the bench's step)
+# a stimulus that does not step: the output steps but the source is flat (not the bench's step)
 set flat {}
 foreach l [step [expr {sqrt(0.5)}] 0.8009 0.1940] { lassign $l t v t2 in; lappend flat [format "%.7g %.7g %.7g %.7g" $t $v $t2 0.8] }
-put $dir/step_no_edge.dat "$gen: step_q0707.dat with in1 held at 0.8 V (no edge at 100 ns)" $flat
+put $dir/step_no_edge.dat "$gen: step_q0707.dat with the stimulus held at 0.8 V (no edge at 100 ns)" $flat

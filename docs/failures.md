@@ -230,7 +230,10 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   current rises to 1.10 (0.95 at tt).
 - State: not repaired. Every row holds (ff_hot trims to code 8, where the margin is
   65 mV; thd_codes at ff_hot code 0 is met); model_f0 is met with 0.6 % to spare. The
-  headroom record runs at mid code only; the trim ends are not recorded there.
+  headroom record (`make headroom`, docs/headroom.md) now also runs at codes 0 and 15:
+  OTA2's pair is at -4.4 mV at the ff_hot crest and 4.0 mV at x_ff_hot_1v7 at code 0,
+  and OTA2's tail at 10.7 mV at the ss_cold trough at code 15 (schematic); neither
+  corner trims to that end (ff_hot picks code 8, ss_cold code 6).
 
 ## The model's step started at VCM instead of VCM - 100 mV
 - Symptom: "Note: vsig: dc value used for op instead of transient time=0 value" in the

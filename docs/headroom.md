@@ -4,7 +4,7 @@
 Made by `make headroom` (tools/records.sh headroom): benches/headroom.sp through
 `signoff sim records/records.toml headroom --corner C --schematic` at the five corners
 and the eight crossings of records/records.toml. Schematic (device names need it; the
-operating point does not depend on wiring capacitance), mid code (8). The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two
+operating point does not depend on wiring capacitance), mid code (8), and codes 0 and 15. The 2 MHz tone lies far below f0, so the 200 mVpp swing is taken as two
 operating points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest). Margin =
 |Vds| - |Vdsat| (mV) of every device of the signal path: both OTAs' tails, pairs,
 cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A
@@ -26,7 +26,26 @@ record, not a row: nothing gates on it.
 | x_tt_1v9_cold | 130.4 (xbuf1.xm5) | 193.7 (xota2.xm1) | 17.46 / 29.03 | 1.6625 | 101.6 / 345.7 | 0.158 |
 | x_tt_1v9_hot | 129.0 (xota2.xm2) | 105.4 (xota2.xm2) | 18.01 / 29.95 | 1.6624 | 101.7 / 346.6 | 0.182 |
 
-The five least margins at each corner (mV, side, device):
+At the ends of the trim range (the same bench with `--at code=0` and `--at code=15`):
+the least margin of the signal path's devices at each corner (mV, side, device).
+
+| Corner | code 0, trough | code 0, crest | code 15, trough | code 15, crest |
+|---|---|---|---|---|
+| tt | 99.0 (xbuf1.xm5) | 94.5 (xota2.xm2) | 98.9 (xbuf1.xm5) | 193.0 (xota2.xm1) |
+| ss_hot | 42.4 (xbuf1.xm5) | 92.2 (xota2.xm2) | 42.3 (xbuf1.xm5) | 108.4 (xota2.xc1) |
+| ff_cold | 121.7 (xota2.xm2) | 99.4 (xota2.xm2) | 151.5 (xbuf1.xm5) | 190.7 (xota2.xm2) |
+| ss_cold | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 10.7 (xota2.xtail) | 52.8 (xota2.xc1) |
+| ff_hot | 19.5 (xota2.xm2) | -4.4 (xota2.xm2) | 135.2 (xota2.xm2) | 111.1 (xota2.xm2) |
+| x_ss_cold_caplo | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 10.7 (xota2.xtail) | 52.8 (xota2.xc1) |
+| x_ff_hot_1v7 | 28.5 (xota2.xm2) | 4.0 (xota2.xm2) | 85.4 (xbuf1.xm5) | 117.5 (xota2.xm2) |
+| x_ff_cold_caphi | 121.7 (xota2.xm2) | 99.4 (xota2.xm2) | 151.5 (xbuf1.xm5) | 190.7 (xota2.xm2) |
+| x_ss_hot_1v9_caplo | 107.2 (xota2.xm2) | 84.0 (xota2.xm2) | 124.7 (xbuf1.xm5) | 189.9 (xota2.xm1) |
+| x_tt_1v7_cold | 47.9 (xbuf1.xm5) | 118.1 (xbuf1.xm1) | 46.1 (xota2.xtail) | 118.0 (xbuf1.xm1) |
+| x_tt_1v7_hot | 63.9 (xbuf1.xm5) | 47.6 (xota2.xm2) | 63.8 (xbuf1.xm5) | 154.9 (xota2.xm1) |
+| x_tt_1v9_cold | 130.5 (xbuf1.xm5) | 142.7 (xota2.xm2) | 130.4 (xbuf1.xm5) | 227.4 (xota2.xm1) |
+| x_tt_1v9_hot | 62.8 (xota2.xm2) | 39.3 (xota2.xm2) | 146.8 (xbuf1.xm5) | 149.9 (xota2.xm2) |
+
+The five least margins at each corner, mid code (mV, side, device):
 
 - tt: 98.9 trough xbuf1.xm5; 112.5 trough xdrv.xm5; 135.1 trough xota2.xtail; 154.1 crest xota2.xm2; 154.4 crest xota2.xm1
 - ss_hot: 42.3 trough xbuf1.xm5; 56.5 trough xdrv.xm5; 77.2 trough xota2.xtail; 100.6 trough xota1.xtail; 153.2 crest xota2.xm1
