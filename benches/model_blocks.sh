@@ -21,13 +21,7 @@ t1=$(awk -v t="$t0" 'BEGIN { print (t < 60) ? t + 15 : t - 15 }')
 flo=1e5
 fhi=2e7
 
-# the code pins' sources for code $1
-code() {
-    for b in 0 1 2 3; do
-        if [ $(( ($1 >> b) & 1 )) -eq 1 ]; then level=$vdd; else level=0; fi
-        echo "alter vc$b dc = $level"
-    done
-}
+. "$root/benches/model_common.sh"
 # print a scalar vector expression as blk NAME = VALUE
 pr() { echo "let blk_v = $2"; echo "echo \"blk $1 = \$&blk_v\""; }
 # print a complex expression's real and imaginary parts
@@ -224,24 +218,11 @@ echo "* ---- the transistor filter: out/in1 at codes 0, 8, 15 (f0 at -90 degrees
 echo "alter vsig acmag = 1"
 for c in 0 8 15; do
     code $c
-    echo "ac dec 100 1e4 1e9"
-    echo "let h = v(out)/v(in1)"
-    echo "let mg = mag(h)"
-    echo "let ph = cph(h)*180/pi"
-    echo "meas ac f0_tr_c$c when ph=-90 fall=1"
-    echo "meas ac mf0_tr_c$c find mg when ph=-90 fall=1"
-    echo "meas ac m0_tr_c$c find mg at=1e4"
-    pr "f0_tr_c$c" "f0_tr_c$c"
-    pr "q_tr_c$c" "mf0_tr_c$c/m0_tr_c$c"
+    f0_q tr $c
 done
 echo "alter vsig acmag = 0"
 echo "* ---- the 200 mV step at code 8"
-code 8
-# the step starts from its low level (ngspice takes a source's dc value for the
-# transient's operating point)
-echo "alter vsig dc = $(awk -v v="$vdd" 'BEGIN { print v / 2 - 0.1 }')"
-echo "tran 0.1n 1.1u 0 0.1n"
-echo "wrdata $dir/step_tr.dat v(out) v(src)"
+step "$dir/step_tr.dat"
 echo "quit"
 echo ".endc"
 echo ".end"

@@ -11,12 +11,7 @@ dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 params=${1:?model_filter.sh: give the fitted parameters file}
 [ -s "$params" ] || { echo "model_filter.sh: no parameters in $params" >&2; exit 1; }
-code() {
-    for b in 0 1 2 3; do
-        if [ $(( ($1 >> b) & 1 )) -eq 1 ]; then level=$vdd; else level=0; fi
-        echo "alter vc$b dc = $level"
-    done
-}
+. "$root/benches/model_common.sh"
 cat <<EOT
 COPAL model bench -- the model filter
 .include $SIGNOFF_HEADER
@@ -33,24 +28,9 @@ Iref vref iref 10u
 EOT
 for c in 0 8 15; do
     code $c
-    echo "ac dec 100 1e4 1e9"
-    echo "let h = v(out)/v(in1)"
-    echo "let mg = mag(h)"
-    echo "let ph = cph(h)*180/pi"
-    echo "meas ac f0_mod_c$c when ph=-90 fall=1"
-    echo "meas ac mf0_mod_c$c find mg when ph=-90 fall=1"
-    echo "meas ac m0_mod_c$c find mg at=1e4"
-    echo "let blk_v = f0_mod_c$c"
-    echo "echo \"blk f0_mod_c$c = \$&blk_v\""
-    echo "let blk_v = mf0_mod_c$c/m0_mod_c$c"
-    echo "echo \"blk q_mod_c$c = \$&blk_v\""
+    f0_q mod $c
 done
-code 8
-# the step starts from its low level (ngspice takes a source's dc value for the
-# transient's operating point)
-echo "alter vsig dc = $(awk -v v="$vdd" 'BEGIN { print v / 2 - 0.1 }')"
-echo "tran 0.1n 1.1u 0 0.1n"
-echo "wrdata $dir/step_model.dat v(out) v(src)"
+step "$dir/step_model.dat"
 echo "quit"
 echo ".endc"
 echo ".end"

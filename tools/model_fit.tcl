@@ -77,8 +77,10 @@ proc mfit::get {d k} {
     return [dict get $d $k]
 }
 
-# Reads a wrdata file of two vectors ("x a x b" a line); returns {a b} pairs.
-proc mfit::read_pairs {path {min 10}} {
+# Reads a wrdata file of two vectors ("x a x b" a line, x the sweep or time): returns
+# {lineno x a b} for each line. Errors on a missing file, a line of another field count,
+# a field that is not a finite decimal number, and two x columns that differ.
+proc mfit::read_wrdata {path} {
     if {![file readable $path]} { error "model_fit: '$path' is missing or unreadable" }
     set fh [open $path r]; set text [read $fh]; close $fh
     set out {}
@@ -95,8 +97,15 @@ proc mfit::read_pairs {path {min 10}} {
         if {[lindex $f 0] != [lindex $f 2]} {
             error "model_fit: $path line $n: the two vectors' sweep values differ ([lindex $f 0], [lindex $f 2])"
         }
-        lappend out [list [lindex $f 1] [lindex $f 3]]
+        lappend out [list $n [lindex $f 0] [lindex $f 1] [lindex $f 3]]
     }
+    return $out
+}
+
+# A curve (wrdata of vd and i against the sweep): {vd i} pairs, at least min of them.
+proc mfit::read_pairs {path {min 10}} {
+    set out {}
+    foreach r [read_wrdata $path] { lappend out [lrange $r 2 3] }
     if {[llength $out] < $min} { error "model_fit: $path: too few points ([llength $out], need $min)" }
     return $out
 }
@@ -395,26 +404,15 @@ proc mfit::step_figures {path} {
     return [list $vi $vf $peak $os $step]
 }
 
+# A step (wrdata of out and src against time): {t out src}, time never going back.
 proc mfit::read_pairs_t {path} {
-    if {![file readable $path]} { error "model_fit: '$path' is missing or unreadable" }
-    set fh [open $path r]; set text [read $fh]; close $fh
     set out {}
-    set n 0
     set last -1
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set f [regexp -all -inline {\S+} $line]
-        if {[llength $f] != 4} { error "model_fit: $path line $n: expected 4 fields, got [llength $f]" }
-        foreach x $f {
-            if {![number_ok $x]} { error "model_fit: $path line $n: '$x' is not a number" }
-        }
-        set t [lindex $f 0]
-        if {$t != [lindex $f 2]} { error "model_fit: $path line $n: the two vectors' times differ" }
+    foreach r [read_wrdata $path] {
+        lassign $r n t v x
         if {$t < $last} { error "model_fit: $path line $n: time goes back" }
         set last $t
-        lappend out [list $t [lindex $f 1] [lindex $f 3]]
+        lappend out [list $t $v $x]
     }
     if {[llength $out] < 100} { error "model_fit: $path: too few points ([llength $out])" }
     return $out
