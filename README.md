@@ -74,7 +74,7 @@ the drawing, otherwise the same circuits). Each row's bench is in benches/.
 | f0 after trim, 30 mismatch samples (19..21 MHz; project row) | trim | 19.46 .. 20.46 | (tt only) | 19.47 .. 20.52 | not modelled (no mismatch) | met |
 | Q before trim, mid code (0.601..0.813) | ac | 0.710 | 0.691 (ss_hot) .. 0.734 (ff_cold) | 0.693 .. 0.733 | 0.707 at tt; 0.689 (ss_hot) .. 0.729 (ff_cold) (model bench) | met |
 | Q, 30 mismatch samples (0.601..0.813) | ac | 0.690 .. 0.731 | (tt only) | 0.693 .. 0.729 | not modelled | met |
-| THD, 2 MHz, 200 mVpp, mid code (<= -40 dBc) | thd | -55.8 dBc | -51.6 (ss_cold) | -53.0 | -70.3 at tt, HD3 alone (`make records`) | met |
+| THD, 2 MHz, 200 mVpp, mid code (<= -40 dBc) | thd | -55.8 dBc | -51.6 (ss_cold) | -53.0 | -70.4 at tt, HD3 alone (`make records`) | met |
 | THD at codes 0 and 15 (<= -40 dBc; project row) | thd | -52.0 (code 0) | -45.2 (ss_hot, code 0) | -47.9 | not run | met |
 | Output noise, 1 kHz-20 MHz (<= 400 uVrms) | noise | 82 uVrms | 101 (ss_hot) | 101 | not modelled | met |
 | Supply power, mid code, iref excluded (<= 1.6 mW) | power | 0.95 mW | (tt only) | 0.95 | 0.95 (its fitted supply current) | met |
@@ -86,7 +86,7 @@ the drawing, otherwise the same circuits). Each row's bench is in benches/.
 | BUF1's own loop crossing (>= 100 MHz; project row) | stb | 597 MHz | 501 (ss_hot) | 612 | not modelled | met |
 | f0 at top code, ss_hot (stretch, >= 35 MHz) | trim | 27.3 MHz | 21.0 (ss_hot) | 22.1 | 20.99 at ss_hot (model bench) | missed (stretch, gates nothing) |
 | Model f0 against the transistors, codes 0, 8, 15 (<= 3 %) | model | 0.45 % | 2.37 % (ff_hot, code 8) | - | (the row compares the two) | met |
-| Model's 200 mV step against the transistors (<= 1 %; project row) | model | 0.04 % | 0.12 % (ff_hot) | - | (the row compares the two) | met |
+| Model's 200 mV step against the transistors (<= 1 %; project row) | model | 0.04 % | 0.12 % (ss_cold) | - | (the row compares the two) | met |
 
 The model column is the model bench (`signoff sim signoff/copal.toml model`, the
 same run as CI's model rows: the model fitted at each corner from that corner's
@@ -134,7 +134,7 @@ transistors' at all five temperatures with either reference (its Q within -2.0 .
 against the transistors' 0.715 .. 0.701). Drawn every 5 K, it holds 19..21 MHz from
 about 1 to 42 C with the constant reference and from -37 to 85 C with the PTAT one.
 It does not stand for the distortion: its tanh law is odd, so it makes HD3 alone,
--70.3 dBc at 200 mVpp against the transistors' HD2-led -55.8 dBc.
+-70.4 dBc at 200 mVpp against the transistors' HD2-led -55.8 dBc.
 
 ![f0 against temperature at code 7: the model every 5 K, the transistors' points](docs/records_f0_temp.png)
 

@@ -235,7 +235,7 @@ parameters, then runs the model filter and the transistor filter side by side.
 | gm8 (code 8) | 193.1 uS | 309.5 uS |
 | agm (Gm against tail current) | 0.951 | 0.948 |
 | xt (Gm against temperature) | 0.811 | 0.807 |
-| vl (tanh scale) | 92.3 mV | 94.7 mV |
+| vl (tanh scale) | 92.4 mV | 94.7 mV |
 | go8 | 1.84 uS | 2.73 uS |
 | cz (to ground, besides C1 / C2) | 79.9 fF | 190.7 fF |
 | tau8 (excess phase) | 0.551 ns | 0.345 ns |
@@ -250,14 +250,15 @@ five corners, the same as CI's; f0 and Q at codes 0, 8 and 15, the worst code gi
 
 | Corner | f0 error, worst (code) | Q error, worst (code) | 200 mV step: overshoot, transistors / model | step size, transistors / model |
 |---|---|---|---|---|
-| tt | -0.45 % (8) | -0.55 % (15) | 0.56 / 0.60 % | 191.80 / 191.83 mV |
-| ss_hot | -0.43 % (8) | -0.37 % (15) | 0.51 / 0.55 % | 191.56 / 191.64 mV |
-| ff_cold | -0.47 % (8) | -0.79 % (15) | 0.64 / 0.66 % | 191.58 / 191.59 mV |
-| ss_cold | -0.38 % (8) | -0.50 % (15) | 0.41 / 0.44 % | 191.67 / 191.89 mV |
-| ff_hot | -2.37 % (8) | -0.68 % (15) | 0.85 / 0.98 % | 191.16 / 190.95 mV |
+| tt | -0.45 % (8) | -0.55 % (15) | 0.54 / 0.58 % | 191.80 / 191.83 mV |
+| ss_hot | -0.43 % (8) | -0.37 % (15) | 0.49 / 0.53 % | 191.56 / 191.64 mV |
+| ff_cold | -0.47 % (8) | -0.79 % (15) | 0.62 / 0.63 % | 191.58 / 191.59 mV |
+| ss_cold | -0.38 % (8) | -0.50 % (15) | 0.40 / 0.43 % | 191.67 / 191.89 mV |
+| ff_hot | -2.37 % (8) | -0.68 % (15) | 0.81 / 0.93 % | 191.16 / 190.95 mV |
 
-Rows: model_f0 (at most 3 %) and model_step (at most 1 %: overshoot within 1 point,
-step size within 1 %). The 200 mV step drives both OTAs past their linear range, so
+The overshoot is in % of the 200 mV stimulus.
+Rows: model_f0 (at most 3 %) and model_step (at most 1 %: overshoot within 1 point of
+the stimulus, step size within 1 %). The 200 mV step drives both OTAs past their linear range, so
 both slew at their tail currents and the overshoot is well below the small-signal
 4.3 %; the model follows because its tanh saturates at the tail current. At ff_hot the
 code law bends: OTA2's Gm at code 0 is 85 % of its input pair's gm against 93 % at codes
@@ -276,7 +277,7 @@ capacitances and conductances; the excess phase; the buffers' gain, pole and out
 resistance; the operating point and offsets; a smooth enable; the supply current
 (constant while enabled). It does not carry: HD2 (the tanh law is odd; the
 transistors' HD2 leads their THD, so take THD from the transistors' figures above:
-the model's THD is 14.5 dB low at 200 mVpp), noise, the supply's effect on Gm,
+the model's THD is 14.6 dB low at 200 mVpp), noise, the supply's effect on Gm,
 temperature in anything but Gm, the 0.3 us clamp-release delay after the enable edge
 (its en is immediate), the buffers' own slew limits, or mismatch. Its parameters hold
 at the corner they were fitted at.

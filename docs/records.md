@@ -22,7 +22,7 @@ row: nothing gates on it. Misses are listed as they came. Every column names its
 
 That fit, checked by the model bench itself at tt against the transistors (codes 0, 8 and 15):
 f0 within 0.45 %, Q within 0.55 % (row model_f0: at most 3 %), the 200 mV step within
-0.038 % (row model_step: at most 1 %).
+0.037 % (row model_step: at most 1 %).
 
 The model carries temperature only in its OTAs' Gm: gm = gm8 r^agm (T / 300.15 K)^-xt, with
 the exponent xt fitted from Gm at 27 and 42 C (xt = 0.811 for OTA1, 0.807 for OTA2). Its output
@@ -47,9 +47,9 @@ from build/records/thd.dat and model_thd.dat, by the same `make records`).
 |---|---|---|---|---|---|---|---|---|
 | 50 | 23.9 | -68.1 | -68.1 | -101.7 | 23.9 | -94.6 | < -150 | -94.6 |
 | 100 | 47.9 | -62.0 | -62.0 | -89.7 | 47.9 | -82.5 | < -150 | -82.5 |
-| 200 | 95.7 | -55.8 | -55.8 | -77.9 | 95.7 | -70.3 | < -150 | -70.3 |
+| 200 | 95.7 | -55.8 | -55.8 | -77.9 | 95.7 | -70.4 | < -150 | -70.4 |
 | 300 | 143.4 | -52.0 | -52.0 | -71.3 | 143.5 | -63.1 | < -150 | -63.1 |
-| 400 | 191.1 | -49.1 | -49.2 | -66.9 | 191.3 | -57.8 | < -150 | -57.8 |
+| 400 | 191.1 | -49.1 | -49.2 | -66.9 | 191.3 | -57.9 | < -150 | -57.9 |
 
 ## 2. f0 against temperature at one code
 
@@ -180,10 +180,10 @@ table's code-15 column holds the figure).
 
 ## Run times
 
-Wall time: 133 s for the model bench, the grid and the transistors' THD runs (21 runs), 19 s for the transistors' temperature runs and all the model runs, three at a time on one ngspice thread each.
+Wall time: 143 s for the model bench, the grid and the transistors' THD runs (21 runs), 17 s for the transistors' temperature runs and all the model runs, three at a time on one ngspice thread each.
 
 Transistors:
-grid: 15 trim runs, 165 s in all, at most 15 s each (copying the sources included); THD: 5 runs, 92 s in all, at most 21 s each; temperature: 10 ac runs, 47 s in all, at most 6 s each.
+grid: 15 trim runs, 178 s in all, at most 14 s each (copying the sources included); THD: 5 runs, 98 s in all, at most 21 s each; temperature: 10 ac runs, 40 s in all, at most 5 s each.
 
 Model:
-the model bench at tt (blocks in place, fit, model filter): 115 s; THD: 5 ngspice runs, 0.8 s in all, at most 0.19 s each; temperature: 54 ngspice runs, 0.9 s in all, at most 0.02 s each.
+the model bench at tt (blocks in place, fit, model filter): 139 s; THD: 5 ngspice runs, 0.6 s in all, at most 0.14 s each; temperature: 54 ngspice runs, 0.8 s in all, at most 0.02 s each.

@@ -66,11 +66,13 @@ A second reading of the plan and the specification raised two cases.
    **Covered**: model/copal_vdba.va uses the tanh law; the model bench steps in1 from
    VCM - 100 mV to VCM + 100 mV at mid code, on the model and on the transistors in
    the same run, and the project row model_step holds the model's overshoot within
-   1 point and its step within 1 % of the transistors': 0.12 % worst (ff_hot), 0.04 %
+   1 point and its step within 1 % of the transistors': 0.12 % worst (ss_cold), 0.04 %
    at tt (`signoff sim signoff/copal.toml model`, extracted). The planted fault
    tests/faults/model_cubic_gm.patch writes the law as the cubic series: f0 and Q do
-   not move, but the step overshoots by 604 % before it recovers (tt, run by hand on a
-   patched copy) and model_step fails.
+   not move, but the step overshoots by about six times the stimulus before it
+   recovers at tt, and by 14 and 20 % of it at ff_cold and ss_cold (the model bench
+   run by hand on a patched copy); model_step fails. At ff_hot, where vl is 117 mV, the
+   step stays below sqrt(3) vl and the cubic passes there.
 2. **BUF1's stability probe sees the biquad's loop.** BUF1 sits inside the biquad's
    main loop, so the loop broken between w1 and fb1 crosses 0 dB near f0 (the biquad
    loop's crossing) before the buffer's own crossing. benches/stb.sp takes the least
