@@ -3,7 +3,8 @@
 #                 trim, func through signoff sim, the core extracted) and the plots in docs/
 #   make layout   the drawn core: layout/copal_core.tcl in Magic -> build/layout/copal_core.gds
 #   make model    the Verilog-A model: model/*.va through OpenVAF -> build/model/*.osdi
-#   make test     the tcltest suites (tests/*.test: the trim measurement, the model fit)
+#   make test     the tcltest suites (tests/*.test: the trim measurement, the model fit, the
+#                 datasheet's rows)
 #   make check    CI: the layout, the tests, then `signoff run` whole on each configuration
 #                 in signoff/, then the pending list
 #   make bench B=name [C=corner]   one bench at one corner while designing
@@ -88,6 +89,7 @@ layout-png:
 
 test:
 	@command -v tclsh >/dev/null || { echo "error: the tool 'tclsh' is not on PATH" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import tomllib' 2>/dev/null || { echo "error: $(PYTHON_EXE) (PYTHON_EXE) is missing or has no tomllib: the datasheet generator's tests need Python 3.11 or later" >&2; exit 1; }
 	tclsh tests/all.tcl
 
 # The response of the ac run at tt (tools/plot_response.gp) and f0 against the

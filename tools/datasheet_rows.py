@@ -11,7 +11,9 @@ of docs/datasheet.md. Each row: its limit, its least and greatest figure over th
 source of its figures and signoff's verdict. A row with no figure, a missing file or a
 missing marker is an error (exit 1).
 
-Usage: python3 tools/datasheet_rows.py [docs/datasheet.md]
+Usage: python3 tools/datasheet_rows.py [--root DIR] [DOC]
+  DIR: the project's root (default: here); DOC: the datasheet, relative to it
+  (default docs/datasheet.md).
 """
 import csv
 import json
@@ -80,8 +82,12 @@ def table():
         for row in load(conf):
             rname = row["name"]
             lo, hi, unit = row.get("min"), row.get("max"), row.get("unit", "")
-            lim = " ".join(x for x in [f">= {lo}" if lo is not None else "",
-                                        f"<= {hi}" if hi is not None else ""] if x)
+            if lo is not None and hi is not None:
+                lim = f"{lo:g} .. {hi:g}"
+            elif lo is not None:
+                lim = f">= {lo:g}"
+            else:
+                lim = f"<= {hi:g}"
             lim += f" {unit}" if unit else ""
             extra = []
             if row.get("stretch"):
@@ -93,6 +99,7 @@ def table():
             if row.get("at"):
                 extra.append("at " + ", ".join(f"{k} {v}" for k, v in row["at"].items()))
             what = row.get("about", "") + (f" ({'; '.join(extra)})" if extra else "")
+            what = what.replace("|", "\\|")
             fig = figures.get(rname)
             if not fig:
                 fail(f"row {rname} of {conf} has no figure in {vals}")
@@ -105,14 +112,28 @@ def table():
                 margins.append((hi - great, max(fig, key=lambda t: t[0])[1]))
             margin, where = min(margins)
             src = MODEL_SOURCE if rname.startswith("model_") else source
-            st = verdict.get(rname, "?")
+            if row.get("stretch"):
+                # a stretch row is printed, gates nothing and is no item of the verdict
+                st = "stretch: " + ("met" if margin >= 0 else "missed")
+            elif rname in verdict:
+                st = verdict[rname]
+            else:
+                fail(f"row {rname} has no verdict in {rep}")
             out.append(f"| {rname} | {what} | {lim} | {fmt(least)} .. {fmt(great)} | {where} | "
                        f"{fmt(margin)} | {src}; `signoff run {conf}` | {st} |")
     return out
 
 
 def main():
-    doc = sys.argv[1] if len(sys.argv) > 1 else "docs/datasheet.md"
+    args = sys.argv[1:]
+    if args[:1] == ["--root"]:
+        if len(args) < 2 or not os.path.isdir(args[1]):
+            fail("--root needs a folder")
+        os.chdir(args[1])
+        args = args[2:]
+    if len(args) > 1:
+        fail("usage: datasheet_rows.py [--root DIR] [DOC]")
+    doc = args[0] if args else "docs/datasheet.md"
     if not os.path.isfile(doc):
         fail(f"no {doc}")
     with open(doc) as fh:

@@ -212,9 +212,11 @@ signoff/copal.limits.toml, the locked copy of the specification's limits, plus
 the mismatch run and the planted faults, and holds each figure to its row;
 `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction, the
 row core_function at every corner) and its planted layout fault. Only a last line
-of SIGNOFF PASS is signed off. signoff/pending lists what is open, each row with
-its figure and reason, and keeps the note on the stretch row f0_top_slow (printed,
-gating nothing).
+of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (`.ci/run` on a
+clean clone at commit 97aff6e: 18 of 18 rows and 3 of 3 faults in copal.toml; DRC, LVS,
+extraction, 2 rows and the layout fault in core.toml). signoff/pending lists what is
+open, each row with its figure and reason: no row is open; it keeps the note on the
+stretch row f0_top_slow (printed, gating nothing).
 
 The model bench (benches/model.sh, a command bench over copal_core and
 copal_bias) builds on `make model`, which signoff/copal.toml loads in every
@@ -234,7 +236,9 @@ units drawn on z1 (layout; lvs in signoff/core.toml).
   the model fit and its comparison with the transistors (product code), tested by
   tests/model_fit.test on cases in tests/cases/model/ (written by
   tests/cases/make_model_cases.tcl from the known parameters of
-  tests/cases/model_truth.tcl). tests/misses.txt lists the tests that fail on a
+  tests/cases/model_truth.tcl). tools/datasheet_rows.py: the datasheet's rows table,
+  tested by tests/datasheet_rows.test on the small run output in tests/cases/datasheet/.
+  tests/misses.txt lists the tests that fail on a
   known fault of the product code, each with its cause.
 - model/: the Verilog-A model, one block a file (copal_vdba.va, copal_bias.va), the
   macro wired of them (copal.spice, subcircuit copal_model, the transistor macro's
