@@ -172,10 +172,10 @@ The drawn core, 257 x 86 um (`make layout`, tools/layout_png.py).
 
 Headroom (Vds - Vdsat of every signal-path device at the trough and crest of the
 200 mVpp swing, schematic, `make headroom`, docs/headroom.md): at least 27.4 mV at mid
-code over the five corners and eight crossings. At the trim range's ends it runs out
-where no corner trims: OTA2's input pair at -4.4 mV at the ff_hot crest at code 0
-(ff_hot trims to code 8), OTA2's tail at 10.7 mV at the ss_cold trough at code 15
-(ss_cold trims to code 6).
+code over the five corners and eight crossings. At the trim range's ends it shrinks
+where no corner trims, and once runs out: OTA2's input pair at -4.4 mV at the ff_hot
+crest at code 0 (ff_hot trims to code 8), OTA2's tail at 10.7 mV at the ss_cold trough
+at code 15 (ss_cold trims to code 6).
 
 The tails move with the corner by a few percent (docs/headroom.md) and the OTA tails
 with the code (Iu (11 + code)): the total is 498 uA at code 0 and 557 uA at code 15
