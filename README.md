@@ -213,7 +213,7 @@ the mismatch run and the planted faults, and holds each figure to its row;
 `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction, the
 row core_function at every corner) and its planted layout fault. Only a last line
 of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (`.ci/run` on a
-clean clone at commit 97aff6e: 18 of 18 rows and 3 of 3 faults in copal.toml; DRC, LVS,
+clean clone at commit 05c1dab: 18 of 18 rows and 3 of 3 faults in copal.toml; DRC, LVS,
 extraction, 2 rows and the layout fault in core.toml). signoff/pending lists what is
 open, each row with its figure and reason: no row is open; it keeps the note on the
 stretch row f0_top_slow (printed, gating nothing).

@@ -49,7 +49,7 @@ puts f0 at code 8 at 18.82 MHz where the transistors give 16.81 (+12.0 %, tt, th
 model bench run by hand on the patched netlist); tests/faults/model_cubic_gm.patch
 (the model's cubic law) by model_step (case 1 below); tests/faults/caps_c2_unit_on_z1.patch
 (one of C2's units drawn on z1) is caught by lvs in signoff/core.toml. In the sign-off
-run of `.ci/run` on a clean clone (commit 97aff6e) every fault was caught: function_tt
+run of `.ci/run` on a clean clone (commit 05c1dab) every fault was caught: function_tt
 -13.74 dB at tt; model_f0 11.15 .. 12.13 % at all five corners; model_step up to
 180.7 % (ss_hot) at four corners (ff_hot, vl 117 mV, passes); lvs.
 
