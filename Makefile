@@ -21,6 +21,8 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 comma := ,
+# the specification's five corners (signoff/copal.limits.toml), for the targets that visit each
+CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
 .PHONY: all env env-layout layout layout-png model test check bench plot curves headroom crossings records model-params datasheet clean
 all: env layout model
@@ -62,7 +64,6 @@ model:
 
 # The model's parameters for its users: the model bench at the five corners (extracted
 # core, bias schematic), each corner's fit copied to model/params/CORNER.spice (generated).
-CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 model-params: env layout model
 	signoff sim signoff/copal.toml model --samples 0
 	mkdir -p model/params
@@ -112,11 +113,10 @@ plot:
 # power-down slot and wake-up (plot_enable.gp) at tt. Every signoff sim empties its
 # bench's folder, so each run's files are copied into build/curves/ before the next.
 # The trim runs leave out the mismatch samples (--samples 0): no curve uses them.
-CURVE_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 SIM_DIR := build/signoff/copal.sim
 curves: env layout model
 	rm -rf build/curves && mkdir -p build/curves
-	for c in $(CURVE_CORNERS); do \
+	for c in $(CORNERS); do \
 	  signoff sim signoff/copal.toml trim --corner $$c --samples 0 | tee build/curves/trim_$$c.txt; \
 	  d=$(SIM_DIR).trim/spec/trim/$$c; \
 	  test -s $$d/command.log || { echo "error: the trim run at $$c wrote no $$d/command.log" >&2; exit 1; }; \

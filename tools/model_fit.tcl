@@ -155,7 +155,8 @@ proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
         error "model_fit: $what: the current does not go from negative to positive with Vd (sign or wiring)"
     }
     set ihalf [expr {($imax - $imin) / 2.0}]
-    # the balance point: the one zero crossing, interpolated
+    # the balance point: the one zero crossing, interpolated (the end signs above make
+    # sure there is one)
     set vos ""
     for {set i 0} {$i < $n - 1} {incr i} {
         lassign [lindex $pairs $i] va ia
@@ -165,7 +166,6 @@ proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
             set vos [expr {$va + ($vb - $va) * (-$ia) / ($ib - $ia)}]
         }
     }
-    if {$vos eq ""} { error "model_fit: $what: no zero crossing" }
     # first guess: the slope at balance by least squares over |vd - vos| <= 10 mV
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set m 0
     foreach p $pairs {
