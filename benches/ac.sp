@@ -1,6 +1,6 @@
-COPAL ac -- out/in1 at mid code: f0, Q, dc gain, and the output's DC offset from in1
-* f0: where the phase of out/in1 first crosses -90 degrees going down.
-* Q = |H(f0)| / |H(0)| (H(0) read at 10 kHz, far below f0).
+COPAL ac -- out/in1 at mid code: the pole pair, dc gain, and the output's DC offset from in1
+* f0 and Q are those of the fitted dominant pole pair (tools/pole.tcl, the bench's
+* post, on h.dat); the phase's -90 degree crossing is printed beside them as f90_mhz.
 .include ../cells/copal.spice
 .param code=8
 .include copal_fixture.spice
@@ -19,18 +19,14 @@ echo "iref_v = $&vref_pin"
 ac dec 100 1e4 1e9
 let h = v(out)/v(in1)
 let mg = mag(h)
-let ph = cph(h)*180/pi
-meas ac f0 when ph=-90 fall=1
-meas ac mf0 find mg when ph=-90 fall=1
 meas ac m0 find mg at=1e4
-let f0_mhz = f0/1e6
-let q = mf0/m0
 let dc_db = 20*log10(m0)
-echo "f0_mhz = $&f0_mhz"
-echo "q = $&q"
 echo "dc_gain_db = $&dc_db"
+* the complex response for the fit: f, re, im
+wrdata h.dat h
 * the response for the plot (tools/plot_response.gp): f, dB, f, degrees
 let db = 20*log10(mg)
+let ph = cph(h)*180/pi
 wrdata response.dat db ph
 .endc
 .end

@@ -6,14 +6,15 @@
 #     where a measurement needs a loop open. It prints each OTA's Gm and its phase at
 #     20 MHz (codes 0, 8 and 15), the output conductance and capacitance of each capacitor
 #     node, each buffer's gain, pole and output resistance, the Gm-against-Vd curves, the
-#     operating point, and Gm at a second temperature; then the transistor filter's f0 and
-#     Q at codes 0, 8 and 15 and its 200 mV step;
+#     operating point, and Gm at a second temperature; then the transistor filter's AC
+#     response at codes 0, 8 and 15 and its 200 mV step;
 #  2. fits the model's parameters from those (tools/model_fit.tcl fit), into
 #     copal_params.spice in the run folder;
 #  3. simulates the model filter (model/copal.spice, the OSDI models of `make model`) at
 #     the same codes and the same step;
-#  4. compares the two (tools/model_fit.tcl compare): f0_err_pct (row model_f0), q_err_pct,
-#     and the step's figures (row model_step).
+#  4. fits the pole pair of each AC response (tools/pole.tcl) and compares the two
+#     (tools/model_fit.tcl compare): f0_pole_err_pct (row model_f0), q_pole_err_pct, and
+#     the step's figures (row model_step).
 # Nothing is shared with another bench or kept between runs. Exits non-zero when a
 # simulation or a fit fails.
 set -eu
@@ -27,7 +28,8 @@ dir=$SIGNOFF_DIR
 for f in build/model/copal_vdba.osdi build/model/copal_bias.osdi; do
     [ -s "$f" ] || { echo "model.sh: no $f: run 'make model' first" >&2; exit 1; }
 done
-rm -f "$dir"/blocks.* "$dir"/vl?.dat "$dir"/step_*.dat "$dir"/copal_params.spice "$dir"/model_filter.*
+rm -f "$dir"/blocks.* "$dir"/vl?.dat "$dir"/step_*.dat "$dir"/ac_*.dat "$dir"/pole_*.txt \
+    "$dir"/copal_params.spice "$dir"/model_filter.*
 
 # run one deck; fail on a non-zero exit or an error in the log
 # (stdout and stderr apart, so that a note never splits a figure's line)
@@ -57,6 +59,22 @@ tclsh "$root/tools/model_fit.tcl" fit "$dir/blocks.txt" "$dir/vl1.dat" "$dir/vl2
 sh "$root/benches/model_filter.sh" "$dir/copal_params.spice" > "$dir/model_filter.sp"
 run "$dir/model_filter.sp" "$dir/model_filter.log"
 grep '^blk ' "$dir/model_filter.log" | sed 's/^blk //' > "$dir/model_filter.txt"
+
+# the pole pair of each AC response, as f0_WHO_cN (Hz) and q_WHO_cN beside the other figures
+pole() {
+    for c in 0 8 15; do
+        tclsh "$root/tools/pole.tcl" "$dir/ac_$1_c$c.dat" > "$dir/pole_$1_c$c.txt" || {
+            echo "model.sh: the pole-pair fit failed on $dir/ac_$1_c$c.dat" >&2
+            exit 1
+        }
+        awk -v w="$1" -v c="$c" '
+            $1 == "f0_pole_mhz" && $2 == "=" { printf "f0_%s_c%s = %.9g\n", w, c, $3 * 1e6 }
+            $1 == "q_pole" && $2 == "=" { printf "q_%s_c%s = %s\n", w, c, $3 }' \
+            "$dir/pole_$1_c$c.txt" >> "$2"
+    done
+}
+pole tr "$dir/blocks.txt"
+pole mod "$dir/model_filter.txt"
 
 # 4. the comparison, and the fitted parameters as figures
 exec tclsh "$root/tools/model_fit.tcl" compare "$dir/blocks.txt" "$dir/model_filter.txt" \

@@ -214,7 +214,7 @@ prc "yclamp_lo" "-i(vz1)/v(xcore.z1)"
 echo "alter vz1 acmag = 0"
 echo "alter rz1 = 1e12"
 echo "alter vpd dc = 0"
-echo "* ---- the transistor filter: out/in1 at codes 0, 8, 15 (f0 at -90 degrees, Q = |H(f0)|/|H(10k)|)"
+echo "* ---- the transistor filter: out/in1 at codes 0, 8, 15 (fitted in benches/model.sh)"
 echo "alter vsig acmag = 1"
 for c in 0 8 15; do
     code $c

@@ -10,21 +10,12 @@ code() {
     done
 }
 
-# out/in1 in AC at the code set before: f0 where the phase first crosses -90 degrees
-# going down, Q = |H(f0)| / |H(10 kHz)|, echoed as "blk f0_$1_c$2" and "blk q_$1_c$2"
-# ($1: tr or mod, $2: the code)
+# out/in1 in AC at the code set before, the complex response written to ac_$1_c$2.dat in
+# the run folder for the pole-pair fit (benches/model.sh) ($1: tr or mod, $2: the code)
 f0_q() {
     echo "ac dec 100 1e4 1e9"
     echo "let h = v(out)/v(in1)"
-    echo "let mg = mag(h)"
-    echo "let ph = cph(h)*180/pi"
-    echo "meas ac f0_$1_c$2 when ph=-90 fall=1"
-    echo "meas ac mf0_$1_c$2 find mg when ph=-90 fall=1"
-    echo "meas ac m0_$1_c$2 find mg at=1e4"
-    echo "let blk_v = f0_$1_c$2"
-    echo "echo \"blk f0_$1_c$2 = \$&blk_v\""
-    echo "let blk_v = mf0_$1_c$2/m0_$1_c$2"
-    echo "echo \"blk q_$1_c$2 = \$&blk_v\""
+    echo "wrdata $dir/ac_$1_c$2.dat h"
 }
 
 # the 200 mV step at code 8 from VCM - 100 mV (ngspice takes a source's dc value, not

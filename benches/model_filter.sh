@@ -2,8 +2,8 @@
 # model_filter -- writes the model bench's model deck to stdout (benches/model.sh runs it):
 # model/copal.spice with the fitted parameters ($1), in the same fixture as the transistor
 # filter (50 ohm source, 1 pF load, iref through its own 0 V sense source, code and pd pins
-# through 1 kohm); out/in1 in AC at codes 0, 8 and 15 (f0 where the phase crosses -90
-# degrees, Q = |H(f0)|/|H(10k)|), then the 200 mV step at code 8 to step_model.dat.
+# through 1 kohm); out/in1 in AC at codes 0, 8 and 15 (ac_mod_cN.dat, fitted in
+# benches/model.sh), then the 200 mV step at code 8 to step_model.dat.
 # Environment: SIGNOFF_HEADER (the corner's temperature and vdd), SIGNOFF_DIR, SIGNOFF_VDD.
 set -eu
 root=$(pwd)

@@ -2,7 +2,7 @@
 # trim -- COPAL's trim bench (a command bench): one ngspice run sweeps out/in1
 # in AC at all 16 codes (the code pins' sources altered between sweeps), then
 # tools/trim.tcl, the product's measurement, picks the code whose f0 lies
-# closest to 20 MHz and prints f0_mhz, code, f0_top_mhz and f0_bottom_mhz.
+# closest to 20 MHz and prints f0_pole_mhz, code, f0_top_pole_mhz and f0_bottom_pole_mhz.
 # Run by signoff from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST
 # and SIGNOFF_DIR set; exits non-zero when the simulation or the measurement fails.
 set -eu

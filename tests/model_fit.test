@@ -323,12 +323,12 @@ proc compare {model step_tr step_mod {params params_good.spice}} {
 
 test compare-1 {model_a: the printed worst f0 and Q errors and their codes} -body {
     set d [compare model_a.txt step_q0707.dat step_q0707.dat]
-    lmap n {f0_err_pct f0_err_code q_err_pct q_err_code} { dict get $d $n }
+    lmap n {f0_pole_err_pct f0_pole_err_code q_pole_err_pct q_pole_err_code} { dict get $d $n }
 } -result {4 15 3 0}
 
 test compare-2 {model_b: the same errors at the other codes} -body {
     set d [compare model_b.txt step_q0707.dat step_q0707.dat]
-    lmap n {f0_err_pct f0_err_code q_err_pct q_err_code} { dict get $d $n }
+    lmap n {f0_pole_err_pct f0_pole_err_code q_pole_err_pct q_pole_err_code} { dict get $d $n }
 } -result {4 0 3 15}
 
 test compare-3 {each code's f0 (MHz) and Q, transistor and model, from the right files} -body {
@@ -414,7 +414,7 @@ test command-1 {compare end to end on the fit's own output: exit 0 and the figur
     lassign [run_fit compare [case blocks_good.txt] [case model_b.txt] [case step_q0707.dat] [case step_q0800.dat] $pf] code2 out
     file delete $pf
     set d [figures $out]
-    list $code $code2 [dict get $d f0_err_pct] [dict get $d f0_err_code] [dict get $d step_err_pct] [dict get $d vl2_mv]
+    list $code $code2 [dict get $d f0_pole_err_pct] [dict get $d f0_pole_err_code] [dict get $d step_err_pct] [dict get $d vl2_mv]
 } -result {0 0 4 0 3.488 97}
 
 test command-2 {a bad blocks file: exit 1 and the message} -body {

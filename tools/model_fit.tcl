@@ -8,9 +8,10 @@
 #     model/copal.spice, each with its value's source in a comment.
 #   tclsh tools/model_fit.tcl compare BLOCKS MODEL STEP_TR STEP_MODEL PARAMS
 #     BLOCKS and MODEL hold f0_tr_cN, q_tr_cN and f0_mod_cN, q_mod_cN (codes 0, 8, 15);
-#     STEP_*: the 200 mV step, lines "t out t src" (src: the stimulus behind 50 ohm). Prints "name = number": f0_err_pct and
-#     q_err_pct (the worst code), each code's f0, the step's figures and step_err_pct, and
-#     the fitted parameters (read back from PARAMS).
+#     f0 and Q are the fitted pole pairs (tools/pole.tcl). STEP_*: the 200 mV step, lines
+#     "t out t src" (src: the stimulus behind 50 ohm). Prints "name = number":
+#     f0_pole_err_pct and q_pole_err_pct (the worst code), each code's f0, the step's
+#     figures and step_err_pct, and the fitted parameters (read back from PARAMS).
 # Any missing file, missing figure, garbled line or unphysical result: a message on
 # stderr and exit 1.
 #
@@ -425,8 +426,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     set out {}
     lassign [worst_err $tr $mod $codes f0] fe fc fs
     lassign [worst_err $tr $mod $codes q] qe qc qs
-    lappend out "f0_err_pct = [format %.4g $fe]" "f0_err_code = $fc" "f0_err_signed_pct = [format %.4g $fs]"
-    lappend out "q_err_pct = [format %.4g $qe]" "q_err_code = $qc" "q_err_signed_pct = [format %.4g $qs]"
+    lappend out "f0_pole_err_pct = [format %.4g $fe]" "f0_pole_err_code = $fc" "f0_pole_err_signed_pct = [format %.4g $fs]"
+    lappend out "q_pole_err_pct = [format %.4g $qe]" "q_pole_err_code = $qc" "q_pole_err_signed_pct = [format %.4g $qs]"
     foreach c $codes {
         lappend out "f0_tr_c${c}_mhz = [format %.5g [expr {[get $tr f0_tr_c$c] / 1e6}]]"
         lappend out "f0_model_c${c}_mhz = [format %.5g [expr {[get $mod f0_mod_c$c] / 1e6}]]"
