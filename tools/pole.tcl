@@ -39,19 +39,24 @@ proc pole::read_sweep {path} {
         if {[llength $fields] != 3} {
             error "pole: $path line $lineno: expected 3 fields (freq re im), got [llength $fields]"
         }
+        set values {}
         foreach x $fields {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
+            # An overflowing literal such as 1e999 reads as Inf, so the value is
+            # checked as well as the text.
+            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]
+                    || abs(double($x)) > 1.7976931348623157e308} {
                 error "pole: $path line $lineno: '$x' is not a number"
             }
+            lappend values [expr {double($x)}]
         }
-        lassign $fields f re im
+        lassign $values f re im
         if {$f <= 0} {
             error "pole: $path line $lineno: frequency $f is not positive"
         }
         if {[llength $points] > 0 && $f <= [lindex $points end 0]} {
             error "pole: $path line $lineno: frequency $f does not rise (non-monotonic sweep)"
         }
-        lappend points [list [expr {double($f)}] [expr {double($re)}] [expr {double($im)}]]
+        lappend points $values
     }
 
     if {[llength $points] < $min_points} {
@@ -249,6 +254,22 @@ proc pole::solve {matrix rhs} {
 # Fit
 # ----------------------------------------------------------------------------
 
+# Refuses a fit that is non-physical, lies outside its window or leaves too
+# large a residual.
+proc pole::judge {name f0 q k fstart ftop rms_pct} {
+    variable max_rms_pct
+    if {$q <= 0.0 || $f0 <= 0.0 || $k <= 0.0} {
+        error "pole: $name: non-physical fit (f0 [format %.4g $f0] Hz, Q [format %.4g $q], K [format %.4g $k])"
+    }
+    if {$f0 < $fstart || $f0 > $ftop} {
+        error "pole: $name: fitted f0 [format %.4f [expr {$f0 / 1e6}]] MHz lies outside the fit window\
+            ([format %.4g [expr {$fstart / 1e6}]] to [format %.4f [expr {$ftop / 1e6}]] MHz)"
+    }
+    if {$rms_pct > $max_rms_pct} {
+        error "pole: $name: fit residual [format %.3f $rms_pct] % of K exceeds $max_rms_pct %"
+    }
+}
+
 # Returns a dict: f0 q tau k f3db f90 rms_pct steps (Hz, s).
 proc pole::fit {points {name sweep}} {
     variable min_passband
@@ -256,7 +277,6 @@ proc pole::fit {points {name sweep}} {
     variable window
     variable max_steps
     variable step_tol
-    variable max_rms_pct
     variable pi
 
     # Passband and plain readings
@@ -348,16 +368,7 @@ proc pole::fit {points {name sweep}} {
     set f0 [expr {$u * $wref / (2.0 * $pi)}]
     set tau [expr {$v / $wref}]
     set rms_pct [expr {100.0 * sqrt($cost / [llength $freqs]) / abs($k)}]
-    if {$q <= 0.0 || $f0 <= 0.0 || $k <= 0.0} {
-        error "pole: $name: non-physical fit (f0 [format %.4g $f0] Hz, Q [format %.4g $q], K [format %.4g $k])"
-    }
-    if {$f0 < [lindex $freqs 0] || $f0 > $ftop} {
-        error "pole: $name: fitted f0 [format %.4f [expr {$f0 / 1e6}]] MHz lies outside the fit window\
-            ([format %.4g [expr {[lindex $freqs 0] / 1e6}]] to [format %.4f [expr {$ftop / 1e6}]] MHz)"
-    }
-    if {$rms_pct > $max_rms_pct} {
-        error "pole: $name: fit residual [format %.3f $rms_pct] % of K exceeds $max_rms_pct %"
-    }
+    judge $name $f0 $q $k [lindex $freqs 0] $ftop $rms_pct
     return [dict create f0 $f0 q $q tau $tau k $k f3db $f3 f90 $f90 rms_pct $rms_pct steps $step]
 }
 
