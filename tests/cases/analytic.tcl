@@ -1,14 +1,14 @@
 # analytic.tcl -- known responses for the trim measurement's tests.
-# H(f) of a second-order lowpass, optionally with a third real pole and a
-# constant feedthrough floor added:
-#   H = 1 / (1 - (f/f0)^2 + j f/(f0 Q)) * 1 / (1 + j f/fp) + floor
+# H(f) of a second-order lowpass, optionally with a third real pole, a delay
+# and a constant feedthrough floor added:
+#   H = 1 / (1 - (f/f0)^2 + j f/(f0 Q)) * 1 / (1 + j f/fp) * exp(-j 2 pi f tau) + floor
 # Used by make_cases.tcl to write the sweeps and by the tests to find the
 # true -90 degree crossing by bisection.
 
 namespace eval analytic {}
 
 # Returns {re im} of H at f.
-proc analytic::h {f f0 q {fp 0} {floor 0.0}} {
+proc analytic::h {f f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     set x [expr {double($f) / $f0}]
     # 1 / (a + j b)
     set a [expr {1.0 - $x * $x}]
@@ -25,18 +25,29 @@ proc analytic::h {f f0 q {fp 0} {floor 0.0}} {
         set re $re2
         set im $im2
     }
+    if {$tau != 0.0} {
+        # times exp(-j w tau)
+        set a [expr {2.0 * acos(-1.0) * $f * $tau}]
+        set c [expr {cos($a)}]
+        set s [expr {sin($a)}]
+        set re2 [expr {$re * $c + $im * $s}]
+        set im2 [expr {$im * $c - $re * $s}]
+        set re $re2
+        set im $im2
+    }
     return [list [expr {$re + $floor}] $im]
 }
 
 # Continuous phase in degrees (the lowpass's own, built from its factors so it
 # needs no unwrapping): used only for the bisection below.
-proc analytic::phase {f f0 q {fp 0} {floor 0.0}} {
+proc analytic::phase {f f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     set pi [expr {acos(-1.0)}]
     set x [expr {double($f) / $f0}]
     set ph [expr {-atan2($x / $q, 1.0 - $x * $x)}]
     if {$fp > 0} {
         set ph [expr {$ph - atan(double($f) / $fp)}]
     }
+    set ph [expr {$ph - 2.0 * $pi * $f * $tau}]
     if {$floor != 0.0} {
         # add the floor to the magnitude-phase form, keep the branch near ph
         set m [expr {1.0 / sqrt(pow(1.0 - $x * $x, 2) + pow($x / $q, 2))}]
@@ -53,10 +64,10 @@ proc analytic::phase {f f0 q {fp 0} {floor 0.0}} {
 
 # The frequency in [lo, hi] where the phase equals -90 degrees (one crossing
 # assumed in the interval), by bisection in log f.
-proc analytic::crossing {lo hi f0 q {fp 0} {floor 0.0}} {
+proc analytic::crossing {lo hi f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     for {set i 0} {$i < 200} {incr i} {
         set mid [expr {sqrt($lo * $hi)}]
-        if {[phase $mid $f0 $q $fp $floor] > -90.0} {
+        if {[phase $mid $f0 $q $fp $floor $tau] > -90.0} {
             set lo $mid
         } else {
             set hi $mid
@@ -66,14 +77,14 @@ proc analytic::crossing {lo hi f0 q {fp 0} {floor 0.0}} {
 }
 
 # Writes a sweep from fstart to fstop at n points a decade, as wrdata does.
-proc analytic::write {path header fstart fstop n f0 q {fp 0} {floor 0.0}} {
+proc analytic::write {path header fstart fstop n f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     set fh [open $path w]
     puts $fh "# $header"
     set k0 [expr {round(log10($fstart) * $n)}]
     set k1 [expr {round(log10($fstop) * $n)}]
     for {set k $k0} {$k <= $k1} {incr k} {
         set f [expr {pow(10.0, double($k) / $n)}]
-        lassign [h $f $f0 $q $fp $floor] re im
+        lassign [h $f $f0 $q $fp $floor $tau] re im
         puts $fh [format " %.8e  %.8e %.8e " $f $re $im]
     }
     close $fh
