@@ -9,7 +9,7 @@ do for [c in "0 8 15"] {
   if (system(sprintf("test -s %s && test -s %s/command.log && echo ok", f(int(c)), dir)) ne "ok") {
     print sprintf("plot_codes.gp: no %s or %s/command.log", f(int(c)), dir); exit status 1 }
 }
-# each code's f0 (the -90 degree crossing) as tools/trim.tcl listed it in command.log
+# each code's fitted pole frequency as tools/trim.tcl listed it in command.log
 f0(c) = system(sprintf("awk '$1 == \"code\" && $2 == \"%d:\" { printf \"%%.2f\", $4 }' %s/command.log", c, dir))
 db(re, im) = 10*log10(re**2 + im**2)
 # unwrap: add -360 or +360 whenever the raw phase jumps by more than 180 degrees

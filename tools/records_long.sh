@@ -152,7 +152,7 @@ run_records() {
     echo "# temp_c vdd_v corner code f0_mhz f0_top_mhz f0_bottom_mhz q_trimmed run_s"
     for t in $temps; do for v in $vdds; do
       c=$(corner_of "$t" "$v"); f=$top/grid/$c/sim.txt
-      echo "$t $v $c $(fig "$f" trim code) $(fig "$f" trim f0_mhz) $(fig "$f" trim f0_top_mhz) $(fig "$f" trim f0_bottom_mhz) $(fig "$f" trim q_trimmed) $(secs "$top/grid/$c")"
+      echo "$t $v $c $(fig "$f" trim code) $(fig "$f" trim f0_pole_mhz) $(fig "$f" trim f0_top_pole_mhz) $(fig "$f" trim f0_bottom_pole_mhz) $(fig "$f" trim q_trimmed) $(secs "$top/grid/$c")"
     done; done
   } > "$top/grid.dat"
   {
