@@ -68,14 +68,15 @@ ac_set() {
     echo "alter vw1 acmag = 1"
     echo "ac lin 1 $f $f"
     prc "gm2_$t" "i(vz2)/v(w1)"
-    # z2's own admittance and DRV's gain: z2 and w1 move together (OTA2 sees no input)
-    echo "alter vz2 acmag = 1"
-    echo "ac lin 1 $f $f"
-    prc "y2_$t" "-i(vz2)/v(xcore.z2)"
-    prc "a2_$t" "v(out)/v(xcore.z2)"
-    echo "alter vz2 acmag = 0"
     echo "alter vw1 acmag = 0"
     echo "alter rw1 = 1e12"
+    # z2 in place and DRV's gain: z2 moves, w1 is BUF1's (z1 held), so OTA2's own current
+    # and what w1 picks up from z2 are both in it; the fit takes OTA2's Gm off
+    echo "alter vz2 acmag = 1"
+    echo "ac lin 1 $f $f"
+    prc "y2f_$t" "-i(vz2)/v(xcore.z2)"
+    prc "a2_$t" "v(out)/v(xcore.z2)"
+    echo "alter vz2 acmag = 0"
     # the filter capacitors: their bottom plates in2, in3 moved one at a time
     echo "alter vi2 acmag = 1"
     echo "ac lin 1 $f $f"

@@ -63,8 +63,8 @@ test fit-4 {Gm law X8 r^a through codes 0 and 15, each OTA its own (unequal) val
     off [fit_good] {ota1.gm8 ota1.agm ota2.gm8 ota2.agm}
 } -result {}
 
-test fit-5 {output conductance law and excess-phase law (one pole at 20 MHz, a negative exponent)} -body {
-    off [fit_good] {ota1.go8 ota1.ago ota1.tau8 ota1.atau ota2.go8 ota2.ago ota2.tau8 ota2.atau}
+test fit-5 {output conductance law and excess-phase law (a Bessel section at 20 MHz, a negative exponent)} -body {
+    off [fit_good] {ota1.go8 ota1.ago ota1.td8 ota1.atd ota2.go8 ota2.ago ota2.td8 ota2.atd}
 } -result {}
 
 test fit-6 {Gm against temperature: xt and tfit (kelvin) from 27 C and 42 C} -body {
@@ -89,6 +89,10 @@ test fit-10 {tanh law of each OTA from its own curve: vl within 0.5 %, vos withi
 
 test fit-11 {each OTA's Imax (the curve's half swing) near gm8 vl, within 1 %} -body {
     off [fit_good] {ota1.imax ota2.imax} 0.01
+} -result {}
+
+test fit-13 {each node's capacitance to its buffer's output: the mean of codes 0 and 15 (z1's rising with the code, z2's falling), z2's with OTA2's Gm taken off} -body {
+    off [fit_good] {ota1.cb ota2.cb}
 } -result {}
 
 test fit-12 {the command writes .param lines and .model cards whose values are the truth's} -body {
@@ -224,6 +228,78 @@ test pole-3 {a negative real part (a swapped sign) fails} -body {
     mfit::pole_tau [expr {-$re}] [expr {-$im}] 2e7 Gm
 } -returnCodes error -match glob -result {*not positive*}
 
+# ---- the excess phase as a second-order Bessel section
+
+test delay-1 {td back from the section's phase at 20 MHz, OTA1's 0.55 ns, within 1e-9} -body {
+    lassign [truth::bessel 2e-4 2e7 0.55e-9] re im
+    expr {[rel_err [mfit::bessel_delay $re $im 2e7 Gm] 0.55e-9] < 1e-9}
+} -result 1
+
+test delay-2 {at 200 MHz (39 deg): td 0.55 ns back, where one pole's formula reads 0.654 ns} -body {
+    lassign [truth::bessel 2e-4 2e8 0.55e-9] re im
+    set td [mfit::bessel_delay $re $im 2e8 Gm]
+    set pole [mfit::pole_tau $re $im 2e8 Gm]
+    list [expr {[rel_err $td 0.55e-9] < 1e-9}] [format %.3f [expr {$pole * 1e9}]]
+} -result {1 0.654}
+
+test delay-3 {OTA2's 0.345 ns at 20 MHz and 1.1 ns at 2 MHz, unequal both ways: each back within 1e-9} -body {
+    lassign [truth::bessel 3.1e-4 2e7 0.345e-9] re im
+    lassign [truth::bessel 3.1e-4 2e6 1.1e-9] re2 im2
+    list [expr {[rel_err [mfit::bessel_delay $re $im 2e7 Gm] 0.345e-9] < 1e-9}] \
+        [expr {[rel_err [mfit::bessel_delay $re2 $im2 2e6 Gm] 1.1e-9] < 1e-9}]
+} -result {1 1}
+
+test delay-4 {a lead fails} -body {
+    lassign [truth::bessel 2e-4 2e7 0.55e-9] re im
+    mfit::bessel_delay $re [expr {-$im}] 2e7 Gm
+} -returnCodes error -match glob -result {*leads*}
+
+test delay-5 {no lag at all fails} -body {
+    mfit::bessel_delay 2e-4 0.0 2e7 Gm
+} -returnCodes error -match glob -result {*no lag at all*}
+
+test delay-6 {a negative real part (a swapped sign) fails} -body {
+    lassign [truth::bessel 2e-4 2e7 0.55e-9] re im
+    mfit::bessel_delay [expr {-$re}] [expr {-$im}] 2e7 Gm
+} -returnCodes error -match glob -result {*not positive*}
+
+# ---- the capacitance from a node to its buffer's output
+
+# {re im} of a node's admittance go + j w c + j w cb (1 - A) at f, A = a / (1 + j w taub)
+proc node_y {go c cb a f taub} {
+    set w [expr {2 * $truth::pi * $f}]
+    lassign [truth::pole $a $f $taub] ar ai
+    list [expr {$go + $w * $cb * $ai}] [expr {$w * ($c + $cb * (1 - $ar))}]
+}
+
+test boot-1 {cb 341 fF back from the node's conductance at 0.1 and 20 MHz behind DRV's loaded gain, within 1e-9} -body {
+    set ylo [node_y 2.7e-6 1.26e-12 341e-15 0.965 1e5 0.74e-9]
+    set yhi [node_y 2.7e-6 1.26e-12 341e-15 0.965 2e7 0.74e-9]
+    set cb [mfit::boot_cap $ylo $yhi [truth::pole 0.965 1e5 0.74e-9] [truth::pole 0.965 2e7 0.74e-9] 1e5 2e7 z2]
+    expr {[rel_err $cb 341e-15] < 1e-9}
+} -result 1
+
+test boot-2 {BUF1's 88 fF behind its own gain: the buffer's lag sets the scale (twice the pole, half the cb)} -body {
+    set ylo [node_y 1.8e-6 2.17e-12 88e-15 0.9696 1e5 0.201e-9]
+    set yhi [node_y 1.8e-6 2.17e-12 88e-15 0.9696 2e7 0.201e-9]
+    set cb1 [mfit::boot_cap $ylo $yhi [truth::pole 0.9696 1e5 0.201e-9] [truth::pole 0.9696 2e7 0.201e-9] 1e5 2e7 z1]
+    set cb2 [mfit::boot_cap $ylo $yhi [truth::pole 0.9696 1e5 0.402e-9] [truth::pole 0.9696 2e7 0.402e-9] 1e5 2e7 z1]
+    list [expr {[rel_err $cb1 88e-15] < 1e-9}] [expr {abs($cb2 / $cb1 - 0.5) < 0.01}]
+} -result {1 1}
+
+test boot-3 {the two frequencies' figures swapped: the conductance rises, which fails} -body {
+    set ylo [node_y 2.7e-6 1.26e-12 341e-15 0.965 1e5 0.74e-9]
+    set yhi [node_y 2.7e-6 1.26e-12 341e-15 0.965 2e7 0.74e-9]
+    mfit::boot_cap $yhi $ylo [truth::pole 0.965 2e7 0.74e-9] [truth::pole 0.965 1e5 0.74e-9] 1e5 2e7 z2
+} -returnCodes error -match glob -result {*z2: the node's conductance rises*}
+
+test boot-4 {a buffer that leads fails} -body {
+    set ylo [node_y 2.7e-6 1.26e-12 341e-15 0.965 1e5 0.74e-9]
+    set yhi [node_y 2.7e-6 1.26e-12 341e-15 0.965 2e7 0.74e-9]
+    lassign [truth::pole 0.965 2e7 0.74e-9] ar ai
+    mfit::boot_cap $ylo $yhi [truth::pole 0.965 1e5 0.74e-9] [list $ar [expr {-$ai}]] 1e5 2e7 z2
+} -returnCodes error -match glob -result {*z2: the buffer's gain does not lag*}
+
 # ---- bad block figures: each fails with its own message
 
 test blocks-1 {a missing blocks file} -body {
@@ -281,6 +357,18 @@ test blocks-13 {a swapped sign: C1's bottom-plate current lags} -body {
 test blocks-14 {a lead in OTA1's Gm at 20 MHz} -body {
     fit_blocks blocks_lead.txt
 } -returnCodes error -match glob -result {*OTA1 Gm at code 0*leads*}
+
+test blocks-15 {z2's figure under its old name (y2: w1 moved with z2), not y2f} -body {
+    fit_blocks blocks_old_y2.txt
+} -returnCodes error -match glob -result {*figure 'y2f_lo_c0_re' is missing*}
+
+test blocks-16 {z2's conductance rising with frequency at code 0} -body {
+    fit_blocks blocks_rising.txt
+} -returnCodes error -match glob -result {*z2 at code 0: the node's conductance rises*}
+
+test blocks-17 {BUF1 leading at 20 MHz at code 15} -body {
+    fit_blocks blocks_buffer_lead.txt
+} -returnCodes error -match glob -result {*z1 at code 15: the buffer's gain does not lag*}
 
 # ---- the comparison: the worst code of f0 and Q, unequal errors in both orders
 
@@ -342,8 +430,8 @@ test compare-4 {a model figure missing} -body {
 
 test compare-5 {the fitted parameters read back, in their units} -body {
     set d [compare model_a.txt step_q0707.dat step_q0707.dat]
-    lmap n {c1_pf c2_pf gm1_8_us gm2_8_us agm2 xt1 vl1_mv vl2_mv go2_8_us tau1_8_ns taub2_ns cz2_ff rout1_ohm a2} { dict get $d $n }
-} -result {2.09 1.04 193 310 0.9 0.81 93 97 2.73 0.55 0.076 219 1192 0.9687}
+    lmap n {c1_pf c2_pf gm1_8_us gm2_8_us agm2 xt1 vl1_mv vl2_mv go2_8_us td1_8_ns taub2_ns cz2_ff cb1_ff cb2_ff rout1_ohm a2} { dict get $d $n }
+} -result {2.09 1.04 193 310 0.9 0.81 93 97 2.73 0.55 0.076 219 88 423 1192 0.9687}
 
 test compare-6 {a missing parameters file} -body {
     compare model_a.txt step_q0707.dat step_q0707.dat no_such_params.spice

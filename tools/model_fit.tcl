@@ -17,16 +17,23 @@
 #
 # The laws fitted (model/copal_vdba.va, model/copal_bias.va):
 #   tail line r(code) = (n0 + code) / (n0 + 8), n0 = 11 (the DAC as designed)
-#   X(code) = X8 * r^aX, through codes 0 and 15, for X = Gm, go, tau (each OTA)
-#   tau: one pole matching Gm's phase at fhi: tau = tan(-arg Gm(fhi)) / (2 pi fhi)
+#   X(code) = X8 * r^aX, through codes 0 and 15, for X = Gm, go, td (each OTA)
+#   td: a second-order Bessel section 1 / (1 + s td + s^2 td^2 / 3) matching Gm's phase at
+#       fhi: with t = tan(-arg Gm(fhi)), w td = 3 (sqrt(1 + 4 t^2 / 3) - 1) / (2 t)
 #   Gm(T) = Gm(T0) (T/T0)^-xt, through T0 and T1 at code 8
 #   vl = Imax / gm0 from the Gm-against-Vd curve (Imax: half the swing between its ends,
 #        gm0: its slope at balance); vos: its balance point
 #   cx (z1 - z2 coupling, floating) = Im(Y21(fhi) - Gm2(fhi) A1(fhi)) / (2 pi fhi), code 8: what
 #        reaches z2's hold as z1 moves, less what OTA2 passes through w1
 #   cf2 (in1 - z2 feedthrough, floating) = Im(I_z2 / V_in1)(fhi) / (2 pi fhi), code 8
-#   cz = Im Y_z(fhi) / (2 pi fhi) - C (the filter capacitor, measured from its bottom plate)
-#        - cx (and - cf2 at z2): the node's capacitance to ground alone
+#   Y_z: z1's admittance as z1 moves (y1), z2's as z2 moves less OTA2's Gm (y2f - gm2), each
+#        with the other capacitor node held and the buffers in place
+#   cb (z to its buffer's output) = (Re Y_z(fhi) - Re Y_z(flo)) / (2 pi (fhi Im A(fhi) -
+#        flo Im A(flo))), A the buffer's gain in place: the conductance that the node loses
+#        as its buffer's output lags
+#   go = Re Y_z(flo) less cb's part; cz = Im Y_z(fhi) / (2 pi fhi) - C (the filter capacitor,
+#        measured from its bottom plate) - cb (1 - Re A(fhi)) - cx (and - cf2 at z2): the
+#        node's capacitance to ground alone; cz and cb are the means of codes 0 and 15
 #   buffer: a = Re A(flo), taub = tan(-arg A(fhi)) / (2 pi fhi), rout = Re Zout(flo)
 #     (DRV's gain is measured with the fixture's load taken off, which the model's rout
 #     then drives)
@@ -124,6 +131,35 @@ proc mfit::pole_tau {re im f what} {
     set ph [arg $re $im]
     if {$ph > 0} { error "model_fit: $what: phase [expr {$ph * 180 / $pi}] deg leads; a pole cannot fit it" }
     return [expr {tan(-$ph) / (2 * $pi * $f)}]
+}
+
+# A second-order Bessel section 1 / (1 + s td + s^2 td^2 / 3) matching a lag phase at f:
+# tan(-phase) = x / (1 - x^2 / 3) with x = 2 pi f td, solved for its root below sqrt(3).
+# A lead, or no lag at all, is no delay: error. A positive real part keeps the lag below
+# 90 deg.
+proc mfit::bessel_delay {re im f what} {
+    variable pi
+    if {$re <= 0} { error "model_fit: $what: real part $re is not positive (wrong sign or no gain)" }
+    set ph [arg $re $im]
+    if {$ph > 0} { error "model_fit: $what: phase [expr {$ph * 180 / $pi}] deg leads; a delay cannot fit it" }
+    if {$ph == 0} { error "model_fit: $what: no lag at all; a delay cannot fit it" }
+    set t [expr {tan(-$ph)}]
+    return [expr {3.0 * (sqrt(1.0 + 4.0 * $t * $t / 3.0) - 1.0) / (2.0 * $t) / (2 * $pi * $f)}]
+}
+
+# The capacitance cb from a node to its buffer's output, from the node's admittance Y and
+# the buffer's gain A at two frequencies: cb's current is j w cb (1 - A), whose real part
+# -w cb Im A is the conductance the node loses as the buffer lags. Returns cb; errors when
+# the buffer does not lag more at the upper frequency or the conductance rises.
+proc mfit::boot_cap {ylo yhi alo ahi flo fhi what} {
+    variable pi
+    set den [expr {2 * $pi * ($fhi * [lindex $ahi 1] - $flo * [lindex $alo 1])}]
+    if {$den >= 0} { error "model_fit: $what: the buffer's gain does not lag with frequency (Im A [lindex $ahi 1])" }
+    set cb [expr {([lindex $yhi 0] - [lindex $ylo 0]) / $den}]
+    if {$cb < 0} {
+        error "model_fit: $what: the node's conductance rises from [lindex $ylo 0] to [lindex $yhi 0] S with frequency; no capacitance to the buffer's output fits it"
+    }
+    return $cb
 }
 
 # X = X8 r^a through two codes: returns {X8 a}. Both values must be positive.
@@ -259,21 +295,32 @@ proc mfit::fit {blocks vl1 vl2} {
             if {$re <= 0} { error "model_fit: OTA$k Gm at code $c is $re: not positive (sign)" }
             set gm($c) $re
             lassign [cplx $d gm${k}_hi_c$c] re im
-            set tau($c) [pole_tau $re $im $fhi "OTA$k Gm at code $c"]
-            lassign [cplx $d y${k}_lo_c$c] re im
-            if {$re <= 0} { error "model_fit: z$k conductance at code $c is $re: not positive" }
-            set go($c) $re
-            lassign [cplx $d y${k}_hi_c$c] re im
-            set cz($c) [expr {$im / $w - [dict get $p c$k]}]
+            set td($c) [bessel_delay $re $im $fhi "OTA$k Gm at code $c"]
+            # the node in place: z2's own current less OTA2's
+            foreach t {lo hi} {
+                if {$k == 1} {
+                    set node($t) [cplx $d y1_${t}_c$c]
+                } else {
+                    lassign [cplx $d y2f_${t}_c$c] yr yi
+                    lassign [cplx $d gm2_${t}_c$c] gr gi
+                    set node($t) [list [expr {$yr - $gr}] [expr {$yi - $gi}]]
+                }
+                set gain($t) [cplx $d a${k}_${t}_c$c]
+            }
+            set cb($c) [boot_cap $node(lo) $node(hi) $gain(lo) $gain(hi) $flo $fhi "z$k at code $c"]
+            set go($c) [expr {[lindex $node(lo) 0] - 2 * $pi * $flo * $cb($c) * [lindex $gain(lo) 1]}]
+            if {$go($c) <= 0} { error "model_fit: z$k conductance at code $c is $go($c): not positive" }
+            set cz($c) [expr {[lindex $node(hi) 1] / $w - [dict get $p c$k] - $cb($c) * (1.0 - [lindex $gain(hi) 0])}]
         }
         lassign [code_law 0 $gm(0) 15 $gm(15) "OTA$k Gm"] gm8 agm
         lassign [code_law 0 $go(0) 15 $go(15) "z$k conductance"] go8 ago
-        if {$tau(0) > 0 && $tau(15) > 0} {
-            lassign [code_law 0 $tau(0) 15 $tau(15) "OTA$k excess phase"] tau8 atau
+        if {$td(0) > 0 && $td(15) > 0} {
+            lassign [code_law 0 $td(0) 15 $td(15) "OTA$k excess phase"] td8 atd
         } else {
-            error "model_fit: OTA$k excess phase: tau $tau(0), $tau(15) s: no pole to fit"
+            error "model_fit: OTA$k excess phase: td $td(0), $td(15) s: no delay to fit"
         }
         set czk [expr {($cz(0) + $cz(15)) / 2.0}]
+        set cbk [expr {($cb(0) + $cb(15)) / 2.0}]
         # temperature, at code 8
         set g8 [lindex [cplx $d gm${k}_lo_c8] 0]
         set gt [lindex [cplx $d gm${k}_t1] 0]
@@ -281,14 +328,14 @@ proc mfit::fit {blocks vl1 vl2} {
         if {$t1 == $t0} { error "model_fit: the two temperatures are equal" }
         set xt [expr {-log($gt / $g8) / log($t1 / $t0)}]
         # the model's ranges (model/copal_vdba.va): a fit outside them is no fit
-        foreach {n v lo hi} [list agm $agm 0 2 ago $ago -2 3 atau $atau -3 3 xt $xt -3 3] {
+        foreach {n v lo hi} [list agm $agm 0 2 ago $ago -2 3 atd $atd -3 3 xt $xt -3 3] {
             if {$v < $lo || $v > $hi} {
                 error "model_fit: OTA$k $n = [format %.4g $v] lies outside the model's range \[$lo, $hi\]"
             }
         }
         lassign [tanh_fit [read_pairs $vl] "OTA$k Gm against Vd"] vlk vosk imax gm0 rms
         foreach {n v} [list gm8 $gm8 agm $agm xt $xt tfit $t0 vl $vlk vos $vosk go8 $go8 ago $ago \
-                           tau8 $tau8 atau $atau cz $czk imax $imax rms $rms] {
+                           td8 $td8 atd $atd cz $czk cb $cbk imax $imax rms $rms] {
             dict set p ota$k.$n $v
         }
     }
@@ -351,7 +398,7 @@ proc mfit::params_spice {p} {
     lappend o ".model copal_bias_fit copal_bias n0=11 iref0=[g [dict get $p iref0]] rpin=[g [dict get $p rpin]] idd=[g [dict get $p idd]]"
     foreach k {1 2} {
         set l ".model copal_vdba${k}_fit copal_vdba"
-        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz tau8 atau cp a vw0 rout taub} {
+        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub} {
             append l " $n=[g [dict get $p ota$k.$n]]"
         }
         append l " rclamp=[g [dict get $p rclamp]]"
@@ -469,7 +516,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
                     agm - xt - a { lappend out "${n}${k} = [format %.4g $v]" }
                     vl { lappend out "vl${k}_mv = [format %.4g [expr {$v * 1e3}]]" }
                     go8 { lappend out "go${k}_8_us = [format %.4g [expr {$v * 1e6}]]" }
-                    tau8 { lappend out "tau${k}_8_ns = [format %.4g [expr {$v * 1e9}]]" }
+                    td8 { lappend out "td${k}_8_ns = [format %.4g [expr {$v * 1e9}]]" }
+                    cb { lappend out "cb${k}_ff = [format %.4g [expr {$v * 1e15}]]" }
                     taub { lappend out "taub${k}_ns = [format %.4g [expr {$v * 1e9}]]" }
                     cz { lappend out "cz${k}_ff = [format %.4g [expr {$v * 1e15}]]" }
                     rout { lappend out "rout${k}_ohm = [format %.4g $v]" }

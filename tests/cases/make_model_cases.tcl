@@ -43,26 +43,40 @@ proc blocks {t0 t1} {
             foreach k {1 2} {
                 set p $ota($k)
                 set gm [truth::law [dict get $p gm8] [dict get $p agm] $c]
-                set tau [truth::law [dict get $p tau8] [dict get $p atau] $c]
+                set td [truth::law [dict get $p td8] [dict get $p atd] $c]
                 set go [truth::law [dict get $p go8] [dict get $p ago] $c]
-                set cz [expr {$c == 0 ? [dict get $p cz0] : $c == 15 ? [dict get $p cz15] : ([dict get $p cz0] + [dict get $p cz15]) / 2.0}]
+                foreach n {cz cb} {
+                    set $n [expr {$c == 0 ? [dict get $p ${n}0] : $c == 15 ? [dict get $p ${n}15] : ([dict get $p ${n}0] + [dict get $p ${n}15]) / 2.0}]
+                }
                 set cf [dict get $top c$k]
-                apply $cx o gm${k}_${t}_c$c [truth::pole $gm $f $tau]
+                lassign [truth::bessel $gm $f $td] gr gi
+                apply $cx o gm${k}_${t}_c$c [list $gr $gi]
                 if {$k == 1} {
                     apply $cx o yin_${t}_c$c [list [expr {$t eq "lo" ? -1.0e-12 : -1.9e-7}] [expr {$w * ([dict get $p cp] + [dict get $top cf2])}]]
                     apply $cx o f2_${t}_c$c [list 2.0e-10 [expr {$w * [dict get $top cf2]}]]
                 }
                 set cfl [expr {[dict get $top cx] + ($k == 2 ? [dict get $top cf2] : 0.0)}]
-                apply $cx o y${k}_${t}_c$c [list $go [expr {$w * ($cf + $cz + $cfl)}]]
                 if {$k == 1} {
-                    apply $cx o a1_${t}_c$c [truth::pole [dict get $p a] $f [dict get $p taub]]
+                    set gain [truth::pole [dict get $p a] $f [dict get $p taub]]
                 } else {
-                    apply $cx o a2_${t}_c$c [truth::pole $a2l $f $tb2l]
+                    set gain [truth::pole $a2l $f $tb2l]
+                }
+                # the node: go, its capacitors, and cb's j w cb (1 - A); z2's hold also
+                # takes OTA2's own current
+                lassign $gain ar ai
+                set yr [expr {$go + $w * $cb * $ai}]
+                set yi [expr {$w * ($cf + $cz + $cfl + $cb * (1.0 - $ar))}]
+                if {$k == 1} {
+                    apply $cx o y1_${t}_c$c [list $yr $yi]
+                    apply $cx o a1_${t}_c$c $gain
+                } else {
+                    apply $cx o y2f_${t}_c$c [list [expr {$yr + $gr}] [expr {$yi + $gi}]]
+                    apply $cx o a2_${t}_c$c $gain
                 }
             }
             # z2's hold as z1 moves: OTA2's Gm through BUF1, plus the coupling cx
-            lassign [truth::pole [truth::law [dict get $ota(2) gm8] [dict get $ota(2) agm] $c] $f \
-                [truth::law [dict get $ota(2) tau8] [dict get $ota(2) atau] $c]] g2r g2i
+            lassign [truth::bessel [truth::law [dict get $ota(2) gm8] [dict get $ota(2) agm] $c] $f \
+                [truth::law [dict get $ota(2) td8] [dict get $ota(2) atd] $c]] g2r g2i
             lassign [truth::pole [dict get $ota(1) a] $f [dict get $ota(1) taub]] a1r a1i
             apply $cx o y21_${t}_c$c [list [expr {$g2r * $a1r - $g2i * $a1i}] [expr {$g2r * $a1i + $g2i * $a1r + $w * [dict get $top cx]}]]
             apply $cx o c1y_${t}_c$c [list 7.2e-11 [expr {$w * [dict get $top c1]}]]
@@ -78,8 +92,7 @@ proc blocks {t0 t1} {
     }
     lappend o [list t0 $t0] [list t1 $t1]
     foreach k {1 2} {
-        set tau [dict get $ota($k) tau8]
-        apply $cx o gm${k}_t1 [truth::pole [truth::gm_t1 $k $t0 $t1] $flo $tau]
+        apply $cx o gm${k}_t1 [truth::bessel [truth::gm_t1 $k $t0 $t1] $flo [dict get $ota($k) td8]]
     }
     apply $cx o yclamp_lo [list [expr {1.0 / [dict get $top rclamp]}] [expr {2 * $pi * $flo * 2.19e-12}]]
     foreach c {0 8 15} {
@@ -118,8 +131,8 @@ put $dir/blocks_hot.txt "$gen: block figures of model_truth.tcl at 85 C (t1 70 C
 put $dir/blocks_missing.txt "$gen: blocks_good.txt without gm2_hi_c15_im" [lsearch -all -inline -not -glob $gl "gm2_hi_c15_im = *"]
 put $dir/blocks_no_equals.txt "$gen: blocks_good.txt with y1_lo_c8_re's '=' lost" [with_line $gl y1_lo_c8_re "y1_lo_c8_re [num [val $good y1_lo_c8_re]]"]
 put $dir/blocks_garbled.txt "$gen: blocks_good.txt with a garbled number in gm1_hi_c8_re" [with_line $gl gm1_hi_c8_re "gm1_hi_c8_re = 1.9q2888e-04"]
-put $dir/blocks_unit.txt "$gen: blocks_good.txt with a unit after y2_lo_c0_re's number" [with_line $gl y2_lo_c0_re "y2_lo_c0_re = [num [val $good y2_lo_c0_re]] S"]
-put $dir/blocks_nan.txt "$gen: blocks_good.txt with y2_lo_c15_re = nan" [with_line $gl y2_lo_c15_re "y2_lo_c15_re = nan"]
+put $dir/blocks_unit.txt "$gen: blocks_good.txt with a unit after y2f_lo_c0_re's number" [with_line $gl y2f_lo_c0_re "y2f_lo_c0_re = [num [val $good y2f_lo_c0_re]] S"]
+put $dir/blocks_nan.txt "$gen: blocks_good.txt with y2f_lo_c15_re = nan" [with_line $gl y2f_lo_c15_re "y2f_lo_c15_re = nan"]
 put $dir/blocks_inf.txt "$gen: blocks_good.txt with gm1_lo_c15_re = inf" [with_line $gl gm1_lo_c15_re "gm1_lo_c15_re = inf"]
 put $dir/blocks_minus_nan.txt "$gen: blocks_good.txt with zo1_lo_re = -nan (as some C libraries print it)" [with_line $gl zo1_lo_re "zo1_lo_re = -nan"]
 put $dir/blocks_overflow.txt "$gen: blocks_good.txt with op_idd_c8 = 1e999 (beyond a double: an infinity)" [with_line $gl op_idd_c8 "op_idd_c8 = 1e999"]
@@ -147,6 +160,14 @@ foreach t {lo hi} {
     }
 }
 put $dir/blocks_swapped_codes.txt "$gen: blocks_good.txt with OTA1's Gm at codes 0 and 15 swapped (Gm falls with the code)" [lines_of $sw]
+# z2's figure under the name of the bench before it was measured in place (w1 moved with z2)
+put $dir/blocks_old_y2.txt "$gen: blocks_good.txt with y2f_* named y2_*" [lmap l $gl { regsub {^y2f_} $l y2_ }]
+# z2's conductance rising with frequency at code 0 (by 10 uS at 20 MHz, where cb takes 5.1 uS off): no cb fits it
+put $dir/blocks_rising.txt "$gen: blocks_good.txt with y2f_hi_c0_re raised by 10 uS" \
+    [lines_of [with_val $good y2f_hi_c0_re [expr {[val $good y2f_hi_c0_re] + 10e-6}]]]
+# BUF1 leading at 20 MHz at code 15 (the sign of a1_hi_c15_im swapped)
+put $dir/blocks_buffer_lead.txt "$gen: blocks_good.txt with a1_hi_c15_im negated (BUF1 leads)" \
+    [lines_of [with_val $good a1_hi_c15_im [expr {-[val $good a1_hi_c15_im]}]]]
 
 # ---- the model filter's f0 and Q: {code f0 error % Q error %}
 set filter $truth::filter
@@ -172,7 +193,7 @@ proc params_lines {} {
         ".model copal_bias_fit copal_bias n0=11 iref0=[format %.6g [dict get $e iref0]] rpin=[format %.6g [dict get $e rpin]] idd=[format %.6g [dict get $e idd]]"]
     foreach k {1 2} {
         set m ".model copal_vdba${k}_fit copal_vdba"
-        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz tau8 atau cp a vw0 rout taub} {
+        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub} {
             append m " $n=[format %.6g [dict get $e ota$k.$n]]"
         }
         append m " rclamp=[format %.6g [dict get $e rclamp]]"

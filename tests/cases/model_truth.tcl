@@ -2,10 +2,14 @@
 # laws that turn them into the model bench's figures. make_model_cases.tcl writes
 # tests/cases/model/ from them; tests/model_fit.test checks that tools/model_fit.tcl
 # returns them. The laws are the fit's (tools/model_fit.tcl, model/copal_vdba.va):
-#   r(code) = (11 + code) / 19,  X(code) = X8 r^aX  (Gm, go, tau of each OTA)
-#   Gm(f) = Gm / (1 + j 2 pi f tau)               (one pole: the mirror's lag)
-#   Y_z(f) = go + j 2 pi f (C + cz + cx [+ cf2 at z2])  (the capacitor node, filter capacitor
-#                                                  C; the floating cx, cf2 seen with the far end held)
+#   r(code) = (11 + code) / 19,  X(code) = X8 r^aX  (Gm, go, td of each OTA)
+#   Gm(f) = Gm / (1 + j w td - (w td)^2 / 3)      (a second-order Bessel section: the excess
+#                                                  phase as a delay; w = 2 pi f)
+#   Y_z(f) = go + j 2 pi f (C + cz + cx [+ cf2 at z2]) + j 2 pi f cb (1 - A(f))
+#                                                 (the capacitor node, filter capacitor C; the
+#                                                  floating cx, cf2 seen with the far end held;
+#                                                  cb to the buffer's output, A its gain in place)
+#   y2f(f) = Y_z2(f) + Gm2(f)                     (z2's hold as z2 moves: OTA2's own input too)
 #   Y21(f) = Gm2(f) A1(f) + j 2 pi f cx           (z2's hold as z1 moves: OTA2 via w1, and cx)
 #   A(f) = a / (1 + j 2 pi f taub)                (each buffer)
 #   Gm(T) = Gm(T0) (T / T0)^-xt                   (kelvin)
@@ -22,15 +26,19 @@ namespace eval truth {
     # the bias pin, the supply and the filter capacitors; t0, t1 in degrees C
     variable top [dict create vpin 0.6400 ipin 10.10e-6 idd 0.5310e-3 \
         c1 2.090e-12 c2 1.040e-12 cx 11.7e-15 cf2 16.4e-15 rclamp 2697.4 t0 27.0 t1 42.0]
-    # each VDBA: cz0, cz15 the node capacitance at codes 0 and 15 (the fit takes their mean)
+    # each VDBA: cz0, cz15 and cb0, cb15 the node's capacitances at codes 0 and 15 (the fit
+    # takes their means)
     variable ota
     set ota(1) [dict create gm8 193.0e-6 agm 0.95 xt 0.81 vl 0.093 vos -1.9e-3 \
-        go8 1.84e-6 ago 0.72 tau8 0.55e-9 atau -0.72 cz0 90.0e-15 cz15 93.0e-15 \
+        go8 1.84e-6 ago 0.72 td8 0.55e-9 atd -0.72 cz0 90.0e-15 cz15 93.0e-15 \
+        cb0 84.0e-15 cb15 92.0e-15 \
         cp 65.4e-15 a 0.9696 taub 0.201e-9 rout 1191.5 vz0 0.9065 vw0 0.9009]
     set ota(2) [dict create gm8 310.0e-6 agm 0.90 xt 0.75 vl 0.097 vos 1.1e-3 \
-        go8 2.73e-6 ago 0.78 tau8 0.345e-9 atau -0.67 cz0 215.0e-15 cz15 223.0e-15 \
+        go8 2.73e-6 ago 0.78 td8 0.345e-9 atd -0.67 cz0 215.0e-15 cz15 223.0e-15 \
+        cb0 455.0e-15 cb15 391.0e-15 \
         cp 0.0 a 0.9687 taub 0.076e-9 rout 308.3 vz0 0.9019 vw0 0.8969]
-    # DRV's gain with the fixture's 1 pF load on (a2_*): not what the fit must use
+    # DRV's gain with the fixture's 1 pF load on (a2_*): cb at z2 is fitted with it, DRV's
+    # own gain and pole must not be
     variable a2_loaded 0.9650
     variable taub2_loaded 0.74e-9
     # the transistor filter's f0 and Q at codes 0, 8, 15
@@ -40,6 +48,14 @@ namespace eval truth {
 
 proc truth::r {code} { variable n0; expr {($n0 + $code) / ($n0 + 8.0)} }
 proc truth::law {x8 a code} { expr {$x8 * pow([r $code], $a)} }
+# {re im} of x / (1 + j u - u^2 / 3), u = 2 pi f td
+proc truth::bessel {x f td} {
+    variable pi
+    set u [expr {2 * $pi * $f * $td}]
+    set dr [expr {1 - $u * $u / 3.0}]
+    set m [expr {$dr * $dr + $u * $u}]
+    list [expr {$x * $dr / $m}] [expr {-$x * $u / $m}]
+}
 # {re im} of x / (1 + j 2 pi f tau)
 proc truth::pole {x f tau} {
     variable pi
@@ -60,10 +76,11 @@ proc truth::expected {{t0 27.0}} {
         iref0 [dict get $top ipin] idd [dict get $top idd] c1 [dict get $top c1] \
         c2 [dict get $top c2] cx [dict get $top cx] cf2 [dict get $top cf2] rclamp [dict get $top rclamp]]
     foreach k {1 2} {
-        foreach n {gm8 agm xt vl vos go8 ago tau8 atau cp a taub rout vz0 vw0} {
+        foreach n {gm8 agm xt vl vos go8 ago td8 atd cp a taub rout vz0 vw0} {
             dict set e ota$k.$n [dict get $ota($k) $n]
         }
         dict set e ota$k.cz [expr {([dict get $ota($k) cz0] + [dict get $ota($k) cz15]) / 2.0}]
+        dict set e ota$k.cb [expr {([dict get $ota($k) cb0] + [dict get $ota($k) cb15]) / 2.0}]
         dict set e ota$k.tfit [kelvin $t0]
         dict set e ota$k.imax [expr {[dict get $ota($k) gm8] * [dict get $ota($k) vl]}]
     }
