@@ -259,6 +259,41 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   compare needs every parameter line; the curve and step files' sweep columns must
   agree and in1 must step at 100 ns. The four tests that had failed pass; 104 of 104.
 
+## The model's pole pair read 1.5 to 2.4 % low
+- Seen: once f0 and Q became the fitted pole pair, `signoff sim signoff/copal.toml model
+  --samples 0` gave the model's f0 1.55 to 2.41 % below the transistors' at tt, ss_hot,
+  ff_cold and ss_cold (-1.88 % at tt, code 8) and its Q up to 0.8 % high, although the -90
+  degree crossing had agreed within 0.45 % at tt.
+- Cause: two terms, found at tt by holding z1 and z2 in both filters and solving the free
+  filter from the held responses, one model response at a time swapped for the
+  transistors'. The OTAs' excess phase was one pole: OTA1's Gm keeps 0.9995, 0.982 and
+  0.923 of its magnitude at 20, 100 and 200 MHz while its phase falls to -3.95, -19.6 and
+  -39.5 degrees, where a pole with the same phase at 20 MHz keeps 0.998, 0.946 and 0.826,
+  so the model's Gm inside both integrator loops fell off above f0. And z2's conductance
+  in place falls from 2.68 uS at 100 kHz to 0.77 uS at 20 MHz (z1's from 1.82 to 1.54 uS)
+  as the buffers' outputs lag the gates they bootstrap, which the model's constant go
+  missed.
+- Fix: the excess phase is a second-order Bessel section, a delay td fitted to the same
+  phase, which stays within 0.4 % and 0.5 degrees of OTA1's Gm to 200 MHz. A capacitance
+  cb from each capacitor node to its buffer's output is fitted from the node's real part
+  at 100 kHz and 20 MHz. z2 is measured in place (w1 left to BUF1), and OTA2's Gm is taken
+  off. At tt, code 8, the delay takes the error from -1.88 to -1.32 % and cb to -0.27 %.
+  `make model-params` (the model bench at the five corners) then gives f0 within 0.27 %
+  and Q within 0.44 % at tt, ss_hot, ff_cold and ss_cold. At ff_hot f0 stays 2.49 % low
+  at code 8 (OTA2's Gm at code 0, entry above).
+
+## A first-order all-pass for the delay crashed the cubic-law fault's step
+- Seen: with the excess phase as a first-order all-pass, the model bench under
+  tests/faults/model_cubic_gm.patch stopped at 124 ns of the step ("Timestep too small",
+  node n.x1.nv2#x; `signoff sim signoff/copal.toml model --corner tt` on a patched copy),
+  so model_step had no figure, and a crash is no catch.
+- Cause: an all-pass passes the OTA's current through inverted at high frequency. Once
+  the cubic law turned back, the loop ran away within nanoseconds to kilovolts.
+- Fix: the second-order Bessel section, which falls off at high frequency. The patched
+  model's step runs away with figures (step_err_pct 5.3e8 to 1.3e9 % at four corners, so
+  the row fails; at ff_hot, where vl is 113 and 117 mV, the step settles within 0.11 %).
+  f0 at tt reads -0.27 % against the all-pass's +0.15 %.
+
 ## Risks seen while the first cut's blocks were built (superseded where the entries above say so)
 From the block characterisation decks, schematic:
 - BUF1 and DRV have DC gain ~0.97 (single-stage, loop gain ~33 dB): the filter's
