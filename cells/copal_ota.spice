@@ -1,33 +1,25 @@
 * copal_ota -- COPAL gm-C biquad OTA (one per integrator, OTA1 and OTA2)
 * Single-ended-output OTA: lvt NMOS differential pair in weak inversion,
-* NMOS cascodes whose gate tracks the pair's common source (PMOS follower),
+* NMOS cascodes whose gate tracks the pair's common source (lvt NMOS diode),
 * PMOS lvt current-mirror load, standard-Vt tail of nt unit fingers on vbt.
 *
 * Ports:
 *   vdd, vss  supply
 *   p, n      non-inverting / inverting input
 *   z         output current node: I(into z) = +Gm*(V(p)-V(n))
-*   vbt       tail gate line (tail unit nfet_01v8 W=4 L=2 carries ~1.96 uA at mid code, tt)
+*   vbt       tail gate line (tail unit nfet_01v8 W=4 L=2)
 *   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
 * Parameter: nt = number of tail unit fingers (OTA1 9, OTA2 15 in copal_core)
 *
-* Figures (schematic, whole filter, mid code, from the headroom record
-* docs/headroom.md, `make headroom`):
-*   tt: tails 17.65 / 29.34 uA (OTA1 / OTA2, ratio 1.662 against 15/9 = 1.667);
-*     pair gm 204 / 335 uS a device, gm/Id 23.6 (weak inversion)
-*   pair gm ss_hot 175 / 288 uS, ff_cold 245 / 398 uS (weak-inversion gm/Id ~ 1/T)
-*   every device at least 27 mV out of triode (Vds - Vdsat) at the trough and
-*   crest of the 200 mVpp swing at every corner and crossing; least at ss_cold
-*   (OTA2 tail, trough: 27.9 mV)
-* The first cut's block decks (an 80 x 0.42 um pair, 2 x 2 um tail units) are
-* not repeated for this pair; the whole-filter benches judge it.
 * Bias chain inside the block (off with vbt at vss): one tail unit (XB1) feeds
-* a PMOS mirror (XB2/XB3) that biases the source follower XF; vc = V(tail) + Vsg(XF)
-* keeps the pair's Vds ~0.24 V (0.17..0.31 V over corners) whatever the input
-* common mode.
+* a PMOS mirror (XB2/XB3) into the lvt NMOS diode XN, whose source is the common
+* source, so vc = V(cs) + Vgs(XN). XN and the cascodes are the same device type,
+* so the pair's Vds (Vgs(XN) - Vgs(cascode)) holds over corners and codes. XN
+* returns its unit into the common source: the pair carries nt - 1 units.
+* Headroom of every device: docs/headroom.md (`make headroom`).
 
 .subckt copal_ota vdd vss p n z vbt pdb nt=8
-* tail: nt unit fingers W=2 L=2 each (project tail unit), std Vt per plan
+* tail: nt unit fingers W=4 L=2 each
 XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={4*nt} l=2 nf={nt} ad={0.29*4*(nt+1)/2} as={0.29*4*(nt+1)/2} pd={(4+0.29)*(nt+1)} ps={(4+0.29)*(nt+1)}
 * lvt pair: W/L 200 in weak inversion (gm/Id ~25 at 8 uA: f0 linear in code). L 0.15, the
 * shortest: OTA1's common source follows (in1 + z2)/2, so the pair's Cgs carries in1 into z2
@@ -36,7 +28,7 @@ XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={4*nt} l=2 nf={nt} ad={0.29*4*(nt
 * (docs/failures.md). 6 fingers of 5 um.
 XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03
 XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03
-* cascodes: hide the pair's ~35 fF drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
+* cascodes: hide the pair's drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
 XC1 g vc a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XC2 z vc a2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 * PMOS lvt mirror: Vov ~0.25 V (strong inversion); L 0.65 balances Rout against the mirror pole (first cut's block deck: Gm*Rout 123, pole >= 319 MHz at code 8)
@@ -44,13 +36,13 @@ XM3 g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.65 nf=1 ad=0.754 as=0.754 
 XM4 z g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.65 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size, adds < 1 fF to the mirror node
 XSW g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cascode bias: one tail unit (2 uA at mid code) mirrored 1:1 by XB2/XB3 into the follower XF
+* cascode bias: one tail unit mirrored 1:1 by XB2/XB3 into the diode XN
 XB1 bp vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bias mirror: W=1 L=1, only needs to stay saturated with vc <= 1.35 V
-XB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB3 vc bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* follower: lvt PMOS W/L 0.5 (own n-well on vc), Vsg = Vgs(cascode) + ~0.24 V pair Vds; L 4 tracks the cascode over corners best (pair Vds 0.17..0.31 V)
-XF vss cs vc vc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias mirror: W 2 keeps XB3 saturated at the ss_hot crest, code 15
+XB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB3 vc bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode gate diode: lvt NMOS in strong inversion, W/L 0.14; its Vgs exceeds the cascodes' by the pair's Vds
+XN vc vc cs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * power-down switch of the bias mirror gate
 XSW2 bp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends copal_ota
