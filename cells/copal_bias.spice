@@ -6,11 +6,11 @@
 *   code3..0  DAC code (CMOS 1.8 V); OTA tail line current = Iu*(11 + code), Iu = 10 uA/19
 *   pd     1 = power-down;  pdb = NOT pd (rail to rail, sized for ~100 fF)
 *   vbt    OTA tail gate line: diode of D = 5 tail units (nfet_01v8 W4/L2 each, one device nf=5)
-*   vbb    buffer tail gate line: diode of one buffer unit (nfet_01v8 W8/L1) at ~10 uA, self-cascoded so
-*          that its Vds (~0.17 V) sits near the buffer tails' (the tails then carry 100 and 340 uA)
-*   rel    clamp release: falls at once with pd; rises 250-340 ns after enable over the corners (enable
-*          bench, after a 2 us power-down slot), once vbt is up
-*          (vbb-derived ~1 uA discharging a MOS capacitor, gated by a vbt device, then CMOS logic)
+*   vbb    buffer tail gate line: diode of one buffer unit (nfet_01v8 W16/L1) at ~10 uA, self-cascoded so
+*          that its Vds sits near the buffer tails' (the tails then carry 100 and 340 uA)
+*   rel    clamp release: falls at once with pd; rises 280-360 ns after enable over the corners (enable
+*          bench, schematic, after a 2 us power-down slot), once vbt is up
+*          (a vbb-derived current discharging a MOS capacitor, gated by a vbt device, then CMOS logic)
 * In pd: iref pin (mirror gate line), vcn, vbt, vbb to vss (NMOS pull-downs); PMOS gate lines to vdd.
 *
 * Key figures (schematic; from block characterisation decks run on this cell alone while the first
@@ -247,8 +247,8 @@ XMPBO_11 vbb vgpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16
 XMPBO_12 vbb vgpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPUB vgpb n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: PMOS gate line to vdd
-XMBB vbd vbb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ^ vbb diode: one buffer tail unit (W8/L1) at 10 uA, its drain held near the tails' Vds by XMBC
+XMBB vbd vbb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ^ vbb diode: one buffer tail unit (W16/L1) at 10 uA, its drain held near the tails' Vds by XMBC
 XMBC vbb vbb vbd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=52.9 ps=52.9
 * ^ self-cascode on the diode (gate on vbb): wide lvt, so its Vgs is ~0.3 V below the unit's and the unit's
 *   Vds (vbd) sits near the buffer tails' (~0.2-0.3 V), not at vbb: the tails then carry the unit's current
@@ -257,8 +257,8 @@ XPDB vbb pdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 * --- rel: ramp precharged in pd, discharged by a vbb-derived current gated by vbt, then logic ---
 XPRE ramp n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ pd: precharge the ramp to vdd (fast)
-XMR ramp vbb xs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ^ ramp current from vbb (code independent), ~1 uA; W0.42/L2 sets the ~70 ns ramp
+XMR ramp vbb xs vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ ramp current from vbb (code independent); W1/L2 sets the ramp (W 1, not 0.42, since vbb sits lower on the W16 unit)
 XMS xs vbt vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 * ^ gate vbt: no discharge until vbt is up; 4 tail units (W4/L2, >= 4.6 uA at code 0) so it does not limit the ~1 uA ramp current
 XCR vss ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -6,28 +6,25 @@
 *        fb = inverting gate | vbb = buffer tail gate line | pdb = 1 enabled
 * Power-down (pdb = 0, vbb = vss): XM6 pulls the mirror gate to vdd, tail off;
 *   w floats (the core clamps it to in1).
-* Figures (whole filter, mid code; runs named):
-*   tail 99.9 uA at tt, 98.1 at ss_cold, 101.1 at ff_hot (make headroom, schematic)
-*   loop phase margin 70.7 deg at tt, least 69.9 over the corners (stb, signoff run,
-*   extracted core; the least is the biquad loop's crossing near f0); own crossing
-*   597 MHz at tt, 501 MHz at ss_hot
-*   pair at the 0.95 V crest at ss_cold: Vds - Vdsat 97 mV (make headroom, schematic)
+* Tail current and headroom: docs/headroom.md (make headroom). Loop margin: the stb
+*   bench; BUF1's least margin is the biquad loop's crossing near f0.
 * Why the mirror is standard Vt at L 0.2: at L 0.3 (first cut) its |Vsg| (~1.3 V at
 *   1.7 V, -40 C) put x near 0.37 V and pushed XM1 out of saturation at the crest;
 *   lvt mirrors fixed that but leak from vdd into the clamped output in power-down
 *   (0.77 uA here, 2.96 uA in DRV at ff_hot); at L 0.2 a standard-Vt mirror has
 *   |Vsg| ~1.1 V there and leaks nothing to speak of (docs/failures.md).
 .subckt copal_buf vdd vss in w fb vbb pdb
-* input pair (lvt): W/L 47, gm/Id ~17 (near weak inversion) for gm 0.87 mS at 50 uA; W no larger: its drain cap loads the mirror node; L 0.6 (not 0.42) for gds, i.e. DC gain and matching
-XM1 x in tail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.6 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XM2 w fb tail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.6 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
+* input pair (lvt): W/L 93, near weak inversion at 50 uA; W 56 (not 28) lowers Vgs, so the tail keeps its headroom at the
+* ss_cold trough; W no larger: its drain cap loads the mirror node; L 0.6 (not 0.42) for gds, i.e. DC gain and matching
+XM1 x in tail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.6 nf=8 ad=9.135 as=9.135 pd=65.61 ps=65.61
+XM2 w fb tail vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.6 nf=8 ad=9.135 as=9.135 pd=65.61 ps=65.61
 * PMOS mirror load (standard Vt, L 0.2, strong inversion): |Vsg| low enough for the pair's drain x at
 * the ss_cold crest, and little leakage in power-down (see the header); small W keeps the mirror pole high
 XM3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
 XM4 w x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-* tail: 10 buffer units (W 8, L 1, 10 uA each) on vbb, 100 uA (5x the signal current of 2 MHz, 200 mVpp
-* into 0.16 pF); W 8 (not 4) halves Vov^2, so Vdsat stays below the tail's Vds at the 0.75 V trough at ss_cold
-XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
+* tail: 10 buffer units (W 16, L 1, 10 uA each) on vbb, 100 uA (5x the signal current of 2 MHz, 200 mVpp
+* into 0.16 pF); W 16 (not 8) lowers Vdsat by ~20 mV, so the tail stays 50 mV out of triode at the 0.75 V trough at ss_cold
+XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=10 ad=25.52 as=25.52 pd=179.19 ps=179.19
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size so it adds little to the mirror node
 XM6 x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * local compensation on w: MIM 5 x 5.2 um, ~55 fF; holds the buffer's own loop crossing near 0.6 GHz (stb, extracted: 597 MHz at tt), below the mirror pole

@@ -26,11 +26,11 @@
 .subckt copal_core vdd vss in1 in2 in3 out fb2 w1 fb1 vbt vbb pdb rel
 
 * OTA1: in1 against z2, integrates into C1 at z1.
-XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=9
+XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=9 wp=40
 * BUF1: z1 to w1, drives OTA2's input only.
 XBUF1 vdd vss z1 w1 fb1 vbb pdb copal_buf
 * OTA2: w1 against z2, integrates into C2 at z2 (its own output is its n input).
-XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=15
+XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=15 wp=48
 * DRV: z2 to out, into the 1 pF load; outside both integrator loops.
 XDRV vdd vss z2 out fb2 vbb pdb copal_drv
 * C1 = 2 pF on z1, C2 = 1 pF on z2 (bottom plates on in2, in3).

@@ -9,7 +9,8 @@
 *   z         output current node: I(into z) = +Gm*(V(p)-V(n))
 *   vbt       tail gate line (tail unit nfet_01v8 W=4 L=2)
 *   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
-* Parameter: nt = number of tail unit fingers (OTA1 9, OTA2 15 in copal_core)
+* Parameters: nt = number of tail unit fingers (OTA1 9, OTA2 15 in copal_core);
+*   wp = width of each pair device (OTA1 40, OTA2 48 um: the same current density)
 *
 * Bias chain inside the block (off with vbt at vss): one tail unit (XB1) feeds
 * a PMOS mirror (XB2/XB3) into the lvt NMOS diode XN, whose source is the common
@@ -18,16 +19,15 @@
 * returns its unit into the common source: the pair carries nt - 1 units.
 * Headroom of every device: docs/headroom.md (`make headroom`).
 
-.subckt copal_ota vdd vss p n z vbt pdb nt=8
+.subckt copal_ota vdd vss p n z vbt pdb nt=8 wp=40
 * tail: nt unit fingers W=4 L=2 each
 XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={4*nt} l=2 nf={nt} ad={0.29*4*(nt+1)/2} as={0.29*4*(nt+1)/2} pd={(4+0.29)*(nt+1)} ps={(4+0.29)*(nt+1)}
-* lvt pair: W/L 200 in weak inversion (gm/Id ~25 at 8 uA: f0 linear in code). L 0.15, the
-* shortest: OTA1's common source follows (in1 + z2)/2, so the pair's Cgs carries in1 into z2
-* (a floor of ~(Cgs/2)/C2); a 30 x 0.15 um gate has 1/7 the area of the 80 x 0.42 um first
-* cut and took the 200 MHz floor from -27 to -41 dB with no capacitor on the common source
-* (docs/failures.md). 6 fingers of 5 um.
-XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03
-XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03
+* lvt pair: W/L 200 in weak inversion (f0 linear in code), 6 fingers. L 0.2, not 0.15: the
+* lvt Vth falls with L, and the lower Vgs lifts the common source, so the tail keeps its
+* headroom at the ss_cold trough. OTA1's common source follows (in1 + z2)/2, so the pair's
+* Cgs carries in1 into z2; copal_core's XCD cancels most of that lag (docs/failures.md).
+XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=6 ad={0.29*wp*7/12} as={0.29*wp*7/12} pd={(wp/6+0.29)*7} ps={(wp/6+0.29)*7}
+XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=6 ad={0.29*wp*7/12} as={0.29*wp*7/12} pd={(wp/6+0.29)*7} ps={(wp/6+0.29)*7}
 * cascodes: hide the pair's drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
 XC1 g vc a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XC2 z vc a2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
