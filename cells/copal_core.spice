@@ -35,6 +35,10 @@ XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=15 wp=48
 XDRV vdd vss z2 out fb2 vbb pdb copal_drv
 * C1 = 2 pF on z1, C2 = 1 pF on z2 (bottom plates on in2, in3).
 XCAPS z1 z2 in2 in3 copal_caps
+* Feed-forward from in1 into z1, ~100 fF: OTA1's pair Cgs carries in1 into z2, a zero
+* pair in the right half plane that delayed out/in1 by ~0.6 ns; the zero this capacitor
+* adds takes that lag back at every code. Top plate on z1, bottom plate on in1.
+XCD z1 in1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Power-down clamps: transmission gates from z1, z2, w1 and out to in1, closed
 * while rel = 0. Both halves lvt: at 1.7 V, -40 C with in1 at 0.85 V a standard-Vt
