@@ -5,7 +5,7 @@
 *          taken by a low-voltage-cascoded NMOS diode of 19 units (gate on the pin, no series switch)
 *   code3..0  DAC code (CMOS 1.8 V); OTA tail line current = Iu*(11 + code), Iu = 10 uA/19
 *   pd     1 = power-down;  pdb = NOT pd (rail to rail, sized for ~100 fF)
-*   vbt    OTA tail gate line: diode of D = 5 tail units (nfet_01v8 W4/L2 each, one device nf=5)
+*   vbt    OTA tail gate line: diode of D = 6 tail units (nfet_01v8 W4/L2 each, one device nf=6)
 *   vbb    buffer tail gate line: diode of one buffer unit (nfet_01v8 W16/L1) at ~10 uA, self-cascoded so
 *          that its Vds sits near the buffer tails' (the tails then carry 100 and 340 uA)
 *   rel    clamp release: falls at once with pd; rises 280-360 ns after enable over the corners (enable
@@ -14,9 +14,9 @@
 * In pd: iref pin (mirror gate line), vcn, vbt, vbb to vss (NMOS pull-downs); PMOS gate lines to vdd.
 *
 * Key figures (schematic; from block characterisation decks run on this cell alone while the first
-* cut was designed, with W2/L2 OTA tail units and a plain W4/L1 vbb diode; the vbt and vbb units
-* have since doubled in width with their tails, and the buffer-tail figures are in docs/headroom.md;
-* those decks are not kept in benches/): all 16 codes by .op at each corner,
+* cut was designed, with W2/L2 OTA tail units, a vbt diode of 5 units and a plain W4/L1 vbb diode; the
+* vbt diode is now 6 units, so the per-unit vbt figures below scale by 5/6, the vbb unit is W16/L1, and
+* the tail currents are in docs/headroom.md; those decks are not kept in benches/): all 16 codes by .op at each corner,
 * and a transient of pd 0-3 us, enable (pd falls, iref on) at 3 us, pd again at 5 us; bench load:
 * OTA tails nf=8 + nf=10 at 0.45 V, buffer tails nf=10 + nf=30 at 0.4 V, 20 fF wire, 100 fF on pdb):
 *   per-unit vbt current, tt:  code 0 1.150 uA, code 7 1.879 uA, code 8 1.983 uA (-0.8 %), code 15 2.711 uA
@@ -39,8 +39,8 @@
 * Note (kit): ngspice bins the sky130 nfet models by TOTAL width, so an nf>1 device does not
 * match nf=1 units (seen: W4/L2 nf=4 carries 0.6x per finger) and some W/L edges fail
 * (Pclm/Dsub negative, e.g. W6 L2). All ratioed mirror devices are therefore separate nf=1
-* instances of one geometry; only the vbt diode (nf=5, W=20) uses nf: its unit current against the tails' is printed at every
-* corner by the headroom record (OTA1 9 units 17.65 uA, OTA2 15 units 29.34 uA at tt: 1.96 a unit).
+* instances of one geometry; only the vbt diode (nf=6, W=24) uses nf: its unit current against the tails' is printed at every
+* corner by the headroom record (docs/headroom.md).
 *
 .subckt copal_bias vdd vss iref code3 code2 code1 code0 pd vbt vbb pdb rel
 * --- pd buffers: pd -> n1 (= pdb, internal) -> pdx (= pd, internal) -> pdb (output, 100 fF) ---
@@ -217,8 +217,8 @@ XMPO vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=5 ad=3.48 as=3.48 pd
 * ^ 1:1 copy into the vbt diode (simple mirror)
 XPUD vgpd n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: PMOS gate line to vdd
-XMT vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-* ^ vbt diode: D = 5 OTA tail units (W4/L2): 19*Iu/5 = 2.0 uA per unit at code 8
+XMT vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03
+* ^ vbt diode: D = 6 OTA tail units (W4/L2): 19*Iu/6 = 1.67 uA per unit at code 8
 XPDT vbt pdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: vbt to vss
 * --- vbb: 4-unit sink (2.2 uA, uncascoded: it also starts vcn) -> PMOS 3:13 -> buffer-unit diode ---

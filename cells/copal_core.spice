@@ -14,10 +14,10 @@
 * VDBA: I(z) = gm (V(p) - V(n)), V(w) = V(z). With both OTAs' n inputs on z2:
 *   out/in1 = gm1 gm2 / (s^2 C1 C2 + s C1 gm2 + gm1 gm2)
 *   w0 = sqrt(gm1 gm2 / (C1 C2)),  Q = sqrt(gm1 C2 / (gm2 C1))
-* Q is set by C2/C1 and by the tail ratio nt1 : nt2 = 9 : 15 (unit fingers on one
-* vbt line); the ratio centres the measured Q against the z-node parasitics and the
-* buffers' lag. Q still moves a little with the code (0.683 at code 0 to 0.731 at
-* code 15, tt, extracted core: the trim sweeps).
+* Q is set by C2/C1 and by the pair currents, nt - 1 tail units each (11 : 13 unit
+* fingers on one vbt line, less the unit each OTA's cascode bias returns to its
+* common source); the ratio centres the fitted pole pair's Q against the z-node
+* parasitics and the buffers' lag.
 .include copal_ota.spice
 .include copal_buf.spice
 .include copal_drv.spice
@@ -26,11 +26,11 @@
 .subckt copal_core vdd vss in1 in2 in3 out fb2 w1 fb1 vbt vbb pdb rel
 
 * OTA1: in1 against z2, integrates into C1 at z1.
-XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=9 wp=40
+XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=11 wp=40
 * BUF1: z1 to w1, drives OTA2's input only.
 XBUF1 vdd vss z1 w1 fb1 vbb pdb copal_buf
 * OTA2: w1 against z2, integrates into C2 at z2 (its own output is its n input).
-XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=15 wp=48
+XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=13 wp=48
 * DRV: z2 to out, into the 1 pF load; outside both integrator loops.
 XDRV vdd vss z2 out fb2 vbb pdb copal_drv
 * C1 = 2 pF on z1, C2 = 1 pF on z2 (bottom plates on in2, in3).
