@@ -74,7 +74,7 @@ bad=0
     echo "cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A"
     echo "record, not a row: nothing gates on it."
     echo
-    echo "| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (15/9 = 1.667) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |"
+    echo "| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (13/11 = 1.182) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |"
     echo "|---|---|---|---|---|---|---|"
     for c in $list; do
       f=$top/$c/headroom_run.log

@@ -10,53 +10,53 @@ operating points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest). Margin =
 cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A
 record, not a row: nothing gates on it.
 
-| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (15/9 = 1.667) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |
+| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (13/11 = 1.182) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |
 |---|---|---|---|---|---|---|
-| tt | 98.9 (xbuf1.xm5) | 154.1 (xota2.xm2) | 17.65 / 29.34 | 1.6621 | 99.9 / 340.4 | 0.170 |
-| ss_hot | 42.3 (xbuf1.xm5) | 153.2 (xota2.xm1) | 17.63 / 29.31 | 1.6620 | 99.1 / 338.0 | 0.175 |
-| ff_cold | 151.5 (xbuf1.xm5) | 154.0 (xota2.xm2) | 17.60 / 29.24 | 1.6610 | 100.9 / 343.3 | 0.165 |
-| ss_cold | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 16.94 / 28.14 | 1.6615 | 98.1 / 333.8 | 0.152 |
-| ff_hot | 88.7 (xota2.xm2) | 64.8 (xota2.xm2) | 18.11 / 30.09 | 1.6613 | 101.1 / 344.5 | 0.188 |
-| x_ss_cold_caplo | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 16.94 / 28.14 | 1.6615 | 98.1 / 333.8 | 0.152 |
-| x_ff_hot_1v7 | 85.4 (xbuf1.xm5) | 72.2 (xota2.xm2) | 17.84 / 29.63 | 1.6606 | 98.2 / 334.5 | 0.188 |
-| x_ff_cold_caphi | 151.5 (xbuf1.xm5) | 154.0 (xota2.xm2) | 17.60 / 29.24 | 1.6610 | 100.9 / 343.3 | 0.165 |
-| x_ss_hot_1v9_caplo | 124.8 (xbuf1.xm5) | 147.4 (xota2.xm2) | 17.92 / 29.81 | 1.6635 | 102.3 / 348.8 | 0.175 |
-| x_tt_1v7_cold | 47.8 (xbuf1.xm5) | 118.1 (xbuf1.xm1) | 17.10 / 28.41 | 1.6612 | 97.6 / 332.2 | 0.158 |
-| x_tt_1v7_hot | 63.8 (xbuf1.xm5) | 112.6 (xota2.xm2) | 17.74 / 29.47 | 1.6615 | 98.6 / 336.3 | 0.181 |
-| x_tt_1v9_cold | 130.4 (xbuf1.xm5) | 193.7 (xota2.xm1) | 17.46 / 29.03 | 1.6625 | 101.6 / 345.7 | 0.158 |
-| x_tt_1v9_hot | 129.0 (xota2.xm2) | 105.4 (xota2.xm2) | 18.01 / 29.95 | 1.6624 | 101.7 / 346.6 | 0.182 |
+| tt | 146.2 (xdrv.xm5) | 170.2 (xota2.xm2) | 18.00 / 21.27 | 1.1819 | 101.9 / 346.0 | 0.136 |
+| ss_hot | 95.2 (xdrv.xm5) | 174.7 (xbuf1.xm1) | 18.02 / 21.30 | 1.1822 | 101.2 / 343.7 | 0.137 |
+| ff_cold | 129.8 (xota2.xm2) | 130.6 (xota2.xm2) | 17.89 / 21.14 | 1.1814 | 103.1 / 350.0 | 0.136 |
+| ss_cold | 58.2 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 17.29 / 20.45 | 1.1822 | 99.9 / 338.4 | 0.122 |
+| ff_hot | 141.9 (xota1.xc2) | 168.9 (xota1.xc2) | 18.46 / 21.81 | 1.1816 | 103.4 / 351.3 | 0.150 |
+| x_ss_cold_caplo | 58.2 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 17.29 / 20.45 | 1.1822 | 99.9 / 338.4 | 0.122 |
+| x_ff_hot_1v7 | 138.8 (xota1.xc2) | 167.2 (xota2.xc2) | 18.19 / 21.49 | 1.1816 | 100.4 / 341.2 | 0.150 |
+| x_ff_cold_caphi | 129.8 (xota2.xm2) | 130.6 (xota2.xm2) | 17.89 / 21.14 | 1.1814 | 103.1 / 350.0 | 0.136 |
+| x_ss_hot_1v9_caplo | 157.6 (xota1.xc2) | 184.6 (xota2.xc2) | 18.30 / 21.64 | 1.1822 | 104.3 / 354.3 | 0.137 |
+| x_tt_1v7_cold | 81.0 (xdrv.xm5) | 104.6 (xbuf1.xm1) | 17.42 / 20.59 | 1.1818 | 99.6 / 337.5 | 0.129 |
+| x_tt_1v7_hot | 119.5 (xdrv.xm5) | 174.6 (xota2.xc2) | 18.10 / 21.40 | 1.1819 | 100.8 / 342.3 | 0.144 |
+| x_tt_1v9_cold | 142.9 (xota2.xm2) | 143.8 (xota2.xm2) | 17.78 / 21.02 | 1.1818 | 103.5 / 351.2 | 0.129 |
+| x_tt_1v9_hot | 151.5 (xota1.xc2) | 179.0 (xota1.xc2) | 18.38 / 21.73 | 1.1819 | 103.8 / 352.7 | 0.144 |
 
 At the ends of the trim range (the same bench with `--at code=0` and `--at code=15`):
 the least margin of the signal path's devices at each corner (mV, side, device).
 
 | Corner | code 0, trough | code 0, crest | code 15, trough | code 15, crest |
 |---|---|---|---|---|
-| tt | 99.0 (xbuf1.xm5) | 94.5 (xota2.xm2) | 98.9 (xbuf1.xm5) | 193.0 (xota2.xm1) |
-| ss_hot | 42.4 (xbuf1.xm5) | 92.2 (xota2.xm2) | 42.3 (xbuf1.xm5) | 108.4 (xota2.xc1) |
-| ff_cold | 121.7 (xota2.xm2) | 99.4 (xota2.xm2) | 151.5 (xbuf1.xm5) | 190.7 (xota2.xm2) |
-| ss_cold | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 10.7 (xota2.xtail) | 52.8 (xota2.xc1) |
-| ff_hot | 19.5 (xota2.xm2) | -4.4 (xota2.xm2) | 135.2 (xota2.xm2) | 111.1 (xota2.xm2) |
-| x_ss_cold_caplo | 27.4 (xbuf1.xm5) | 96.8 (xbuf1.xm1) | 10.7 (xota2.xtail) | 52.8 (xota2.xc1) |
-| x_ff_hot_1v7 | 28.5 (xota2.xm2) | 4.0 (xota2.xm2) | 85.4 (xbuf1.xm5) | 117.5 (xota2.xm2) |
-| x_ff_cold_caphi | 121.7 (xota2.xm2) | 99.4 (xota2.xm2) | 151.5 (xbuf1.xm5) | 190.7 (xota2.xm2) |
-| x_ss_hot_1v9_caplo | 107.2 (xota2.xm2) | 84.0 (xota2.xm2) | 124.7 (xbuf1.xm5) | 189.9 (xota2.xm1) |
-| x_tt_1v7_cold | 47.9 (xbuf1.xm5) | 118.1 (xbuf1.xm1) | 46.1 (xota2.xtail) | 118.0 (xbuf1.xm1) |
-| x_tt_1v7_hot | 63.9 (xbuf1.xm5) | 47.6 (xota2.xm2) | 63.8 (xbuf1.xm5) | 154.9 (xota2.xm1) |
-| x_tt_1v9_cold | 130.5 (xbuf1.xm5) | 142.7 (xota2.xm2) | 130.4 (xbuf1.xm5) | 227.4 (xota2.xm1) |
-| x_tt_1v9_hot | 62.8 (xota2.xm2) | 39.3 (xota2.xm2) | 146.8 (xbuf1.xm5) | 149.9 (xota2.xm2) |
+| tt | 122.3 (xota2.xm2) | 123.4 (xota2.xm2) | 145.7 (xdrv.xm5) | 205.2 (xota2.xm2) |
+| ss_hot | 96.2 (xdrv.xm5) | 153.2 (xota2.xm2) | 94.7 (xdrv.xm5) | 104.8 (xota2.xc1) |
+| ff_cold | 94.3 (xota2.xm2) | 95.4 (xota2.xm2) | 156.4 (xota2.xm2) | 157.0 (xota2.xm2) |
+| ss_cold | 58.8 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 53.0 (xota1.xtail) | 83.5 (xbuf1.xm1) |
+| ff_hot | 122.0 (xota2.xm2) | 123.0 (xota2.xm2) | 107.1 (xota1.xc2) | 134.3 (xota1.xc2) |
+| x_ss_cold_caplo | 58.8 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 53.0 (xota1.xtail) | 83.5 (xbuf1.xm1) |
+| x_ff_hot_1v7 | 118.5 (xota2.xm2) | 119.4 (xota2.xm2) | 104.8 (xota1.xc2) | 132.5 (xota2.xc2) |
+| x_ff_cold_caphi | 94.3 (xota2.xm2) | 95.4 (xota2.xm2) | 156.4 (xota2.xm2) | 157.0 (xota2.xm2) |
+| x_ss_hot_1v9_caplo | 156.2 (xota2.xm2) | 157.2 (xota2.xm2) | 114.7 (xota1.xc2) | 141.1 (xota2.xc2) |
+| x_tt_1v7_cold | 81.7 (xdrv.xm5) | 102.1 (xota2.xm2) | 78.0 (xota1.xtail) | 104.6 (xbuf1.xm1) |
+| x_tt_1v7_hot | 120.7 (xdrv.xm5) | 135.0 (xota2.xm2) | 110.2 (xota1.xc2) | 136.6 (xota2.xc2) |
+| x_tt_1v9_cold | 104.5 (xota2.xm2) | 105.5 (xota2.xm2) | 164.6 (xota1.xtail) | 172.4 (xota2.xm2) |
+| x_tt_1v9_hot | 137.8 (xota2.xm2) | 138.8 (xota2.xm2) | 113.1 (xota1.xc2) | 140.8 (xota2.xc2) |
 
 The five least margins at each corner, mid code (mV, side, device):
 
-- tt: 98.9 trough xbuf1.xm5; 112.5 trough xdrv.xm5; 135.1 trough xota2.xtail; 154.1 crest xota2.xm2; 154.4 crest xota2.xm1
-- ss_hot: 42.3 trough xbuf1.xm5; 56.5 trough xdrv.xm5; 77.2 trough xota2.xtail; 100.6 trough xota1.xtail; 153.2 crest xota2.xm1
-- ff_cold: 151.5 trough xbuf1.xm5; 154.0 crest xota2.xm2; 155.6 crest xota2.xm1; 163.5 trough xdrv.xm5; 172.0 crest xota1.xm2
-- ss_cold: 27.4 trough xbuf1.xm5; 27.9 trough xota2.xtail; 30.4 trough xdrv.xm5; 43.7 trough xota1.xtail; 96.8 crest xbuf1.xm1
-- ff_hot: 64.8 crest xota2.xm2; 69.9 crest xota2.xm1; 87.7 crest xota1.xm2; 88.7 trough xota2.xm2; 95.1 crest xota1.xm1
-- x_ss_cold_caplo: 27.4 trough xbuf1.xm5; 27.9 trough xota2.xtail; 30.4 trough xdrv.xm5; 43.7 trough xota1.xtail; 96.8 crest xbuf1.xm1
-- x_ff_hot_1v7: 72.2 crest xota2.xm2; 75.0 crest xota2.xm1; 85.4 trough xbuf1.xm5; 94.8 crest xota1.xm2; 97.0 trough xota2.xm2
-- x_ff_cold_caphi: 151.5 trough xbuf1.xm5; 154.0 crest xota2.xm2; 155.6 crest xota2.xm1; 163.5 trough xdrv.xm5; 172.0 crest xota1.xm2
-- x_ss_hot_1v9_caplo: 124.8 trough xbuf1.xm5; 142.6 trough xdrv.xm5; 147.4 crest xota2.xm2; 148.5 crest xota2.xm1; 164.9 trough xota2.xtail
-- x_tt_1v7_cold: 47.8 trough xbuf1.xm5; 53.4 trough xdrv.xm5; 63.6 trough xota2.xtail; 80.1 trough xota1.xtail; 118.1 crest xbuf1.xm1
-- x_tt_1v7_hot: 63.8 trough xbuf1.xm5; 81.4 trough xdrv.xm5; 112.6 crest xota2.xm2; 112.8 trough xota2.xtail; 113.4 crest xota2.xm1
-- x_tt_1v9_cold: 130.4 trough xbuf1.xm5; 139.5 trough xdrv.xm5; 151.9 trough xota2.xtail; 168.6 trough xota1.xtail; 193.7 crest xota2.xm1
-- x_tt_1v9_hot: 105.4 crest xota2.xm2; 108.4 crest xota2.xm1; 128.9 crest xota1.xm2; 129.0 trough xota2.xm2; 134.1 crest xota1.xm1
+- tt: 146.2 trough xdrv.xm5; 151.3 trough xbuf1.xm5; 169.4 trough xota2.xm2; 170.2 crest xota2.xm2; 172.2 crest xota2.xm1
+- ss_hot: 95.2 trough xdrv.xm5; 101.6 trough xbuf1.xm5; 132.5 trough xota1.xtail; 133.3 trough xota2.xtail; 153.5 trough xota1.xc2
+- ff_cold: 129.8 trough xota2.xm2; 130.6 crest xota2.xm2; 133.5 crest xota2.xm1; 136.2 trough xota1.xm2; 136.8 trough xota2.xm1
+- ss_cold: 58.2 trough xdrv.xm5; 69.7 trough xota1.xtail; 69.9 trough xota2.xtail; 71.1 trough xbuf1.xm5; 83.5 crest xbuf1.xm1
+- ff_hot: 141.9 trough xota1.xc2; 153.4 trough xota2.xc2; 168.9 crest xota1.xc2; 171.5 trough xota2.xm2; 172.3 crest xota2.xm2
+- x_ss_cold_caplo: 58.2 trough xdrv.xm5; 69.7 trough xota1.xtail; 69.9 trough xota2.xtail; 71.1 trough xbuf1.xm5; 83.5 crest xbuf1.xm1
+- x_ff_hot_1v7: 138.8 trough xota1.xc2; 143.4 trough xbuf1.xm5; 144.1 trough xdrv.xm5; 146.8 trough xota2.xc2; 167.0 trough xota2.xm2
+- x_ff_cold_caphi: 129.8 trough xota2.xm2; 130.6 crest xota2.xm2; 133.5 crest xota2.xm1; 136.2 trough xota1.xm2; 136.8 trough xota2.xm1
+- x_ss_hot_1v9_caplo: 157.6 trough xota1.xc2; 163.5 trough xota2.xc2; 182.0 trough xdrv.xm5; 184.6 crest xota2.xc2; 185.4 trough xbuf1.xm5
+- x_tt_1v7_cold: 81.0 trough xdrv.xm5; 91.3 trough xbuf1.xm5; 94.7 trough xota1.xtail; 94.8 trough xota2.xtail; 104.6 crest xbuf1.xm1
+- x_tt_1v7_hot: 119.5 trough xdrv.xm5; 122.6 trough xbuf1.xm5; 147.8 trough xota1.xc2; 153.0 trough xota2.xc2; 160.4 trough xota1.xtail
+- x_tt_1v9_cold: 142.9 trough xota2.xm2; 143.8 crest xota2.xm2; 144.8 crest xota2.xm1; 148.1 trough xota2.xm1; 149.3 trough xota1.xm2
+- x_tt_1v9_hot: 151.5 trough xota1.xc2; 160.0 trough xota2.xc2; 179.0 crest xota1.xc2; 180.1 crest xota2.xc2; 191.9 trough xota2.xm2
