@@ -31,7 +31,7 @@ The datasheet is docs/datasheet.md.
         [n       ]                           [n       ]   |
           ^                                    ^          |
           +------------------------------------+----------+    both n inputs on z2
- iref ------>[ copal_bias: cascode mirror, 4-bit binary DAC ]--vbt--> OTA tails (9 : 15 units)
+ iref ------>[ copal_bias: cascode mirror, 4-bit binary DAC ]--vbt--> OTA tails (11 : 13 units)
  code3..0 -->[                                              ]--vbb--> buffer tails
  pd -------->[ pd buffers, clamp-release delay              ]--pdb, rel--> core switches
 ```
@@ -41,11 +41,11 @@ The datasheet is docs/datasheet.md.
 
 | Cell (cells/) | What it is |
 |---|---|
-| copal_ota | lvt NMOS pair in weak inversion (30 x 0.15 um), tracking NMOS cascodes, lvt PMOS mirror load in strong inversion, standard-Vt tail of nt unit fingers (W 4 L 2) on vbt |
+| copal_ota | lvt NMOS pair in weak inversion (40 or 48 x 0.2 um), NMOS cascodes biased by an lvt NMOS diode on the common source, lvt PMOS mirror load in strong inversion, standard-Vt tail of nt unit fingers (W 4 L 2) on vbt |
 | copal_buf | BUF1: single-stage unity-gain buffer z1 -> w1, 100 uA, standard-Vt L 0.2 mirror, 55 fF local compensation |
 | copal_drv | DRV: the same topology for the 1 pF load, 340 uA, compensated by its load |
 | copal_caps | C1 = 4 and C2 = 2 units of cap_mim_m3_1 (0.5 pF each) |
-| copal_core | both OTAs, BUF1, DRV, the capacitors, the lvt power-down transmission gates; w1/fb1 and out/fb2 as separate ports |
+| copal_core | both OTAs, BUF1, DRV, the capacitors, a ~100 fF feed-forward capacitor from in1 to z1, the lvt power-down transmission gates; w1/fb1 and out/fb2 as separate ports |
 | copal_bias | low-voltage cascode NMOS diode on iref, DAC tail line Iu (11 + code), self-cascoded buffer line vbb, pd buffers, clamp-release delay rel |
 | copal | the macro: copal_bias + copal_core, fb1 = w1, fb2 = out |
 
@@ -168,13 +168,15 @@ rel releases the clamps (0.30 us after the edge), and is within 2 mV of its fina
   plain binary DAC with the tail line at Iu (11 + code) gives near-uniform steps
   and a range of 2.15x (extracted, tt).
 - Q is set by ratios: C2 / C1 (units of one capacitor, common-centroid) and the
-  tails of the two OTAs drawn as 9 : 15 interleaved unit fingers on one DAC
-  line; that ratio centres the measured Q against the node parasitics. Q still
-  moves a little with the code (above).
+  tails of the two OTAs drawn as 11 : 13 interleaved unit fingers on one DAC
+  line (each pair carries one unit less, which its cascode bias returns to the
+  common source); that ratio centres Q against the node parasitics. Q still
+  moves a little with the code.
 - Nothing hangs on the OTAs' common sources: OTA1's inputs both carry the
   signal, so a capacitor there (the first cut's CT) modulated the tail and made
-  HD2; the in1 feedthrough it cured is instead kept down by a short pair
-  (L 0.15, a seventh of the gate area).
+  HD2. The in1 feedthrough it cured, through OTA1's pair Cgs into z2, is taken
+  back by a feed-forward capacitor from in1 to z1, whose zero cancels most of the
+  lag of the feedthrough's zero pair.
 - Power-down parks z1, z2, w1 and out at in1 through transmission gates that
   open only after the bias is up, so wake-up is a small-signal settle.
 

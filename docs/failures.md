@@ -228,12 +228,11 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   the crest, so less of its signal current reaches z2 (why its cascode leaves so little
   room there at code 0 was not traced); the fitted exponent of Gm against the tail
   current rises to 1.10 (0.95 at tt).
-- State: not repaired. Every row holds (ff_hot trims to code 8, where the margin is
-  65 mV; thd_codes at ff_hot code 0 is met); model_f0 is met with 0.6 % to spare. The
-  headroom record (`make headroom`, docs/headroom.md) now also runs at codes 0 and 15:
-  OTA2's pair is at -4.4 mV at the ff_hot crest and 4.0 mV at x_ff_hot_1v7 at code 0,
-  and OTA2's tail at 10.7 mV at the ss_cold trough at code 15 (schematic); neither
-  corner trims to that end (ff_hot picks code 8, ss_cold code 6).
+- State: left open at first, since every row held (ff_hot trimmed to code 8, where the
+  margin was 65 mV). The headroom record (`make headroom`, docs/headroom.md) then ran at
+  codes 0 and 15 too: OTA2's pair at -4.4 mV at the ff_hot crest and 4.0 mV at
+  x_ff_hot_1v7 at code 0, and OTA2's tail at 10.7 mV at the ss_cold trough at code 15
+  (schematic). Both are repaired (the next two entries after the model's).
 
 ## The model's step started at VCM instead of VCM - 100 mV
 - Symptom: "Note: vsig: dc value used for op instead of transient time=0 value" in the
@@ -258,6 +257,80 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   exponents must lie in the model's ranges; a figure must be a finite decimal number;
   compare needs every parameter line; the curve and step files' sweep columns must
   agree and in1 must step at 100 ns. The four tests that had failed pass; 104 of 104.
+
+## The cascode follower did not track the cascodes
+- Seen: headroom at ff_hot, code 0, crest: OTA2's pair at -4.4 mV, while the same
+  pair's Vds reached 0.32 V at ss_cold, code 15 (make headroom and a probe deck,
+  schematic).
+- Cause: the pair's Vds is Vsg(XF) - Vgs(cascode). XF is an lvt PMOS whose |Vth| runs
+  from 0.22 V (ff_hot) to 0.65 V (ss_cold), against 0.55 to 0.69 V for the lvt NMOS
+  cascodes, and its Vsg (strong inversion, fed by one tail unit) also fell faster with
+  the code than the cascodes' Vgs.
+- Fix: an lvt NMOS diode XN (W 0.42, L 3) from the cascode gate vc to the common
+  source, fed by XB3. Its Vgs follows the cascodes' over process, temperature and code:
+  the pairs keep at least 94 mV and the cascodes 104 mV at every corner, crossing and
+  code (make headroom). XN returns its unit into the common source, so each pair
+  carries nt - 1 units. At W 1, XB3 came within 45 mV of triode at the ss_hot crest at
+  code 15, so XB2 and XB3 went to W 2 (125 mV).
+- Cost: with equal pair currents, THD at ss_hot code 0 read 1.6 dB worse than with XF
+  (thd deck, schematic); 0.7 dB of it went when XN's body was tied to its source in a
+  trial deck, so XN's body effect, which makes the pair's Vds rise with the common
+  mode, is part of it, and the tail unit XN returns is the rest.
+
+## The tails near triode at the ss_cold trough
+- Seen: headroom at the ss_cold trough: OTA2's tail at 10.7 mV (code 15), BUF1's and
+  DRV's tails at 27.4 and 30.4 mV (make headroom, schematic).
+- Cause: the 0.75 V trough less the pair's Vgs leaves about 0.1 V for the tail; the lvt
+  pair at L 0.15 has Vth ~0.72 V there, and the W 8 buffer unit has Vdsat 86 mV at 10 uA.
+- Fix: OTA pairs at L 0.2 (the lvt Vth falls with L: at 10 uA a device, Vgs 31 mV
+  lower at ss_cold, 19 mV at tt),
+  OTA2's pair 48 um wide so both pairs run at one current density; buffer tails of W 16
+  units (Vdsat 67 mV) with the vbb diode's unit to match; BUF1's pair W 56 and DRV's
+  W 160. Least margin now 53.0 mV (OTA1's tail, ss_cold trough, code 15; make headroom).
+- Cost: with the L 0.2 pairs f0 spreads 1.82x between ss_hot and ff_cold at code 8
+  (1.72x at L 0.15), which leaves the trim about 2 % each way (below). The wider DRV
+  pair loads z2: f0 -1.3 % and Q +0.011 at tt against W 120.
+- The W 16 unit put vbb ~40 mV lower, and the rel ramp's device XMR (W 0.42, on vbb)
+  carried half its current: rel came 448 ns after enable and out settled in 0.46 us
+  (enable, tt). XMR at W 1 gives 306 ns and 0.32 us.
+
+## Larger OTA tail units made HD2 at low codes
+- Seen: thd at ss_hot, code 0 (thd deck, schematic): -45.8 dBc with W 4 L 2 tail
+  units, -44.6 with W 6 L 3 and -43.6 with W 8 L 4 at the same W/L; ideal current
+  sources in place of both tails gave -49.8 dBc (HD2 -51.6).
+- Cause: both OTAs' common sources carry the signal as common mode; the tail's drain
+  capacitance and its Cgd onto the shared vbt line turn that into tail current at
+  2 MHz, review R6's mechanism on a smaller scale. A larger unit has more of both.
+- Fix: W 4 L 2 units kept. thd_codes at ss_hot code 0 is -45.7 dBc against the aim of
+  -48: f0 at code 0 falls to 9.5 MHz there with the re-centring, and the first cut's
+  circuit with its tail line scaled to 9.8 MHz at code 0 gives -45.6 dBc.
+
+## out/in1 lagged 1.4 ns beyond its pole pair
+- Seen: the pole fit of the trim sweeps at tt, code 8: tau 1.40 ns (schematic, new OTAs,
+  before the fix).
+- Cause: OTA1's pair Cgs carries in1 through the common source into z2, a zero pair in
+  the right half plane; DRV's lag adds 2.6 deg at 20 MHz.
+- Fix: XCD, ~100 fF from in1 to z1: its zero takes 0.58 ns back, tau 0.72..0.94 ns over
+  the corners at code 8 and within 0.15 ns over the codes. DRV's lag stays: 44 tail units
+  in place of 34 took it to 2.1 deg for 0.18 mW, not spent.
+
+## Q and f0 re-centred on the pole pair
+- Seen: the pole fit of the trim sweeps (schematic, 9 : 15, XF): Q 0.608 at tt, code 8
+  (0.599..0.621 over the corners), f0 25.9 MHz at code 8, and ff_cold trimmed to code 0.
+- Fix: Q goes as the square root of the pair currents' ratio, (nt1 - 1) / (nt2 - 1) with
+  XN; f0 as the root of their product times the unit current, 19 Iu / D with a vbt
+  diode of D units. 13 : 16 with D = 7 gave Q 0.683..0.715 and f0 16.7 (ss_hot) to 30.3
+  MHz (ff_cold) at code 8; 14 : 17 with D = 8 put ss_hot at 15.7 MHz, at the trim's
+  edge; 11 : 13 with D = 6 gives Q 0.696..0.728 at code 8 and the trimmed codes 2
+  (ff_cold) to 13 (ss_hot). With N0 = 11 the codes 2..13 span 1.89x, against the
+  corners' 1.82x: were f0 1.8 % lower, ss_hot would pick code 14, and were it 2.8 %
+  higher, ff_cold would pick code 1.
+
+## A subcircuit parameter named ln
+- Seen: every ngspice run of a trial OTA stopped with "Formula() error".
+- Cause: ln is ngspice's natural logarithm; a parameter of that name broke each
+  expression in the subcircuit.
+- Fix: the parameter renamed.
 
 ## Risks seen while the first cut's blocks were built (superseded where the entries above say so)
 From the block characterisation decks, schematic:
