@@ -258,6 +258,22 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   compare needs every parameter line; the curve and step files' sweep columns must
   agree and in1 must step at 100 ns. The four tests that had failed pass; 104 of 104.
 
+## f0 and Q were read at the -90 degree crossing, not at the pole pair
+- Seen: the trim and ac benches read f0 where the phase of out/in1 crosses -90 degrees
+  and Q as |H| there over |H(10 kHz)|: 20.75 MHz and 0.710 at tt, mid code (signoff run
+  at 0a5da23, extracted core). A fit of the same sweeps to a second-order lowpass with a
+  pure delay gave the pole pair at 23.95 MHz, Q 0.625, with 1.37 ns of delay; the -3 dB
+  frequency, 20.86 MHz, agreed with the old reading, so the response looked right.
+- Cause: poles and zeros far above the pair (DRV's lag, the in1 to z2 feedthrough
+  through OTA1's pair, the mirrors' poles) delay the response by about 1.4 ns, about
+  10 degrees at 20 MHz. A Q = 0.62 pair's phase falls about 92 degrees per neper at f0,
+  so the crossing sat about 16 % below the pair, and |H| there read Q about 14 % high.
+- Fix: f0 and Q are the fitted pole pair (tools/pole.tcl: K exp(-s tau) / (s^2/w0^2 +
+  s/(Q w0) + 1), least squares on the complex response up to 1.5 times the -3 dB
+  frequency), used by trim, ac and the model bench; the -3 dB frequency and the -90
+  degree crossing are printed beside it. The design was re-centred on the pair (the
+  entries below).
+
 ## The model's pole pair read 1.5 to 2.4 % low
 - Seen: once f0 and Q became the fitted pole pair, `signoff sim signoff/copal.toml model
   --samples 0` gave the model's f0 1.55 to 2.41 % below the transistors' at tt, ss_hot,
