@@ -22,12 +22,13 @@
 .subckt copal_ota vdd vss p n z vbt pdb nt=8 wp=40
 * tail: nt unit fingers W=4 L=2 each
 XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={4*nt} l=2 nf={nt} ad={0.29*4*(nt+1)/2} as={0.29*4*(nt+1)/2} pd={(4+0.29)*(nt+1)} ps={(4+0.29)*(nt+1)}
-* lvt pair: W/L 200 in weak inversion (f0 linear in code), 6 fingers. L 0.2, not 0.15: the
-* lvt Vth falls with L, and the lower Vgs lifts the common source, so the tail keeps its
-* headroom at the ss_cold trough. OTA1's common source follows (in1 + z2)/2, so the pair's
+* lvt pair: W/L 200 in weak inversion (f0 linear in code). 8 fingers, so that both OTAs'
+* fingers (5 and 6 um) lie on the drawing's 5 nm grid. L 0.2, not 0.15: the lvt Vth falls
+* with L, and the lower Vgs lifts the common source, so the tail keeps its headroom at the
+* ss_cold trough. OTA1's common source follows (in1 + z2)/2, so the pair's
 * Cgs carries in1 into z2; copal_core's XCD cancels most of that lag (docs/failures.md).
-XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=6 ad={0.29*wp*7/12} as={0.29*wp*7/12} pd={(wp/6+0.29)*7} ps={(wp/6+0.29)*7}
-XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=6 ad={0.29*wp*7/12} as={0.29*wp*7/12} pd={(wp/6+0.29)*7} ps={(wp/6+0.29)*7}
+XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=8 ad={0.29*wp*9/16} as={0.29*wp*9/16} pd={(wp/8+0.29)*9} ps={(wp/8+0.29)*9}
+XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=8 ad={0.29*wp*9/16} as={0.29*wp*9/16} pd={(wp/8+0.29)*9} ps={(wp/8+0.29)*9}
 * cascodes: hide the pair's drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)
 XC1 g vc a1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XC2 z vc a2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.42 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87

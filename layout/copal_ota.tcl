@@ -1,23 +1,26 @@
 # copal_ota.tcl -- layout of COPAL's two OTAs in one Magic cell, copal_otas.
 #
-# Draws OTA1 (copal_ota nt=9) on the left and OTA2 (copal_ota nt=15) as its
-# mirror image on the right, over one shared tail array:
+# Draws OTA1 (copal_ota nt=11 wp=40) on the left and OTA2 (copal_ota nt=13
+# wp=48) as its mirror image on the right, over one shared tail array:
 #
 #   .subckt copal_otas vdd vss in1 w1 z1 z2 vbt pdb
-#   XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=9
-#   XOTA2 vdd vss w1  z2 z2 vbt pdb copal_ota nt=15
+#   XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=11 wp=40
+#   XOTA2 vdd vss w1  z2 z2 vbt pdb copal_ota nt=13 wp=48
 #
 # Matching (why the cell looks the way it does):
-# - Tails: the 9 + 15 unit fingers (W 4 L 2 on vbt) set the filter's Q
+# - Tails: the 11 + 13 unit fingers (W 4 L 2 on vbt) set the filter's Q
 #   through gm1/gm2, so they share one 2 x 15 array with dummies at the row
 #   ends. Each OTA's units are mirror-symmetric about the centre line, so
-#   both sets have their x centroid on it; rows hold 5 + 8 and 4 + 7 units,
-#   which puts the two y centroids 0.12 um apart (9 units cannot split
-#   evenly over two rows). Both XB1 bias units sit in the same array.
-# - Input pairs: 6 + 6 fingers of XM1/XM2 in A B B A A B B A A B B A order
-#   with a dummy at each end, inside a p-tap ring (vss), one ring per OTA.
-# - Cascodes XC1/XC2 side by side; mirror XM3/XM4 one nf=2 device with a
-#   shared source; XB2/XB3 likewise. XF sits in its own n-well on vc.
+#   both sets have their x centroid on it; rows hold 6 + 7 and 5 + 6 units,
+#   which puts both y centroids below the array's middle, 0.24 and 0.20 um,
+#   0.04 um apart. Both XB1 bias units sit in the same array.
+# - Input pairs: 8 + 8 fingers of XM1/XM2 in A B B A order four times with
+#   a dummy at each end, inside a p-tap ring (vss), one ring per OTA. Both
+#   pairs have 8 fingers, 5 um (OTA1) and 6 um (OTA2) wide, so OTA2's row
+#   is 1 um taller; the p gates of both sit on one line.
+# - Cascodes XC1/XC2 side by side, with the cascode bias diode XN in the
+#   same ring; mirror XM3/XM4 one nf=2 device with a shared source;
+#   XB2/XB3 likewise.
 # Routing: metal1 inside devices, metal2 buses and pins, metal3 for the
 # long verticals (tail to pair, bias to mirror) and the pdb line.
 #
@@ -32,7 +35,7 @@
 # no GDS and does not quit.
 
 namespace eval copal_otas {
-    variable X0 24.2    ;# centre line of the cell (cell 48.4 x 31.0 um)
+    variable X0 24.2    ;# centre line of the cell (cell 48.4 x 32.0 um)
     variable S  1       ;# +1 OTA1 (left), -1 OTA2 (mirrored)
     variable dev        ;# generated device cells by role
 }
@@ -132,9 +135,12 @@ proc copal_otas::gen {} {
     set nl sky130::sky130_fd_pr__nfet_01v8_lvt
     set p  sky130::sky130_fd_pr__pfet_01v8
     set pl sky130::sky130_fd_pr__pfet_01v8_lvt
-    # input pair finger, W 5 L 0.15: gate contact on top (XM2, dummies) or bottom (XM1)
-    dict set dev pt [magic::gencell_makecell $nl w 5 l 0.15 nf 1 guard 0 topc 1 botc 0]
-    dict set dev pb [magic::gencell_makecell $nl w 5 l 0.15 nf 1 guard 0 topc 0 botc 1]
+    # input pair fingers, W 5 (OTA1) and 6 (OTA2), L 0.2: gate contact on top
+    # (XM2, dummies) or bottom (XM1)
+    foreach w {5 6} {
+        dict set dev pt$w [magic::gencell_makecell $nl w $w l 0.2 nf 1 guard 0 topc 1 botc 0]
+        dict set dev pb$w [magic::gencell_makecell $nl w $w l 0.2 nf 1 guard 0 topc 0 botc 1]
+    }
     # tail unit, W 4 L 2: gate contact on top (lower row) or bottom (upper row)
     dict set dev tt [magic::gencell_makecell $n w 4 l 2 nf 1 guard 0 topc 1 botc 0]
     dict set dev tb [magic::gencell_makecell $n w 4 l 2 nf 1 guard 0 topc 0 botc 1]
@@ -142,17 +148,17 @@ proc copal_otas::gen {} {
     dict set dev xc [magic::gencell_makecell $nl w 5 l 0.42 nf 2 guard 0 topc 0 botc 1]
     # PMOS with their own n-tap rings (vdd, metal1 on the top side)
     dict set dev mir [magic::gencell_makecell $pl w 2.6 l 0.65 nf 2 guard 1 topc 1 botc 0 viagt 100]
-    dict set dev bm  [magic::gencell_makecell $p w 1 l 1 nf 2 guard 1 topc 1 botc 0 viagt 100]
+    dict set dev bm  [magic::gencell_makecell $p w 2 l 1 nf 2 guard 1 topc 1 botc 0 viagt 100]
     dict set dev sw  [magic::gencell_makecell $p w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0 viagt 100]
-    # follower in its own n-well; the ring is tied to vc by the source
-    dict set dev xf  [magic::gencell_makecell $pl w 2 l 4 nf 1 guard 1 topc 1 botc 0]
+    # cascode bias diode, W 0.42 L 3, gate contact on top
+    dict set dev xn  [magic::gencell_makecell $nl w 0.42 l 3 nf 1 guard 0 topc 1 botc 0]
 }
 
 # ---------------------------------------------------------------------------
 # Tail array: two rows of 15 W4/L2 units on vbt, slot pitch 2.9 um.
-#   row 1 (upper):  D T2 T1 T2 B1 T2 T1 T2 T1 T2 B2 T2 T1 T2 D
-#   row 0 (lower):  D T1 T2 T2 T1 T2 T2 T1 T2 T2 T1 T2 T2 T1 D
-# T1 = OTA1's tail (9, drain cs1), T2 = OTA2's (15, cs2), B1/B2 = XB1 of
+#   row 1 (upper):  D T2 T1 T2 B1 T1 T2 T1 T2 T1 B2 T2 T1 T2 D
+#   row 0 (lower):  D T1 T2 T1 T2 T2 T1 T2 T1 T2 T2 T1 T2 T1 D
+# T1 = OTA1's tail (11, drain cs1), T2 = OTA2's (13, cs2), B1/B2 = XB1 of
 # OTA1/OTA2 (drain bp), D = dummy (all terminals on vss). Drains face
 # outwards (slot k < 0 on the left, k > 0 on the right) so both halves are
 # mirror images. Sources go straight to vss (lower row to the bottom strap,
@@ -169,17 +175,16 @@ proc copal_otas::tail {} {
     set bus(0,cs2) 3.85
     set bus(1,cs1) 7.25
     set bus(1,cs2) 8.85
-    set row(0) {D T1 T2 T2 T1 T2 T2 T1 T2 T2 T1 T2 T2 T1 D}
-    set row(1) {D T2 T1 T2 B1 T2 T1 T2 T1 T2 B2 T2 T1 T2 D}
+    set row(0) {D T1 T2 T1 T2 T2 T1 T2 T1 T2 T2 T1 T2 T1 D}
+    set row(1) {D T2 T1 T2 B1 T1 T2 T1 T2 T1 B2 T2 T1 T2 D}
     foreach r {0 1} {
         set xmin(cs1) 1e9; set xmax(cs1) -1e9
         set xmin(cs2) 1e9; set xmax(cs2) -1e9
         for {set k -7} {$k <= 7} {incr k} {
             set role [lindex $row($r) [expr {$k + 7}]]
             set x [expr {$k * $pt}]
-            # lower row: gate contact on top; upper row: on the bottom,
-            # except the centre dummy, whose gate contact meets the ring
-            if {$r == 0 || ($role eq "D" && $k == 0)} {
+            # lower row: gate contact on top; upper row: on the bottom
+            if {$r == 0} {
                 place [dict get $dev tt] $x [expr {$yc($r) + 0.155}]
             } else {
                 place [dict get $dev tb] $x [expr {$yc($r) - 0.155}]
@@ -241,136 +246,137 @@ proc copal_otas::tail {} {
 # ---------------------------------------------------------------------------
 # One OTA, drawn for OTA1 (left half, s = 1) and mirrored for OTA2
 # (s = -1); the wiring is the same, only the nets at the edges differ
-# (p input in1/w1, output z1/z2). Pair row (x = i - 18.5, i = 0..13):
-#   D A B B A A B B A A B B A D      A = XM1 (gate p, drain a1)
-#                                    B = XM2 (gate n = z2, drain a2)
+# (p input in1/w1, output z1/z2) and the pair's finger width (5 or 6 um,
+# diffusion from y 12.4 up). Pair row (x = -21.205 + 1.05 i, i = 0..17):
+#   D A B B A A B B A A B B A A B B A D      A = XM1 (gate p, drain a1)
+#                                            B = XM2 (gate n = z2, drain a2)
 proc copal_otas::ota {s} {
     variable dev
     variable S
     set S $s
-    set yp 14.9
+    set wf [expr {$s > 0 ? 5 : 6}]
+    set yp [expr {12.4 + $wf / 2.0}]
+    set yt [expr {12.4 + $wf + 0.275}]  ;# top gate contacts (n, dummies)
     # --- input pair
-    set order {D A B B A A B B A A B B A D}
-    for {set i 0} {$i < 14} {incr i} {
+    set order {D A B B A A B B A A B B A A B B A D}
+    for {set i 0} {$i < 18} {incr i} {
         set role [lindex $order $i]
-        set x [expr {$i - 18.5}]
+        set x [expr {-21.205 + 1.05 * $i}]
         if {$role eq "A"} {
-            place [dict get $dev pb] $x [expr {$yp - 0.155}]
+            place [dict get $dev pb$wf] $x [expr {$yp - 0.155}]
         } else {
-            place [dict get $dev pt] $x [expr {$yp + 0.155}]
+            place [dict get $dev pt$wf] $x [expr {$yp + 0.155}]
         }
         if {$role eq "D"} continue
         # drains face the ends of the row: left half drain left, right half drain right
-        if {$i < 7} {set xd [expr {$x - 0.22}]; set xs [expr {$x + 0.22}]} \
-        else        {set xd [expr {$x + 0.22}]; set xs [expr {$x - 0.22}]}
+        if {$i < 9} {set xd [expr {$x - 0.245}]; set xs [expr {$x + 0.245}]} \
+        else        {set xd [expr {$x + 0.245}]; set xs [expr {$x - 0.245}]}
         V1 $xs 13.5
         if {$role eq "A"} {V1 $xd 14.9} else {V1 $xd 16.3}
     }
-    P m2 -23.4 13.2 -6.59 13.8        ;# cs
-    P m2 -17.85 14.6 -6.15 15.2       ;# a1
-    P m2 -16.85 16.0 -7.15 16.6       ;# a2
+    P m2 -23.4 13.2 -4.52 13.8        ;# cs
+    P m2 -20.53 14.6 -4.03 15.2       ;# a1
+    P m2 -19.48 16.0 -5.08 16.6       ;# a2
     V2 -23.2 13.5
     # gates: p along the bottom, n (z2) along the top
-    P m1 -17.645 11.92 -6.355 12.24
-    P m1 -16.645 17.56 -7.355 17.88
-    V1 -17.5 12.08
-    P m2 -24.2 11.92 -17.37 12.24     ;# p input pin (in1 / w1)
-    V1 -7.5 17.72                     ;# n input to the z2 link
+    P m1 -20.3 11.92 -4.26 12.24
+    P m1 -19.25 [expr {$yt - 0.115}] -5.31 [expr {$yt + 0.205}]
+    V1 -20.155 12.08
+    P m2 -24.2 11.92 -20.025 12.24    ;# p input pin (in1 / w1)
+    V1 -5.455 [expr {$yt + 0.045}]    ;# n input to the z2 link
     # dummies to the ring
-    P m1 -19.1 12.4 -18.165 17.79
-    P m1 -5.835 12.4 -4.9 17.79
+    P m1 -21.8 12.4 -20.845 [expr {$yt + 0.115}]
+    P m1 -3.715 12.4 -2.73 [expr {$yt + 0.115}]
     # p-tap ring around the pair (bottom side is the tail ring's top side)
-    tapside h -19.63 -4.37 18.2
-    tapside v 10.95 18.61 -19.63
-    tapside v 10.95 18.61 -4.78
-    P m1 -19.75 18.1 -4.25 18.71
-    P m1 -19.75 10.45 -19.1 18.71
-    P m1 -4.9 10.45 -4.25 18.71
+    tapside h -22.36 -2.2 19.2
+    tapside v 10.95 19.61 -22.36
+    tapside v 10.95 19.61 -2.61
+    P m1 -22.5 19.1 -2.08 19.71
+    P m1 -22.5 10.45 -21.8 19.71
+    P m1 -2.73 10.45 -2.08 19.71
 
     # --- cascodes (XC1 at -17, XC2 at -14.2), gates vc on the bottom
-    set yd 21.9
+    set yd 22.9
     place [dict get $dev xc] -17.0 [expr {$yd - 0.155}]
     place [dict get $dev xc] -14.2 [expr {$yd - 0.155}]
-    # vc strap over both cascodes' gate contacts, on to XF's source
-    P m1 -17.545 18.92 -11.53 19.24
-    # a1 up from the pair's first A finger to XC1's outer diffusions
-    P m2 -17.85 14.74 -17.59 20.06
-    V1 -17.71 19.9
-    V1 -16.29 19.9
-    P m2 -17.85 19.74 -16.16 20.06
+    # vc strap over both cascodes' gate contacts, on to XN's drain
+    P m1 -17.545 19.92 -11.175 20.24
+    # a1 up from the pair's first A finger, across to XC1's outer diffusions
+    P m2 -20.53 14.74 -20.27 21.06
+    V1 -17.71 20.9
+    V1 -16.29 20.9
+    P m2 -20.53 20.74 -16.16 21.06
     # a2 up from the a2 bus to XC2's outer diffusions
-    P m2 -15.04 16.3 -14.78 20.06
-    V1 -14.91 19.9
-    V1 -13.49 19.9
-    P m2 -15.04 19.74 -13.36 20.06
+    P m2 -15.04 16.3 -14.78 21.06
+    V1 -14.91 20.9
+    V1 -13.49 20.9
+    P m2 -15.04 20.74 -13.36 21.06
+    # XN: drain (left) down to the vc strap and up to its gate, source cs
+    # from the pair's source bus on metal3
+    place [dict get $dev xn] -9.645 21.5
+    P m1 -11.405 19.92 -11.175 21.555
+    P m1 -11.405 21.135 -11.125 21.945
+    V1 -8.0 21.345
+    V2 -8.0 21.345
+    P m3 -8.15 13.335 -7.85 21.53
+    V2 -8.0 13.5
     # p-tap ring around the cascodes (bottom side shared with the pair's ring);
     # top side without metal1 so the drains can cross it
-    tapside h -19.63 -4.37 24.85 0
-    tapside v 18.2 25.26 -19.63
-    tapside v 18.2 25.26 -4.78
-    P m1 -19.75 18.1 -19.1 25.26
-    P m1 -4.9 18.1 -4.25 25.26
-
-    # --- follower XF (own n-well on vc): source left, drain right, gate cs on top
-    set of 21.9
-    place [dict get $dev xf] -9.5 $of
-    P m1 -11.76 18.92 -11.53 20.8      ;# source down to the vc strap
-    MC -11.645 20.245                  ;# ... and to the ring (bulk = vc)
-    P m1 -7.47 18.6 -7.24 20.8         ;# drain to the pair ring's top side (vss)
-    V1 -8.0 23.04
-    V2 -8.0 23.04
-    P m3 -8.15 13.335 -7.85 23.205     ;# cs from the pair's source bus
-    V2 -8.0 13.5
+    tapside h -22.36 -2.2 25.85 0
+    tapside v 19.2 26.26 -22.36
+    tapside v 19.2 26.26 -2.61
+    P m1 -22.5 19.1 -21.8 26.26
+    P m1 -2.73 19.1 -2.08 26.26
 
     # --- PMOS row (n-wells merged by the caller), ring tops on the vdd strap
-    set om 27.82
-    set ob 28.62
-    set os 28.91
+    set om 28.82
+    set ob 29.12
+    set os 29.91
     place [dict get $dev sw]  -18.4 $os
     place [dict get $dev mir] -15.6 $om
     place [dict get $dev bm]  -11.51 $ob
     place [dict get $dev sw]  -8.3 $os
     # mirror: gate strap and diode (left drain g), source to vdd on metal2
-    P m1 -16.655 29.145 -14.825 29.375
-    P m1 -16.655 28.9 -16.375 29.375
-    V1 -15.6 28.6
-    P m2 -15.73 28.44 -15.47 30.16
-    V1 -15.6 30.0
+    P m1 -16.655 30.145 -14.825 30.375
+    P m1 -16.655 29.9 -16.375 30.375
+    V1 -15.6 29.6
+    P m2 -15.73 29.44 -15.47 31.16
+    V1 -15.6 31.0
     # g: XC1 drain up to the mirror's left drain, XSW drain across to it
-    P m1 -17.115 24.3 -16.885 25.7
-    P m1 -17.115 25.4 -16.425 25.7
-    P m1 -16.655 25.4 -16.425 26.4
-    P m1 -18.295 28.0 -16.425 28.3
-    P m1 -18.295 28.0 -18.065 28.6
+    P m1 -17.115 25.3 -16.885 26.7
+    P m1 -17.115 26.4 -16.425 26.7
+    P m1 -16.655 26.4 -16.425 27.4
+    P m1 -18.295 29.0 -16.425 29.3
+    P m1 -18.295 29.0 -18.065 29.6
     # z: XC2 drain up to the mirror's right drain; out on metal2 towards the centre
-    P m1 -14.315 24.3 -14.085 25.7
-    P m1 -14.775 25.4 -14.085 25.7
-    P m1 -14.79 25.4 -14.53 26.4
-    V1 -14.66 25.9
-    P m2 -14.79 25.74 -2.87 26.06
-    P m2 -3.13 25.74 -2.87 31.0        ;# z pin on the top edge
+    P m1 -14.315 25.3 -14.085 26.7
+    P m1 -14.775 26.4 -14.085 26.7
+    P m1 -14.79 26.4 -14.53 27.4
+    V1 -14.66 26.9
+    P m2 -14.79 26.74 -2.87 27.06
+    P m2 -3.13 26.74 -2.87 32.0        ;# z pin on the top edge
     # bias mirror XB2/XB3: gate strap and diode (right drain bp), left drain vc down
-    P m1 -12.635 29.145 -10.105 29.375
-    P m1 -10.385 28.9 -10.105 29.375
-    P m1 -12.915 18.92 -12.685 28.0
-    V1 -11.51 28.6
-    P m2 -11.64 28.44 -11.38 30.16
-    V1 -11.51 30.0
+    P m1 -12.635 30.145 -10.105 30.375
+    P m1 -10.385 29.9 -10.105 30.375
+    P m1 -12.915 19.92 -12.685 29.0
+    V1 -11.51 29.6
+    P m2 -11.64 29.44 -11.38 31.16
+    V1 -11.51 31.0
     # bp: XSW2 drain to XB2, and XB1 (tail array) up on metal3
-    P m1 -10.335 27.98 -8.405 28.32
-    P m1 -8.635 27.98 -8.405 28.6
-    V1 -9.8 28.15
-    V2 -9.8 28.15
-    P m3 -10.01 10.635 -9.635 28.315
+    P m1 -10.335 28.98 -8.405 29.32
+    P m1 -8.635 28.98 -8.405 29.6
+    V1 -9.8 29.15
+    V2 -9.8 29.15
+    P m3 -10.01 10.635 -9.635 29.315
     # XSW and XSW2: sources to their n-tap rings (vdd), gates up to the pdb line
-    P m1 -18.735 27.9 -18.505 28.6
-    MC -18.62 28.045
-    P m1 -8.195 27.9 -7.965 28.6
-    MC -8.08 28.045
+    P m1 -18.735 28.9 -18.505 29.6
+    MC -18.62 29.045
+    P m1 -8.195 28.9 -7.965 29.6
+    MC -8.08 29.045
     foreach x {-18.4 -8.3} {
-        V1 $x 29.26 h
-        P m2 [expr {$x - 0.13}] 29.13 [expr {$x + 0.13}] 30.55
-        V2 $x 30.4
+        V1 $x 30.26 h
+        P m2 [expr {$x - 0.13}] 30.13 [expr {$x + 0.13}] 31.55
+        V2 $x 31.4
     }
 }
 
@@ -387,16 +393,17 @@ proc copal_otas_draw {} {
     copal_otas::ota 1
     copal_otas::ota -1
     set copal_otas::S 1
-    # n inputs of both pairs and OTA2's output: one z2 net
-    copal_otas::P m2 -7.63 17.56 7.63 17.88
-    copal_otas::P m2 2.87 17.56 3.13 31.0
+    # n inputs of both pairs (OTA2's 1 um higher) and OTA2's output: one z2 net
+    copal_otas::P m2 -5.585 17.56 3.13 17.88
+    copal_otas::P m2 2.87 17.56 3.13 32.0
+    copal_otas::P m2 2.87 18.56 5.585 18.88
     # one n-well under both PMOS rows
-    copal_otas::P nwell -19.455 25.6 19.455 30.04
+    copal_otas::P nwell -19.455 26.6 19.455 31.04
     # vdd strap, pdb line (metal3) with its pin stub on the left edge
-    copal_otas::P m1 -24.2 29.66 24.2 31.0
-    copal_otas::P m3 -23.365 30.2 18.565 30.6
-    copal_otas::V2 -23.2 30.4
-    copal_otas::P m2 -24.2 30.26 -23.2 30.54
+    copal_otas::P m1 -24.2 30.66 24.2 32.0
+    copal_otas::P m3 -23.365 31.2 18.565 31.6
+    copal_otas::V2 -23.2 31.4
+    copal_otas::P m2 -24.2 31.26 -23.2 31.54
     # pins
     foreach pin [copal_otas_pins] {
         lassign $pin name layer x1 y1 x2 y2
@@ -413,12 +420,12 @@ proc copal_otas_draw {} {
 proc copal_otas_pins {} {
     return {
         {vss   metal1  0.0   0.0   48.4  0.85}
-        {vdd   metal1  0.0   29.66 48.4  31.0}
+        {vdd   metal1  0.0   30.66 48.4  32.0}
         {vbt   metal2  0.0   5.49  1.0   5.81}
         {in1   metal2  0.0   11.92 1.0   12.24}
-        {pdb   metal2  0.0   30.26 1.0   30.54}
+        {pdb   metal2  0.0   31.26 1.0   31.54}
         {w1    metal2  47.4  11.92 48.4  12.24}
-        {z1    metal2  21.07 30.0  21.33 31.0}
-        {z2    metal2  27.07 30.0  27.33 31.0}
+        {z1    metal2  21.07 31.0  21.33 32.0}
+        {z2    metal2  27.07 31.0  27.33 32.0}
     }
 }
