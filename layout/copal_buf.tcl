@@ -5,15 +5,16 @@
 # (cells/copal_buf.spice, cells/copal_drv.spice), bottom to top on one vertical axis:
 #
 #   vss strap (metal1 + metal2, the full width)
-#   tail XM5  nfet_01v8, L 1, 8 um fingers: one row (BUF1, nf 10) or two (DRV, 17 + 17);
+#   tail XM5  nfet_01v8, L 1, 16 um fingers in one row (BUF1 nf 10, DRV nf 34);
 #             gates strapped along the top, out to vbb on the left; vss columns run
 #             down into the ring's metal1 and the strap; tail columns to a metal2 bar,
-#             bars joined to the pair's tail bar by metal3 on the axis
+#             joined to the pair's tail bar by metal3 on the axis
 #   pair      XM1/XM2, one lvt row of 2-finger units (drain between two tail sources),
 #             units common-centroid, a dummy finger at each end (gate, drain and
 #             source all on tail, so LVS drops it), p-tap ring on vss:
-#               BUF1  d | A A  B B  B B  A A | d            A = XM1 (gate in, drain x)
-#               DRV   d | AA BB BB AA AA BB BB AA AA BB BB AA | d   B = XM2 (fb, w/out)
+#               BUF1  d | AA BB BB AA AA BB BB AA | d     A = XM1 (gate in, drain x)
+#               DRV   d | AA BB BB AA AA BB BB AA AA BB BB AA AA BB BB AA | d
+#                                                         B = XM2 (fb, w/out)
 #             in strapped along the top (out to the left), fb along the bottom (out
 #             to the right); drains to metal2 bars: x straight up to the mirror,
 #             w/out right to the edge and up a riser to the mirror
@@ -129,11 +130,11 @@ proc copal_buf::start {name} {
 # both halves), tail rows (nf each), out bar height, MIM {w l} or {}
 proc copal_buf::sizes {kind} {
     if {$kind eq "copal_buf"} {
-        return {out w pw 7 pl 0.6 units ABBA mw 2 ml 0.2 mnf 4
-                tw 8 tl 1 rows {10} ob 0.8 wr 0.5 mim {5 5.2}}
+        return {out w pw 7 pl 0.6 units ABBAABBA mw 2 ml 0.2 mnf 4
+                tw 16 tl 1 rows {10} ob 0.8 wr 0.5 mim {5 5.2}}
     } else {
-        return {out out pw 10 pl 0.42 units ABBAABBAABBA mw 2 ml 0.2 mnf 16
-                tw 8 tl 1 rows {17 17} ob 1.2 wr 1.2 mim {}}
+        return {out out pw 10 pl 0.42 units ABBAABBAABBAABBA mw 2 ml 0.2 mnf 16
+                tw 16 tl 1 rows {34} ob 1.2 wr 1.2 mim {}}
     }
 }
 
