@@ -127,14 +127,14 @@ proc copal_buf::start {name} {
 # ---------------------------------------------------------------------------
 
 # block sizes: pair (w per finger, l, unit order), mirror (w per finger, l, nf of
-# both halves), tail rows (nf each), out bar height, MIM {w l} or {}
+# both halves), tail (w per finger, l, nf), out bar height, MIM {w l} or {}
 proc copal_buf::sizes {kind} {
     if {$kind eq "copal_buf"} {
         return {out w pw 7 pl 0.6 units ABBAABBA mw 2 ml 0.2 mnf 4
-                tw 16 tl 1 rows {10} ob 0.8 wr 0.5 mim {5 5.2}}
+                tw 16 tl 1 tnf 10 ob 0.8 wr 0.5 mim {5 5.2}}
     } else {
         return {out out pw 10 pl 0.42 units ABBAABBAABBAABBA mw 2 ml 0.2 mnf 16
-                tw 16 tl 1 rows {34} ob 1.2 wr 1.2 mim {}}
+                tw 16 tl 1 tnf 34 ob 1.2 wr 1.2 mim {}}
     }
 }
 
@@ -146,11 +146,7 @@ proc copal_buf::plan {kind} {
     lassign [ring n $pw $pl $pnf] hxP hyP
     lassign [ring p $mw $ml $mnf] hxM hyM
     lassign [ring p 0.42 0.15 1] hxS hyS
-    set hxT 0; set hyT 0
-    foreach n $rows {
-        lassign [ring n $tw $tl $n] hx hy
-        set hxT [expr {max($hxT, $hx)}]; set hyT $hy
-    }
+    lassign [ring n $tw $tl $tnf] hxT hyT
     set dR 0.6          ;# ring centre line to ring centre line (p taps 0.43 apart)
     set edge 1.0        ;# left margin for the pins
     # x: one vertical axis X0 for tail, pair, mirror; XM6 left of the mirror
@@ -159,10 +155,8 @@ proc copal_buf::plan {kind} {
     set X0 [g $X0]
     set xS [g [expr {$X0 - $hxM - 0.6 - $hxS}]]
     # y
-    set yr {}
-    set y [expr {0.5 + $hyT}]
-    foreach n $rows { lappend yr [g $y]; set y [expr {$y + 2*$hyT + $dR}] }
-    set yP [g [expr {[lindex $yr end] + $hyT + $dR + $hyP}]]
+    set yT [g [expr {0.5 + $hyT}]]
+    set yP [g [expr {$yT + $hyT + $dR + $hyP}]]
     set yM [g [expr {$yP + $hyP + 1.2 + $hyM}]]
     set H  [g [expr {$yM + $hyM + 0.5}]]
     set yS [g [expr {$yM + $hyM - $hyS}]]
@@ -170,14 +164,6 @@ proc copal_buf::plan {kind} {
     set xwr [g [expr {$X0 + $hxP + 0.265 + 0.4}]]
     set xE [expr {$xwr + $wr + 0.4 + 0.75}]
     set xE [expr {max($xE, $X0 + $hxT + 0.265 + 0.4)}]
-    if {[llength $rows] > 1} {
-        # second tail row: its vss bar runs down both sides in metal2
-        set xvl 1.0
-        set xvr [g [expr {$X0 + $hxT + 0.265 + 0.3}]]
-        set xE [expr {max($xE, $xvr + 0.6 + 0.4)}]
-    } else {
-        set xvl 0; set xvr 0
-    }
     set xm 0; set ym 0
     if {$mim ne {}} {
         # generated MIM (5 x 5.2): metal3 -3.43..3.43 x -2.8..2.8 about its origin
@@ -190,7 +176,7 @@ proc copal_buf::plan {kind} {
     set hP [expr {$pw / 2.0}]
     set yin [g [expr {$yP + $hP + 0.275}]]
     set yfb [g [expr {$yP - $hP - 0.275}]]
-    set yvbb [g [expr {[lindex $yr 0] + $tw/2.0 + 0.275}]]
+    set yvbb [g [expr {$yT + $tw/2.0 + 0.275}]]
     set ypdb [g [expr {$yS - 0.21 - 0.32}]]
     set pins [list \
         [list vss metal2 0 0 $xE 1.0] \
@@ -203,8 +189,8 @@ proc copal_buf::plan {kind} {
         [list fb metal2 [g [expr {$xE - 0.75}]] [g [expr {$yfb - 0.2}]] $xE \
              [g [expr {$yfb + 0.2}]]]]
     return [dict merge $s [dict create dR $dR U $U pnf $pnf hxP $hxP hyP $hyP hxM $hxM \
-        hyM $hyM hxS $hxS hyS $hyS hxT $hxT hyT $hyT X0 $X0 xS $xS yr $yr yP $yP \
-        yM $yM yS $yS H $H xwr $xwr xE $xE xvl $xvl xvr $xvr xm $xm ym $ym \
+        hyM $hyM hxS $hxS hyS $hyS hxT $hxT hyT $hyT X0 $X0 xS $xS yT $yT yP $yP \
+        yM $yM yS $yS H $H xwr $xwr xE $xE xm $xm ym $ym \
         yin $yin yfb $yfb yvbb $yvbb ypdb $ypdb pins $pins]]
 }
 
@@ -226,8 +212,7 @@ proc copal_buf::ota {kind} {
     set cP [mos nfet_01v8_lvt $pw $pl $pnf viagb 100 viagt 100]
     set cM [mos pfet_01v8 $mw $ml $mnf viagt 100]
     set cS [mos pfet_01v8 0.42 0.15 1 viagt 100]
-    set cT {}
-    foreach n $rows { lappend cT [mos nfet_01v8 $tw $tl $n viagb 100 viagt 100] }
+    set cT [mos nfet_01v8 $tw $tl $tnf viagb 100 viagt 100]
     set cC {}
     if {$mim ne {}} {
         set cC [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
@@ -246,55 +231,39 @@ proc copal_buf::ota {kind} {
     rect metal1 0 [expr {$H - 0.615}] $xE $H
     rect via1 0.3 [expr {$H - 0.53}] [expr {$xE - 0.3}] [expr {$H - 0.27}]
 
-    # --- tail rows ---------------------------------------------------------
-    set ytail {}
-    foreach n $rows c $cT y $yr r [lsearch -all $rows *] {
-        place $c $X0 $y
-        set hx [lindex [ring n $tw $tl $n] 0]
-        set xt {}
-        for {set i 0} {$i <= $n} {incr i} {
-            set x [expr {$X0 + ($i - $n / 2.0) * $tp}]
-            if {$i % 2 == 0} {
-                # vss column straight down into the ring's metal1 (and the strap)
-                rect metal1 [expr {$x - 0.115}] [expr {$y - $hyT}] \
-                    [expr {$x + 0.115}] [expr {$y - $hT + 0.1}]
-                if {$r > 0} { v1 $x [expr {$y - $hT + 0.6}] 0.26 0.54 }
-            } else {
-                v1 $x $y 0.26 0.74
-                lappend xt $x
-            }
+    # --- tail ----------------------------------------------------------------
+    place $cT $X0 $yT
+    set xt {}
+    for {set i 0} {$i <= $tnf} {incr i} {
+        set x [expr {$X0 + ($i - $tnf / 2.0) * $tp}]
+        if {$i % 2 == 0} {
+            # vss column straight down into the ring's metal1 (and the strap)
+            rect metal1 [expr {$x - 0.115}] [expr {$yT - $hyT}] \
+                [expr {$x + 0.115}] [expr {$yT - $hT + 0.1}]
+        } else {
+            v1 $x $yT 0.26 0.74
+            lappend xt $x
         }
-        # tail bar
-        rect metal2 [expr {[lindex $xt 0] - 0.16}] [expr {$y - 0.4}] \
-            [expr {[lindex $xt end] + 0.16}] [expr {$y + 0.4}]
-        if {$r > 0} {
-            # vss bar of an upper row, down both sides to the strap
-            rect metal2 $xvl [expr {$y - $hT + 0.3}] [expr {$xvr + 0.6}] [expr {$y - $hT + 0.9}]
-            rect metal2 $xvl 0.5 [expr {$xvl + 0.6}] [expr {$y - $hT + 0.9}]
-            rect metal2 $xvr 0.5 [expr {$xvr + 0.6}] [expr {$y - $hT + 0.9}]
-        }
-        # gate strap (vbb) along the top, out to the left pin column
-        for {set j 0} {$j < $n} {incr j} {
-            mcon [expr {$X0 + ($j - ($n - 1) / 2.0) * $tp}] [expr {$y + $hT + 0.275}]
-        }
-        rect metal1 [expr {$vbbx - 0.16}] [expr {$y + $hT + 0.16}] \
-            [expr {$X0 + (($n - 1) / 2.0) * $tp + $tl / 2.0 - 0.02}] [expr {$y + $hT + 0.39}]
-        if {$r > 0} {
-            rect metal1 [expr {$vbbx - 0.16}] [expr {$yvbb}] [expr {$vbbx + 0.16}] \
-                [expr {$y + $hT + 0.39}]
-        }
-        # the ring's right side in metal1 too (top to bottom; the corners stay the
-        # generator's), so the rings above reach the vss strap through metal1
-        rect metal1 [expr {$X0 + $hx - 0.115}] [expr {$y - $hyT + 0.5}] \
-            [expr {$X0 + $hx + 0.115}] [expr {$y + $hyT - 0.5}]
-        rect mcon [expr {$X0 + $hx - 0.085}] [expr {$y - $hyT + 0.6}] \
-            [expr {$X0 + $hx + 0.085}] [expr {$y + $hyT - 0.6}]
-        # ring to ring (and the pair's ring above): one metal1 band on vss
-        set hxn [expr {min($hx, $hxP) - 0.025}]
-        rect metal1 [expr {$X0 - $hxn}] [expr {$y + $hyT}] [expr {$X0 + $hxn}] \
-            [expr {$y + $hyT + $dR}]
-        lappend ytail $y
     }
+    # tail bar
+    rect metal2 [expr {[lindex $xt 0] - 0.16}] [expr {$yT - 0.4}] \
+        [expr {[lindex $xt end] + 0.16}] [expr {$yT + 0.4}]
+    # gate strap (vbb) along the top, out to the left pin column
+    for {set j 0} {$j < $tnf} {incr j} {
+        mcon [expr {$X0 + ($j - ($tnf - 1) / 2.0) * $tp}] [expr {$yT + $hT + 0.275}]
+    }
+    rect metal1 [expr {$vbbx - 0.16}] [expr {$yT + $hT + 0.16}] \
+        [expr {$X0 + (($tnf - 1) / 2.0) * $tp + $tl / 2.0 - 0.02}] [expr {$yT + $hT + 0.39}]
+    # the ring's right side in metal1 too (top to bottom; the corners stay the
+    # generator's), so the pair's ring reaches the vss strap through metal1
+    rect metal1 [expr {$X0 + $hxT - 0.115}] [expr {$yT - $hyT + 0.5}] \
+        [expr {$X0 + $hxT + 0.115}] [expr {$yT + $hyT - 0.5}]
+    rect mcon [expr {$X0 + $hxT - 0.085}] [expr {$yT - $hyT + 0.6}] \
+        [expr {$X0 + $hxT + 0.085}] [expr {$yT + $hyT - 0.6}]
+    # ring to ring (the pair's above): one metal1 band on vss
+    set hxn [expr {min($hxT, $hxP) - 0.025}]
+    rect metal1 [expr {$X0 - $hxn}] [expr {$yT + $hyT}] [expr {$X0 + $hxn}] \
+        [expr {$yT + $hyT + $dR}]
     v1 $vbbx $yvbb
     pin vbb metal2 0 [expr {$yvbb - 0.2}] 0.75 [expr {$yvbb + 0.2}]
 
@@ -353,11 +322,11 @@ proc copal_buf::ota {kind} {
         [expr {$yP + $hP + 0.36}]
     rect li [expr {2*$X0 - $xc0 - 0.085}] [expr {$yP + $hP}] [expr {2*$X0 - $xc0 + 0.085}] \
         [expr {$yP + $hP + 0.36}]
-    # tail: pair's bar to every tail row's bar, metal3 at the axis
-    foreach y [concat $ytail [list [dict get $ybar tail]]] {
+    # tail: the pair's bar to the tail row's bar, metal3 at the axis
+    foreach y [list $yT [dict get $ybar tail]] {
         v2 $X0 $y 0.8 0.28
     }
-    rect metal3 [expr {$X0 - 0.5}] [expr {[lindex $ytail 0] - 0.3}] [expr {$X0 + 0.5}] \
+    rect metal3 [expr {$X0 - 0.5}] [expr {$yT - 0.3}] [expr {$X0 + 0.5}] \
         [expr {[dict get $ybar tail] + 0.3}]
 
     # --- mirror and pd switch ----------------------------------------------
