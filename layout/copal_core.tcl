@@ -4,25 +4,25 @@
 # copal_core.gds there. It sources one file a block, each drawn over the kit's
 # device generators with the matching that block needs:
 #   copal_ota.tcl   copal_otas: OTA1 and OTA2, pairs common-centroid (ABBA, end
-#                   dummies, guard rings), the 9 : 14 tails interleaved in one array
+#                   dummies, guard rings), the 11 : 13 tails interleaved in one array
 #   copal_buf.tcl   copal_buf (BUF1), copal_drv (DRV): pairs common-centroid;
 #                   copal_clamps: the power-down transmission gates
 #   copal_caps.tcl  copal_caps: C1 = 4 and C2 = 2 MIM units common-centroid in a
 #                   ring of dummy units
-# then places the blocks by explicit coordinates and wires them by explicit
-# rectangles and vias (no router).
+# then places the blocks and the feed-forward MIM XCD by explicit coordinates and
+# wires them by explicit rectangles and vias (no router).
 #
 # Floorplan (um; x right, y up), every block's lower-left corner at y = 2:
 #
-#   y 86 +------------------------------------------------+---------------+
-#        |  ports w1 fb1 fb2 out leave upward (metal3)     |               |
-#   y 55 |  rel, vbb, pdb, in1, w1, z1, z2 tracks (metal2) |   copal_caps  |
-#   y 43 |  ---------------- vdd rail (metal1) ----------- |  z1, z2 pins  |
-#   y 40 |                                                 |  on its left  |
-#        |  [copal_otas] | [copal_buf] | [copal_drv] | [clamps]  b1, b2 on |
-#   y  2 |  vertical metal3 in the 10 um gaps between them  |  its right   |
-#   y  0 +--------------- vss rail (metal1 + metal2) -------+---------------+
-#        x 0            54.4          87.6          123.5  146.8 152       257
+#   y 86 +-------------------------------------------------------+---------------+
+#        |  ports w1 fb1 fb2 out leave upward (metal3)     [XCD] |               |
+#   y 55 |  rel, vbb, pdb, in1, w1, z1, z2 tracks (metal2)       |   copal_caps  |
+#   y 43 |  ---------------- vdd rail (metal1) ----------------- |  z1, z2 pins  |
+#   y 40 |                                                       |  on its left  |
+#        |  [copal_otas] | [copal_buf] | [copal_drv] | [clamps]  |  b1, b2 on    |
+#   y  2 |  vertical metal3 in the 10 um gaps between them       |  its right    |
+#   y  0 +--------------- vss rail (metal1 + metal2) ------------+---------------+
+#        x 0            54.4          90.8         147.8   171.0  176.25       281.25
 #
 # Tracks run in metal2, verticals in metal3 (never over a block or the capacitors),
 # joined by via2. z1 and z2 are the two 1 to 2 pF high-impedance nodes: each is one
@@ -40,10 +40,10 @@ namespace eval core {
     variable at [dict create \
         copal_otas   {6.0 2.0} \
         copal_buf    {64.4 2.0} \
-        copal_drv    {97.63 2.0} \
-        copal_clamps {133.53 2.0} \
-        copal_caps   {152.0 2.0}]
-    variable W 257.0      ;# core width: the capacitor array's right edge
+        copal_drv    {100.82 2.0} \
+        copal_clamps {157.75 2.0} \
+        copal_caps   {176.25 2.0}]
+    variable W 281.25     ;# core width: the capacitor array's right edge
     variable H 86.0       ;# core height: its top edge
     # channel tracks (metal2), centre y
     variable y_z2 43.0
@@ -55,6 +55,8 @@ namespace eval core {
     variable y_rel 55.0
     variable vdd_rail {40.3 42.3}
     variable vss_rail {0.0 1.2}
+    # XCD's origin: right of the track ends, above the clamps, clear of every metal2
+    variable at_xcd {166.0 52.4}
 }
 
 proc core::g {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -162,7 +164,7 @@ proc core::leftport {name w {x {}} {ytrack {}}} {
 
 proc copal_core_draw {} {
     namespace upvar core at at W W H H y_z2 y_z2 y_z1 y_z1 y_w1 y_w1 y_in1 y_in1 \
-        y_pdb y_pdb y_vbb y_vbb y_rel y_rel vdd_rail vdd_rail vss_rail vss_rail
+        y_pdb y_pdb y_vbb y_vbb y_rel y_rel vdd_rail vdd_rail vss_rail vss_rail at_xcd at_xcd
 
     # the blocks, each drawn into its own cell
     copal_otas_draw
@@ -170,6 +172,7 @@ proc copal_core_draw {} {
     copal_drv_draw
     copal_clamps_draw
     copal_caps_draw
+    set xcd [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
 
     load copal_core
     box values -1000um -1000um 1000um 1000um
@@ -182,6 +185,10 @@ proc copal_core_draw {} {
         getcell $cell child 0 0
         identify X[string toupper [string range $cell 6 end]]
     }
+    lassign $at_xcd xc yc
+    box values ${xc}um ${yc}um ${xc}um ${yc}um
+    getcell $xcd child 0 0
+    identify XCD
 
     # ---- supplies
     # vss: one rail under everything (metal1 + metal2), each block's bottom strap
@@ -198,7 +205,7 @@ proc copal_core_draw {} {
     # vdd: a metal1 rail above the blocks; each block's top strap joined to it by a
     # 2 um metal1 strap clear of its top-edge pins (DRV's top reaches the rail's foot)
     lassign $vdd_rail v1 v2
-    core::rect m1 0 $v1 148.5 $v2
+    core::rect m1 0 $v1 172.75 $v2
     foreach {cell dx} {copal_otas 2.0 copal_buf 2.0 copal_clamps 0.5} {
         lassign [core::pin $cell vdd] x1 y1 x2 y2
         core::rect m1 [expr {$x1 + $dx}] [expr {$y2 - 0.3}] [expr {$x1 + $dx + 2.0}] [expr {$v1 + 0.2}]
@@ -211,7 +218,7 @@ proc copal_core_draw {} {
     # ---- z1: OTA1's output -> C1, BUF1's input, its clamp
     # each: a riser from its OTA pin to its own track, straight into its capacitor
     # pin, the buffer input's riser in the gap beside the buffer; named for probes
-    foreach {z y buffer xg} [list z2 $y_z2 copal_drv 95.0 z1 $y_z1 copal_buf 60.0] {
+    foreach {z y buffer xg} [list z2 $y_z2 copal_drv 98.19 z1 $y_z1 copal_buf 60.0] {
         set xa [core::up copal_otas $z $y]
         lassign [core::pin copal_caps $z] cx1 cy1 cx2 cy2
         core::wire m2 0.8 $xa $y [expr {$cx1 + 0.8}] $y
@@ -222,46 +229,57 @@ proc copal_core_draw {} {
 
     # ---- w1: BUF1's output -> OTA2's p input, its clamp; port at the top edge
     core::side copal_otas w1 58.0 $y_w1
-    core::side copal_buf w 89.5 $y_w1
+    core::side copal_buf w 92.69 $y_w1
     set xw [core::up copal_clamps w1 $y_w1]
     core::wire m2 0.4 58.0 $y_w1 $xw $y_w1
-    core::wire m3 0.4 89.5 $y_w1 89.5 $H
-    core::portlabel w1 m3 89.3 [expr {$H - 1.0}] 89.7 $H
+    core::wire m3 0.4 92.69 $y_w1 92.69 $H
+    core::portlabel w1 m3 92.49 [expr {$H - 1.0}] 92.89 $H
 
     # ---- fb1: BUF1's feedback input, a port of its own at the top edge
-    core::toport copal_buf fb 88.3 fb1 0.4
+    core::toport copal_buf fb 91.49 fb1 0.4
 
     # ---- out: DRV's output (1.2 um: it carries the load current) -> its clamp;
     # port at the top edge beside the capacitors
-    set py [core::toport copal_drv out 148.5 out 1.2]
+    set py [core::toport copal_drv out 172.75 out 1.2]
     core::up copal_clamps out $py
 
     # ---- fb2: DRV's feedback input, a port at the top edge
-    core::toport copal_drv fb 126.0 fb2 0.4
+    core::toport copal_drv fb 150.22 fb2 0.4
 
     # ---- in1: the OTA1 p input (left edge port) and the clamps' level
     core::leftport in1 0.4 2.0 $y_in1
-    core::wire m2 0.4 2.0 $y_in1 131.5 $y_in1
-    core::side copal_clamps in1 131.5 $y_in1
+    core::wire m2 0.4 2.0 $y_in1 155.72 $y_in1
+    core::side copal_clamps in1 155.72 $y_in1
+
+    # ---- XCD: bottom plate (metal3, 8.86 x 7.4 about the origin) on in1 by a
+    # metal3 tab from the clamps' in1 riser; top plate (metal4) down by a 1 um
+    # strap to a via stack on the z1 track, beyond the end of the w1 track so that
+    # z1 crosses no other net here
+    core::rect m3 155.32 [expr {$y_in1 - 0.4}] [expr {$xc - 4.23}] [expr {$y_in1 + 0.4}]
+    set xs [expr {$xc + 1.7}]
+    core::rect m4 [expr {$xs - 0.5}] [expr {$y_z1 - 0.4}] [expr {$xs + 0.5}] [expr {$yc - 2.3}]
+    core::rect via3 [expr {$xs - 0.2}] [expr {$y_z1 - 0.2}] [expr {$xs + 0.2}] [expr {$y_z1 + 0.2}]
+    core::rect m3 [expr {$xs - 0.4}] [expr {$y_z1 - 0.4}] [expr {$xs + 1.4}] [expr {$y_z1 + 0.4}]
+    core::v2 [expr {$xs + 1.0}] $y_z1
 
     # ---- vbt: the OTA tails' gate line (left edge port)
     core::leftport vbt 0.4
 
     # ---- pdb: the OTAs' pin (left edge port), BUF1's and DRV's by the pdb track
     core::leftport pdb 0.28 4.0 $y_pdb
-    core::wire m2 0.4 4.0 $y_pdb 93.5 $y_pdb
+    core::wire m2 0.4 4.0 $y_pdb 96.69 $y_pdb
     core::side copal_buf pdb 62.0 $y_pdb
-    core::side copal_drv pdb 93.5 $y_pdb
+    core::side copal_drv pdb 96.69 $y_pdb
 
     # ---- vbb: both buffer tails (left edge port on its track)
-    core::wire m2 0.4 0 $y_vbb 91.5 $y_vbb
+    core::wire m2 0.4 0 $y_vbb 94.69 $y_vbb
     core::side copal_buf vbb 56.0 $y_vbb
-    core::side copal_drv vbb 91.5 $y_vbb
+    core::side copal_drv vbb 94.69 $y_vbb
     core::portlabel vbb m2 0 [expr {$y_vbb - 0.2}] 1.0 [expr {$y_vbb + 0.2}]
 
     # ---- rel: the clamps' release line (left edge port on its track)
-    core::wire m2 0.4 0 $y_rel 128.0 $y_rel
-    core::side copal_clamps rel 128.0 $y_rel
+    core::wire m2 0.4 0 $y_rel 152.22 $y_rel
+    core::side copal_clamps rel 152.22 $y_rel
     core::portlabel rel m2 0 [expr {$y_rel - 0.2}] 1.0 [expr {$y_rel + 0.2}]
 
     # ---- in2, in3: the capacitors' bottom plates (right edge ports)

@@ -11,9 +11,9 @@
 # - Tails: the 11 + 13 unit fingers (W 4 L 2 on vbt) set the filter's Q
 #   through gm1/gm2, so they share one 2 x 15 array with dummies at the row
 #   ends. Each OTA's units are mirror-symmetric about the centre line, so
-#   both sets have their x centroid on it; rows hold 6 + 7 and 5 + 6 units,
-#   which puts both y centroids below the array's middle, 0.24 and 0.20 um,
-#   0.04 um apart. Both XB1 bias units sit in the same array.
+#   both sets have their x centroid on it. The lower row holds 6 + 7 units,
+#   the upper 5 + 6 and both XB1 bias units, which puts both y centroids
+#   below the array's middle, 0.24 and 0.20 um, 0.04 um apart.
 # - Input pairs: 8 + 8 fingers of XM1/XM2 in A B B A order four times with
 #   a dummy at each end, inside a p-tap ring (vss), one ring per OTA. Both
 #   pairs have 8 fingers, 5 um (OTA1) and 6 um (OTA2) wide, so OTA2's row
