@@ -51,8 +51,8 @@ The datasheet is docs/datasheet.md.
 
 | Layout (layout/) | What it draws |
 |---|---|
-| copal_core.tcl | the core, 257 x 86 um: places the four blocks below and wires them with explicit metal2 tracks and metal3 risers; writes build/layout/copal_core.gds (`make layout`) |
-| copal_ota.tcl | both OTAs in one cell, 48.4 x 31 um: each pair ABBA common-centroid with end dummies in its own guard ring, the 9 + 15 tail units interleaved in one array on vbt |
+| copal_core.tcl | the core, 281.25 x 86 um: places the four blocks below and the feed-forward MIM (7 x 7 um, in1 to z1) and wires them with explicit metal2 tracks and metal3 risers; writes build/layout/copal_core.gds (`make layout`) |
+| copal_ota.tcl | both OTAs in one cell, 48.4 x 32 um: each pair (8 + 8 fingers, 5 um in OTA1, 6 um in OTA2) ABBA common-centroid with end dummies in its own guard ring, the 11 + 13 tail units interleaved in one array on vbt |
 | copal_buf.tcl | BUF1, DRV (pairs ABBA common-centroid, end dummies, guard rings) and the clamps |
 | copal_caps.tcl | C1 and C2 in a 3 x 2 common-centroid array (C1 C2 C1 / C1 C2 C1) inside a ring of 14 dummy units |
 

@@ -367,6 +367,21 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   expression in the subcircuit.
 - Fix: the parameter renamed.
 
+## OTA1's pair did not fit the drawing's grid
+- Seen: a reading of the re-centred copal_ota: OTA1's pair, W 40 in 6 fingers, is
+  6.667 um a finger, which Magic's generator cannot draw on the 5 nm grid, so the
+  drawing could not match the schematic exactly.
+- Fix: both pairs in 8 fingers (W and L unchanged, ad/as/pd/ps for 8 fingers):
+  5 um a finger in OTA1 and 6 um in OTA2. Both OTAs keep one plan, and OTA2's row is
+  1 um taller. Magic's extraction of copal_otas matched the two OTAs' netlists in
+  Netgen.
+
+## XCD too near the w1 riser's via
+- Seen: Magic's DRC of the redrawn core: capm.11 (MiM cap spacing to unrelated
+  metal3 < 1.34 um), XCD 0.8 um above the metal3 pad where the clamps' w1 riser
+  meets its track.
+- Fix: XCD 0.7 um higher, 1.5 um from the pad.
+
 ## Risks seen while the first cut's blocks were built (superseded where the entries above say so)
 From the block characterisation decks, schematic:
 - BUF1 and DRV have DC gain ~0.97 (single-stage, loop gain ~33 dB): the filter's
