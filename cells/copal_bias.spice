@@ -3,7 +3,7 @@
 * Ports: vdd vss iref code3 code2 code1 code0 pd vbt vbb pdb rel
 *   iref   10 uA pushed into the pin (bench: current source from its own supply, 10 Mohm parallel);
 *          taken by a low-voltage-cascoded NMOS diode of 19 units (gate on the pin, no series switch)
-*   code3..0  DAC code (CMOS 1.8 V); OTA tail line current = Iu*(11 + code), Iu = 10 uA/19
+*   code3..0  DAC code (CMOS 1.8 V); OTA tail line current = Iu*(10 + code), Iu = 10 uA/19
 *   pd     1 = power-down;  pdb = NOT pd (rail to rail, sized for ~100 fF)
 *   vbt    OTA tail gate line: diode of D = 6 tail units (nfet_01v8 W4/L2 each, one device nf=6)
 *   vbb    buffer tail gate line: diode of one buffer unit (nfet_01v8 W16/L1) at ~10 uA, self-cascoded so
@@ -108,8 +108,8 @@ XMCB vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=7 nf=1 ad=0.3654 as=0.3654
 XMPC_0 vcn vgpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC_1 vcn vgpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC_2 vcn vgpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* --- DAC: Iu*(11 + code) summed into the PMOS diode vgpd; switches sit in the cascode gates ---
-* v XMU0_0..10 (11 separate nf=1 instances): N0 = 11 fixed units
+* --- DAC: Iu*(10 + code) summed into the PMOS diode vgpd; switches sit in the cascode gates ---
+* v XMU0_0..9 (10 separate nf=1 instances): N0 = 10 fixed units
 XMU0_0 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU0_1 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU0_2 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -120,8 +120,7 @@ XMU0_6 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435
 XMU0_7 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU0_8 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU0_9 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU0_10 xa0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* v XMK0_0..10 (11 separate nf=1 instances): cascode of the fixed units (always on)
+* v XMK0_0..9 (10 separate nf=1 instances): cascode of the fixed units (always on)
 XMK0_0 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMK0_1 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMK0_2 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -132,7 +131,6 @@ XMK0_6 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.4
 XMK0_7 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMK0_8 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMK0_9 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMK0_10 vgpd vcn xa0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * v XMU1_0: bit 0: 1 unit(s)
 XMU1_0 xa1 iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * v XMK1_0: bit 0 cascode; its gate is the switch point (no Ron in the current path)

@@ -14,7 +14,7 @@
 * VDBA: I(z) = gm (V(p) - V(n)), V(w) = V(z). With both OTAs' n inputs on z2:
 *   out/in1 = gm1 gm2 / (s^2 C1 C2 + s C1 gm2 + gm1 gm2)
 *   w0 = sqrt(gm1 gm2 / (C1 C2)),  Q = sqrt(gm1 C2 / (gm2 C1))
-* Q is set by C2/C1 and by the pair currents, nt - 1 tail units each (11 : 13 unit
+* Q is set by C2/C1 and by the pair currents, nt - 1 tail units each (11 : 14 unit
 * fingers on one vbt line, less the unit each OTA's cascode bias returns to its
 * common source); the ratio centres the fitted pole pair's Q against the z-node
 * parasitics and the buffers' lag.
@@ -30,7 +30,7 @@ XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=11 wp=40
 * BUF1: z1 to w1, drives OTA2's input only.
 XBUF1 vdd vss z1 w1 fb1 vbb pdb copal_buf
 * OTA2: w1 against z2, integrates into C2 at z2 (its own output is its n input).
-XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=13 wp=48
+XOTA2 vdd vss w1 z2 z2 vbt pdb copal_ota nt=14 wp=48
 * DRV: z2 to out, into the 1 pF load; outside both integrator loops.
 XDRV vdd vss z2 out fb2 vbb pdb copal_drv
 * C1 = 2 pF on z1, C2 = 1 pF on z2 (bottom plates on in2, in3).
