@@ -209,14 +209,31 @@ XCN3 cb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.
 * ^ code inverter, min W, L 0.3 for leakage
 XCP3 cb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ^ code inverter pull-up
-XMPD vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-* ^ PMOS turnaround diode, W20/L1.5 nf=5 (6-14 uA); same device as XMPO
-XMPO vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-* ^ 1:1 copy into the vbt diode (simple mirror)
+* v XMPD_0..8 (9 separate nf=1 instances): PMOS turnaround diode, units of W4/L1.5 (5-12 uA in all)
+XMPD_0 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_1 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_2 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_3 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_4 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_5 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_6 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_7 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_8 vgpd vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* v XMPO_0..9 (10 separate nf=1 instances): copy into the vbt diode, 10 : 9 (the tail line's scale: f0 centred in the trim range)
+XMPO_0 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_1 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_2 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_3 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_4 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_5 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_6 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_7 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_8 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO_9 vbt vgpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPUD vgpd n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: PMOS gate line to vdd
 XMT vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03
-* ^ vbt diode: D = 6 OTA tail units (W4/L2): 19*Iu/6 = 1.67 uA per unit at code 8
+* ^ vbt diode: D = 6 OTA tail units (W4/L2): (10 + 8) Iu x 10/9 / 6 = 1.75 uA per unit at code 8
 XPDT vbt pdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ^ pd: vbt to vss
 * --- vbb: 4-unit sink (2.2 uA, uncascoded: it also starts vcn) -> PMOS 3:13 -> buffer-unit diode ---
