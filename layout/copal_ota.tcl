@@ -1,19 +1,22 @@
 # copal_ota.tcl -- layout of COPAL's two OTAs in one Magic cell, copal_otas.
 #
-# Draws OTA1 (copal_ota nt=11 wp=40) on the left and OTA2 (copal_ota nt=13
+# Draws OTA1 (copal_ota nt=11 wp=40) on the left and OTA2 (copal_ota nt=14
 # wp=48) as its mirror image on the right, over one shared tail array:
 #
 #   .subckt copal_otas vdd vss in1 w1 z1 z2 vbt pdb
 #   XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=11 wp=40
-#   XOTA2 vdd vss w1  z2 z2 vbt pdb copal_ota nt=13 wp=48
+#   XOTA2 vdd vss w1  z2 z2 vbt pdb copal_ota nt=14 wp=48
 #
 # Matching (why the cell looks the way it does):
-# - Tails: the 11 + 13 unit fingers (W 4 L 2 on vbt) set the filter's Q
-#   through gm1/gm2, so they share one 2 x 15 array with dummies at the row
-#   ends. Each OTA's units are mirror-symmetric about the centre line, so
-#   both sets have their x centroid on it. The lower row holds 6 + 7 units,
-#   the upper 5 + 6 and both XB1 bias units, which puts both y centroids
-#   below the array's middle, 0.24 and 0.20 um, 0.04 um apart.
+# - Tails: the 11 + 14 unit fingers (W 4 L 2 on vbt) set the filter's Q
+#   through gm1/gm2, so they share one two-row array with dummies at the
+#   row ends: 16 slots below, 15 above, the lower row offset by half a
+#   pitch. Each OTA's units are mirror-symmetric about the centre line, so
+#   both sets have their x centroid on it. Two rows of 16 would leave OTA1's
+#   odd count 0.13 um off it. The lower row holds 6 + 8 units, the upper
+#   5 + 6 and both XB1 bias units, which puts the y centroids 0.24 and
+#   0.37 um below the array's middle, 0.135 um apart (the least any split of
+#   11 and 14 over two rows gives).
 # - Input pairs: 8 + 8 fingers of XM1/XM2 in A B B A order four times with
 #   a dummy at each end, inside a p-tap ring (vss), one ring per OTA. Both
 #   pairs have 8 fingers, 5 um (OTA1) and 6 um (OTA2) wide, so OTA2's row
@@ -35,7 +38,7 @@
 # no GDS and does not quit.
 
 namespace eval copal_otas {
-    variable X0 24.2    ;# centre line of the cell (cell 48.4 x 32.0 um)
+    variable X0 25.65   ;# centre line of the cell (cell 51.3 x 32.0 um)
     variable S  1       ;# +1 OTA1 (left), -1 OTA2 (mirrored)
     variable dev        ;# generated device cells by role
 }
@@ -155,15 +158,17 @@ proc copal_otas::gen {} {
 }
 
 # ---------------------------------------------------------------------------
-# Tail array: two rows of 15 W4/L2 units on vbt, slot pitch 2.9 um.
-#   row 1 (upper):  D T2 T1 T2 B1 T1 T2 T1 T2 T1 B2 T2 T1 T2 D
-#   row 0 (lower):  D T1 T2 T1 T2 T2 T1 T2 T1 T2 T2 T1 T2 T1 D
-# T1 = OTA1's tail (11, drain cs1), T2 = OTA2's (13, cs2), B1/B2 = XB1 of
+# Tail array: W4/L2 units on vbt, slot pitch 2.9 um, 15 slots in the upper
+# row and 16 in the lower, both centred on the centre line.
+#   row 1 (upper):    D   T2  T1  T2  B1  T1  T2  T1  T2  T1  B2  T2  T1  T2  D
+#   row 0 (lower):  D   T1  T2  T2  T1  T2  T1  T2  T2  T1  T2  T1  T2  T2  T1  D
+# T1 = OTA1's tail (11, drain cs1), T2 = OTA2's (14, cs2), B1/B2 = XB1 of
 # OTA1/OTA2 (drain bp), D = dummy (all terminals on vss). Drains face
-# outwards (slot k < 0 on the left, k > 0 on the right) so both halves are
-# mirror images. Sources go straight to vss (lower row to the bottom strap,
-# upper row to the ring's top side); drains to metal2 buses over the rows;
-# cs1 and cs2 rise on metal3 at the array's left and right ends.
+# outwards (x < 0 to the left, x > 0 to the right, the upper centre unit to
+# the left) so both halves are mirror images. Sources go straight to vss
+# (lower row to the bottom strap, upper row to the ring's top side); drains
+# to metal2 buses over the rows; cs1 and cs2 rise on metal3 at the array's
+# left and right ends.
 proc copal_otas::tail {} {
     variable dev
     variable S
@@ -175,14 +180,15 @@ proc copal_otas::tail {} {
     set bus(0,cs2) 3.85
     set bus(1,cs1) 7.25
     set bus(1,cs2) 8.85
-    set row(0) {D T1 T2 T1 T2 T2 T1 T2 T1 T2 T2 T1 T2 T1 D}
+    set row(0) {D T1 T2 T2 T1 T2 T1 T2 T2 T1 T2 T1 T2 T2 T1 D}
     set row(1) {D T2 T1 T2 B1 T1 T2 T1 T2 T1 B2 T2 T1 T2 D}
     foreach r {0 1} {
         set xmin(cs1) 1e9; set xmax(cs1) -1e9
         set xmin(cs2) 1e9; set xmax(cs2) -1e9
-        for {set k -7} {$k <= 7} {incr k} {
-            set role [lindex $row($r) [expr {$k + 7}]]
-            set x [expr {$k * $pt}]
+        set n [llength $row($r)]
+        for {set i 0} {$i < $n} {incr i} {
+            set role [lindex $row($r) $i]
+            set x [expr {($i - ($n - 1) / 2.0) * $pt}]
             # lower row: gate contact on top; upper row: on the bottom
             if {$r == 0} {
                 place [dict get $dev tt] $x [expr {$yc($r) + 0.155}]
@@ -190,7 +196,7 @@ proc copal_otas::tail {} {
                 place [dict get $dev tb] $x [expr {$yc($r) - 0.155}]
             }
             if {$role eq "D"} continue
-            if {$k <= 0} {set xd [expr {$x - 1.145}]; set xs [expr {$x + 1.145}]} \
+            if {$x <= 0} {set xd [expr {$x - 1.145}]; set xs [expr {$x + 1.145}]} \
             else         {set xd [expr {$x + 1.145}]; set xs [expr {$x - 1.145}]}
             # source to vss
             if {$r == 0} {
@@ -218,26 +224,30 @@ proc copal_otas::tail {} {
     }
     # dummies: at each array end, both rows' stripes and gate contacts
     # joined across the gap between the rows and to the ring's side (kept
-    # under 3 um wide: wider metal1 needs 0.28 um spacing)
+    # under 3 um wide: wider metal1 needs 0.28 um spacing). The upper part
+    # clears the gate contact of the lower row's last unit, which sits under
+    # the upper dummy.
     foreach sx {-1 1} {
         set S $sx
-        P m1 -21.56 4.9 -19.04 6.4
-        P m1 -21.8 1.05 -21.33 10.25
+        P m1 -23.25 1.05 -22.78 5.65
+        P m1 -23.25 4.9 -20.35 6.4
+        P m1 -21.56 5.65 -19.04 6.4
     }
     set S 1
     # vbt: one metal1 strap over both rows' gate contacts, out on metal2 to the left edge
     P m1 -18.38 5.21 18.38 6.09
+    P m1 -19.83 5.21 19.83 5.44
     V1 -18.0 5.65
-    P m2 -24.2 5.49 -17.87 5.81
+    P m2 -25.65 5.49 -17.87 5.81
     # p-tap ring: bottom side under the vss strap, top side shared with the pairs' rings
-    tapside h -22.36 22.36 0.3
-    tapside h -22.36 22.36 10.95
-    tapside v 0.3 11.36 -22.36
-    tapside v 0.3 11.36 21.95
-    P m1 -24.2 0 24.2 0.85
-    P m1 -22.5 10.45 22.5 11.6
-    P m1 -22.5 0 -21.8 11.6
-    P m1 21.8 0 22.5 11.6
+    tapside h -23.81 23.81 0.3
+    tapside h -23.81 23.81 10.95
+    tapside v 0.3 11.36 -23.81
+    tapside v 0.3 11.36 23.4
+    P m1 -25.65 0 25.65 0.85
+    P m1 -23.95 10.45 23.95 11.6
+    P m1 -23.95 0 -23.25 11.6
+    P m1 23.25 0 23.95 11.6
     # metal3 links from the tail buses to the pairs' common sources
     P m3 -23.35 1.885 -23.05 13.665
     P m3 23.05 3.685 23.35 13.665
@@ -282,7 +292,7 @@ proc copal_otas::ota {s} {
     P m1 -20.3 11.92 -4.26 12.24
     P m1 -19.25 [expr {$yt - 0.115}] -5.31 [expr {$yt + 0.205}]
     V1 -20.155 12.08
-    P m2 -24.2 11.92 -20.025 12.24    ;# p input pin (in1 / w1)
+    P m2 -25.65 11.92 -20.025 12.24   ;# p input pin (in1 / w1)
     V1 -5.455 [expr {$yt + 0.045}]    ;# n input to the z2 link
     # dummies to the ring
     P m1 -21.8 12.4 -20.845 [expr {$yt + 0.115}]
@@ -400,10 +410,10 @@ proc copal_otas_draw {} {
     # one n-well under both PMOS rows
     copal_otas::P nwell -19.455 26.6 19.455 31.04
     # vdd strap, pdb line (metal3) with its pin stub on the left edge
-    copal_otas::P m1 -24.2 30.66 24.2 32.0
+    copal_otas::P m1 -25.65 30.66 25.65 32.0
     copal_otas::P m3 -23.365 31.2 18.565 31.6
     copal_otas::V2 -23.2 31.4
-    copal_otas::P m2 -24.2 31.26 -23.2 31.54
+    copal_otas::P m2 -25.65 31.26 -23.2 31.54
     # pins
     foreach pin [copal_otas_pins] {
         lassign $pin name layer x1 y1 x2 y2
@@ -419,13 +429,13 @@ proc copal_otas_draw {} {
 # Pin table: {name layer x1 y1 x2 y2}, um, cell coordinates.
 proc copal_otas_pins {} {
     return {
-        {vss   metal1  0.0   0.0   48.4  0.85}
-        {vdd   metal1  0.0   30.66 48.4  32.0}
+        {vss   metal1  0.0   0.0   51.3  0.85}
+        {vdd   metal1  0.0   30.66 51.3  32.0}
         {vbt   metal2  0.0   5.49  1.0   5.81}
         {in1   metal2  0.0   11.92 1.0   12.24}
         {pdb   metal2  0.0   31.26 1.0   31.54}
-        {w1    metal2  47.4  11.92 48.4  12.24}
-        {z1    metal2  21.07 31.0  21.33 32.0}
-        {z2    metal2  27.07 31.0  27.33 32.0}
+        {w1    metal2  50.3  11.92 51.3  12.24}
+        {z1    metal2  22.52 31.0  22.78 32.0}
+        {z2    metal2  28.52 31.0  28.78 32.0}
     }
 }
