@@ -4,7 +4,7 @@
 # copal_core.gds there. It sources one file a block, each drawn over the kit's
 # device generators with the matching that block needs:
 #   copal_ota.tcl   copal_otas: OTA1 and OTA2, pairs common-centroid (ABBA, end
-#                   dummies, guard rings), the 11 : 13 tails interleaved in one array
+#                   dummies, guard rings), the 11 : 14 tails interleaved in one array
 #   copal_buf.tcl   copal_buf (BUF1), copal_drv (DRV): pairs common-centroid;
 #                   copal_clamps: the power-down transmission gates
 #   copal_caps.tcl  copal_caps: C1 = 4 and C2 = 2 MIM units common-centroid in a
@@ -22,7 +22,7 @@
 #        |  [copal_otas] | [copal_buf] | [copal_drv] | [clamps]  |  b1, b2 on    |
 #   y  2 |  vertical metal3 in the 10 um gaps between them       |  its right    |
 #   y  0 +--------------- vss rail (metal1 + metal2) ------------+---------------+
-#        x 0            54.4          90.8         147.8   171.0  176.25       281.25
+#        x 0            57.3          93.7         150.7   173.9  179.15       284.15
 #
 # Tracks run in metal2, verticals in metal3 (never over a block or the capacitors),
 # joined by via2. z1 and z2 are the two 1 to 2 pF high-impedance nodes: each is one
@@ -39,11 +39,11 @@ namespace eval core {
     # block origins (lower-left corners), um
     variable at [dict create \
         copal_otas   {6.0 2.0} \
-        copal_buf    {64.4 2.0} \
-        copal_drv    {100.82 2.0} \
-        copal_clamps {157.75 2.0} \
-        copal_caps   {176.25 2.0}]
-    variable W 281.25     ;# core width: the capacitor array's right edge
+        copal_buf    {67.3 2.0} \
+        copal_drv    {103.72 2.0} \
+        copal_clamps {160.65 2.0} \
+        copal_caps   {179.15 2.0}]
+    variable W 284.15     ;# core width: the capacitor array's right edge
     variable H 86.0       ;# core height: its top edge
     # channel tracks (metal2), centre y
     variable y_z2 43.0
@@ -56,7 +56,7 @@ namespace eval core {
     variable vdd_rail {40.3 42.3}
     variable vss_rail {0.0 1.2}
     # XCD's origin: right of the track ends, above the clamps, clear of every metal2
-    variable at_xcd {166.0 52.4}
+    variable at_xcd {168.9 52.4}
 }
 
 proc core::g {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -205,7 +205,7 @@ proc copal_core_draw {} {
     # vdd: a metal1 rail above the blocks; each block's top strap joined to it by a
     # 2 um metal1 strap clear of its top-edge pins (DRV's top reaches the rail's foot)
     lassign $vdd_rail v1 v2
-    core::rect m1 0 $v1 172.75 $v2
+    core::rect m1 0 $v1 175.65 $v2
     foreach {cell dx} {copal_otas 2.0 copal_buf 2.0 copal_clamps 0.5} {
         lassign [core::pin $cell vdd] x1 y1 x2 y2
         core::rect m1 [expr {$x1 + $dx}] [expr {$y2 - 0.3}] [expr {$x1 + $dx + 2.0}] [expr {$v1 + 0.2}]
@@ -218,7 +218,7 @@ proc copal_core_draw {} {
     # ---- z1: OTA1's output -> C1, BUF1's input, its clamp
     # each: a riser from its OTA pin to its own track, straight into its capacitor
     # pin, the buffer input's riser in the gap beside the buffer; named for probes
-    foreach {z y buffer xg} [list z2 $y_z2 copal_drv 98.19 z1 $y_z1 copal_buf 60.0] {
+    foreach {z y buffer xg} [list z2 $y_z2 copal_drv 101.09 z1 $y_z1 copal_buf 62.9] {
         set xa [core::up copal_otas $z $y]
         lassign [core::pin copal_caps $z] cx1 cy1 cx2 cy2
         core::wire m2 0.8 $xa $y [expr {$cx1 + 0.8}] $y
@@ -228,34 +228,34 @@ proc copal_core_draw {} {
     }
 
     # ---- w1: BUF1's output -> OTA2's p input, its clamp; port at the top edge
-    core::side copal_otas w1 58.0 $y_w1
-    core::side copal_buf w 92.69 $y_w1
+    core::side copal_otas w1 60.9 $y_w1
+    core::side copal_buf w 95.59 $y_w1
     set xw [core::up copal_clamps w1 $y_w1]
-    core::wire m2 0.4 58.0 $y_w1 $xw $y_w1
-    core::wire m3 0.4 92.69 $y_w1 92.69 $H
-    core::portlabel w1 m3 92.49 [expr {$H - 1.0}] 92.89 $H
+    core::wire m2 0.4 60.9 $y_w1 $xw $y_w1
+    core::wire m3 0.4 95.59 $y_w1 95.59 $H
+    core::portlabel w1 m3 95.39 [expr {$H - 1.0}] 95.79 $H
 
     # ---- fb1: BUF1's feedback input, a port of its own at the top edge
-    core::toport copal_buf fb 91.49 fb1 0.4
+    core::toport copal_buf fb 94.39 fb1 0.4
 
     # ---- out: DRV's output (1.2 um: it carries the load current) -> its clamp;
     # port at the top edge beside the capacitors
-    set py [core::toport copal_drv out 172.75 out 1.2]
+    set py [core::toport copal_drv out 175.65 out 1.2]
     core::up copal_clamps out $py
 
     # ---- fb2: DRV's feedback input, a port at the top edge
-    core::toport copal_drv fb 150.22 fb2 0.4
+    core::toport copal_drv fb 153.12 fb2 0.4
 
     # ---- in1: the OTA1 p input (left edge port) and the clamps' level
     core::leftport in1 0.4 2.0 $y_in1
-    core::wire m2 0.4 2.0 $y_in1 155.72 $y_in1
-    core::side copal_clamps in1 155.72 $y_in1
+    core::wire m2 0.4 2.0 $y_in1 158.62 $y_in1
+    core::side copal_clamps in1 158.62 $y_in1
 
     # ---- XCD: bottom plate (metal3, 8.86 x 7.4 about the origin) on in1 by a
     # metal3 tab from the clamps' in1 riser; top plate (metal4) down by a 1 um
     # strap to a via stack on the z1 track, beyond the end of the w1 track so that
     # z1 crosses no other net here
-    core::rect m3 155.32 [expr {$y_in1 - 0.4}] [expr {$xc - 4.23}] [expr {$y_in1 + 0.4}]
+    core::rect m3 158.22 [expr {$y_in1 - 0.4}] [expr {$xc - 4.23}] [expr {$y_in1 + 0.4}]
     set xs [expr {$xc + 1.7}]
     core::rect m4 [expr {$xs - 0.5}] [expr {$y_z1 - 0.4}] [expr {$xs + 0.5}] [expr {$yc - 2.3}]
     core::rect via3 [expr {$xs - 0.2}] [expr {$y_z1 - 0.2}] [expr {$xs + 0.2}] [expr {$y_z1 + 0.2}]
@@ -267,19 +267,19 @@ proc copal_core_draw {} {
 
     # ---- pdb: the OTAs' pin (left edge port), BUF1's and DRV's by the pdb track
     core::leftport pdb 0.28 4.0 $y_pdb
-    core::wire m2 0.4 4.0 $y_pdb 96.69 $y_pdb
-    core::side copal_buf pdb 62.0 $y_pdb
-    core::side copal_drv pdb 96.69 $y_pdb
+    core::wire m2 0.4 4.0 $y_pdb 99.59 $y_pdb
+    core::side copal_buf pdb 64.9 $y_pdb
+    core::side copal_drv pdb 99.59 $y_pdb
 
     # ---- vbb: both buffer tails (left edge port on its track)
-    core::wire m2 0.4 0 $y_vbb 94.69 $y_vbb
-    core::side copal_buf vbb 56.0 $y_vbb
-    core::side copal_drv vbb 94.69 $y_vbb
+    core::wire m2 0.4 0 $y_vbb 97.59 $y_vbb
+    core::side copal_buf vbb 58.9 $y_vbb
+    core::side copal_drv vbb 97.59 $y_vbb
     core::portlabel vbb m2 0 [expr {$y_vbb - 0.2}] 1.0 [expr {$y_vbb + 0.2}]
 
     # ---- rel: the clamps' release line (left edge port on its track)
-    core::wire m2 0.4 0 $y_rel 152.22 $y_rel
-    core::side copal_clamps rel 152.22 $y_rel
+    core::wire m2 0.4 0 $y_rel 155.12 $y_rel
+    core::side copal_clamps rel 155.12 $y_rel
     core::portlabel rel m2 0 [expr {$y_rel - 0.2}] 1.0 [expr {$y_rel + 0.2}]
 
     # ---- in2, in3: the capacitors' bottom plates (right edge ports)
