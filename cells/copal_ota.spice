@@ -9,7 +9,7 @@
 *   z         output current node: I(into z) = +Gm*(V(p)-V(n))
 *   vbt       tail gate line (tail unit nfet_01v8 W=4 L=2)
 *   pdb       1 = enabled; 0 = power-down (mirror gates pulled to vdd; vbt is at vss)
-* Parameters: nt = number of tail unit fingers (OTA1 11, OTA2 13 in copal_core);
+* Parameters: nt = number of tail unit fingers (OTA1 11, OTA2 14 in copal_core);
 *   wp = width of each pair device (OTA1 40, OTA2 48 um: the same current density)
 *
 * Bias chain inside the block (off with vbt at vss): one tail unit (XB1) feeds
