@@ -31,7 +31,7 @@ The datasheet is docs/datasheet.md.
         [n       ]                           [n       ]   |
           ^                                    ^          |
           +------------------------------------+----------+    both n inputs on z2
- iref ------>[ copal_bias: cascode mirror, 4-bit binary DAC ]--vbt--> OTA tails (11 : 13 units)
+ iref ------>[ copal_bias: cascode mirror, 4-bit binary DAC ]--vbt--> OTA tails (11 : 14 units)
  code3..0 -->[                                              ]--vbb--> buffer tails
  pd -------->[ pd buffers, clamp-release delay              ]--pdb, rel--> core switches
 ```
@@ -51,8 +51,8 @@ The datasheet is docs/datasheet.md.
 
 | Layout (layout/) | What it draws |
 |---|---|
-| copal_core.tcl | the core, 281.25 x 86 um: places the four blocks below and the feed-forward MIM (7 x 7 um, in1 to z1) and wires them with explicit metal2 tracks and metal3 risers; writes build/layout/copal_core.gds (`make layout`) |
-| copal_ota.tcl | both OTAs in one cell, 48.4 x 32 um: each pair (8 + 8 fingers, 5 um in OTA1, 6 um in OTA2) ABBA common-centroid with end dummies in its own guard ring, the 11 + 13 tail units interleaved in one array on vbt |
+| copal_core.tcl | the core, 284.15 x 86 um: places the four blocks below and the feed-forward MIM (7 x 7 um, in1 to z1) and wires them with explicit metal2 tracks and metal3 risers; writes build/layout/copal_core.gds (`make layout`) |
+| copal_ota.tcl | both OTAs in one cell, 51.3 x 32 um: each pair (8 + 8 fingers, 5 um in OTA1, 6 um in OTA2) ABBA common-centroid with end dummies in its own guard ring, the 11 + 14 tail units and both cascode-bias units interleaved on vbt in two rows of 16 and 15 slots with end dummies |
 | copal_buf.tcl | BUF1, DRV (pairs ABBA common-centroid, end dummies, guard rings) and the clamps |
 | copal_caps.tcl | C1 and C2 in a 3 x 2 common-centroid array (C1 C2 C1 / C1 C2 C1) inside a ring of 14 dummy units |
 
@@ -168,7 +168,7 @@ rel releases the clamps (0.30 us after the edge), and is within 2 mV of its fina
   plain binary DAC with the tail line at Iu (11 + code) gives near-uniform steps
   and a range of 2.15x (extracted, tt).
 - Q is set by ratios: C2 / C1 (units of one capacitor, common-centroid) and the
-  tails of the two OTAs drawn as 11 : 13 interleaved unit fingers on one DAC
+  tails of the two OTAs drawn as 11 : 14 interleaved unit fingers on one DAC
   line (each pair carries one unit less, which its cascode bias returns to the
   common source); that ratio centres Q against the node parasitics. Q still
   moves a little with the code.
