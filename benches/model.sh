@@ -2,10 +2,11 @@
 # model -- COPAL's model bench (a command bench). At each corner it:
 #  1. simulates the blocks in place (benches/model_blocks.sh writes the deck): copal_bias
 #     and copal_core as signoff gives them ($SIGNOFF_NETLIST: the extracted core, the bias
-#     schematic), with the capacitor nodes z1, z2 and the buffer output w1 held by sources
-#     where a measurement needs a loop open. It prints each OTA's Gm and its phase at
-#     20 MHz (codes 0, 8 and 15), the output conductance and capacitance of each capacitor
-#     node, each buffer's gain, pole and output resistance, the Gm-against-Vd curves, the
+#     schematic), with the capacitor nodes z1, z2, the buffer output w1 and the input in1
+#     held by sources where a measurement needs a loop open. It prints each OTA's Gm and
+#     its phase at 20 MHz (codes 0, 8 and 15), the output conductance and capacitance of
+#     each capacitor node, the floating capacitances among in1, z1 and z2, each buffer's
+#     gain, pole and output resistance, the Gm-against-Vd curves, the
 #     operating point, and Gm at a second temperature; then the transistor filter's AC
 #     response at codes 0, 8 and 15 and its 200 mV step;
 #  2. fits the model's parameters from those (tools/model_fit.tcl fit), into

@@ -1,12 +1,13 @@
 #!/bin/sh
 # model_blocks -- writes the model bench's transistor deck to stdout (benches/model.sh runs
 # it). copal_bias and copal_core are instanced as the macro wires them, inside the usual
-# fixture (50 ohm source, 1 pF load, iref, code and pd pins through 1 kohm). Three holds,
+# fixture (50 ohm source, 1 pF load, iref, code and pd pins through 1 kohm). Four holds,
 # each a source behind a resistor that is 1e12 ohm (open) or 1 mohm (held):
 #   z1, z2  the capacitor nodes, reached inside the core as xcore.z1 and xcore.z2 (labelled
 #           nets of the drawn core; ngspice names a subcircuit's nets so, and a source on
 #           that name is on that net)
 #   w1      BUF1's output (a port of the core)
+#   in1     the input, beside the fixture's 50 ohm source
 # A hold is set to the node's own operating point before it is closed, so it moves nothing
 # at DC. Every figure is echoed as "blk NAME = VALUE" (complex ones as _re and _im); the
 # Gm-against-Vd sweeps go to vl1.dat and vl2.dat, the steps to step_tr.dat.
@@ -31,16 +32,20 @@ op_and_set() {
     echo "alter rz1 = 1e12"
     echo "alter rz2 = 1e12"
     echo "alter rw1 = 1e12"
+    echo "alter rin1 = 1e12"
     echo "op"
     echo "let opz1 = v(xcore.z1)"
     echo "let opz2 = v(xcore.z2)"
     echo "let opw1 = v(w1)"
+    echo "let opin1 = v(in1)"
     echo "set sz1 = \"\$&opz1\""
     echo "set sz2 = \"\$&opz2\""
     echo "set sw1 = \"\$&opw1\""
+    echo "set sin1 = \"\$&opin1\""
     echo "alter vz1 dc = \$sz1"
     echo "alter vz2 dc = \$sz2"
     echo "alter vw1 dc = \$sw1"
+    echo "alter vin1 dc = \$sin1"
 }
 # the AC measurements at one frequency ($1) with z1 and z2 held; names carry tag $2
 ac_set() {
@@ -62,6 +67,14 @@ ac_set() {
     prc "a1_$t" "v(w1)/v(xcore.z1)"
     # what reaches z2's hold: OTA2 through w1, and the coupling capacitance z1 - z2
     prc "y21_$t" "i(vz2)/v(xcore.z1)"
+    # the in1 - z1 floating capacitance: z1 moves, in1, w1 and z2 held; the current into
+    # in1's hold (OTA1 passes next to nothing back from its output to its input)
+    echo "alter rin1 = 1e-3"
+    echo "alter rw1 = 1e-3"
+    echo "ac lin 1 $f $f"
+    prc "yf1_$t" "i(vin1)/v(xcore.z1)"
+    echo "alter rw1 = 1e12"
+    echo "alter rin1 = 1e12"
     echo "alter vz1 acmag = 0"
     # OTA2's Gm: w1 held and moved, z2 held; the current into z2's hold
     echo "alter rw1 = 1e-3"
@@ -113,6 +126,8 @@ Rz2 xcore.z2 hz2 1e12
 Vz2 hz2 0 dc {vdd/2} ac 0
 Rw1 w1 hw1 1e12
 Vw1 hw1 0 dc {vdd/2} ac 0
+Rin1 in1 hin1 1e12
+Vin1 hin1 0 dc {vdd/2} ac 0
 * test currents into the buffer outputs (output resistance)
 Iw1 0 w1 dc 0 ac 0
 Iout 0 out dc 0 ac 0
