@@ -99,7 +99,7 @@ test fit-12 {the command writes .param lines and .model cards whose values are t
     lassign [run_fit fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]] code out
     set got [dict create]
     foreach l [split $out \n] {
-        if {[regexp {^\.param copal_(c[12]|cx|cf2) = (\S+)$} $l -> n v]} { dict set got $n $v }
+        if {[regexp {^\.param copal_(c[12]|cx|cf[12]) = (\S+)$} $l -> n v]} { dict set got $n $v }
         if {[regexp {^\.model copal_bias_fit copal_bias (.*)$} $l -> rest]} {
             foreach kv $rest { lassign [split $kv =] n v; if {$n ne "n0"} { dict set got $n $v } }
         }
@@ -312,11 +312,11 @@ test blocks-2 {a missing figure} -body {
 
 test blocks-3 {a line that is not "name = number" (no '=')} -body {
     fit_blocks blocks_no_equals.txt
-} -returnCodes error -match glob -result {*line 120: not 'name = number'*}
+} -returnCodes error -match glob -result {*line 128: not 'name = number'*}
 
 test blocks-4 {a garbled number} -body {
     fit_blocks blocks_garbled.txt
-} -returnCodes error -match glob -result {*line 136: '1.9q2888e-04' is not a number*}
+} -returnCodes error -match glob -result {*line 146: '1.9q2888e-04' is not a number*}
 
 test blocks-5 {a unit after the number} -body {
     fit_blocks blocks_unit.txt
@@ -324,23 +324,23 @@ test blocks-5 {a unit after the number} -body {
 
 test blocks-6 {nan} -body {
     fit_blocks blocks_nan.txt
-} -returnCodes error -match glob -result {*line 74: 'nan' is not a number*}
+} -returnCodes error -match glob -result {*line 78: 'nan' is not a number*}
 
 test blocks-7 {inf} -body {
     fit_blocks blocks_inf.txt
-} -returnCodes error -match glob -result {*line 62: 'inf' is not a number*}
+} -returnCodes error -match glob -result {*line 66: 'inf' is not a number*}
 
 test blocks-8 {-nan} -body {
     fit_blocks blocks_minus_nan.txt
-} -returnCodes error -match glob -result {*line 162: '-nan' is not a number*}
+} -returnCodes error -match glob -result {*line 174: '-nan' is not a number*}
 
 test blocks-9 {1e999, beyond a double (an infinity by another spelling)} -body {
     fit_blocks blocks_overflow.txt
-} -returnCodes error -match glob -result {*line 112: '1e999' is not a number*}
+} -returnCodes error -match glob -result {*line 120: '1e999' is not a number*}
 
 test blocks-10 {a duplicate name} -body {
     fit_blocks blocks_duplicate.txt
-} -returnCodes error -match glob -result {*line 184: 'gm1_lo_c8_re' given twice*}
+} -returnCodes error -match glob -result {*line 196: 'gm1_lo_c8_re' given twice*}
 
 test blocks-11 {a file with no figure} -body {
     fit_blocks blocks_empty.txt
@@ -369,6 +369,69 @@ test blocks-16 {z2's conductance rising with frequency at code 0} -body {
 test blocks-17 {BUF1 leading at 20 MHz at code 15} -body {
     fit_blocks blocks_buffer_lead.txt
 } -returnCodes error -match glob -result {*z1 at code 15: the buffer's gain does not lag*}
+
+test blocks-18 {in1 - z1's figure missing} -body {
+    fit_blocks blocks_no_yf1.txt
+} -returnCodes error -match glob -result {*figure 'yf1_hi_c8_im' is missing*}
+
+test blocks-19 {in1 - z1's current with its sign swapped: -101 fF, far below the floor} -body {
+    fit_blocks blocks_yf1_sign.txt
+} -returnCodes error -match glob -result {*in1 - z1 feedthrough -1.013e-13 F is below -5.2e-15 F*}
+
+# ---- the floating capacitances between the nodes
+
+proc truth_with {key value} {
+    set saved $truth::top
+    dict set truth::top $key $value
+    set e [truth::expected]
+    set truth::top $saved
+    return $e
+}
+
+test float-1 {in1 - z1 101.3 fF back, and OTA1's delay with its current taken off, though OTA1's figure at code 0 leads} -body {
+    set d [mfit::read_kv [case blocks_good.txt]]
+    list [expr {[dict get $d gm1_hi_c0_im] > 0}] [off [fit_good] {cf1 ota1.td8 ota1.atd ota1.gm8}]
+} -result {1 {}}
+
+test float-2 {23.1 fF back from its current at 20 MHz, within 1e-9; fitted and measured alike} -body {
+    set w [expr {2 * $truth::pi * 2e7}]
+    lassign [mfit::floating_cap [expr {$w * 23.1e-15}] $w 1.04e-12 test] c m
+    list [expr {[rel_err $c 23.1e-15] < 1e-9}] [expr {$m == $c}]
+} -result {1 1}
+
+test float-3 {-3 fF with C2 1 pF (floor -5 fF): fitted as 0, measured kept} -body {
+    set w [expr {2 * $truth::pi * 2e7}]
+    lassign [mfit::floating_cap [expr {-$w * 3e-15}] $w 1e-12 test] c m
+    list $c [expr {[rel_err $m -3e-15] < 1e-9}]
+} -result {0.0 1}
+
+test float-4 {-3 fF with C2 0.5 pF (floor -2.5 fF): fails} -body {
+    set w [expr {2 * $truth::pi * 2e7}]
+    mfit::floating_cap [expr {-$w * 3e-15}] $w 0.5e-12 test
+} -returnCodes error -match glob -result {*test -3e-15 F is below -2.5e-15 F (0.5 % of C2)*}
+
+test float-5 {-6 fF with C2 1 pF: fails} -body {
+    set w [expr {2 * $truth::pi * 2e7}]
+    mfit::floating_cap [expr {-$w * 6e-15}] $w 1e-12 test
+} -returnCodes error -match glob -result {*test -6e-15 F is below -5e-15 F*}
+
+test float-6 {a C2 of zero fails} -body {
+    mfit::floating_cap 1e-6 1.2e8 0.0 test
+} -returnCodes error -match glob -result {*not positive*}
+
+test float-7 {z1 - z2 at -1.3 fF: cx fitted as 0, each node keeping the 1.3 fF in its own capacitance} -body {
+    off [fit_blocks blocks_cx_small.txt] {cx ota1.cz ota2.cz cf1 cf2} 0.005 [truth_with cx -1.3e-15]
+} -result {}
+
+test float-8 {z1 - z2 at -1.3 fF: the parameters file says what was measured} -body {
+    lassign [run_fit fit [case blocks_cx_small.txt] [case vl1_good.dat] [case vl2_good.dat]] code out
+    list $code [regexp -line {^\.param copal_cx = 0$} $out] \
+        [regexp -line {^\* floating capacitances as measured at 20 MHz: cx -1\.3 fF \(fitted as 0\), cf1 101\.3 fF, cf2 16\.4 fF$} $out]
+} -result {0 1 1}
+
+test float-9 {z1 - z2 at -12 fF, below -0.5 % of C2: fails} -body {
+    fit_blocks blocks_cx_negative.txt
+} -returnCodes error -match glob -result {*z1 - z2 coupling -1.2e-14 F is below -5.2e-15 F*}
 
 # ---- the comparison: the worst code of f0 and Q, unequal errors in both orders
 
@@ -430,8 +493,8 @@ test compare-4 {a model figure missing} -body {
 
 test compare-5 {the fitted parameters read back, in their units} -body {
     set d [compare model_a.txt step_q0707.dat step_q0707.dat]
-    lmap n {c1_pf c2_pf gm1_8_us gm2_8_us agm2 xt1 vl1_mv vl2_mv go2_8_us td1_8_ns taub2_ns cz2_ff cb1_ff cb2_ff rout1_ohm a2} { dict get $d $n }
-} -result {2.09 1.04 193 310 0.9 0.81 93 97 2.73 0.55 0.076 219 88 423 1192 0.9687}
+    lmap n {c1_pf c2_pf cx_ff cf1_ff cf2_ff gm1_8_us gm2_8_us agm2 xt1 vl1_mv vl2_mv go2_8_us td1_8_ns taub2_ns cz2_ff cb1_ff cb2_ff rout1_ohm a2} { dict get $d $n }
+} -result {2.09 1.04 11.7 101.3 16.4 193 310 0.9 0.81 93 97 2.73 0.55 0.076 219 88 423 1192 0.9687}
 
 test compare-6 {a missing parameters file} -body {
     compare model_a.txt step_q0707.dat step_q0707.dat no_such_params.spice

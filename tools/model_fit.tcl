@@ -21,18 +21,22 @@
 #   td: a second-order Bessel section 1 / (1 + s td + s^2 td^2 / 3) matching Gm's phase at
 #       fhi: with t = tan(-arg Gm(fhi)), w td = 3 (sqrt(1 + 4 t^2 / 3) - 1) / (2 t)
 #   Gm(T) = Gm(T0) (T/T0)^-xt, through T0 and T1 at code 8
-#   vl = Imax / gm0 from the Gm-against-Vd curve (Imax: half the swing between its ends,
-#        gm0: its slope at balance); vos: its balance point
+#   vl and Imax: the least-squares Imax tanh((vd - vos) / vl) of the Gm-against-Vd curve;
+#        vos: its zero crossing
 #   cx (z1 - z2 coupling, floating) = Im(Y21(fhi) - Gm2(fhi) A1(fhi)) / (2 pi fhi), code 8: what
 #        reaches z2's hold as z1 moves, less what OTA2 passes through w1
+#   cf1 (in1 - z1 feedthrough, floating) = Im(I_in1 / V_z1)(fhi) / (2 pi fhi), code 8: what
+#        reaches in1's hold as z1 moves, w1 and z2 held; OTA1's Gm is the current into
+#        z1's hold as in1 moves less j w cf1
 #   cf2 (in1 - z2 feedthrough, floating) = Im(I_z2 / V_in1)(fhi) / (2 pi fhi), code 8
+#   a floating capacitance between -0.5 % of C2 and 0 is fitted as 0; below that it fails
 #   Y_z: z1's admittance as z1 moves (y1), z2's as z2 moves less OTA2's Gm (y2f - gm2), each
 #        with the other capacitor node held and the buffers in place
 #   cb (z to its buffer's output) = (Re Y_z(fhi) - Re Y_z(flo)) / (2 pi (fhi Im A(fhi) -
 #        flo Im A(flo))), A the buffer's gain in place: the conductance that the node loses
 #        as its buffer's output lags
 #   go = Re Y_z(flo) less cb's part; cz = Im Y_z(fhi) / (2 pi fhi) - C (the filter capacitor,
-#        measured from its bottom plate) - cb (1 - Re A(fhi)) - cx (and - cf2 at z2): the
+#        measured from its bottom plate) - cb (1 - Re A(fhi)) - cx - cf1 (cf2 at z2): the
 #        node's capacitance to ground alone; cz and cb are the means of codes 0 and 15
 #   buffer: a = Re A(flo), taub = tan(-arg A(fhi)) / (2 pi fhi), rout = Re Zout(flo)
 #     (DRV's gain is measured with the fixture's load taken off, which the model's rout
@@ -43,6 +47,8 @@ namespace eval mfit {
     variable flo 1e5
     variable fhi 2e7
     variable pi [expr {acos(-1.0)}]
+    # floating capacitances below zero are fitted as 0 down to this fraction of C2
+    variable float_floor 0.005
 }
 
 # ---- input
@@ -264,9 +270,37 @@ proc mfit::tanh_ls {pairs vos vl} {
     return [list $im $ss]
 }
 
+# A floating capacitance from the imaginary part im (S) of what reaches a held node at w
+# (rad/s); c2 is the smaller filter capacitor. Returns {fitted measured}. A value a little
+# below zero is no capacitance and is fitted as 0 (z1 - z2 reads -1.1 to -1.6 fF at
+# 20 MHz on the schematic, through the buffers' shared tail line); one below
+# -float_floor c2 is a wrong sign or a wrong figure, not a coupling, and fails.
+proc mfit::floating_cap {im w c2 what} {
+    variable float_floor
+    if {$w <= 0 || $c2 <= 0} { error "model_fit: $what: frequency $w or C2 $c2 not positive" }
+    set c [expr {$im / $w}]
+    set floor [expr {-$float_floor * $c2}]
+    if {$c < $floor} {
+        error "model_fit: $what [g $c] F is below [g $floor] F ([expr {100 * $float_floor}] % of C2): a wrong sign or figure"
+    }
+    return [list [expr {max($c, 0.0)}] $c]
+}
+
 # ---- the fit
 
 proc mfit::cplx {d base} { return [list [get $d ${base}_re] [get $d ${base}_im]] }
+
+# OTA k's Gm {re im} from the figures gmK_TAG. OTA1's is the current into z1's hold as in1
+# moves, so j w cf1 comes off it.
+proc mfit::ota_gm {d k tag cf1} {
+    variable pi; variable flo; variable fhi
+    lassign [cplx $d gm${k}_$tag] re im
+    if {$k == 1} {
+        set f [expr {[string match hi* $tag] ? $fhi : $flo}]
+        set im [expr {$im - 2 * $pi * $f * $cf1}]
+    }
+    return [list $re $im]
+}
 
 proc mfit::fit {blocks vl1 vl2} {
     variable flo; variable fhi; variable pi
@@ -286,15 +320,21 @@ proc mfit::fit {blocks vl1 vl2} {
         if {$im <= 0} { error "model_fit: C$k: the bottom plate's current $im does not lead (sign)" }
         dict set p c$k [expr {$im / $w}]
     }
+    # in1 - z1: XCD and the wiring; OTA1's forward figures carry its current, which
+    # comes off them so that the delay is OTA1's own
+    lassign [cplx $d yf1_hi_c8] re im
+    lassign [floating_cap $im $w [dict get $p c2] "in1 - z1 feedthrough"] cf1 measured
+    dict set p cf1 $cf1
+    dict set p measured.cf1 $measured
     # the OTAs
     set t0 [expr {[get $d t0] + 273.15}]
     set t1 [expr {[get $d t1] + 273.15}]
     foreach k {1 2} vl [list $vl1 $vl2] {
         foreach c {0 15} {
-            lassign [cplx $d gm${k}_lo_c$c] re im
+            lassign [ota_gm $d $k lo_c$c $cf1] re im
             if {$re <= 0} { error "model_fit: OTA$k Gm at code $c is $re: not positive (sign)" }
             set gm($c) $re
-            lassign [cplx $d gm${k}_hi_c$c] re im
+            lassign [ota_gm $d $k hi_c$c $cf1] re im
             set td($c) [bessel_delay $re $im $fhi "OTA$k Gm at code $c"]
             # the node in place: z2's own current less OTA2's
             foreach t {lo hi} {
@@ -322,8 +362,8 @@ proc mfit::fit {blocks vl1 vl2} {
         set czk [expr {($cz(0) + $cz(15)) / 2.0}]
         set cbk [expr {($cb(0) + $cb(15)) / 2.0}]
         # temperature, at code 8
-        set g8 [lindex [cplx $d gm${k}_lo_c8] 0]
-        set gt [lindex [cplx $d gm${k}_t1] 0]
+        set g8 [lindex [ota_gm $d $k lo_c8 $cf1] 0]
+        set gt [lindex [ota_gm $d $k t1 $cf1] 0]
         if {$g8 <= 0 || $gt <= 0} { error "model_fit: OTA$k Gm at code 8 ($g8) or at T1 ($gt) not positive" }
         if {$t1 == $t0} { error "model_fit: the two temperatures are equal" }
         set xt [expr {-log($gt / $g8) / log($t1 / $t0)}]
@@ -344,15 +384,15 @@ proc mfit::fit {blocks vl1 vl2} {
     lassign [cplx $d y21_hi_c8] yr yi
     lassign [cplx $d gm2_hi_c8] gr gi
     lassign [cplx $d a1_hi_c8] ar ai
-    set cx [expr {($yi - ($gr * $ai + $gi * $ar)) / $w}]
-    if {$cx < 0} { error "model_fit: z1 - z2 coupling $cx F is negative" }
+    lassign [floating_cap [expr {$yi - ($gr * $ai + $gi * $ar)}] $w [dict get $p c2] "z1 - z2 coupling"] cx measured
     dict set p cx $cx
+    dict set p measured.cx $measured
     lassign [cplx $d f2_hi_c8] fr fi
-    set cf2 [expr {$fi / $w}]
-    if {$cf2 < 0} { error "model_fit: in1 - z2 feedthrough $cf2 F is negative" }
+    lassign [floating_cap $fi $w [dict get $p c2] "in1 - z2 feedthrough"] cf2 measured
     dict set p cf2 $cf2
+    dict set p measured.cf2 $measured
     foreach k {1 2} {
-        set czk [expr {[dict get $p ota$k.cz] - $cx - ($k == 2 ? $cf2 : 0.0)}]
+        set czk [expr {[dict get $p ota$k.cz] - $cx - ($k == 1 ? $cf1 : $cf2)}]
         if {$czk < 0} { error "model_fit: z$k: node capacitance below the filter and floating capacitors ($czk F)" }
         dict set p ota$k.cz $czk
     }
@@ -365,7 +405,7 @@ proc mfit::fit {blocks vl1 vl2} {
     # input capacitance at in1 (OTA1's p): from in1's admittance at fhi
     lassign [cplx $d yin_hi_c8] re im
     if {$im <= 0} { error "model_fit: in1's admittance $im does not lead (sign)" }
-    dict set p ota1.cp [expr {$im / $w - $cf2}]
+    dict set p ota1.cp [expr {$im / $w - $cf1 - $cf2}]
     dict set p ota2.cp 0.0
     # the buffers
     foreach k {1 2} zo {zo1_lo zo2_lo} an {a1 a2u} {
@@ -394,7 +434,14 @@ proc mfit::params_spice {p} {
     lappend o ".param copal_c1 = [g [dict get $p c1]]"
     lappend o ".param copal_c2 = [g [dict get $p c2]]"
     lappend o ".param copal_cx = [g [dict get $p cx]]"
+    lappend o ".param copal_cf1 = [g [dict get $p cf1]]"
     lappend o ".param copal_cf2 = [g [dict get $p cf2]]"
+    set l {}
+    foreach n {cx cf1 cf2} {
+        set m [dict get $p measured.$n]
+        lappend l "$n [format %.4g [expr {$m * 1e15}]] fF[expr {$m < 0 ? " (fitted as 0)" : ""}]"
+    }
+    lappend o "* floating capacitances as measured at 20 MHz: [join $l {, }]"
     lappend o ".model copal_bias_fit copal_bias n0=11 iref0=[g [dict get $p iref0]] rpin=[g [dict get $p rpin]] idd=[g [dict get $p idd]]"
     foreach k {1 2} {
         set l ".model copal_vdba${k}_fit copal_vdba"
@@ -498,14 +545,14 @@ proc mfit::compare {blocks model step_tr step_mod params} {
         if {[regexp {^\.param\s+(copal_\w+)\s*=} $line -> n]} { lappend seen $n }
         if {[regexp {^\.model\s+(copal_\w+)\s} $line -> n]} { lappend seen $n }
     }
-    foreach n {copal_c1 copal_c2 copal_cx copal_cf2 copal_bias_fit copal_vdba1_fit copal_vdba2_fit} {
+    foreach n {copal_c1 copal_c2 copal_cx copal_cf1 copal_cf2 copal_bias_fit copal_vdba1_fit copal_vdba2_fit} {
         if {$n ni $seen} { error "model_fit: $params: no '$n' (the fit's output is incomplete)" }
     }
     foreach line [split $text \n] {
         if {[regexp {^\.param\s+copal_(c[12])\s*=\s*(\S+)} $line -> n v]} {
             lappend out "${n}_pf = [format %.5g [expr {$v * 1e12}]]"
         }
-        if {[regexp {^\.param\s+copal_(cx|cf2)\s*=\s*(\S+)} $line -> n v]} {
+        if {[regexp {^\.param\s+copal_(cx|cf1|cf2)\s*=\s*(\S+)} $line -> n v]} {
             lappend out "${n}_ff = [format %.4g [expr {$v * 1e15}]]"
         }
         if {[regexp {^\.model\s+copal_vdba([12])_fit\s+copal_vdba\s+(.*)$} $line -> k rest]} {

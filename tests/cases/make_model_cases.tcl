@@ -50,12 +50,16 @@ proc blocks {t0 t1} {
                 }
                 set cf [dict get $top c$k]
                 lassign [truth::bessel $gm $f $td] gr gi
-                apply $cx o gm${k}_${t}_c$c [list $gr $gi]
+                # z1's hold as in1 moves takes in1 - z1's current too
                 if {$k == 1} {
-                    apply $cx o yin_${t}_c$c [list [expr {$t eq "lo" ? -1.0e-12 : -1.9e-7}] [expr {$w * ([dict get $p cp] + [dict get $top cf2])}]]
+                    apply $cx o gm${k}_${t}_c$c [list $gr [expr {$gi + $w * [dict get $top cf1]}]]
+                    apply $cx o yin_${t}_c$c [list [expr {$t eq "lo" ? -1.0e-12 : -1.9e-7}] \
+                        [expr {$w * ([dict get $p cp] + [dict get $top cf1] + [dict get $top cf2])}]]
                     apply $cx o f2_${t}_c$c [list 2.0e-10 [expr {$w * [dict get $top cf2]}]]
+                } else {
+                    apply $cx o gm${k}_${t}_c$c [list $gr $gi]
                 }
-                set cfl [expr {[dict get $top cx] + ($k == 2 ? [dict get $top cf2] : 0.0)}]
+                set cfl [expr {[dict get $top cx] + [dict get $top [expr {$k == 1 ? "cf1" : "cf2"}]]}]
                 if {$k == 1} {
                     set gain [truth::pole [dict get $p a] $f [dict get $p taub]]
                 } else {
@@ -79,6 +83,8 @@ proc blocks {t0 t1} {
                 [truth::law [dict get $ota(2) td8] [dict get $ota(2) atd] $c]] g2r g2i
             lassign [truth::pole [dict get $ota(1) a] $f [dict get $ota(1) taub]] a1r a1i
             apply $cx o y21_${t}_c$c [list [expr {$g2r * $a1r - $g2i * $a1i}] [expr {$g2r * $a1i + $g2i * $a1r + $w * [dict get $top cx]}]]
+            # in1's hold as z1 moves: in1 - z1 alone
+            apply $cx o yf1_${t}_c$c [list [expr {$t eq "lo" ? 3.1e-13 : -4.2e-10}] [expr {$w * [dict get $top cf1]}]]
             apply $cx o c1y_${t}_c$c [list 7.2e-11 [expr {$w * [dict get $top c1]}]]
             apply $cx o c2y_${t}_c$c [list 1.9e-11 [expr {$w * [dict get $top c2]}]]
         }
@@ -92,7 +98,9 @@ proc blocks {t0 t1} {
     }
     lappend o [list t0 $t0] [list t1 $t1]
     foreach k {1 2} {
-        apply $cx o gm${k}_t1 [truth::bessel [truth::gm_t1 $k $t0 $t1] $flo [dict get $ota($k) td8]]
+        lassign [truth::bessel [truth::gm_t1 $k $t0 $t1] $flo [dict get $ota($k) td8]] gr gi
+        if {$k == 1} { set gi [expr {$gi + 2 * $pi * $flo * [dict get $top cf1]}] }
+        apply $cx o gm${k}_t1 [list $gr $gi]
     }
     apply $cx o yclamp_lo [list [expr {1.0 / [dict get $top rclamp]}] [expr {2 * $pi * $flo * 2.19e-12}]]
     foreach c {0 8 15} {
@@ -148,9 +156,11 @@ put $dir/blocks_neg_gm.txt "$gen: blocks_good.txt with OTA2's Gm negated at ever
 # a swapped sign on a capacitor: C1's bottom-plate current lags
 put $dir/blocks_neg_cap.txt "$gen: blocks_good.txt with c1y_hi_c8_im negated (a swapped sign)" \
     [lines_of [with_val $good c1y_hi_c8_im [expr {-[val $good c1y_hi_c8_im]}]]]
-# a lead where a pole must lag: OTA1's Gm at code 0 and 20 MHz with its phase's sign swapped
-put $dir/blocks_lead.txt "$gen: blocks_good.txt with gm1_hi_c0_im negated (a lead)" \
-    [lines_of [with_val $good gm1_hi_c0_im [expr {-[val $good gm1_hi_c0_im]}]]]
+# a lead where a delay must lag: OTA1's own phase at code 0 and 20 MHz with its sign
+# swapped (in1 - z1's current stays)
+set own [expr {[val $good gm1_hi_c0_im] - 2 * $truth::pi * $truth::fhi * [dict get $truth::top cf1]}]
+put $dir/blocks_lead.txt "$gen: blocks_good.txt with OTA1's own part of gm1_hi_c0_im negated (a lead)" \
+    [lines_of [with_val $good gm1_hi_c0_im [expr {[val $good gm1_hi_c0_im] - 2 * $own}]]]
 # the code law's two codes swapped: OTA1's Gm (lo and hi) at code 0 holds code 15's and back
 set sw $good
 foreach t {lo hi} {
@@ -168,6 +178,18 @@ put $dir/blocks_rising.txt "$gen: blocks_good.txt with y2f_hi_c0_re raised by 10
 # BUF1 leading at 20 MHz at code 15 (the sign of a1_hi_c15_im swapped)
 put $dir/blocks_buffer_lead.txt "$gen: blocks_good.txt with a1_hi_c15_im negated (BUF1 leads)" \
     [lines_of [with_val $good a1_hi_c15_im [expr {-[val $good a1_hi_c15_im]}]]]
+
+# in1 - z1 missing, and with its sign swapped
+put $dir/blocks_no_yf1.txt "$gen: blocks_good.txt without yf1_hi_c8_im" [lsearch -all -inline -not -glob $gl "yf1_hi_c8_im = *"]
+put $dir/blocks_yf1_sign.txt "$gen: blocks_good.txt with yf1_hi_c8_im negated (a swapped sign)" \
+    [lines_of [with_val $good yf1_hi_c8_im [expr {-[val $good yf1_hi_c8_im]}]]]
+# a z1 - z2 coupling a little below zero (fitted as 0), and one far below (a wrong figure)
+set saved $truth::top
+dict set truth::top cx -1.3e-15
+put $dir/blocks_cx_small.txt "$gen: block figures of model_truth.tcl with cx -1.3 fF" [lines_of [blocks 27.0 42.0]]
+dict set truth::top cx -12.0e-15
+put $dir/blocks_cx_negative.txt "$gen: block figures of model_truth.tcl with cx -12 fF" [lines_of [blocks 27.0 42.0]]
+set truth::top $saved
 
 # ---- the model filter's f0 and Q: {code f0 error % Q error %}
 set filter $truth::filter
@@ -189,7 +211,8 @@ proc params_lines {} {
     set e [truth::expected]
     set l [list "* $::gen: the parameters of model_truth.tcl in tools/model_fit.tcl's format" \
         ".param copal_c1 = [format %.6g [dict get $e c1]]" ".param copal_c2 = [format %.6g [dict get $e c2]]" \
-        ".param copal_cx = [format %.6g [dict get $e cx]]" ".param copal_cf2 = [format %.6g [dict get $e cf2]]" \
+        ".param copal_cx = [format %.6g [dict get $e cx]]" ".param copal_cf1 = [format %.6g [dict get $e cf1]]" \
+        ".param copal_cf2 = [format %.6g [dict get $e cf2]]" \
         ".model copal_bias_fit copal_bias n0=11 iref0=[format %.6g [dict get $e iref0]] rpin=[format %.6g [dict get $e rpin]] idd=[format %.6g [dict get $e idd]]"]
     foreach k {1 2} {
         set m ".model copal_vdba${k}_fit copal_vdba"
@@ -203,7 +226,7 @@ proc params_lines {} {
 }
 set fh [open $dir/params_good.spice w]; puts $fh [join [params_lines] \n]; close $fh
 set fh [open $dir/params_partial.spice w]
-puts $fh [join [concat [list "* $gen: params_good.spice cut after its .param lines (no .model card)"] [lrange [params_lines] 1 4]] \n]
+puts $fh [join [concat [list "* $gen: params_good.spice cut after its .param lines (no .model card)"] [lrange [params_lines] 1 5]] \n]
 close $fh
 
 # ---- Gm-against-Vd curves: x from the z2 level -0.3 V to +0.3 V in 5 mV (the bench sweeps +/-0.4 V)

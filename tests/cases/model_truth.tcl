@@ -5,10 +5,13 @@
 #   r(code) = (11 + code) / 19,  X(code) = X8 r^aX  (Gm, go, td of each OTA)
 #   Gm(f) = Gm / (1 + j w td - (w td)^2 / 3)      (a second-order Bessel section: the excess
 #                                                  phase as a delay; w = 2 pi f)
-#   Y_z(f) = go + j 2 pi f (C + cz + cx [+ cf2 at z2]) + j 2 pi f cb (1 - A(f))
+#   gm1(f) = Gm1(f) + j 2 pi f cf1               (z1's hold as in1 moves: OTA1 and in1 - z1)
+#   yf1(f) = j 2 pi f cf1                         (in1's hold as z1 moves)
+#   Y_z(f) = go + j 2 pi f (C + cz + cx + cf1 at z1 or cf2 at z2) + j 2 pi f cb (1 - A(f))
 #                                                 (the capacitor node, filter capacitor C; the
-#                                                  floating cx, cf2 seen with the far end held;
-#                                                  cb to the buffer's output, A its gain in place)
+#                                                  floating cx, cf1, cf2 seen with the far end
+#                                                  held; cb to the buffer's output, A its gain
+#                                                  in place)
 #   y2f(f) = Y_z2(f) + Gm2(f)                     (z2's hold as z2 moves: OTA2's own input too)
 #   Y21(f) = Gm2(f) A1(f) + j 2 pi f cx           (z2's hold as z1 moves: OTA2 via w1, and cx)
 #   A(f) = a / (1 + j 2 pi f taub)                (each buffer)
@@ -25,7 +28,7 @@ namespace eval truth {
     variable fhi 2e7
     # the bias pin, the supply and the filter capacitors; t0, t1 in degrees C
     variable top [dict create vpin 0.6400 ipin 10.10e-6 idd 0.5310e-3 \
-        c1 2.090e-12 c2 1.040e-12 cx 11.7e-15 cf2 16.4e-15 rclamp 2697.4 t0 27.0 t1 42.0]
+        c1 2.090e-12 c2 1.040e-12 cx 11.7e-15 cf1 101.3e-15 cf2 16.4e-15 rclamp 2697.4 t0 27.0 t1 42.0]
     # each VDBA: cz0, cz15 and cb0, cb15 the node's capacitances at codes 0 and 15 (the fit
     # takes their means)
     variable ota
@@ -74,12 +77,15 @@ proc truth::expected {{t0 27.0}} {
     variable top; variable ota
     set e [dict create rpin [expr {[dict get $top vpin] / [dict get $top ipin]}] \
         iref0 [dict get $top ipin] idd [dict get $top idd] c1 [dict get $top c1] \
-        c2 [dict get $top c2] cx [dict get $top cx] cf2 [dict get $top cf2] rclamp [dict get $top rclamp]]
+        c2 [dict get $top c2] cx [expr {max([dict get $top cx], 0.0)}] cf1 [dict get $top cf1] \
+        cf2 [dict get $top cf2] rclamp [dict get $top rclamp]]
     foreach k {1 2} {
         foreach n {gm8 agm xt vl vos go8 ago td8 atd cp a taub rout vz0 vw0} {
             dict set e ota$k.$n [dict get $ota($k) $n]
         }
-        dict set e ota$k.cz [expr {([dict get $ota($k) cz0] + [dict get $ota($k) cz15]) / 2.0}]
+        # a coupling below zero is fitted as 0, and stays in the nodes' capacitances
+        dict set e ota$k.cz [expr {([dict get $ota($k) cz0] + [dict get $ota($k) cz15]) / 2.0 \
+            + min([dict get $top cx], 0.0)}]
         dict set e ota$k.cb [expr {([dict get $ota($k) cb0] + [dict get $ota($k) cb15]) / 2.0}]
         dict set e ota$k.tfit [kelvin $t0]
         dict set e ota$k.imax [expr {[dict get $ota($k) gm8] * [dict get $ota($k) vl]}]
