@@ -20,6 +20,7 @@ t0=$SIGNOFF_TEMP
 # the second temperature for Gm's temperature exponent: 15 K away, inward at the hot end
 t1=$(awk -v t="$t0" 'BEGIN { print (t < 60) ? t + 15 : t - 15 }')
 flo=1e5
+fmid=5e6
 fhi=2e7
 
 . "$root/benches/model_common.sh"
@@ -158,8 +159,8 @@ echo "alter rw1 = 1e-3"
 echo "alter cload = 1e-18"
 echo "alter vz2 acmag = 1"
 echo "alter vw1 acmag = 1"
-for f in $flo $fhi; do
-    t=lo; [ "$f" = "$fhi" ] && t=hi
+for f in $flo $fmid $fhi; do
+    t=lo; [ "$f" = "$fmid" ] && t=mid; [ "$f" = "$fhi" ] && t=hi
     echo "ac lin 1 $f $f"
     prc "a2u_${t}_c8" "v(out)/v(xcore.z2)"
 done
@@ -167,6 +168,11 @@ echo "alter vz2 acmag = 0"
 echo "alter vw1 acmag = 0"
 echo "alter rw1 = 1e12"
 echo "alter cload = 1e-12"
+echo "* ---- code 8: BUF1's gain between flo and fhi, where both gains sag (z1 moved, z2 held)"
+echo "alter vz1 acmag = 1"
+echo "ac lin 1 $fmid $fmid"
+prc "a1_mid_c8" "v(w1)/v(xcore.z1)"
+echo "alter vz1 acmag = 0"
 echo "* ---- code 8: the buffers' output impedance (z1 and z2 held; out with its load off)"
 for f in $flo $fhi; do
     t=lo; [ "$f" = "$fhi" ] && t=hi

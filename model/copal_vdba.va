@@ -26,7 +26,12 @@
 //   the node's capacitance cz besides the filter capacitor (wiring, gates, clamps).
 //   At p: the input capacitance cp.
 // The buffer:
-//   V(zf) + taub dV(zf)/dt = V(z)                      (its one pole)
+//   V(zd) + tsag dV(zd)/dt = V(z) + tsag (1 - sag) dV(z)/dt
+//                                                      (a doublet: the gain sags by sag
+//                                                      above 1 / (2 pi tsag), as the
+//                                                      buffers' shared tail line follows
+//                                                      their common sources)
+//   V(zf) + taub dV(zf)/dt = V(zd)                     (its one pole)
 //   I(w) = en (V(w) - vw0 - a (V(zf) - vz0)) / rout    (gain a about the
 //          operating point, output resistance rout)
 //   I(z, w) = cb dV(z, w)/dt                           (the buffer's input
@@ -40,7 +45,7 @@
 module copal_vdba(p, n, z, w, h, ib, en, vss);
   inout p, n, z, w, h, ib, en, vss;
   electrical p, n, z, w, h, ib, en, vss;
-  electrical x, y, zf;
+  electrical x, y, zd, zf;
 
   parameter real gm8 = 250e-6 from (0:inf);   // OTA Gm at r = 1 and T = tfit (S)
   parameter real agm = 1.0 from [0:2];        // Gm against the tail current: exponent
@@ -60,6 +65,8 @@ module copal_vdba(p, n, z, w, h, ib, en, vss);
   parameter real vw0 = 0.9;                   // w at the operating point (V)
   parameter real rout = 100.0 from (0:inf);   // buffer output resistance (ohm)
   parameter real taub = 0.0 from [0:inf);     // buffer pole time constant (s)
+  parameter real sag = 0.0 from [0:0.1);      // buffer gain's sag above 1 / (2 pi tsag)
+  parameter real tsag = 0.0 from [0:inf);     // its time constant (s)
   parameter real rclamp = 2.65e3 from (0:inf);// power-down clamp resistance (ohm)
 
   // internal scale: V(x) = rsc * i_z keeps the lagged current near a volt, and
@@ -86,8 +93,10 @@ module copal_vdba(p, n, z, w, h, ib, en, vss);
     I(z, vss) <+ ddt(cz * V(z, vss));
     I(p, vss) <+ ddt(cp * V(p, vss));
 
-    // the buffer: one pole, gain a, output resistance rout
-    I(zf, vss) <+ V(zf, vss) - V(z, vss);
+    // the buffer: a doublet, one pole, gain a, output resistance rout
+    I(zd, vss) <+ V(zd, vss) - V(z, vss);
+    I(zd, vss) <+ ddt(tsag * V(zd, vss) - tsag * (1.0 - sag) * V(z, vss));
+    I(zf, vss) <+ V(zf, vss) - V(zd, vss);
     I(zf, vss) <+ ddt(taub * V(zf, vss));
     I(w, vss) <+ e * (V(w, vss) - vw0 - a * (V(zf, vss) - vz0)) / rout;
     I(z, w) <+ ddt(cb * V(z, w));
