@@ -79,6 +79,14 @@ test fit-8 {buffers: gain, pole and output resistance; DRV's gain with its load 
     off [fit_good] {ota1.a ota1.taub ota1.rout ota2.a ota2.taub ota2.rout}
 } -result {}
 
+test fit-14 {buffers' doublets: DRV's 0.21 % sag above 7.2 MHz back, BUF1's gain flat (sag 0)} -body {
+    off [fit_good] {ota1.sag ota1.tsag ota2.sag ota2.tsag}
+} -result {}
+
+test fit-15 {in1 - z2 as 16.4 fF behind 41.7 kohm, and z2's conductance and capacitance with that branch taken off} -body {
+    off [fit_good] {cf2 rf2 ota2.go8 ota2.ago ota2.cz ota2.cb}
+} -result {}
+
 test fit-9 {operating points and the power-down clamp} -body {
     off [fit_good] {ota1.vz0 ota1.vw0 ota2.vz0 ota2.vw0 rclamp}
 } -result {}
@@ -99,7 +107,7 @@ test fit-12 {the command writes .param lines and .model cards whose values are t
     lassign [run_fit fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]] code out
     set got [dict create]
     foreach l [split $out \n] {
-        if {[regexp {^\.param copal_(c[12]|cx|cf[12]) = (\S+)$} $l -> n v]} { dict set got $n $v }
+        if {[regexp {^\.param copal_(c[12]|cx|cf[12]|rf2) = (\S+)$} $l -> n v]} { dict set got $n $v }
         if {[regexp {^\.model copal_bias_fit copal_bias (.*)$} $l -> rest]} {
             foreach kv $rest { lassign [split $kv =] n v; if {$n ne "n0"} { dict set got $n $v } }
         }
@@ -300,6 +308,96 @@ test boot-4 {a buffer that leads fails} -body {
     mfit::boot_cap $ylo $yhi [truth::pole 0.965 1e5 0.74e-9] [list $ar [expr {-$ai}]] 1e5 2e7 z2
 } -returnCodes error -match glob -result {*z2: the buffer's gain does not lag*}
 
+# ---- a buffer's gain: a, a doublet (sag, tsag) and a pole (taub) from flo, fmid and fhi
+
+# the fit's {a taub sag tsag} of a buffer with those values, from its gain at the three
+# frequencies (truth::buffer's law)
+proc buffer_fit {a taub sag tsag} {
+    set saved $truth::ota(2)
+    set truth::ota(2) [dict create a $a taub $taub sag $sag tsag $tsag]
+    set g [lmap f {1e5 5e6 2e7} { truth::buffer 2 $f }]
+    set truth::ota(2) $saved
+    mfit::buffer_gain {*}$g test
+}
+proc near {got want} {
+    lmap g $got w $want { expr {$w == 0 ? $g == 0 : [rel_err $g $w] < 1e-6} }
+}
+
+test sag-1 {DRV: 0.21 % above 7.2 MHz, pole 76 ps: all four back within 1e-6} -body {
+    near [buffer_fit 0.9687 0.076e-9 0.0021 22.0e-9] {0.9687 0.076e-9 0.0021 22.0e-9}
+} -result {1 1 1 1}
+
+test sag-2 {a deeper sag at a lower frequency and a slower pole (0.6 % above 2.7 MHz, 0.2 ns): back within 1e-6} -body {
+    near [buffer_fit 0.9716 0.2e-9 0.006 59.0e-9] {0.9716 0.2e-9 0.006 59.0e-9}
+} -result {1 1 1 1}
+
+test sag-3 {the same sag put at 14 MHz, above fmid: back within 1e-6} -body {
+    near [buffer_fit 0.9687 0.076e-9 0.0021 11.4e-9] {0.9687 0.076e-9 0.0021 11.4e-9}
+} -result {1 1 1 1}
+
+test sag-4 {a flat gain with one pole: sag 0, the pole back} -body {
+    near [buffer_fit 0.9716 0.183e-9 0.0 0.0] {0.9716 0.183e-9 0 0}
+} -result {1 1 1 1}
+
+test sag-5 {a sag of 0.015 %, below the floor of 0.02 %: taken as flat} -body {
+    lrange [buffer_fit 0.9687 0.076e-9 0.00015 22.0e-9] 2 3
+} -result {0.0 0.0}
+
+test sag-6 {fmid's and fhi's figures swapped: fails} -body {
+    set saved $truth::ota(2)
+    set truth::ota(2) [dict create a 0.9687 taub 0.076e-9 sag 0.0021 tsag 22.0e-9]
+    set g [lmap f {1e5 2e7 5e6} { truth::buffer 2 $f }]
+    set truth::ota(2) $saved
+    mfit::buffer_gain {*}$g test
+} -returnCodes error -match glob -result {*test: its sag at fmid*is not a doublet's*}
+
+test sag-7 {a gain that leads at fhi fails} -body {
+    mfit::buffer_gain {0.9687 0} {0.968 -0.002} {0.967 0.008} test
+} -returnCodes error -match glob -result {*test leads at fhi*}
+
+test sag-8 {a gain of 1.5 fails} -body {
+    mfit::buffer_gain {1.5 0} {1.49 -0.01} {1.48 -0.02} test
+} -returnCodes error -match glob -result {*test 1.5 is out of (0, 1.2]*}
+
+test sag-9 {DRV's gain at fmid missing from the block figures} -body {
+    fit_blocks blocks_no_mid.txt
+} -returnCodes error -match glob -result {*figure 'a2u_mid_c8_re' is missing*}
+
+# ---- a capacitance behind a resistance
+
+test rc-1 {16.4 fF behind 41.7 kohm back from its admittance at 20 MHz, within 1e-9; and at 5 MHz} -body {
+    set out {}
+    foreach f {2e7 5e6} {
+        lassign [truth::series 16.4e-15 41.7e3 $f] re im
+        lassign [mfit::series_rc $re $im [expr {2 * $truth::pi * $f}] test] c r
+        lappend out [expr {[rel_err $c 16.4e-15] < 1e-9 && [rel_err $r 41.7e3] < 1e-9}]
+    }
+    set out
+} -result {1 1}
+
+test rc-2 {the admittance and back: rc_admittance of the fitted pair is the measured one} -body {
+    lassign [truth::series 22.5e-15 9.8e3 2e7] re im
+    lassign [mfit::series_rc $re $im [expr {2 * $truth::pi * 2e7}] test] c r
+    lassign [mfit::rc_admittance $c $r 2e7] re2 im2
+    list [expr {[rel_err $re2 $re] < 1e-9}] [expr {[rel_err $im2 $im] < 1e-9}]
+} -result {1 1}
+
+test rc-3 {a real part of zero: no resistance, fails} -body {
+    mfit::series_rc 0.0 2.8e-6 1.26e8 test
+} -returnCodes error -match glob -result {*test: 0 + j 2.8e-06 S is no capacitance behind a resistance*}
+
+test rc-4 {real and imaginary parts swapped (a phase of 6 deg): fails} -body {
+    mfit::series_rc 2.8e-6 3.3e-7 1.26e8 test
+} -returnCodes error -match glob -result {*is no capacitance behind a resistance*}
+
+test rc-5 {a swapped sign (a lag): fails} -body {
+    mfit::series_rc 3.3e-7 -2.8e-6 1.26e8 test
+} -returnCodes error -match glob -result {*is no capacitance behind a resistance*}
+
+test rc-6 {in1 - z2's real part with its sign swapped, through the fit: fails} -body {
+    fit_blocks blocks_f2_sign.txt
+} -returnCodes error -match glob -result {*in1 - z2 feedthrough: -*is no capacitance behind a resistance*}
+
 # ---- bad block figures: each fails with its own message
 
 test blocks-1 {a missing blocks file} -body {
@@ -332,7 +430,7 @@ test blocks-7 {inf} -body {
 
 test blocks-8 {-nan} -body {
     fit_blocks blocks_minus_nan.txt
-} -returnCodes error -match glob -result {*line 174: '-nan' is not a number*}
+} -returnCodes error -match glob -result {*line 178: '-nan' is not a number*}
 
 test blocks-9 {1e999, beyond a double (an infinity by another spelling)} -body {
     fit_blocks blocks_overflow.txt
@@ -340,7 +438,7 @@ test blocks-9 {1e999, beyond a double (an infinity by another spelling)} -body {
 
 test blocks-10 {a duplicate name} -body {
     fit_blocks blocks_duplicate.txt
-} -returnCodes error -match glob -result {*line 196: 'gm1_lo_c8_re' given twice*}
+} -returnCodes error -match glob -result {*line 200: 'gm1_lo_c8_re' given twice*}
 
 test blocks-11 {a file with no figure} -body {
     fit_blocks blocks_empty.txt
@@ -493,8 +591,8 @@ test compare-4 {a model figure missing} -body {
 
 test compare-5 {the fitted parameters read back, in their units} -body {
     set d [compare model_a.txt step_q0707.dat step_q0707.dat]
-    lmap n {c1_pf c2_pf cx_ff cf1_ff cf2_ff gm1_8_us gm2_8_us agm2 xt1 vl1_mv vl2_mv go2_8_us td1_8_ns taub2_ns cz2_ff cb1_ff cb2_ff rout1_ohm a2} { dict get $d $n }
-} -result {2.09 1.04 11.7 101.3 16.4 193 310 0.9 0.81 93 97 2.73 0.55 0.076 219 88 423 1192 0.9687}
+    lmap n {c1_pf c2_pf cx_ff cf1_ff cf2_ff rf2_kohm gm1_8_us gm2_8_us agm2 xt1 vl1_mv vl2_mv go2_8_us td1_8_ns taub2_ns sag1_pct sag2_pct tsag2_ns cz2_ff cb1_ff cb2_ff rout1_ohm a2} { dict get $d $n }
+} -result {2.09 1.04 11.7 101.3 16.4 41.7 193 310 0.9 0.81 93 97 2.73 0.55 0.076 0 0.21 22 219 88 423 1192 0.9687}
 
 test compare-6 {a missing parameters file} -body {
     compare model_a.txt step_q0707.dat step_q0707.dat no_such_params.spice

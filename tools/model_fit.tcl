@@ -28,27 +28,35 @@
 #   cf1 (in1 - z1 feedthrough, floating) = Im(I_in1 / V_z1)(fhi) / (2 pi fhi), code 8: what
 #        reaches in1's hold as z1 moves, w1 and z2 held; OTA1's Gm is the current into
 #        z1's hold as in1 moves less j w cf1
-#   cf2 (in1 - z2 feedthrough, floating) = Im(I_z2 / V_in1)(fhi) / (2 pi fhi), code 8
-#   a floating capacitance between -0.5 % of C2 and 0 is fitted as 0; below that it fails
-#   Y_z: z1's admittance as z1 moves (y1), z2's as z2 moves less OTA2's Gm (y2f - gm2), each
-#        with the other capacitor node held and the buffers in place
+#   cf2, rf2 (in1 - z2 feedthrough, floating: a capacitance behind a resistance) from
+#        1 / Y = rf2 + 1 / (j w cf2), Y = I_z2 / V_in1 at fhi, code 8; OTA1's pair carries in1
+#        through its common source into z2, whose impedance gives the real part
+#   a floating capacitance cx or cf1 between -0.5 % of C2 and 0 is fitted as 0; below that
+#        it fails
+#   Y_z: z1's admittance as z1 moves (y1), z2's as z2 moves less OTA2's Gm and the in1 - z2
+#        branch (y2f - gm2 - Y(cf2, rf2)), each with the other capacitor node held and the
+#        buffers in place
 #   cb (z to its buffer's output) = (Re Y_z(fhi) - Re Y_z(flo)) / (2 pi (fhi Im A(fhi) -
 #        flo Im A(flo))), A the buffer's gain in place: the conductance that the node loses
 #        as its buffer's output lags
 #   go = Re Y_z(flo) less cb's part; cz = Im Y_z(fhi) / (2 pi fhi) - C (the filter capacitor,
-#        measured from its bottom plate) - cb (1 - Re A(fhi)) - cx - cf1 (cf2 at z2): the
+#        measured from its bottom plate) - cb (1 - Re A(fhi)) - cx (and - cf1 at z1): the
 #        node's capacitance to ground alone; cz and cb are the means of codes 0 and 15
-#   buffer: a = Re A(flo), taub = tan(-arg A(fhi)) / (2 pi fhi), rout = Re Zout(flo)
-#     (DRV's gain is measured with the fixture's load taken off, which the model's rout
-#     then drives)
+#   buffer: a = Re A(flo), rout = Re Zout(flo), a pole taub and a doublet (sag, tsag) from
+#     A at fmid and fhi (the buffers' shared tail line moves with their common sources, and
+#     DRV's gain sags ~0.2 % from a few MHz on); DRV's gain is measured with the fixture's
+#     load taken off, which the model's rout then drives
 
 namespace eval mfit {
     variable n0 11.0
     variable flo 1e5
+    variable fmid 5e6
     variable fhi 2e7
     variable pi [expr {acos(-1.0)}]
     # floating capacitances below zero are fitted as 0 down to this fraction of C2
     variable float_floor 0.005
+    # a buffer's gain that sags less than this by fhi is taken as flat
+    variable sag_floor 2e-4
 }
 
 # ---- input
@@ -151,6 +159,52 @@ proc mfit::bessel_delay {re im f what} {
     if {$ph == 0} { error "model_fit: $what: no lag at all; a delay cannot fit it" }
     set t [expr {tan(-$ph)}]
     return [expr {3.0 * (sqrt(1.0 + 4.0 * $t * $t / 3.0) - 1.0) / (2.0 * $t) / (2 * $pi * $f)}]
+}
+
+# A buffer's gain a (1 + s tsag (1 - sag)) / ((1 + s tsag) (1 + s taub)) from its values
+# {re im} at flo, fmid and fhi: returns {a taub sag tsag}. a is the gain at flo, taub the
+# pole that leaves the phase at fhi, and the doublet the sag of the magnitude at fmid and
+# fhi beyond that pole's; with g = |A| / (a |pole|), 1 + f^2 u s = g^2 (1 + f^2 u) at both,
+# s = (1 - sag)^2 and u = (2 pi tsag)^2, solved in closed form, and all of it repeated
+# until the doublet's own phase at fhi settles. A sag below sag_floor at fhi is no sag.
+proc mfit::buffer_gain {alo amid ahi what} {
+    variable flo; variable fmid; variable fhi; variable pi; variable sag_floor
+    lassign $alo re im
+    if {$re <= 0 || $re > 1.2} { error "model_fit: $what $re is out of (0, 1.2]" }
+    set wl [expr {2 * $pi * $flo}]
+    set wm [expr {2 * $pi * $fmid}]
+    set wh [expr {2 * $pi * $fhi}]
+    set ml [expr {hypot($re, $im)}]
+    set ph [arg {*}$ahi]
+    set sag 0.0; set tsag 0.0
+    for {set i 0} {$i < 100} {incr i} {
+        set lag [expr {atan($wh * $tsag * (1 - $sag)) - atan($wh * $tsag) - $ph}]
+        if {$lag <= 0} { error "model_fit: $what leads at fhi; a pole cannot fit it" }
+        set taub [expr {tan($lag) / $wh}]
+        # a: the magnitude at flo less the doublet's and the pole's share there
+        set x [expr {$wl * $tsag}]
+        set a [expr {$ml * sqrt((1 + $x * $x) * (1 + pow($wl * $taub, 2)) / (1 + pow($x * (1 - $sag), 2)))}]
+        set gm [expr {hypot([lindex $amid 0], [lindex $amid 1]) / $a * sqrt(1 + pow($wm * $taub, 2))}]
+        set gh [expr {hypot([lindex $ahi 0], [lindex $ahi 1]) / $a * sqrt(1 + pow($wh * $taub, 2))}]
+        if {$gh >= 1 - $sag_floor} {
+            set new {0.0 0.0}
+        } else {
+            set rho [expr {($gm * $gm - 1) / ($gh * $gh - 1)}]
+            set den [expr {$fmid * $fmid - $rho * $fhi * $fhi}]
+            set s [expr {$den == 0 ? -1.0 : ($fmid * $fmid * $gm * $gm - $rho * $fhi * $fhi * $gh * $gh) / $den}]
+            set u [expr {$s - $gh * $gh == 0 ? -1.0 : ($gh * $gh - 1) / ($fhi * $fhi * ($s - $gh * $gh))}]
+            if {$u <= 0 || $s <= 0 || $s >= 1} {
+                error "model_fit: $what: its sag at fmid ([format %.3g [expr {1 - $gm}]]) and fhi ([format %.3g [expr {1 - $gh}]]) is not a doublet's"
+            }
+            set new [list [expr {1 - sqrt($s)}] [expr {sqrt($u) / (2 * $pi)}]]
+        }
+        set done [expr {abs([lindex $new 0] - $sag) < 1e-12 && abs([lindex $new 1] - $tsag) <= 1e-9 * [lindex $new 1]}]
+        lassign $new sag tsag
+        if {$done} break
+    }
+    if {!$done} { error "model_fit: $what: the doublet and the pole did not settle" }
+    if {$sag >= 0.1} { error "model_fit: $what: a sag of [format %.3g $sag] lies outside the model's range \[0, 0.1)" }
+    return [list $a $taub $sag $tsag]
 }
 
 # The capacitance cb from a node to its buffer's output, from the node's admittance Y and
@@ -286,6 +340,27 @@ proc mfit::floating_cap {im w c2 what} {
     return [list [expr {max($c, 0.0)}] $c]
 }
 
+# A capacitance behind a resistance from its admittance re + j im (S) at w (rad/s):
+# returns {C R}, 1 / (re + j im) = R + 1 / (j w C). The phase must lie between 45 and 90
+# deg: a real part of zero or below is no resistance, and one at or above the imaginary
+# part puts the branch's corner below w, where it no longer acts as a capacitance.
+proc mfit::series_rc {re im w what} {
+    if {$w <= 0} { error "model_fit: $what: frequency $w not positive" }
+    if {$re <= 0 || $im <= $re} {
+        error "model_fit: $what: [g $re] + j [g $im] S is no capacitance behind a resistance (its phase must lie between 45 and 90 deg)"
+    }
+    set m [expr {$re * $re + $im * $im}]
+    return [list [expr {$m / ($w * $im)}] [expr {$re / $m}]]
+}
+
+# {re im} of a capacitance c behind a resistance r at f (Hz): j w c / (1 + j w r c)
+proc mfit::rc_admittance {c r f} {
+    variable pi
+    set x [expr {2 * $pi * $f * $r * $c}]
+    set y [expr {2 * $pi * $f * $c / (1 + $x * $x)}]
+    return [list [expr {$x * $y}] $y]
+}
+
 # ---- the fit
 
 proc mfit::cplx {d base} { return [list [get $d ${base}_re] [get $d ${base}_im]] }
@@ -326,6 +401,13 @@ proc mfit::fit {blocks vl1 vl2} {
     lassign [floating_cap $im $w [dict get $p c2] "in1 - z1 feedthrough"] cf1 measured
     dict set p cf1 $cf1
     dict set p measured.cf1 $measured
+    # in1 - z2: OTA1's pair carries in1 through its common source, a capacitance behind a
+    # resistance; the branch's own current comes off z2's admittance below
+    lassign [cplx $d f2_hi_c8] fr fi
+    lassign [series_rc $fr $fi $w "in1 - z2 feedthrough"] cf2 rf2
+    dict set p cf2 $cf2
+    dict set p rf2 $rf2
+    dict set p measured.cf2 $cf2
     # the OTAs
     set t0 [expr {[get $d t0] + 273.15}]
     set t1 [expr {[get $d t1] + 273.15}]
@@ -336,14 +418,15 @@ proc mfit::fit {blocks vl1 vl2} {
             set gm($c) $re
             lassign [ota_gm $d $k hi_c$c $cf1] re im
             set td($c) [bessel_delay $re $im $fhi "OTA$k Gm at code $c"]
-            # the node in place: z2's own current less OTA2's
-            foreach t {lo hi} {
+            # the node in place: z2's own current less OTA2's and in1 - z2's
+            foreach t {lo hi} f [list $flo $fhi] {
                 if {$k == 1} {
                     set node($t) [cplx $d y1_${t}_c$c]
                 } else {
                     lassign [cplx $d y2f_${t}_c$c] yr yi
                     lassign [cplx $d gm2_${t}_c$c] gr gi
-                    set node($t) [list [expr {$yr - $gr}] [expr {$yi - $gi}]]
+                    lassign [rc_admittance $cf2 $rf2 $f] br bi
+                    set node($t) [list [expr {$yr - $gr - $br}] [expr {$yi - $gi - $bi}]]
                 }
                 set gain($t) [cplx $d a${k}_${t}_c$c]
             }
@@ -387,12 +470,8 @@ proc mfit::fit {blocks vl1 vl2} {
     lassign [floating_cap [expr {$yi - ($gr * $ai + $gi * $ar)}] $w [dict get $p c2] "z1 - z2 coupling"] cx measured
     dict set p cx $cx
     dict set p measured.cx $measured
-    lassign [cplx $d f2_hi_c8] fr fi
-    lassign [floating_cap $fi $w [dict get $p c2] "in1 - z2 feedthrough"] cf2 measured
-    dict set p cf2 $cf2
-    dict set p measured.cf2 $measured
     foreach k {1 2} {
-        set czk [expr {[dict get $p ota$k.cz] - $cx - ($k == 1 ? $cf1 : $cf2)}]
+        set czk [expr {[dict get $p ota$k.cz] - $cx - ($k == 1 ? $cf1 : 0.0)}]
         if {$czk < 0} { error "model_fit: z$k: node capacitance below the filter and floating capacitors ($czk F)" }
         dict set p ota$k.cz $czk
     }
@@ -405,15 +484,13 @@ proc mfit::fit {blocks vl1 vl2} {
     # input capacitance at in1 (OTA1's p): from in1's admittance at fhi
     lassign [cplx $d yin_hi_c8] re im
     if {$im <= 0} { error "model_fit: in1's admittance $im does not lead (sign)" }
-    dict set p ota1.cp [expr {$im / $w - $cf1 - $cf2}]
+    dict set p ota1.cp [expr {($im - [lindex [rc_admittance $cf2 $rf2 $fhi] 1]) / $w - $cf1}]
     dict set p ota2.cp 0.0
     # the buffers
     foreach k {1 2} zo {zo1_lo zo2_lo} an {a1 a2u} {
-        lassign [cplx $d ${an}_lo_c8] re im
-        if {$re <= 0 || $re > 1.2} { error "model_fit: buffer $k gain $re is out of (0, 1.2]" }
-        dict set p ota$k.a $re
-        lassign [cplx $d ${an}_hi_c8] re im
-        dict set p ota$k.taub [pole_tau $re $im $fhi "buffer $k gain"]
+        lassign [buffer_gain [cplx $d ${an}_lo_c8] [cplx $d ${an}_mid_c8] [cplx $d ${an}_hi_c8] \
+            "buffer $k gain"] a taub sag tsag
+        foreach n {a taub sag tsag} { dict set p ota$k.$n [set $n] }
         lassign [cplx $d $zo] re im
         if {$re <= 0} { error "model_fit: buffer $k output resistance $re is not positive" }
         dict set p ota$k.rout $re
@@ -436,6 +513,7 @@ proc mfit::params_spice {p} {
     lappend o ".param copal_cx = [g [dict get $p cx]]"
     lappend o ".param copal_cf1 = [g [dict get $p cf1]]"
     lappend o ".param copal_cf2 = [g [dict get $p cf2]]"
+    lappend o ".param copal_rf2 = [g [dict get $p rf2]]"
     set l {}
     foreach n {cx cf1 cf2} {
         set m [dict get $p measured.$n]
@@ -445,7 +523,7 @@ proc mfit::params_spice {p} {
     lappend o ".model copal_bias_fit copal_bias n0=11 iref0=[g [dict get $p iref0]] rpin=[g [dict get $p rpin]] idd=[g [dict get $p idd]]"
     foreach k {1 2} {
         set l ".model copal_vdba${k}_fit copal_vdba"
-        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub} {
+        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub sag tsag} {
             append l " $n=[g [dict get $p ota$k.$n]]"
         }
         append l " rclamp=[g [dict get $p rclamp]]"
@@ -545,7 +623,7 @@ proc mfit::compare {blocks model step_tr step_mod params} {
         if {[regexp {^\.param\s+(copal_\w+)\s*=} $line -> n]} { lappend seen $n }
         if {[regexp {^\.model\s+(copal_\w+)\s} $line -> n]} { lappend seen $n }
     }
-    foreach n {copal_c1 copal_c2 copal_cx copal_cf1 copal_cf2 copal_bias_fit copal_vdba1_fit copal_vdba2_fit} {
+    foreach n {copal_c1 copal_c2 copal_cx copal_cf1 copal_cf2 copal_rf2 copal_bias_fit copal_vdba1_fit copal_vdba2_fit} {
         if {$n ni $seen} { error "model_fit: $params: no '$n' (the fit's output is incomplete)" }
     }
     foreach line [split $text \n] {
@@ -554,6 +632,9 @@ proc mfit::compare {blocks model step_tr step_mod params} {
         }
         if {[regexp {^\.param\s+copal_(cx|cf1|cf2)\s*=\s*(\S+)} $line -> n v]} {
             lappend out "${n}_ff = [format %.4g [expr {$v * 1e15}]]"
+        }
+        if {[regexp {^\.param\s+copal_rf2\s*=\s*(\S+)} $line -> v]} {
+            lappend out "rf2_kohm = [format %.4g [expr {$v * 1e-3}]]"
         }
         if {[regexp {^\.model\s+copal_vdba([12])_fit\s+copal_vdba\s+(.*)$} $line -> k rest]} {
             foreach kv $rest {
@@ -566,6 +647,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
                     td8 { lappend out "td${k}_8_ns = [format %.4g [expr {$v * 1e9}]]" }
                     cb { lappend out "cb${k}_ff = [format %.4g [expr {$v * 1e15}]]" }
                     taub { lappend out "taub${k}_ns = [format %.4g [expr {$v * 1e9}]]" }
+                    sag { lappend out "sag${k}_pct = [format %.4g [expr {$v * 1e2}]]" }
+                    tsag { lappend out "tsag${k}_ns = [format %.4g [expr {$v * 1e9}]]" }
                     cz { lappend out "cz${k}_ff = [format %.4g [expr {$v * 1e15}]]" }
                     rout { lappend out "rout${k}_ohm = [format %.4g $v]" }
                 }

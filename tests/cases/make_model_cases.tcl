@@ -28,7 +28,7 @@ proc num {x} { format %.9g $x }
 # ---- block figures: a list of {name value} in the bench's order
 
 proc blocks {t0 t1} {
-    namespace upvar ::truth top top ota ota flo flo fhi fhi pi pi a2_loaded a2l taub2_loaded tb2l filter filter
+    namespace upvar ::truth top top ota ota flo flo fmid fmid fhi fhi pi pi a2_loaded a2l taub2_loaded tb2l filter filter
     set o {}
     # complex figure: name_re, name_im
     set cx {{o name reim} { upvar $o l; lappend l [list ${name}_re [lindex $reim 0]] [list ${name}_im [lindex $reim 1]] }}
@@ -50,18 +50,20 @@ proc blocks {t0 t1} {
                 }
                 set cf [dict get $top c$k]
                 lassign [truth::bessel $gm $f $td] gr gi
-                # z1's hold as in1 moves takes in1 - z1's current too
+                # z1's hold as in1 moves takes in1 - z1's current too; in1 - z2 is a
+                # capacitance behind a resistance
+                lassign [truth::series [dict get $top cf2] [dict get $top rf2] $f] fr fi
                 if {$k == 1} {
                     apply $cx o gm${k}_${t}_c$c [list $gr [expr {$gi + $w * [dict get $top cf1]}]]
                     apply $cx o yin_${t}_c$c [list [expr {$t eq "lo" ? -1.0e-12 : -1.9e-7}] \
-                        [expr {$w * ([dict get $p cp] + [dict get $top cf1] + [dict get $top cf2])}]]
-                    apply $cx o f2_${t}_c$c [list 2.0e-10 [expr {$w * [dict get $top cf2]}]]
+                        [expr {$w * ([dict get $p cp] + [dict get $top cf1]) + $fi}]]
+                    apply $cx o f2_${t}_c$c [list $fr $fi]
                 } else {
                     apply $cx o gm${k}_${t}_c$c [list $gr $gi]
                 }
-                set cfl [expr {[dict get $top cx] + [dict get $top [expr {$k == 1 ? "cf1" : "cf2"}]]}]
+                set cfl [expr {[dict get $top cx] + ($k == 1 ? [dict get $top cf1] : 0.0)}]
                 if {$k == 1} {
-                    set gain [truth::pole [dict get $p a] $f [dict get $p taub]]
+                    set gain [truth::buffer 1 $f]
                 } else {
                     set gain [truth::pole $a2l $f $tb2l]
                 }
@@ -74,14 +76,14 @@ proc blocks {t0 t1} {
                     apply $cx o y1_${t}_c$c [list $yr $yi]
                     apply $cx o a1_${t}_c$c $gain
                 } else {
-                    apply $cx o y2f_${t}_c$c [list [expr {$yr + $gr}] [expr {$yi + $gi}]]
+                    apply $cx o y2f_${t}_c$c [list [expr {$yr + $gr + $fr}] [expr {$yi + $gi + $fi}]]
                     apply $cx o a2_${t}_c$c $gain
                 }
             }
             # z2's hold as z1 moves: OTA2's Gm through BUF1, plus the coupling cx
             lassign [truth::bessel [truth::law [dict get $ota(2) gm8] [dict get $ota(2) agm] $c] $f \
                 [truth::law [dict get $ota(2) td8] [dict get $ota(2) atd] $c]] g2r g2i
-            lassign [truth::pole [dict get $ota(1) a] $f [dict get $ota(1) taub]] a1r a1i
+            lassign [truth::buffer 1 $f] a1r a1i
             apply $cx o y21_${t}_c$c [list [expr {$g2r * $a1r - $g2i * $a1i}] [expr {$g2r * $a1i + $g2i * $a1r + $w * [dict get $top cx]}]]
             # in1's hold as z1 moves: in1 - z1 alone
             apply $cx o yf1_${t}_c$c [list [expr {$t eq "lo" ? 3.1e-13 : -4.2e-10}] [expr {$w * [dict get $top cf1]}]]
@@ -89,9 +91,10 @@ proc blocks {t0 t1} {
             apply $cx o c2y_${t}_c$c [list 1.9e-11 [expr {$w * [dict get $top c2]}]]
         }
     }
-    foreach f [list $flo $fhi] t {lo hi} {
-        apply $cx o a2u_${t}_c8 [truth::pole [dict get $ota(2) a] $f [dict get $ota(2) taub]]
+    foreach f [list $flo $fmid $fhi] t {lo mid hi} {
+        apply $cx o a2u_${t}_c8 [truth::buffer 2 $f]
     }
+    apply $cx o a1_mid_c8 [truth::buffer 1 $fmid]
     foreach f [list $flo $fhi] t {lo hi} {
         apply $cx o zo1_$t [truth::pole [dict get $ota(1) rout] $f 15e-12]
         apply $cx o zo2_$t [truth::pole [dict get $ota(2) rout] $f 1.3e-12]
@@ -183,6 +186,10 @@ put $dir/blocks_buffer_lead.txt "$gen: blocks_good.txt with a1_hi_c15_im negated
 put $dir/blocks_no_yf1.txt "$gen: blocks_good.txt without yf1_hi_c8_im" [lsearch -all -inline -not -glob $gl "yf1_hi_c8_im = *"]
 put $dir/blocks_yf1_sign.txt "$gen: blocks_good.txt with yf1_hi_c8_im negated (a swapped sign)" \
     [lines_of [with_val $good yf1_hi_c8_im [expr {-[val $good yf1_hi_c8_im]}]]]
+# DRV's gain at fmid missing; in1 - z2's real part with its sign swapped
+put $dir/blocks_no_mid.txt "$gen: blocks_good.txt without a2u_mid_c8_re" [lsearch -all -inline -not -glob $gl "a2u_mid_c8_re = *"]
+put $dir/blocks_f2_sign.txt "$gen: blocks_good.txt with f2_hi_c8_re negated (a swapped sign)" \
+    [lines_of [with_val $good f2_hi_c8_re [expr {-[val $good f2_hi_c8_re]}]]]
 # a z1 - z2 coupling a little below zero (fitted as 0), and one far below (a wrong figure)
 set saved $truth::top
 dict set truth::top cx -1.3e-15
@@ -212,11 +219,11 @@ proc params_lines {} {
     set l [list "* $::gen: the parameters of model_truth.tcl in tools/model_fit.tcl's format" \
         ".param copal_c1 = [format %.6g [dict get $e c1]]" ".param copal_c2 = [format %.6g [dict get $e c2]]" \
         ".param copal_cx = [format %.6g [dict get $e cx]]" ".param copal_cf1 = [format %.6g [dict get $e cf1]]" \
-        ".param copal_cf2 = [format %.6g [dict get $e cf2]]" \
+        ".param copal_cf2 = [format %.6g [dict get $e cf2]]" ".param copal_rf2 = [format %.6g [dict get $e rf2]]" \
         ".model copal_bias_fit copal_bias n0=11 iref0=[format %.6g [dict get $e iref0]] rpin=[format %.6g [dict get $e rpin]] idd=[format %.6g [dict get $e idd]]"]
     foreach k {1 2} {
         set m ".model copal_vdba${k}_fit copal_vdba"
-        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub} {
+        foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub sag tsag} {
             append m " $n=[format %.6g [dict get $e ota$k.$n]]"
         }
         append m " rclamp=[format %.6g [dict get $e rclamp]]"
@@ -226,7 +233,7 @@ proc params_lines {} {
 }
 set fh [open $dir/params_good.spice w]; puts $fh [join [params_lines] \n]; close $fh
 set fh [open $dir/params_partial.spice w]
-puts $fh [join [concat [list "* $gen: params_good.spice cut after its .param lines (no .model card)"] [lrange [params_lines] 1 5]] \n]
+puts $fh [join [concat [list "* $gen: params_good.spice cut after its .param lines (no .model card)"] [lrange [params_lines] 1 6]] \n]
 close $fh
 
 # ---- Gm-against-Vd curves: x from the z2 level -0.3 V to +0.3 V in 5 mV (the bench sweeps +/-0.4 V)

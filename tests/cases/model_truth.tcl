@@ -14,7 +14,9 @@
 #                                                  in place)
 #   y2f(f) = Y_z2(f) + Gm2(f)                     (z2's hold as z2 moves: OTA2's own input too)
 #   Y21(f) = Gm2(f) A1(f) + j 2 pi f cx           (z2's hold as z1 moves: OTA2 via w1, and cx)
-#   A(f) = a / (1 + j 2 pi f taub)                (each buffer)
+#   A(f) = a (1 + j 2 pi f tsag (1 - sag)) / ((1 + j 2 pi f tsag) (1 + j 2 pi f taub))
+#                                                 (each buffer: a doublet and a pole)
+#   f2(f) = j w cf2 / (1 + j w rf2 cf2)           (in1 - z2: a capacitance behind a resistance)
 #   Gm(T) = Gm(T0) (T / T0)^-xt                   (kelvin)
 #   I(vd) = Imax tanh((vd - vos) / vl)            (the pair's large-signal current)
 #   step: out = vi + size (1 - e^(-zeta w0 t) (cos wd t + zeta / sqrt(1 - zeta^2) sin wd t))
@@ -25,21 +27,22 @@ namespace eval truth {
     variable pi [expr {acos(-1.0)}]
     variable n0 11.0
     variable flo 1e5
+    variable fmid 5e6
     variable fhi 2e7
     # the bias pin, the supply and the filter capacitors; t0, t1 in degrees C
     variable top [dict create vpin 0.6400 ipin 10.10e-6 idd 0.5310e-3 \
-        c1 2.090e-12 c2 1.040e-12 cx 11.7e-15 cf1 101.3e-15 cf2 16.4e-15 rclamp 2697.4 t0 27.0 t1 42.0]
+        c1 2.090e-12 c2 1.040e-12 cx 11.7e-15 cf1 101.3e-15 cf2 16.4e-15 rf2 41.7e3 rclamp 2697.4 t0 27.0 t1 42.0]
     # each VDBA: cz0, cz15 and cb0, cb15 the node's capacitances at codes 0 and 15 (the fit
     # takes their means)
     variable ota
     set ota(1) [dict create gm8 193.0e-6 agm 0.95 xt 0.81 vl 0.093 vos -1.9e-3 \
         go8 1.84e-6 ago 0.72 td8 0.55e-9 atd -0.72 cz0 90.0e-15 cz15 93.0e-15 \
         cb0 84.0e-15 cb15 92.0e-15 \
-        cp 65.4e-15 a 0.9696 taub 0.201e-9 rout 1191.5 vz0 0.9065 vw0 0.9009]
+        cp 65.4e-15 a 0.9696 taub 0.201e-9 sag 0.0 tsag 0.0 rout 1191.5 vz0 0.9065 vw0 0.9009]
     set ota(2) [dict create gm8 310.0e-6 agm 0.90 xt 0.75 vl 0.097 vos 1.1e-3 \
         go8 2.73e-6 ago 0.78 td8 0.345e-9 atd -0.67 cz0 215.0e-15 cz15 223.0e-15 \
         cb0 455.0e-15 cb15 391.0e-15 \
-        cp 0.0 a 0.9687 taub 0.076e-9 rout 308.3 vz0 0.9019 vw0 0.8969]
+        cp 0.0 a 0.9687 taub 0.076e-9 sag 0.0021 tsag 22.0e-9 rout 308.3 vz0 0.9019 vw0 0.8969]
     # DRV's gain with the fixture's 1 pF load on (a2_*): cb at z2 is fitted with it, DRV's
     # own gain and pole must not be
     variable a2_loaded 0.9650
@@ -65,6 +68,26 @@ proc truth::pole {x f tau} {
     set wt [expr {2 * $pi * $f * $tau}]
     list [expr {$x / (1 + $wt * $wt)}] [expr {-$x * $wt / (1 + $wt * $wt)}]
 }
+# {re im} of j w c / (1 + j w r c)
+proc truth::series {c r f} {
+    variable pi
+    set w [expr {2 * $pi * $f}]
+    set x [expr {$w * $r * $c}]
+    list [expr {$w * $c * $x / (1 + $x * $x)}] [expr {$w * $c / (1 + $x * $x)}]
+}
+# {re im} of buffer k's gain at f: a, its doublet and its pole
+proc truth::buffer {k f} {
+    variable pi; variable ota
+    set p $ota($k)
+    set v [expr {2 * $pi * $f * [dict get $p tsag]}]
+    set u [expr {$v * (1 - [dict get $p sag])}]
+    # (1 + j u) / (1 + j v)
+    set m [expr {1 + $v * $v}]
+    set dr [expr {(1 + $u * $v) / $m}]
+    set di [expr {($u - $v) / $m}]
+    lassign [pole [dict get $p a] $f [dict get $p taub]] pr pi2
+    list [expr {$dr * $pr - $di * $pi2}] [expr {$dr * $pi2 + $di * $pr}]
+}
 # the kelvin temperature of a dict's t0 or t1
 proc truth::kelvin {c} { expr {$c + 273.15} }
 # Gm of OTA k at code 8 and temperature t1, given t0 and t1 in degrees C
@@ -78,9 +101,9 @@ proc truth::expected {{t0 27.0}} {
     set e [dict create rpin [expr {[dict get $top vpin] / [dict get $top ipin]}] \
         iref0 [dict get $top ipin] idd [dict get $top idd] c1 [dict get $top c1] \
         c2 [dict get $top c2] cx [expr {max([dict get $top cx], 0.0)}] cf1 [dict get $top cf1] \
-        cf2 [dict get $top cf2] rclamp [dict get $top rclamp]]
+        cf2 [dict get $top cf2] rf2 [dict get $top rf2] rclamp [dict get $top rclamp]]
     foreach k {1 2} {
-        foreach n {gm8 agm xt vl vos go8 ago td8 atd cp a taub rout vz0 vw0} {
+        foreach n {gm8 agm xt vl vos go8 ago td8 atd cp a taub sag tsag rout vz0 vw0} {
             dict set e ota$k.$n [dict get $ota($k) $n]
         }
         # a coupling below zero is fitted as 0, and stays in the nodes' capacitances
