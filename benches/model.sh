@@ -6,7 +6,7 @@
 #     held by sources where a measurement needs a loop open. It prints each OTA's Gm and
 #     its phase at 20 MHz (codes 0, 8 and 15), the output conductance and capacitance of
 #     each capacitor node, the floating capacitances among in1, z1 and z2, each buffer's
-#     gain, pole and output resistance, the Gm-against-Vd curves, the
+#     gain (at 0.1, 5 and 20 MHz) and output resistance, the Gm-against-Vd curves, the
 #     operating point, and Gm at a second temperature; then the transistor filter's AC
 #     response at codes 0, 8 and 15 and its 200 mV step;
 #  2. fits the model's parameters from those (tools/model_fit.tcl fit), into

@@ -227,9 +227,9 @@ f0_mhz = 20.6586 (model; the transistors give 20.75 MHz there).
 
 **Parameters.** `make model-params` runs the model bench at the five corners and writes
 each corner's fitted parameters to model/params/CORNER.spice (generated; each file
-names its run): `.param copal_c1 copal_c2 copal_cx copal_cf2` and the model cards
-`copal_bias_fit`, `copal_vdba1_fit`, `copal_vdba2_fit`. Include one of them before
-model/copal.spice.
+names its run): `.param copal_c1 copal_c2 copal_cx copal_cf1 copal_cf2 copal_rf2` and
+the model cards `copal_bias_fit`, `copal_vdba1_fit`, `copal_vdba2_fit`. Include one of
+them before model/copal.spice.
 
 **Equations** (model/copal_vdba.va, per VDBA; r is the tail line against its value at
 code 8 with the fit's reference current):
@@ -237,40 +237,60 @@ code 8 with the fit's reference current):
     r        = (I(iref) / iref0) (11 + code) / 19                   (copal_bias.va)
     gm       = gm8 r^agm (T / tfit)^-xt
     i_ota    = gm vl tanh((V(p) - V(n) - vos) / vl) en               (third-order term: gm vd^3 / (3 vl^2))
-    i_z + tau di_z/dt = i_ota,   tau = tau8 r^atau                  (the mirror's excess phase)
-    I(z)     = -i_z + go8 r^ago (V(z) - vz0) + cz dV(z)/dt
-    V(zf) + taub dV(zf)/dt = V(z);   I(w) = en (V(w) - vw0 - a (V(zf) - vz0)) / rout
+    i_z + td di_z/dt + (td^2 / 3) d2i_z/dt2 = i_ota,  td = td8 r^atd (the excess phase as a delay)
+    I(z)     = -i_z + go8 r^ago (V(z) - vz0) + cz dV(z)/dt + cb d(V(z) - V(w))/dt
+    V(zd) + tsag dV(zd)/dt = V(z) + tsag (1 - sag) dV(z)/dt          (the buffer's sag)
+    V(zf) + taub dV(zf)/dt = V(zd);   I(w) = en (V(w) - vw0 - a (V(zf) - vz0)) / rout
     en       = (1 + tanh((vdd/2 - V(pd)) / vsw)) / 2                (copal_bias.va: no transition())
     power-down: z and w tied to in1 through rclamp (1 - en)
 
+model/copal.spice adds the filter capacitors and three floating branches: cx from z1 to
+z2, cf1 from in1 to z1 (the feed-forward capacitor XCD and wiring), and cf2 in series
+with rf2 from in1 to z2. OTA1's pair carries in1 through its common source into z2, and
+the common source's impedance gives that branch a real part that grows as f^2.
+
 **Fit** (benches/model.sh, tools/model_fit.tcl): at each corner the model bench
 simulates the blocks in place in the signed-off netlist (the extracted core and the bias
-schematic): each OTA's Gm and its phase at 20 MHz at codes 0 and 15 (z1 and z2 held by
-sources), each capacitor node's conductance and capacitance, the floating z1 - z2 and
-in1 - z2 capacitances, each buffer's gain and pole (DRV with its load off) and output
-resistance, the Gm-against-Vd curves (vl by least squares), Gm at a second temperature
-(xt), the operating point, the supply current and the clamps' resistance; it fits the
-parameters, then runs the model filter and the transistor filter side by side.
+schematic), with z1, z2, w1 and in1 held by sources where a measurement needs it, then
+fits the parameters and runs the model filter and the transistor filter side by side.
+The parameters and the figures they are fitted from are listed in the following table
+(flo = 100 kHz, fmid = 5 MHz, fhi = 20 MHz; codes 0 and 15 for the code laws, code 8
+otherwise).
 
-**Fitted values at tt** (model bench, `signoff sim signoff/copal.toml model --corner tt`):
-
-| Parameter | OTA1 / BUF1 (VDBA1) | OTA2 / DRV (VDBA2) |
+| Parameter | Meaning | Fitted from |
 |---|---|---|
-| gm8 (code 8) | 193.1 uS | 309.5 uS |
-| agm (Gm against tail current) | 0.951 | 0.948 |
-| xt (Gm against temperature) | 0.811 | 0.807 |
-| vl (tanh scale) | 92.4 mV | 94.7 mV |
-| go8 | 1.84 uS | 2.73 uS |
-| cz (to ground, besides C1 / C2) | 79.9 fF | 190.7 fF |
-| tau8 (excess phase) | 0.551 ns | 0.345 ns |
-| a (buffer gain) | 0.9696 | 0.9687 |
-| rout | 1191 ohm | 308 ohm |
-| taub (buffer pole) | 0.201 ns | 0.076 ns |
+| c1, c2 | filter capacitors | the current from each bottom plate at fhi |
+| cx | z1 - z2, floating | what reaches z2's hold as z1 moves, less OTA2's current through BUF1, at fhi |
+| cf1 | in1 - z1, floating | what reaches in1's hold as z1 moves (w1 and z2 held), at fhi |
+| cf2, rf2 | in1 - z2, floating, in series | 1 / Y = rf2 + 1 / (j w cf2), Y what reaches z2's hold as in1 moves, at fhi |
+| gm8, agm | OTA Gm at code 8, exponent against the tail current | Gm at flo, codes 0 and 15 (OTA1's with cf1's current taken off) |
+| xt, tfit | Gm against temperature at a fixed tail current | Gm at flo at the corner's temperature and 15 K from it |
+| vl, vos | tanh scale and input offset | the least-squares tanh of Gm against Vd, +/-400 mV |
+| td8, atd | excess-phase delay and its exponent | Gm's phase at fhi, codes 0 and 15 |
+| go8, ago | node conductance and its exponent | the node's real part at flo, less cb's share |
+| cz | node capacitance to ground beside C1 or C2 | the node's imaginary part at fhi, less the filter capacitor, cb's share and the floating branches |
+| cb | node to its buffer's output | the conductance the node loses between flo and fhi as its buffer lags |
+| cp | OTA1's input capacitance at in1 | in1's admittance at fhi, less the floating branches |
+| a, rout | buffer gain and output resistance | the gain and the output impedance at flo |
+| taub, sag, tsag | buffer pole, and the doublet by which its gain sags | the gain at flo, fmid and fhi (DRV's with its load off) |
+| vz0, vw0 | operating point of z and w | the operating point at code 8 |
+| rclamp | power-down clamp | z1's admittance at flo with pd high |
+| iref0, rpin, idd | reference current, iref pin, supply current | the operating point at code 8 |
 
-C1 2.088 pF, C2 1.043 pF, z1 - z2 11.6 fF, in1 - z2 16.6 fF (tt).
+Each node's admittance is measured in place with the other capacitor node held, and the
+floating branches are taken off it, so that cz is the node's capacitance to ground alone.
+A floating capacitance cx or cf1 that reads between -0.5 % of C2 and zero is fitted as
+zero, and one below that fails the fit. On the schematic z1 - z2 reads a little below
+zero at fhi, because z1 reaches z2 through the buffers' shared tail line vbb rather than
+through a capacitance. A buffer gain that sags by less than 0.02 % at fhi is fitted as
+flat (sag = 0). BUF1's gain is flat, and DRV's sags from a few MHz on as vbb follows
+DRV's common source.
 
 **Agreement with the transistors** (model bench, `signoff sim signoff/copal.toml model`,
-five corners, the same as CI's; f0 and Q at codes 0, 8 and 15, the worst code given):
+five corners, the same as CI's; f0 and Q at codes 0, 8 and 15, the worst code given).
+These figures are from the first model on the drawn core, before the circuit was
+re-centred and before the model gained its delay section, cb, the floating branches
+cf1 and rf2 and the buffers' sag:
 
 | Corner | f0 error, worst (code) | Q error, worst (code) | 200 mV step: overshoot, transistors / model | step size, transistors / model |
 |---|---|---|---|---|
@@ -297,9 +317,10 @@ PTAT reference; Q within -2.0 .. +2.3 %.
 
 **Limits of the model.** It carries: Gm against code, reference current and
 temperature; the third-order compression and saturation of each OTA (tanh); the node
-capacitances and conductances; the excess phase; the buffers' gain, pole and output
-resistance; the operating point and offsets; a smooth enable; the supply current
-(constant while enabled). It does not carry: HD2 (the tanh law is odd; the
+capacitances and conductances; the floating branches between in1, z1 and z2; the excess
+phase; the buffers' gain, pole, sag and output resistance; the operating point and
+offsets; a smooth enable; the supply current (constant while enabled). It does not
+carry: HD2 (the tanh law is odd; the
 transistors' HD2 leads their THD, so take THD from the transistors' figures above:
 the model's THD is 14.6 dB low at 200 mVpp), noise, the supply's effect on Gm,
 temperature in anything but Gm, the 0.3 us clamp-release delay after the enable edge

@@ -361,6 +361,52 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   corners' 1.82x: were f0 1.8 % lower, ss_hot would pick code 14, and were it 2.8 %
   higher, ff_cold would pick code 1.
 
+## The model fit stopped on OTA1's Gm leading at 20 MHz
+- Seen: on the re-centred schematic the model bench stopped in the fit with "OTA1 Gm at
+  code 0: phase 0.73 deg leads" (`signoff sim signoff/copal.toml model --corner tt
+  --samples 0 --schematic`).
+- Cause: XCD adds j w Cd, 12.9 uS at 20 MHz, to the current that in1 drives into the
+  held z1. At code 0 that is more than OTA1's own lag there (11.4 uS).
+- Fix: the bench holds in1 as well and reads what reaches in1 as z1 moves, with w1 and
+  z2 held. That gives 102.4 fF at tt (88.7 to 117.3 fF over the corners), the same
+  within 0.2 % at codes 0, 8 and 15 and at 0.1 and 20 MHz. Its current comes off OTA1's
+  figure before the delay is fitted, and the model carries it as CF1 from in1 to z1.
+  The five corners then gave f0 within 0.43 % and Q within 0.99 % (schematic).
+
+## The z1 - z2 coupling read below zero
+- Seen: before the re-centring the model bench had stopped on the schematic with a
+  negative z1 - z2 coupling cx. On the re-centred schematic cx reads -1.07 to -1.56 fF
+  at 20 MHz over the five corners (code 8), and +0.17 fF at 100 kHz (tt).
+- Cause: it is no capacitance. z1 moves BUF1's common source, whose tail's Cgd moves
+  the buffers' shared tail line vbb, and DRV carries that into z2. With vbb held by 1 F
+  in a copy of the bench's deck at tt, cx read +0.27 to +0.39 fF at codes 0, 8 and 15.
+- Fix: a floating capacitance between -0.5 % of C2 (-4.4 to -5.6 fF over the corners)
+  and zero is fitted as zero, and the nodes' capacitances to ground keep what was read.
+  At tt the model with cx = 0 in place of -1.2 fF moved f0 and Q by less than 0.01 %
+  at codes 0, 8 and 15. Below that floor the fit stops, because a wrong sign or figure
+  reads far below it: with tt's figures, BUF1's phase with its sign swapped gives
+  -83 fF, OTA2's -174 fF, and OTA2's Gm taken at 100 kHz -87 fF. The hold current's sign
+  swapped gives +256 fF, which leaves z2 a negative capacitance, so the fit stops there.
+
+## The model's Q read up to 1 % high
+- Seen: with CF1 in the model the five corners gave its Q +0.30 to +0.99 % above the
+  transistors', worst at code 15 at every corner, and its f0 0.12 to 0.43 % low
+  (schematic).
+- Cause: found at tt by holding in1, z1 and z2 in both filters, solving the free filter
+  from the held responses from 0.1 MHz to 1 GHz, and putting one transistor response at
+  a time in the model's place (scratch decks). At code 15 DRV's gain was worth 0.29
+  points of Q: it sags 0.18 % between 1 and 20 MHz, because vbb follows DRV's common
+  source through its tail's Cgd (2.6 to 3.2 % of z2 from 10 MHz up, with a pole near
+  7 MHz). The in1 - z2 branch was worth 0.15 points: it has a real part of 0.29 to
+  0.43 uS at 20 MHz over the codes, growing as f^2, which a plain capacitor lacks.
+  OTA1's n input, which lags a little less than its p input, was worth 0.18 points, and
+  z1's path into out through vbb 0.07.
+- Fix: each buffer's gain has a doublet (sag, tsag), fitted with its pole from the gain
+  at 0.1, 5 and 20 MHz. DRV's sags 0.21 to 0.27 % above 5.7 to 7.7 MHz over the
+  corners, and BUF1's does not sag. The in1 - z2 branch is cf2 behind rf2 (31.6 to
+  52.6 kohm). The five corners then gave f0 within 0.33 % and Q within 0.49 %
+  (schematic). OTA1's two inputs still share one Gm.
+
 ## A subcircuit parameter named ln
 - Seen: every ngspice run of a trial OTA stopped with "Formula() error".
 - Cause: ln is ngspice's natural logarithm; a parameter of that name broke each
