@@ -18,7 +18,7 @@ module copal_bias(vdd, vss, iref, code3, code2, code1, code0, pd, ib, en);
   inout vdd, vss, iref, code3, code2, code1, code0, pd, ib, en;
   electrical vdd, vss, iref, code3, code2, code1, code0, pd, ib, en;
 
-  parameter real n0 = 11.0 from (0:inf);       // fixed DAC units
+  parameter real n0 = 10.0 from (0:inf);       // fixed DAC units
   parameter real iref0 = 10e-6 from (0:inf);   // reference current of the fit (A)
   parameter real rpin = 64e3 from (0:inf);     // iref pin: V / I (ohm)
   parameter real vsw = 0.05 from (0:inf);      // width of the pins' thresholds (V)

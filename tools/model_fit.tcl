@@ -16,7 +16,7 @@
 # stderr and exit 1.
 #
 # The laws fitted (model/copal_vdba.va, model/copal_bias.va):
-#   tail line r(code) = (n0 + code) / (n0 + 8), n0 = 11 (the DAC as designed)
+#   tail line r(code) = (n0 + code) / (n0 + 8), n0 = 10 (the DAC as designed)
 #   X(code) = X8 * r^aX, through codes 0 and 15, for X = Gm, go, td (each OTA)
 #   td: a second-order Bessel section 1 / (1 + s td + s^2 td^2 / 3) matching Gm's phase at
 #       fhi: with t = tan(-arg Gm(fhi)), w td = 3 (sqrt(1 + 4 t^2 / 3) - 1) / (2 t)
@@ -48,7 +48,7 @@
 #     load taken off, which the model's rout then drives
 
 namespace eval mfit {
-    variable n0 11.0
+    variable n0 10.0
     variable flo 1e5
     variable fmid 5e6
     variable fhi 2e7
@@ -520,7 +520,7 @@ proc mfit::params_spice {p} {
         lappend l "$n [format %.4g [expr {$m * 1e15}]] fF[expr {$m < 0 ? " (fitted as 0)" : ""}]"
     }
     lappend o "* floating capacitances as measured at 20 MHz: [join $l {, }]"
-    lappend o ".model copal_bias_fit copal_bias n0=11 iref0=[g [dict get $p iref0]] rpin=[g [dict get $p rpin]] idd=[g [dict get $p idd]]"
+    lappend o ".model copal_bias_fit copal_bias n0=[g $mfit::n0] iref0=[g [dict get $p iref0]] rpin=[g [dict get $p rpin]] idd=[g [dict get $p idd]]"
     foreach k {1 2} {
         set l ".model copal_vdba${k}_fit copal_vdba"
         foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub sag tsag} {

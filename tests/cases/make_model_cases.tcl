@@ -220,7 +220,7 @@ proc params_lines {} {
         ".param copal_c1 = [format %.6g [dict get $e c1]]" ".param copal_c2 = [format %.6g [dict get $e c2]]" \
         ".param copal_cx = [format %.6g [dict get $e cx]]" ".param copal_cf1 = [format %.6g [dict get $e cf1]]" \
         ".param copal_cf2 = [format %.6g [dict get $e cf2]]" ".param copal_rf2 = [format %.6g [dict get $e rf2]]" \
-        ".model copal_bias_fit copal_bias n0=11 iref0=[format %.6g [dict get $e iref0]] rpin=[format %.6g [dict get $e rpin]] idd=[format %.6g [dict get $e idd]]"]
+        ".model copal_bias_fit copal_bias n0=[format %g $truth::n0] iref0=[format %.6g [dict get $e iref0]] rpin=[format %.6g [dict get $e rpin]] idd=[format %.6g [dict get $e idd]]"]
     foreach k {1 2} {
         set m ".model copal_vdba${k}_fit copal_vdba"
         foreach n {gm8 agm xt tfit vl vos go8 ago vz0 cz cb td8 atd cp a vw0 rout taub sag tsag} {

@@ -25,7 +25,7 @@
 
 namespace eval truth {
     variable pi [expr {acos(-1.0)}]
-    variable n0 11.0
+    variable n0 10.0
     variable flo 1e5
     variable fmid 5e6
     variable fhi 2e7
