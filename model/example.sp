@@ -1,6 +1,6 @@
 COPAL model example -- out/in1 of the behavioural macro at mid code, tt parameters
 * Run from the project's root after `make model` (and `make model-params` for other
-* corners): ngspice -b model/example.sp
+* corners): ngspice -b model/example.sp, then tclsh tools/pole.tcl build/example_h.dat
 * The fixture is the characterisation's: 50 ohm source, 1 pF load, 10 uA into iref.
 .control
 pre_osdi build/model/copal_vdba.osdi
@@ -25,12 +25,10 @@ Vc1 c1 0 0
 Vc0 c0 0 0
 Vpd pd 0 0
 .control
-ac dec 50 1e4 1e9
+* the response for the pole-pair fit: tclsh tools/pole.tcl build/example_h.dat
+ac dec 100 1e4 1e9
 let h = v(out)/v(in1)
-let ph = cph(h)*180/pi
-meas ac f0 when ph=-90 fall=1
-let f0_mhz = f0/1e6
-echo "f0_mhz = $&f0_mhz"
+wrdata build/example_h.dat h
 quit
 .endc
 .end
