@@ -3,7 +3,7 @@
 #                 trim, func through signoff sim, the core extracted) and the plots in docs/
 #   make layout   the drawn core: layout/copal_core.tcl in Magic -> build/layout/copal_core.gds
 #   make model    the Verilog-A model: model/*.va through OpenVAF -> build/model/*.osdi
-#   make test     the tcltest suites (tests/*.test: the trim measurement, the model fit, the
+#   make test     the tcltest suites (tests/*.test: the pole fit, the trim, the model fit, the
 #                 datasheet's rows)
 #   make check    CI: the layout, the tests, then `signoff run` whole on each configuration
 #                 in signoff/, then the pending list

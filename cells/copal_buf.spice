@@ -27,6 +27,6 @@ XM4 w x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.87 as=0.87 pd=6.87 p
 XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=10 ad=25.52 as=25.52 pd=179.19 ps=179.19
 * power-down switch: pulls the mirror gate to vdd when pdb = 0; minimum size so it adds little to the mirror node
 XM6 x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* local compensation on w: MIM 5 x 5.2 um, ~55 fF; holds the buffer's own loop crossing near 0.6 GHz (stb, extracted: 597 MHz at tt), below the mirror pole
+* local compensation on w: MIM 5 x 5.2 um, ~55 fF; holds the buffer's own loop crossing near 0.5 GHz (stb, extracted: 464 MHz at tt), below the mirror pole
 XC1 w vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5.2
 .ends copal_buf

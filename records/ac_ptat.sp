@@ -3,8 +3,7 @@ COPAL ac_ptat -- out/in1 at a held code with a PTAT reference current: f0, Q (re
 * proportional to absolute temperature, 10 uA at 27 C: 7.77 uA at -40 C, 11.93 uA
 * at 85 C. The OTA pairs run in weak inversion (gm = Id / (n kT/q)), so a PTAT tail
 * holds gm, and f0, against temperature; the constant 10 uA lets gm fall as 1/T.
-* f0: where the phase of out/in1 first crosses -90 degrees going down.
-* Q = |H(f0)| / |H(0)| (H(0) read at 10 kHz, far below f0).
+* f0 and Q: the fitted pole pair of out/in1 (tools/pole.tcl on h.dat).
 .include ../cells/copal.spice
 .param code=8
 .include ../benches/copal_fixture.spice
@@ -23,14 +22,7 @@ echo "iref_ua = $&iref_ua"
 echo "iref_v = $&vref_pin"
 ac dec 100 1e4 1e9
 let h = v(out)/v(in1)
-let mg = mag(h)
-let ph = cph(h)*180/pi
-meas ac f0 when ph=-90 fall=1
-meas ac mf0 find mg when ph=-90 fall=1
-meas ac m0 find mg at=1e4
-let f0_mhz = f0/1e6
-let q = mf0/m0
-echo "f0_mhz = $&f0_mhz"
-echo "q = $&q"
+* the complex response for the pole-pair fit (tools/pole.tcl)
+wrdata h.dat h
 .endc
 .end

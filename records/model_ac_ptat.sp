@@ -6,8 +6,7 @@ COPAL model_ac_ptat -- the model macro's out/in1 at a held code, a PTAT referenc
 * written by tools/records_long.sh: .temp, .param vdd and code, and the fitted parameters'
 * .include. The OSDI models (make model) are loaded by the .spiceinit that the script
 * points SPICE_USERINIT_DIR at.
-* f0: where the phase of out/in1 first crosses -90 degrees going down.
-* Q = |H(f0)| / |H(0)| (H(0) read at 10 kHz, far below f0).
+* f0 and Q: the fitted pole pair of out/in1 (tools/pole.tcl on h.dat).
 .include point.spice
 .include ../model/copal.spice
 .include ../benches/copal_fixture.spice
@@ -26,14 +25,7 @@ let iref_ua = i(Viref)*1e6
 echo "iref_ua = $&iref_ua"
 ac dec 100 1e4 1e9
 let h = v(out)/v(in1)
-let mg = mag(h)
-let ph = cph(h)*180/pi
-meas ac f0 when ph=-90 fall=1
-meas ac mf0 find mg when ph=-90 fall=1
-meas ac m0 find mg at=1e4
-let f0_mhz = f0/1e6
-let q = mf0/m0
-echo "f0_mhz = $&f0_mhz"
-echo "q = $&q"
+* the complex response for the pole-pair fit (tools/pole.tcl)
+wrdata h.dat h
 .endc
 .end

@@ -10,7 +10,7 @@ set terminal pngcairo size 640,400 font ",9"
 set output out
 set grid
 set xlabel "trim code (code3..code0)"
-set ylabel "f0 (MHz)"
+set ylabel "f0, fitted pole pair (MHz)"
 set xrange [-0.5:15.5]
 set xtics 1
 set ytics 2

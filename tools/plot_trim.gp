@@ -15,6 +15,6 @@ f(x) = a + b*x
 set fit quiet
 set fit logfile "/dev/null"
 fit f(x) data using 1:2 via a, b
-plot data using 1:2 with linespoints lw 2 pt 7 title "f0 at the -90 degree crossing", \
+plot data using 1:2 with linespoints lw 2 pt 7 title "f0 of the fitted pole pair (tools/pole.tcl)", \
      f(x) with lines dt 2 title "least-squares line through the 16 codes", \
      20 with lines lc rgb "gray" title "target 20 MHz"

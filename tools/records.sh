@@ -74,7 +74,11 @@ bad=0
     echo "cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A"
     echo "record, not a row: nothing gates on it."
     echo
-    echo "| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (13/11 = 1.182) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |"
+    # the drawn tail ratio, from the core's netlist
+    nt1=$(awk '$1=="XOTA1" { for (i = 1; i <= NF; i++) if ($i ~ /^nt=/) print substr($i, 4) }' cells/copal_core.spice)
+    nt2=$(awk '$1=="XOTA2" { for (i = 1; i <= NF; i++) if ($i ~ /^nt=/) print substr($i, 4) }' cells/copal_core.spice)
+    [ -n "$nt1" ] && [ -n "$nt2" ] || { echo "error: no nt= on XOTA1 and XOTA2 in cells/copal_core.spice" >&2; exit 1; }
+    echo "| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio ($nt2/$nt1 = $(awk -v a="$nt2" -v b="$nt1" 'BEGIN { printf "%.3f", a / b }')) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |"
     echo "|---|---|---|---|---|---|---|"
     for c in $list; do
       f=$top/$c/headroom_run.log
@@ -117,6 +121,21 @@ bad=0
       [ -s "$f" ] || continue
       echo "- $c: $(awk '$1=="hr" && $3!="in1" {printf "%.1f %s %s\n", $4, $2, $3}' "$f" | sort -g | head -5 | sed 's/\.msky130[a-z0-9_]*//' | paste -sd ';' | sed 's/;/; /g')"
     done
+    echo
+    echo "Every margin under 50 mV, at any corner, crossing and code (mV, side, device):"
+    echo
+    low=$(for c in $list; do
+      for code in 8 0 15; do
+        f=$top/$c/headroom_run.log; [ $code = 8 ] || f=$top/$c/headroom_run_c$code.log
+        [ -s "$f" ] || continue
+        awk -v c="$c" -v k="$code" '$1=="hr" && $3!="in1" && $4 < 50 {printf "- %s, code %s: %.1f %s %s\n", c, k, $4, $2, $3}' "$f"
+      done
+    done | sed 's/\.msky130[a-z0-9_]*//')
+    if [ -z "$low" ]; then echo "None."; else echo "$low"; fi
+    if [ -s records/headroom_notes.md ]; then
+      echo
+      cat records/headroom_notes.md
+    fi
   else
     echo "# COPAL at the crossings (extracted core)"
     echo

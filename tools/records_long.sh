@@ -98,6 +98,8 @@ run_model() {
   awk -v a="$t0" -v b="$t1" 'BEGIN { printf "%.3f\n", (b - a) / 1e9 }' > "$d/time.txt"
   if [ $rc -ne 0 ]; then echo "ngspice exited $rc" > "$d/status"
   elif grep -q -i "^error\|error:" "$d/run.log" "$d/run.log.err"; then echo "ngspice reported an error" > "$d/status"
+  elif [ -e "$d/h.dat" ] && ! tclsh "$root/tools/pole.tcl" "$d/h.dat" >> "$d/run.log" 2>> "$d/run.log.err"; then
+    echo "the pole-pair fit failed" > "$d/status"
   else echo ok > "$d/status"; fi
   [ "$(cat "$d/status")" = ok ] || echo "error: $d: $(cat "$d/status") (see $d/run.log, run.log.err)" >&2
 }
@@ -173,14 +175,14 @@ run_records() {
   {
     echo "# the model bench (benches/model.sh) at tt: its rows' figures and the fitted temperature"
     echo "# exponents of Gm (copal_params.spice); run_s = seconds of the signoff sim run"
-    echo "# f0_err_pct q_err_pct step_err_pct xt1 xt2 run_s"
+    echo "# f0_pole_err_pct q_pole_err_pct step_err_pct xt1 xt2 run_s"
     f=$top/model/fit/sim.txt
     local xt1=- xt2=-
     if [ -s "$top/copal_params.spice" ]; then
       xt1=$(awk '$2 == "copal_vdba1_fit" { for (k = 1; k <= NF; k++) if ($k ~ /^xt=/) { sub(/^xt=/, "", $k); print $k } }' "$top/copal_params.spice")
       xt2=$(awk '$2 == "copal_vdba2_fit" { for (k = 1; k <= NF; k++) if ($k ~ /^xt=/) { sub(/^xt=/, "", $k); print $k } }' "$top/copal_params.spice")
     fi
-    echo "$(fig "$f" model f0_err_pct) $(fig "$f" model q_err_pct) $(fig "$f" model step_err_pct) ${xt1:--} ${xt2:--} $(secs "$top/model/fit")"
+    echo "$(fig "$f" model f0_pole_err_pct) $(fig "$f" model q_pole_err_pct) $(fig "$f" model step_err_pct) ${xt1:--} ${xt2:--} $(secs "$top/model/fit")"
   } > "$top/model_fit.dat"
   # the code that the trim picks at tt (27 C, 1.8 V), held over temperature
   code=$(awk '$3=="tt" { print $4 }' "$top/grid.dat")
@@ -214,8 +216,8 @@ run_records() {
       c=$(corner_of "$t" 1.8); d=$top/temp/${i}_$c
       local b=ac iu=10 f0
       [ $i = ptat ] && { b=ac_ptat; iu=$(fig "$d/sim.txt" ac_ptat iref_ua); }
-      f0=$(fig "$d/sim.txt" $b f0_mhz)
-      echo "$i $t $c $code $iu $f0 $(fig "$d/sim.txt" $b q) $(awk -v f="$f0" 'BEGIN { if (f == "-") print "-"; else printf "%.3f", (f/20 - 1)*100 }') $(secs "$d")"
+      f0=$(fig "$d/sim.txt" $b f0_pole_mhz)
+      echo "$i $t $c $code $iu $f0 $(fig "$d/sim.txt" $b q_pole) $(awk -v f="$f0" 'BEGIN { if (f == "-") print "-"; else printf "%.3f", (f/20 - 1)*100 }') $(secs "$d")"
     done; done
   } > "$top/temp.dat"
   {
@@ -236,7 +238,7 @@ run_records() {
       d=$top/model/temp/${i}_$t
       local iu=10
       [ $i = ptat ] && iu=$(val "$d" iref_ua)
-      echo "$i $t $code $iu $(val "$d" f0_mhz) $(val "$d" q) $(secs "$d")"
+      echo "$i $t $code $iu $(val "$d" f0_pole_mhz) $(val "$d" q_pole) $(secs "$d")"
     done; done
   } > "$top/model_temp.dat"
   printf '# wall seconds: the model bench, grid and thd (one pool of three); temp on the transistors and all model runs (one pool of three)\n%d %d\n' \

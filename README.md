@@ -17,7 +17,8 @@ filter; the bias block is still a schematic with estimated wire loads. A
 Verilog-A model (model/, OpenVAF) carries Gm against code and temperature, the
 buffers' gain and output resistance, the OTAs' tanh compression and a smooth
 enable; its parameters are fitted at each corner from block runs of the same
-netlists, and its f0 agrees with the transistors' within 2.4 % at every corner.
+netlists, and the f0 of its pole pair agrees with the transistors' within 0.6 % at
+every corner.
 The datasheet is docs/datasheet.md.
 
 ## Block diagram
@@ -46,7 +47,7 @@ The datasheet is docs/datasheet.md.
 | copal_drv | DRV: the same topology for the 1 pF load, 340 uA, compensated by its load |
 | copal_caps | C1 = 4 and C2 = 2 units of cap_mim_m3_1 (0.5 pF each) |
 | copal_core | both OTAs, BUF1, DRV, the capacitors, a ~100 fF feed-forward capacitor from in1 to z1, the lvt power-down transmission gates; w1/fb1 and out/fb2 as separate ports |
-| copal_bias | low-voltage cascode NMOS diode on iref, DAC tail line Iu (11 + code), self-cascoded buffer line vbb, pd buffers, clamp-release delay rel |
+| copal_bias | low-voltage cascode NMOS diode on iref, DAC tail line Iu (10 + code) through a 10 : 9 PMOS turnaround, self-cascoded buffer line vbb, pd buffers, clamp-release delay rel |
 | copal | the macro: copal_bias + copal_core, fb1 = w1, fb2 = out |
 
 | Layout (layout/) | What it draws |
@@ -60,81 +61,92 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-Figures from the whole sign-off run (`signoff run signoff/copal.toml` of `make
-check`: five corners, 30 fixed-seed mismatch samples at tt, each run on Magic's
-extraction of the drawn copal_core with the bias schematic). signoff's own table
-labels these "met on the schematic", since copal_bias is not drawn; each run's
-cells.spice reads "copal_core, extracted by Magic". The schematic column is the
-last whole run before the layout (9 : 14 tails, estimated wire loads in place of
-the drawing, otherwise the same circuits). Each row's bench is in benches/.
+f0 and Q are those of the dominant pole pair of out/in1: tools/pole.tcl fits
+K exp(-s tau) / (s^2/w0^2 + s/(Q w0) + 1) to the complex response up to 1.5 times its
+-3 dB frequency. The -90 degree crossing of the phase is not f0 here: poles and zeros
+far above the pair (DRV's lag, the in1 feedthrough through OTA1's pair, the mirrors)
+delay the response by about 1 ns, so the crossing sits 7 to 11 % below the pair
+(19.30 against 21.16 MHz at tt, mid code). The benches print the delay, the -3 dB
+frequency and the crossing beside the pair.
 
-| Row (limit) | Bench | Extracted core, tt | Extracted core, worst of five corners | Schematic, worst | Model | State |
-|---|---|---|---|---|---|---|
-| f0 after trim (19..21 MHz) | trim | 19.78 MHz, code 7 | 19.71 (ss_cold) .. 20.32 (ss_hot); codes 2 (ff_cold) .. 14 (ss_hot) | 19.61 .. 20.53 | not run (the model is not trimmed) | met |
-| f0 after trim, 30 mismatch samples (19..21 MHz; project row) | trim | 19.46 .. 20.46 | (tt only) | 19.47 .. 20.52 | not modelled (no mismatch) | met |
-| Q before trim, mid code (0.601..0.813) | ac | 0.710 | 0.691 (ss_hot) .. 0.734 (ff_cold) | 0.693 .. 0.733 | 0.707 at tt; 0.689 (ss_hot) .. 0.729 (ff_cold) (model bench) | met |
-| Q, 30 mismatch samples (0.601..0.813) | ac | 0.690 .. 0.731 | (tt only) | 0.693 .. 0.729 | not modelled | met |
-| THD, 2 MHz, 200 mVpp, mid code (<= -40 dBc) | thd | -55.8 dBc | -51.6 (ss_cold) | -53.0 | -70.4 at tt, HD3 alone (`make records`) | met |
-| THD at codes 0 and 15 (<= -40 dBc; project row) | thd | -52.0 (code 0) | -45.2 (ss_hot, code 0) | -47.9 | not run | met |
-| Output noise, 1 kHz-20 MHz (<= 400 uVrms) | noise | 82 uVrms | 101 (ss_hot) | 101 | not modelled | met |
-| Supply power, mid code, iref excluded (<= 1.6 mW) | power | 0.95 mW | (tt only) | 0.95 | 0.95 (its fitted supply current) | met |
-| Power-down current (<= 1 uA) | pd | 0.012 uA | 0.047 (ff_hot) | 0.044 | not modelled | met |
-| Enable to 2 mV (<= 1 us) | enable | 0.31 us | 0.35 (ss_cold) | 0.35 | not modelled (its enable is immediate) | met |
-| 2 MHz tone gain (-1..+1 dB) | func | -0.42 dB | -0.50 (ss_cold) | -0.47 | not run | met |
-| 200 MHz tone rejection (>= 26 dB) | func | 39.7 dB | 36.5 (ff_cold) | 36.4 | not run | met |
-| Buffer phase margin (>= 60 deg) | stb | 70.7 deg | 69.9 (ff_cold) | 69.9 | not modelled | met |
-| BUF1's own loop crossing (>= 100 MHz; project row) | stb | 597 MHz | 501 (ss_hot) | 612 | not modelled | met |
-| f0 at top code, ss_hot (stretch, >= 35 MHz) | trim | 27.3 MHz | 21.0 (ss_hot) | 22.1 | 20.99 at ss_hot (model bench) | missed (stretch, gates nothing) |
-| Model f0 against the transistors, codes 0, 8, 15 (<= 3 %) | model | 0.45 % | 2.37 % (ff_hot, code 8) | - | (the row compares the two) | met |
-| Model's 200 mV step against the transistors (<= 1 %; project row) | model | 0.04 % | 0.12 % (ss_cold) | - | (the row compares the two) | met |
+The table gives the figures of the whole sign-off run (`signoff run
+signoff/copal.toml` at commit 527317f: five corners, 30 fixed-seed mismatch samples at
+tt), each run on Magic's extraction of the drawn copal_core with the bias schematic.
+signoff's own table labels these "met on the schematic", since copal_bias is not
+drawn; each run's cells.spice reads "copal_core, extracted by Magic". The model column
+is the model bench of the same run (the model fitted at each corner from that corner's
+block runs, then run in the same fixture) unless it names `make records`. Each row's
+bench is in benches/.
 
-The model column is the model bench (`signoff sim signoff/copal.toml model`, the
-same run as CI's model rows: the model fitted at each corner from that corner's
-block runs on the extracted core and the bias schematic, then run in the same
-fixture) unless it names `make records`. f0 at mid code: transistors 20.75 MHz at
-tt (15.95 ss_hot .. 27.68 ff_cold), model 20.66 (15.88 .. 27.55).
+| Row (limit) | Bench | Extracted core, tt | Extracted core, five corners (worst) | Model | State |
+|---|---|---|---|---|---|
+| f0 after trim (19..21 MHz) | trim | 20.03 MHz, code 7 | 19.46 (ss_cold) .. 20.26 (ss_hot); codes 2 (ff_cold) .. 13 (ss_hot) | not run (the model is not trimmed) | met |
+| f0 after trim, 30 mismatch samples (19..21 MHz; project row) | trim | 19.45 .. 20.54, codes 6 .. 8 | (tt only) | not modelled (no mismatch) | met |
+| Q before trim, mid code (0.601..0.813) | ac | 0.706 | 0.690 (ss_hot) .. 0.727 (ff_cold) | within 0.55 % of the transistors' (model bench) | met |
+| Q, 30 mismatch samples (0.601..0.813) | ac | 0.689 .. 0.722 | (tt only) | not modelled | met |
+| THD, 2 MHz, 200 mVpp, mid code (<= -40 dBc) | thd | -54.5 dBc | -51.5 (ss_hot) | HD3 alone (`make records`) | met |
+| THD at codes 0 and 15 (<= -40 dBc; project row) | thd | -46.0 (code 0) | -43.0 (ss_hot, code 0) | not run | met |
+| Output noise, 1 kHz-20 MHz (<= 400 uVrms) | noise | 86 uVrms | 104 (ss_hot) | not modelled | met |
+| Supply power, mid code, iref excluded (<= 1.6 mW) | power | 0.95 mW | (tt only) | its fitted supply current | met |
+| Power-down current (<= 1 uA) | pd | 0.018 uA | 0.056 (ff_hot) | not modelled | met |
+| Enable to 2 mV (<= 1 us) | enable | 0.34 us | 0.39 (ss_cold) | not modelled (its enable is immediate) | met |
+| 2 MHz tone gain (-1..+1 dB) | func | -0.39 dB | -0.46 (ss_cold) | not run | met |
+| 200 MHz tone rejection (>= 26 dB) | func | 42.3 dB | 40.7 (ff_hot) | not run | met |
+| Buffer phase margin (>= 60 deg) | stb | 66.5 deg | 65.4 (ff_cold) | not modelled | met |
+| BUF1's own loop crossing (>= 100 MHz; project row) | stb | 464 MHz | 395 (ss_hot) | not modelled | met |
+| f0 at top code, ss_hot (stretch, >= 35 MHz) | trim | 28.99 MHz | 21.94 (ss_hot) | - | missed (stretch, gates nothing) |
+| Model f0 against the transistors, codes 0, 8, 15 (<= 3 %) | model | 0.42 % | 0.59 % (ff_cold, code 15) | (the row compares the two) | met |
+| Model's 200 mV step against the transistors (<= 1 %; project row) | model | 0.035 % | 0.11 % (ff_cold) | (the row compares the two) | met |
 
-The drawn core alone (`signoff run signoff/core.toml`): zero DRC errors (KLayout,
-Magic), LVS match, C-only extraction, 22,102 um2; core_function (the 2 MHz tone
-through the whole filter on the extracted core) -0.42 .. -0.50 dB over the five
-corners: SIGNOFF PASS.
+The pole pair at mid code and its delay, from the same run's ac bench (extracted):
 
-Other figures of the same run, extracted core: f0 at mid code 20.75 MHz at tt
-(15.95 ss_hot .. 27.68 ff_cold); trim range 12.68 .. 27.29 MHz at tt (2.15x);
-DC gain -0.36 dB; output DC offset from in1 -3.1 mV at tt, -10.0 mV at ss_cold,
-+5.5 mV at ff_hot, and over the 30 mismatch samples of the schematic run -3.7 mV
-mean, 5.4 mV sigma, -15.6 .. +6.5 mV (a zero-IF receiver takes it to its ADC);
-iref pin 0.64 V (0.70 V at ss_cold); clamp error at the end of a 2 us power-down
-slot under 0.03 mV at every corner.
+| Corner | f0 (MHz) | Q | delay (ns) | -3 dB (MHz) | -90 degree crossing (MHz) |
+|---|---|---|---|---|---|
+| tt | 21.16 | 0.706 | 1.09 | 21.11 | 19.30 |
+| ss_hot | 16.01 | 0.690 | 1.14 | 15.61 | 14.83 |
+| ff_cold | 29.55 | 0.727 | 1.01 | 30.34 | 26.40 |
+| ss_cold | 21.79 | 0.696 | 0.97 | 21.45 | 19.99 |
+| ff_hot | 20.95 | 0.716 | 1.22 | 21.19 | 18.96 |
 
-Q moves with the code: at tt 0.683 (code 0), 0.710 (code 8), 0.731 (code 15);
-0.704 .. 0.757 at ff_cold, 0.666 .. 0.710 at ss_hot (the trim sweeps of the same
-run, extracted). The 9 : 15 tail ratio centres a rise of the measured Q that comes
-from node parasitics and buffer lag: equal tails gave Q 0.946 in the first cut, and
-the drawing's wiring moved it again. Q at the picked code (q_trimmed) 0.698 ..
-0.720. The trimmed codes run from 2 (ff_cold) to 14 (ss_hot): two codes of room at
-the bottom and 1.3 at the top (code 15 gives 21.0 MHz at ss_hot).
+The drawn core alone (`signoff run signoff/core.toml`, the same commit): zero DRC
+errors (KLayout, Magic), LVS match, C-only extraction, 284.15 x 86 um (24,437 um2);
+core_function (the 2 MHz tone through the whole filter on the extracted core) -0.39 ..
+-0.46 dB over the five corners: SIGNOFF PASS.
+
+Other figures of the same run, extracted core: trim range 12.04 .. 28.99 MHz at tt
+(2.41x); DC gain -0.35 dB; output DC offset from in1 -3.3 mV at tt, -9.9 mV at
+ss_cold, +4.8 mV at ff_hot, -10.8 .. +6.3 mV over the 30 mismatch samples (a zero-IF
+receiver takes it to its ADC); iref pin 0.64 V (0.70 V at ss_cold); clamp error at the
+end of a 2 us power-down slot under 0.03 mV at every corner. Q moves a little with the
+code: at tt 0.694 (code 0), 0.706 (code 8), 0.716 (code 15); 0.712 .. 0.741 at
+ff_cold, 0.680 .. 0.698 at ss_hot (the trim sweeps); at the picked code it is 0.694 ..
+0.716. Each end of the trim keeps about 3.5 % of room: ff_cold would pick code 1 were
+f0 3.8 % higher, ss_hot code 14 were it 3.3 % lower. At every crossing of the
+specification's ranges (`make crossings`, docs/crossings.md) every row is met, with
+trimmed codes 3 .. 10. Headroom (`make headroom`, docs/headroom.md, schematic): every
+signal-path device keeps at least 58 mV at mid code; at code 15 at the ss_cold trough
+the two OTA tails keep 48.0 and 46.3 mV (docs/headroom.md says why).
 
 Over temperature and amplitude (`make records`, docs/records.md; extracted core,
 bias schematic, typical process): a part trimmed once at 27 C, 1.8 V (code 7,
-19.78 MHz) is +17.9 % at -40 C and -14.4 % at 85 C with the constant 10 uA
-reference (-0.26 %/K mean), so it holds 19..21 MHz only from about 4 to 43 C; a
+20.03 MHz) is +20.4 % at -40 C and -13.3 % at 85 C with the constant 10 uA
+reference (-0.27 %/K mean), so it holds 19..21 MHz only from about 10 to 48 C; a
 reference current proportional to absolute temperature (10 uA at 27 C) holds
--6.0 % (-40 C) .. +0.6 % (85 C). The specification's f0 row trims at each corner:
-re-trimmed at each point of -40..85 C x 1.7..1.9 V, the trim picks codes 4 .. 11
-and lands at 19.61 .. 20.43 MHz. THD at 2 MHz, mid code, rises from -68.1 dBc at
-50 mVpp to -49.1 dBc at 400 mVpp, HD2 ahead of HD3 throughout.
+-5.0 % (-40 C) .. +2.4 % (85 C). The specification's f0 row trims at each corner:
+re-trimmed at each point of -40..85 C x 1.7..1.9 V, the trim picks codes 4 .. 10
+and lands at 19.58 .. 20.49 MHz. THD at 2 MHz, mid code, rises from -66.8 dBc at
+50 mVpp to -47.7 dBc at 400 mVpp, HD2 ahead of HD3 throughout.
 
 The same records carry the model's columns (`make records`: the model bench fits the
-parameters at tt, then records/model_*.sp run the model in the same fixture with the
-same measurement). The model carries temperature only in its OTAs' Gm (an exponent
-fitted at 27 and 42 C), yet its f0 at code 7 stays within -0.62 .. +1.17 % of the
-transistors' at all five temperatures with either reference (its Q within -2.0 ..
-+2.3 %: it drifts more, 0.731 at -40 C to 0.687 at 85 C with the constant reference,
-against the transistors' 0.715 .. 0.701). Drawn every 5 K, it holds 19..21 MHz from
-about 1 to 42 C with the constant reference and from -37 to 85 C with the PTAT one.
-It does not stand for the distortion: its tanh law is odd, so it makes HD3 alone,
--70.4 dBc at 200 mVpp against the transistors' HD2-led -55.8 dBc.
+parameters at tt, then records/model_*.sp run the model in the same fixture, and
+tools/pole.tcl fits both responses). The model carries temperature only in its OTAs'
+Gm (an exponent fitted at 27 and 42 C), yet its f0 at code 7 stays within -0.54 ..
++2.01 % of the transistors' at all five temperatures with either reference (its Q
+within -0.54 .. +2.06 %; both errors are largest at -40 C, the farthest from the fit).
+Drawn every 5 K, it holds 19..21 MHz from about 9 to 46 C with the constant reference
+and over the whole range with the PTAT one. It does not stand for the distortion: its
+tanh law is odd, so it makes HD3 alone, -69.7 dBc at 200 mVpp against the
+transistors' HD2-led -54.5 dBc.
 
 ![f0 against temperature at code 7: the model every 5 K, the transistors' points](docs/records_f0_temp.png)
 
@@ -156,17 +168,12 @@ samples left out), the noise and enable benches at tt.
 ![output noise density, mid code, tt](docs/noise.png)
 ![power-down slot and wake-up, mid code, tt](docs/enable.png)
 
-In that enable run (tt, extracted core) out sits at in1 through the power-down
-slot; it dips to 0.868 V as pd rises and to 0.821 V 0.10 us after pd falls, before
-rel releases the clamps (0.30 us after the edge), and is within 2 mV of its final
-0.897 V 0.31 us after the edge.
-
 ## What sets the design apart
 
 - The OTA input pairs run in weak inversion (gm/Id about 24 at tt), so gm is
   proportional to the tail current and f0 is nearly linear in the DAC code: a
-  plain binary DAC with the tail line at Iu (11 + code) gives near-uniform steps
-  and a range of 2.15x (extracted, tt).
+  plain binary DAC with the tail line at Iu (10 + code) gives near-uniform steps
+  and a range of 2.41x (extracted, tt).
 - Q is set by ratios: C2 / C1 (units of one capacitor, common-centroid) and the
   tails of the two OTAs drawn as 11 : 14 interleaved unit fingers on one DAC
   line (each pair carries one unit less, which its cascode bias returns to the
@@ -186,7 +193,7 @@ rel releases the clamps (0.30 us after the edge), and is within 2 mV of its fina
                   at typical on it (ac, trim and func through `signoff sim`), the
                   two plots and the layout picture in docs/
     make check    CI: the drawn core, the model (`make model`: OpenVAF), the tcltest
-                  suites (trim, model fit), then `signoff run` whole on each
+                  suites (pole fit, trim, model fit, datasheet rows), then `signoff run` whole on each
                   configuration in signoff/, then the pending list
 
 `make curves` redraws the datasheet's curves (trim at the five corners, noise and
@@ -232,9 +239,12 @@ units drawn on z1 (layout; lvs in signoff/core.toml).
 ## Files
 
 - cells/: the circuits, one block a file. layout/: the drawn core, one block a
-  file. benches/: the ngspice decks and the trim command bench. tools/trim.tcl:
-  the trim measurement (product code), tested by tests/trim.test on cases in
-  tests/cases/ (written here by tests/cases/make_cases.tcl). tools/model_fit.tcl:
+  file. benches/: the ngspice decks and the trim command bench. tools/pole.tcl:
+  the pole-pair fit that gives f0 and Q (product code), used by the trim, ac and
+  model benches and tested by tests/pole.test on cases written by
+  tests/cases/make_pole_cases.tcl; tools/trim.tcl: the trim measurement (product
+  code), tested by tests/trim.test on cases in tests/cases/ (written here by
+  tests/cases/make_cases.tcl). tools/model_fit.tcl:
   the model fit and its comparison with the transistors (product code), tested by
   tests/model_fit.test on cases in tests/cases/model/ (written by
   tests/cases/make_model_cases.tcl from the known parameters of

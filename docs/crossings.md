@@ -13,235 +13,233 @@ runs. Misses are listed as they came.
 
 ## x_ss_cold_caplo
 
-- ac x_ss_cold_caplo: offset_mv=-9.9602, iref_v=0.7002, f0=2.6392e+07, mf0=0.71157, m0=0.9593, f0_mhz=26.392, q=0.74177, dc_gain_db=-0.36094
-  - row q, met on the schematic: 0.741765 (at least 0.601, at most 0.813) at x_ss_cold_caplo
-- trim x_ss_cold_caplo: f0_mhz=20.187, code=3, q_trimmed=0.72149, f0_top_mhz=34.498, f0_bottom_mhz=16.279
-  - row f0_trimmed, met on the schematic: 20.18702 MHz (at least 19, at most 21) at x_ss_cold_caplo
-  - row f0_top_slow, missed on the schematic: 34.49779 MHz (at least 35) at x_ss_cold_caplo
-- func x_ss_cold_caplo: pass_db=-0.47991, rej_db=36.767
-  - row function_tt, met on the schematic: -0.479911 dB (at least -1, at most 1) at x_ss_cold_caplo
-  - row function, met on the schematic: -0.479911 dB (at least -1, at most 1) at x_ss_cold_caplo
-  - row rejection_tt, met on the schematic: 36.7674 dB (at least 26) at x_ss_cold_caplo
-  - row rejection, met on the schematic: 36.7674 dB (at least 26) at x_ss_cold_caplo
-- stb x_ss_cold_caplo: pm_buf1_deg=69.594, pm_drv_deg=83.73, buf1_last_crossing_mhz=656.14, drv_last_crossing_mhz=379.28, pm_deg=69.594
-  - row buffer_pm, met on the schematic: 69.594 deg (at least 60) at x_ss_cold_caplo
-  - row buf1_own_crossing, met on the schematic: 656.14 MHz (at least 100) at x_ss_cold_caplo
-- noise x_ss_cold_caplo: vn_uv=65.017
-  - row noise, met on the schematic: 65.017 uV (at most 400) at x_ss_cold_caplo
-- pd x_ss_cold_caplo: idd=-1.0945e-08, i_ua=0.010944, clamp_z1_mv=-0.0056013, clamp_out_mv=-0.015899
-  - row pd_current, met on the schematic: 0.0109445 uA (at most 1) at x_ss_cold_caplo
-- enable x_ss_cold_caplo: vfinal=0.84004, vslot=0.84998, vin=0.85, trel=3.3383e-06, out_final_v=0.84004, clamp_out_mv=-0.0176, rel_ns=338.25, t_us=0.34753
-  - row enable_settle, met on the schematic: 0.347534 us (at most 1) at x_ss_cold_caplo
-- thd x_ss_cold_caplo code=0.0: fund_mv=95.332, h2_db=-48.47, h3_db=-63.001, thd_db=-48.296
-  - row thd, met on the schematic: -48.2961 dBc (at most -40) at x_ss_cold_caplo code=0.0
-  - row thd_codes, met on the schematic: -48.2961 dBc (at most -40) at x_ss_cold_caplo code=0.0
-- thd x_ss_cold_caplo code=15.0: fund_mv=95.836, h2_db=-54.594, h3_db=-64.255, thd_db=-54.111
-  - row thd, met on the schematic: -54.1112 dBc (at most -40) at x_ss_cold_caplo code=15.0
-  - row thd_codes, met on the schematic: -54.1112 dBc (at most -40) at x_ss_cold_caplo code=15.0
+- ac x_ss_cold_caplo: offset_mv=-9.8895, iref_v=0.7002, m0=0.96034, dc_gain_db=-0.35152, f0_pole_mhz=26.989, q_pole=0.72814, tau_ns=1.1203, f3db_mhz=27.741, f90_mhz=24.068, k_dc=0.95958, fit_rms_pct=0.3019
+  - row q, met on the schematic: 0.72814 (at least 0.601, at most 0.813) at x_ss_cold_caplo
+- trim x_ss_cold_caplo: f0_pole_mhz=19.715, code=3, q_trimmed=0.71856, f0_top_pole_mhz=36.998, f0_bottom_pole_mhz=15.304, f3db_mhz=20.014, f90_mhz=18
+  - row f0_trimmed, met on the schematic: 19.71469 MHz (at least 19, at most 21) at x_ss_cold_caplo
+  - row f0_top_slow, met on the schematic: 36.99817 MHz (at least 35) at x_ss_cold_caplo
+- func x_ss_cold_caplo: pass_db=-0.44257, rej_db=42.095
+  - row function_tt, met on the schematic: -0.442572 dB (at least -1, at most 1) at x_ss_cold_caplo
+  - row function, met on the schematic: -0.442572 dB (at least -1, at most 1) at x_ss_cold_caplo
+  - row rejection_tt, met on the schematic: 42.0954 dB (at least 26) at x_ss_cold_caplo
+  - row rejection, met on the schematic: 42.0954 dB (at least 26) at x_ss_cold_caplo
+- stb x_ss_cold_caplo: pm_buf1_deg=65.286, pm_drv_deg=83.551, buf1_last_crossing_mhz=498.48, drv_last_crossing_mhz=368.99, pm_deg=65.286
+  - row buffer_pm, met on the schematic: 65.2859 deg (at least 60) at x_ss_cold_caplo
+  - row buf1_own_crossing, met on the schematic: 498.475 MHz (at least 100) at x_ss_cold_caplo
+- noise x_ss_cold_caplo: vn_uv=66.636
+  - row noise, met on the schematic: 66.6364 uV (at most 400) at x_ss_cold_caplo
+- pd x_ss_cold_caplo: idd=-1.4881e-08, i_ua=0.014881, clamp_z1_mv=-0.0051275, clamp_out_mv=-0.029822
+  - row pd_current, met on the schematic: 0.0148813 uA (at most 1) at x_ss_cold_caplo
+- enable x_ss_cold_caplo: vfinal=0.84011, vslot=0.84997, vin=0.85, trel=3.3755e-06, out_final_v=0.84011, clamp_out_mv=-0.03, rel_ns=375.49, t_us=0.38537
+  - row enable_settle, met on the schematic: 0.385365 us (at most 1) at x_ss_cold_caplo
+- thd x_ss_cold_caplo code=0.0: fund_mv=95.714, h2_db=-47.382, h3_db=-62.639, thd_db=-47.247
+  - row thd, met on the schematic: -47.2473 dBc (at most -40) at x_ss_cold_caplo code=0.0
+  - row thd_codes, met on the schematic: -47.2473 dBc (at most -40) at x_ss_cold_caplo code=0.0
+- thd x_ss_cold_caplo code=15.0: fund_mv=96.025, h2_db=-55.03, h3_db=-66.742, thd_db=-54.734
+  - row thd, met on the schematic: -54.7344 dBc (at most -40) at x_ss_cold_caplo code=15.0
+  - row thd_codes, met on the schematic: -54.7344 dBc (at most -40) at x_ss_cold_caplo code=15.0
 
 ## x_ff_hot_1v7
 
-- ac x_ff_hot_1v7: offset_mv=1.1581, iref_v=0.58747, f0=1.9443e+07, mf0=0.6854, m0=0.95267, f0_mhz=19.443, q=0.71945, dc_gain_db=-0.42113
-  - row q, met on the schematic: 0.719447 (at least 0.601, at most 0.813) at x_ff_hot_1v7
-- trim x_ff_hot_1v7: f0_mhz=20.376, code=9, q_trimmed=0.72247, f0_top_mhz=25.746, f0_bottom_mhz=11.268
-  - row f0_trimmed, met on the schematic: 20.37556 MHz (at least 19, at most 21) at x_ff_hot_1v7
-  - row f0_top_slow, missed on the schematic: 25.74628 MHz (at least 35) at x_ff_hot_1v7
-- func x_ff_hot_1v7: pass_db=-0.47697, rej_db=39.45
-  - row function_tt, met on the schematic: -0.476972 dB (at least -1, at most 1) at x_ff_hot_1v7
-  - row function, met on the schematic: -0.476972 dB (at least -1, at most 1) at x_ff_hot_1v7
-  - row rejection_tt, met on the schematic: 39.4505 dB (at least 26) at x_ff_hot_1v7
-  - row rejection, met on the schematic: 39.4505 dB (at least 26) at x_ff_hot_1v7
-- stb x_ff_hot_1v7: pm_buf1_deg=70.676, pm_drv_deg=84.74, buf1_last_crossing_mhz=563.95, drv_last_crossing_mhz=314.58, pm_deg=70.676
-  - row buffer_pm, met on the schematic: 70.6757 deg (at least 60) at x_ff_hot_1v7
-  - row buf1_own_crossing, met on the schematic: 563.954 MHz (at least 100) at x_ff_hot_1v7
-- noise x_ff_hot_1v7: vn_uv=97.788
-  - row noise, met on the schematic: 97.7881 uV (at most 400) at x_ff_hot_1v7
-- pd x_ff_hot_1v7: idd=-4.5393e-08, i_ua=0.045393, clamp_z1_mv=0.03869, clamp_out_mv=-0.0047126
-  - row pd_current, met on the schematic: 0.0453929 uA (at most 1) at x_ff_hot_1v7
-- enable x_ff_hot_1v7: vfinal=0.85116, vslot=0.85, vin=0.85, trel=3.2529e-06, out_final_v=0.85116, clamp_out_mv=-0.0054, rel_ns=252.88, t_us=0.2623
-  - row enable_settle, met on the schematic: 0.262301 us (at most 1) at x_ff_hot_1v7
-- thd x_ff_hot_1v7 code=0.0: fund_mv=94.501, h2_db=-48.945, h3_db=-61.975, thd_db=-48.733
-  - row thd, met on the schematic: -48.7332 dBc (at most -40) at x_ff_hot_1v7 code=0.0
-  - row thd_codes, met on the schematic: -48.7332 dBc (at most -40) at x_ff_hot_1v7 code=0.0
-- thd x_ff_hot_1v7 code=15.0: fund_mv=95.169, h2_db=-57.634, h3_db=-78.611, thd_db=-57.599
-  - row thd, met on the schematic: -57.5985 dBc (at most -40) at x_ff_hot_1v7 code=15.0
-  - row thd_codes, met on the schematic: -57.5985 dBc (at most -40) at x_ff_hot_1v7 code=15.0
+- ac x_ff_hot_1v7: offset_mv=0.6981, iref_v=0.58747, m0=0.95428, dc_gain_db=-0.40645, f0_pole_mhz=20.334, q_pole=0.71585, tau_ns=1.2473, f3db_mhz=20.564, f90_mhz=18.409, k_dc=0.95359, fit_rms_pct=0.2659
+  - row q, met on the schematic: 0.71585 (at least 0.601, at most 0.813) at x_ff_hot_1v7
+- trim x_ff_hot_1v7: f0_pole_mhz=20.334, code=8, q_trimmed=0.71585, f0_top_pole_mhz=27.806, f0_bottom_pole_mhz=11.6, f3db_mhz=20.564, f90_mhz=18.409
+  - row f0_trimmed, met on the schematic: 20.33414 MHz (at least 19, at most 21) at x_ff_hot_1v7
+  - row f0_top_slow, missed on the schematic: 27.80592 MHz (at least 35) at x_ff_hot_1v7
+- func x_ff_hot_1v7: pass_db=-0.44063, rej_db=40.773
+  - row function_tt, met on the schematic: -0.440633 dB (at least -1, at most 1) at x_ff_hot_1v7
+  - row function, met on the schematic: -0.440633 dB (at least -1, at most 1) at x_ff_hot_1v7
+  - row rejection_tt, met on the schematic: 40.7729 dB (at least 26) at x_ff_hot_1v7
+  - row rejection, met on the schematic: 40.7729 dB (at least 26) at x_ff_hot_1v7
+- stb x_ff_hot_1v7: pm_buf1_deg=66.266, pm_drv_deg=84.451, buf1_last_crossing_mhz=432.63, drv_last_crossing_mhz=306.3, pm_deg=66.266
+  - row buffer_pm, met on the schematic: 66.2659 deg (at least 60) at x_ff_hot_1v7
+  - row buf1_own_crossing, met on the schematic: 432.63 MHz (at least 100) at x_ff_hot_1v7
+- noise x_ff_hot_1v7: vn_uv=102.99
+  - row noise, met on the schematic: 102.993 uV (at most 400) at x_ff_hot_1v7
+- pd x_ff_hot_1v7: idd=-5.417e-08, i_ua=0.05417, clamp_z1_mv=0.035781, clamp_out_mv=-0.0097364
+  - row pd_current, met on the schematic: 0.05417 uA (at most 1) at x_ff_hot_1v7
+- enable x_ff_hot_1v7: vfinal=0.8507, vslot=0.84999, vin=0.85, trel=3.282e-06, out_final_v=0.8507, clamp_out_mv=-0.0095, rel_ns=282.03, t_us=0.28934
+  - row enable_settle, met on the schematic: 0.289339 us (at most 1) at x_ff_hot_1v7
+- thd x_ff_hot_1v7 code=0.0: fund_mv=95.054, h2_db=-45.947, h3_db=-58.931, thd_db=-45.733
+  - row thd, met on the schematic: -45.7333 dBc (at most -40) at x_ff_hot_1v7 code=0.0
+  - row thd_codes, met on the schematic: -45.7333 dBc (at most -40) at x_ff_hot_1v7 code=0.0
+- thd x_ff_hot_1v7 code=15.0: fund_mv=95.438, h2_db=-56.779, h3_db=-82.112, thd_db=-56.766
+  - row thd, met on the schematic: -56.7663 dBc (at most -40) at x_ff_hot_1v7 code=15.0
+  - row thd_codes, met on the schematic: -56.7663 dBc (at most -40) at x_ff_hot_1v7 code=15.0
 
 ## x_ff_cold_caphi
 
-- ac x_ff_cold_caphi: offset_mv=-3.4788, iref_v=0.66169, f0=2.2764e+07, mf0=0.66965, m0=0.95807, f0_mhz=22.764, q=0.69896, dc_gain_db=-0.37203
-  - row q, met on the schematic: 0.69896 (at least 0.601, at most 0.813) at x_ff_cold_caphi
-- trim x_ff_cold_caphi: f0_mhz=19.586, code=5, q_trimmed=0.69001, f0_top_mhz=29.814, f0_bottom_mhz=14.037
-  - row f0_trimmed, met on the schematic: 19.58614 MHz (at least 19, at most 21) at x_ff_cold_caphi
-  - row f0_top_slow, missed on the schematic: 29.81373 MHz (at least 35) at x_ff_cold_caphi
-- func x_ff_cold_caphi: pass_db=-0.43289, rej_db=39.928
-  - row function_tt, met on the schematic: -0.432889 dB (at least -1, at most 1) at x_ff_cold_caphi
-  - row function, met on the schematic: -0.432889 dB (at least -1, at most 1) at x_ff_cold_caphi
-  - row rejection_tt, met on the schematic: 39.9276 dB (at least 26) at x_ff_cold_caphi
-  - row rejection, met on the schematic: 39.9276 dB (at least 26) at x_ff_cold_caphi
-- stb x_ff_cold_caphi: pm_buf1_deg=71.139, pm_drv_deg=83.782, buf1_last_crossing_mhz=682.38, drv_last_crossing_mhz=417.04, pm_deg=71.139
-  - row buffer_pm, met on the schematic: 71.1389 deg (at least 60) at x_ff_cold_caphi
-  - row buf1_own_crossing, met on the schematic: 682.377 MHz (at least 100) at x_ff_cold_caphi
-- noise x_ff_cold_caphi: vn_uv=62.635
-  - row noise, met on the schematic: 62.6351 uV (at most 400) at x_ff_cold_caphi
-- pd x_ff_cold_caphi: idd=-8.4233e-09, i_ua=0.0084233, clamp_z1_mv=-0.0020922, clamp_out_mv=-0.0039587
-  - row pd_current, met on the schematic: 0.0084233 uA (at most 1) at x_ff_cold_caphi
-- enable x_ff_cold_caphi: vfinal=0.94652, vslot=0.95, vin=0.95, trel=3.277e-06, out_final_v=0.94652, clamp_out_mv=-0.0017, rel_ns=277, t_us=0.29162
-  - row enable_settle, met on the schematic: 0.291623 us (at most 1) at x_ff_cold_caphi
-- thd x_ff_cold_caphi code=0.0: fund_mv=95.031, h2_db=-49.8, h3_db=-57.281, thd_db=-49.086
-  - row thd, met on the schematic: -49.0856 dBc (at most -40) at x_ff_cold_caphi code=0.0
-  - row thd_codes, met on the schematic: -49.0856 dBc (at most -40) at x_ff_cold_caphi code=0.0
-- thd x_ff_cold_caphi code=15.0: fund_mv=95.756, h2_db=-60.5, h3_db=-87.471, thd_db=-60.491
-  - row thd, met on the schematic: -60.4912 dBc (at most -40) at x_ff_cold_caphi code=15.0
-  - row thd_codes, met on the schematic: -60.4912 dBc (at most -40) at x_ff_cold_caphi code=15.0
+- ac x_ff_cold_caphi: offset_mv=-3.6836, iref_v=0.66169, m0=0.95955, dc_gain_db=-0.35868, f0_pole_mhz=23.853, q_pole=0.69577, tau_ns=0.8655, f3db_mhz=23.451, f90_mhz=21.912, k_dc=0.95903, fit_rms_pct=0.2051
+  - row q, met on the schematic: 0.69577 (at least 0.601, at most 0.813) at x_ff_cold_caphi
+- trim x_ff_cold_caphi: f0_pole_mhz=20.058, code=5, q_trimmed=0.69184, f0_top_pole_mhz=32.571, f0_bottom_pole_mhz=13.64, f3db_mhz=19.604, f90_mhz=18.642
+  - row f0_trimmed, met on the schematic: 20.05822 MHz (at least 19, at most 21) at x_ff_cold_caphi
+  - row f0_top_slow, missed on the schematic: 32.57114 MHz (at least 35) at x_ff_cold_caphi
+- func x_ff_cold_caphi: pass_db=-0.41037, rej_db=44.699
+  - row function_tt, met on the schematic: -0.410367 dB (at least -1, at most 1) at x_ff_cold_caphi
+  - row function, met on the schematic: -0.410367 dB (at least -1, at most 1) at x_ff_cold_caphi
+  - row rejection_tt, met on the schematic: 44.6985 dB (at least 26) at x_ff_cold_caphi
+  - row rejection, met on the schematic: 44.6985 dB (at least 26) at x_ff_cold_caphi
+- stb x_ff_cold_caphi: pm_buf1_deg=67.119, pm_drv_deg=83.245, buf1_last_crossing_mhz=530.85, drv_last_crossing_mhz=406.71, pm_deg=67.119
+  - row buffer_pm, met on the schematic: 67.1186 deg (at least 60) at x_ff_cold_caphi
+  - row buf1_own_crossing, met on the schematic: 530.846 MHz (at least 100) at x_ff_cold_caphi
+- noise x_ff_cold_caphi: vn_uv=64.923
+  - row noise, met on the schematic: 64.9227 uV (at most 400) at x_ff_cold_caphi
+- pd x_ff_cold_caphi: idd=-1.3253e-08, i_ua=0.013253, clamp_z1_mv=-0.00059509, clamp_out_mv=-0.0032577
+  - row pd_current, met on the schematic: 0.0132526 uA (at most 1) at x_ff_cold_caphi
+- enable x_ff_cold_caphi: vfinal=0.94632, vslot=0.95, vin=0.95, trel=3.3293e-06, out_final_v=0.94632, clamp_out_mv=-0.0033, rel_ns=329.29, t_us=0.34379
+  - row enable_settle, met on the schematic: 0.343791 us (at most 1) at x_ff_cold_caphi
+- thd x_ff_cold_caphi code=0.0: fund_mv=95.507, h2_db=-47.342, h3_db=-55.04, thd_db=-46.658
+  - row thd, met on the schematic: -46.6585 dBc (at most -40) at x_ff_cold_caphi code=0.0
+  - row thd_codes, met on the schematic: -46.6585 dBc (at most -40) at x_ff_cold_caphi code=0.0
+- thd x_ff_cold_caphi code=15.0: fund_mv=95.984, h2_db=-59.256, h3_db=-86.785, thd_db=-59.248
+  - row thd, met on the schematic: -59.248 dBc (at most -40) at x_ff_cold_caphi code=15.0
+  - row thd_codes, met on the schematic: -59.248 dBc (at most -40) at x_ff_cold_caphi code=15.0
 
 ## x_ss_hot_1v9_caplo
 
-- ac x_ss_hot_1v9_caplo: offset_mv=0.21982, iref_v=0.62733, f0=2.0049e+07, mf0=0.69697, m0=0.96176, f0_mhz=20.049, q=0.72468, dc_gain_db=-0.33871
-  - row q, met on the schematic: 0.724683 (at least 0.601, at most 0.813) at x_ss_hot_1v9_caplo
-- trim x_ss_hot_1v9_caplo: f0_mhz=20.048, code=8, q_trimmed=0.72468, f0_top_mhz=26.4, f0_bottom_mhz=12.22
-  - row f0_trimmed, met on the schematic: 20.04839 MHz (at least 19, at most 21) at x_ss_hot_1v9_caplo
-  - row f0_top_slow, missed on the schematic: 26.39972 MHz (at least 35) at x_ss_hot_1v9_caplo
-- func x_ss_hot_1v9_caplo: pass_db=-0.39101, rej_db=39.144
-  - row function_tt, met on the schematic: -0.391013 dB (at least -1, at most 1) at x_ss_hot_1v9_caplo
-  - row function, met on the schematic: -0.391013 dB (at least -1, at most 1) at x_ss_hot_1v9_caplo
-  - row rejection_tt, met on the schematic: 39.1441 dB (at least 26) at x_ss_hot_1v9_caplo
-  - row rejection, met on the schematic: 39.1441 dB (at least 26) at x_ss_hot_1v9_caplo
-- stb x_ss_hot_1v9_caplo: pm_buf1_deg=70.099, pm_drv_deg=83.821, buf1_last_crossing_mhz=561.87, drv_last_crossing_mhz=318.01, pm_deg=70.099
-  - row buffer_pm, met on the schematic: 70.0986 deg (at least 60) at x_ss_hot_1v9_caplo
-  - row buf1_own_crossing, met on the schematic: 561.873 MHz (at least 100) at x_ss_hot_1v9_caplo
-- noise x_ss_hot_1v9_caplo: vn_uv=99.852
-  - row noise, met on the schematic: 99.8522 uV (at most 400) at x_ss_hot_1v9_caplo
-- pd x_ss_hot_1v9_caplo: idd=-1.5024e-08, i_ua=0.015024, clamp_z1_mv=0.0010986, clamp_out_mv=-0.0085443
-  - row pd_current, met on the schematic: 0.015024 uA (at most 1) at x_ss_hot_1v9_caplo
-- enable x_ss_hot_1v9_caplo: vfinal=0.95022, vslot=0.94999, vin=0.95, trel=3.3242e-06, out_final_v=0.95022, clamp_out_mv=-0.009, rel_ns=324.19, t_us=0.32979
-  - row enable_settle, met on the schematic: 0.329786 us (at most 1) at x_ss_hot_1v9_caplo
-- thd x_ss_hot_1v9_caplo code=0.0: fund_mv=95.337, h2_db=-49.191, h3_db=-60.49, thd_db=-48.88
-  - row thd, met on the schematic: -48.8803 dBc (at most -40) at x_ss_hot_1v9_caplo code=0.0
-  - row thd_codes, met on the schematic: -48.8803 dBc (at most -40) at x_ss_hot_1v9_caplo code=0.0
-- thd x_ss_hot_1v9_caplo code=15.0: fund_mv=96.121, h2_db=-59.296, h3_db=-88.782, thd_db=-59.29
-  - row thd, met on the schematic: -59.2901 dBc (at most -40) at x_ss_hot_1v9_caplo code=15.0
-  - row thd_codes, met on the schematic: -59.2901 dBc (at most -40) at x_ss_hot_1v9_caplo code=15.0
+- ac x_ss_hot_1v9_caplo: offset_mv=0.010042, iref_v=0.62733, m0=0.96283, dc_gain_db=-0.32901, f0_pole_mhz=20.495, q_pole=0.71917, tau_ns=1.2983, f3db_mhz=20.821, f90_mhz=18.484, k_dc=0.96212, fit_rms_pct=0.2767
+  - row q, met on the schematic: 0.71917 (at least 0.601, at most 0.813) at x_ss_hot_1v9_caplo
+- trim x_ss_hot_1v9_caplo: f0_pole_mhz=20.495, code=8, q_trimmed=0.71917, f0_top_pole_mhz=28.105, f0_bottom_pole_mhz=11.655, f3db_mhz=20.821, f90_mhz=18.484
+  - row f0_trimmed, met on the schematic: 20.49515 MHz (at least 19, at most 21) at x_ss_hot_1v9_caplo
+  - row f0_top_slow, missed on the schematic: 28.10458 MHz (at least 35) at x_ss_hot_1v9_caplo
+- func x_ss_hot_1v9_caplo: pass_db=-0.36005, rej_db=41.054
+  - row function_tt, met on the schematic: -0.360047 dB (at least -1, at most 1) at x_ss_hot_1v9_caplo
+  - row function, met on the schematic: -0.360047 dB (at least -1, at most 1) at x_ss_hot_1v9_caplo
+  - row rejection_tt, met on the schematic: 41.0537 dB (at least 26) at x_ss_hot_1v9_caplo
+  - row rejection, met on the schematic: 41.0537 dB (at least 26) at x_ss_hot_1v9_caplo
+- stb x_ss_hot_1v9_caplo: pm_buf1_deg=65.697, pm_drv_deg=83.647, buf1_last_crossing_mhz=432.5, drv_last_crossing_mhz=310.09, pm_deg=65.697
+  - row buffer_pm, met on the schematic: 65.6965 deg (at least 60) at x_ss_hot_1v9_caplo
+  - row buf1_own_crossing, met on the schematic: 432.501 MHz (at least 100) at x_ss_hot_1v9_caplo
+- noise x_ss_hot_1v9_caplo: vn_uv=103.87
+  - row noise, met on the schematic: 103.866 uV (at most 400) at x_ss_hot_1v9_caplo
+- pd x_ss_hot_1v9_caplo: idd=-2.312e-08, i_ua=0.02312, clamp_z1_mv=-0.0014951, clamp_out_mv=-0.015494
+  - row pd_current, met on the schematic: 0.0231199 uA (at most 1) at x_ss_hot_1v9_caplo
+- enable x_ss_hot_1v9_caplo: vfinal=0.95001, vslot=0.94998, vin=0.95, trel=3.3311e-06, out_final_v=0.95001, clamp_out_mv=-0.0158, rel_ns=331.05, t_us=0.17788
+  - row enable_settle, met on the schematic: 0.177881 us (at most 1) at x_ss_hot_1v9_caplo
+- thd x_ss_hot_1v9_caplo code=0.0: fund_mv=95.921, h2_db=-46.622, h3_db=-57.728, thd_db=-46.297
+  - row thd, met on the schematic: -46.2971 dBc (at most -40) at x_ss_hot_1v9_caplo code=0.0
+  - row thd_codes, met on the schematic: -46.2971 dBc (at most -40) at x_ss_hot_1v9_caplo code=0.0
+- thd x_ss_hot_1v9_caplo code=15.0: fund_mv=96.33, h2_db=-58.34, h3_db=-96.465, thd_db=-58.339
+  - row thd, met on the schematic: -58.3388 dBc (at most -40) at x_ss_hot_1v9_caplo code=15.0
+  - row thd_codes, met on the schematic: -58.3388 dBc (at most -40) at x_ss_hot_1v9_caplo code=15.0
 
 ## x_tt_1v7_cold
 
-- ac x_tt_1v7_cold: offset_mv=-8.8478, iref_v=0.68086, f0=2.4226e+07, mf0=0.68812, m0=0.95767, f0_mhz=24.226, q=0.71853, dc_gain_db=-0.37566
-  - row q, met on the schematic: 0.718534 (at least 0.601, at most 0.813) at x_tt_1v7_cold
-- trim x_tt_1v7_cold: f0_mhz=19.693, code=4, q_trimmed=0.70455, f0_top_mhz=31.707, f0_bottom_mhz=14.944
-  - row f0_trimmed, met on the schematic: 19.69307 MHz (at least 19, at most 21) at x_tt_1v7_cold
-  - row f0_top_slow, missed on the schematic: 31.70673 MHz (at least 35) at x_tt_1v7_cold
-- func x_tt_1v7_cold: pass_db=-0.4597, rej_db=38.542
-  - row function_tt, met on the schematic: -0.459696 dB (at least -1, at most 1) at x_tt_1v7_cold
-  - row function, met on the schematic: -0.459696 dB (at least -1, at most 1) at x_tt_1v7_cold
-  - row rejection_tt, met on the schematic: 38.542 dB (at least 26) at x_tt_1v7_cold
-  - row rejection, met on the schematic: 38.542 dB (at least 26) at x_tt_1v7_cold
-- stb x_tt_1v7_cold: pm_buf1_deg=70.464, pm_drv_deg=83.824, buf1_last_crossing_mhz=653.23, drv_last_crossing_mhz=388.79, pm_deg=70.464
-  - row buffer_pm, met on the schematic: 70.4638 deg (at least 60) at x_tt_1v7_cold
-  - row buf1_own_crossing, met on the schematic: 653.226 MHz (at least 100) at x_tt_1v7_cold
-- noise x_tt_1v7_cold: vn_uv=64.159
-  - row noise, met on the schematic: 64.1591 uV (at most 400) at x_tt_1v7_cold
-- pd x_tt_1v7_cold: idd=-1.0207e-08, i_ua=0.010207, clamp_z1_mv=-0.0030178, clamp_out_mv=-0.007452
-  - row pd_current, met on the schematic: 0.0102071 uA (at most 1) at x_tt_1v7_cold
-- enable x_tt_1v7_cold: vfinal=0.84115, vslot=0.84999, vin=0.85, trel=3.3039e-06, out_final_v=0.84115, clamp_out_mv=-0.0065, rel_ns=303.92, t_us=0.31807
-  - row enable_settle, met on the schematic: 0.318072 us (at most 1) at x_tt_1v7_cold
-- thd x_tt_1v7_cold code=0.0: fund_mv=95.07, h2_db=-48.851, h3_db=-61.391, thd_db=-48.61
-  - row thd, met on the schematic: -48.6101 dBc (at most -40) at x_tt_1v7_cold code=0.0
-  - row thd_codes, met on the schematic: -48.6101 dBc (at most -40) at x_tt_1v7_cold code=0.0
-- thd x_tt_1v7_cold code=15.0: fund_mv=95.687, h2_db=-56.203, h3_db=-70.639, thd_db=-56.035
-  - row thd, met on the schematic: -56.035 dBc (at most -40) at x_tt_1v7_cold code=15.0
-  - row thd_codes, met on the schematic: -56.035 dBc (at most -40) at x_tt_1v7_cold code=15.0
+- ac x_tt_1v7_cold: offset_mv=-8.8129, iref_v=0.68086, m0=0.95893, dc_gain_db=-0.3643, f0_pole_mhz=24.929, q_pole=0.71057, tau_ns=1.0038, f3db_mhz=25.032, f90_mhz=22.581, k_dc=0.9583, fit_rms_pct=0.2483
+  - row q, met on the schematic: 0.71057 (at least 0.601, at most 0.813) at x_tt_1v7_cold
+- trim x_tt_1v7_cold: f0_pole_mhz=19.585, code=4, q_trimmed=0.70425, f0_top_pole_mhz=34.136, f0_bottom_pole_mhz=14.175, f3db_mhz=19.495, f90_mhz=18.049
+  - row f0_trimmed, met on the schematic: 19.58542 MHz (at least 19, at most 21) at x_tt_1v7_cold
+  - row f0_top_slow, missed on the schematic: 34.13613 MHz (at least 35) at x_tt_1v7_cold
+- func x_tt_1v7_cold: pass_db=-0.43928, rej_db=43.384
+  - row function_tt, met on the schematic: -0.439275 dB (at least -1, at most 1) at x_tt_1v7_cold
+  - row function, met on the schematic: -0.439275 dB (at least -1, at most 1) at x_tt_1v7_cold
+  - row rejection_tt, met on the schematic: 43.384 dB (at least 26) at x_tt_1v7_cold
+  - row rejection, met on the schematic: 43.384 dB (at least 26) at x_tt_1v7_cold
+- stb x_tt_1v7_cold: pm_buf1_deg=66.296, pm_drv_deg=83.454, buf1_last_crossing_mhz=500.97, drv_last_crossing_mhz=378.28, pm_deg=66.296
+  - row buffer_pm, met on the schematic: 66.2955 deg (at least 60) at x_tt_1v7_cold
+  - row buf1_own_crossing, met on the schematic: 500.97 MHz (at least 100) at x_tt_1v7_cold
+- noise x_tt_1v7_cold: vn_uv=66.255
+  - row noise, met on the schematic: 66.2552 uV (at most 400) at x_tt_1v7_cold
+- pd x_tt_1v7_cold: idd=-1.4113e-08, i_ua=0.014113, clamp_z1_mv=-0.0022555, clamp_out_mv=-0.011748
+  - row pd_current, met on the schematic: 0.0141131 uA (at most 1) at x_tt_1v7_cold
+- enable x_tt_1v7_cold: vfinal=0.84119, vslot=0.84999, vin=0.85, trel=3.3472e-06, out_final_v=0.84119, clamp_out_mv=-0.0116, rel_ns=347.16, t_us=0.36178
+  - row enable_settle, met on the schematic: 0.361775 us (at most 1) at x_tt_1v7_cold
+- thd x_tt_1v7_cold code=0.0: fund_mv=95.494, h2_db=-47.104, h3_db=-58.679, thd_db=-46.809
+  - row thd, met on the schematic: -46.8091 dBc (at most -40) at x_tt_1v7_cold code=0.0
+  - row thd_codes, met on the schematic: -46.8091 dBc (at most -40) at x_tt_1v7_cold code=0.0
+- thd x_tt_1v7_cold code=15.0: fund_mv=95.892, h2_db=-55.789, h3_db=-71.731, thd_db=-55.673
+  - row thd, met on the schematic: -55.6733 dBc (at most -40) at x_tt_1v7_cold code=15.0
+  - row thd_codes, met on the schematic: -55.6733 dBc (at most -40) at x_tt_1v7_cold code=15.0
 
 ## x_tt_1v7_hot
 
-- ac x_tt_1v7_hot: offset_mv=-1.4915, iref_v=0.60729, f0=1.769e+07, mf0=0.67331, m0=0.95615, f0_mhz=17.69, q=0.70419, dc_gain_db=-0.38944
-  - row q, met on the schematic: 0.704188 (at least 0.601, at most 0.813) at x_tt_1v7_hot
-- trim x_tt_1v7_hot: f0_mhz=20.157, code=11, q_trimmed=0.71304, f0_top_mhz=23.336, f0_bottom_mhz=10.671
-  - row f0_trimmed, met on the schematic: 20.15709 MHz (at least 19, at most 21) at x_tt_1v7_hot
-  - row f0_top_slow, missed on the schematic: 23.33599 MHz (at least 35) at x_tt_1v7_hot
-- func x_tt_1v7_hot: pass_db=-0.46265, rej_db=40.467
-  - row function_tt, met on the schematic: -0.462654 dB (at least -1, at most 1) at x_tt_1v7_hot
-  - row function, met on the schematic: -0.462654 dB (at least -1, at most 1) at x_tt_1v7_hot
-  - row rejection_tt, met on the schematic: 40.4673 dB (at least 26) at x_tt_1v7_hot
-  - row rejection, met on the schematic: 40.4673 dB (at least 26) at x_tt_1v7_hot
-- stb x_tt_1v7_hot: pm_buf1_deg=71.075, pm_drv_deg=84.227, buf1_last_crossing_mhz=531.98, drv_last_crossing_mhz=313.09, pm_deg=71.075
-  - row buffer_pm, met on the schematic: 71.0748 deg (at least 60) at x_tt_1v7_hot
-  - row buf1_own_crossing, met on the schematic: 531.983 MHz (at least 100) at x_tt_1v7_hot
-- noise x_tt_1v7_hot: vn_uv=99.39
-  - row noise, met on the schematic: 99.3904 uV (at most 400) at x_tt_1v7_hot
-- pd x_tt_1v7_hot: idd=-1.8538e-08, i_ua=0.018538, clamp_z1_mv=0.0087842, clamp_out_mv=-0.010061
-  - row pd_current, met on the schematic: 0.0185379 uA (at most 1) at x_tt_1v7_hot
-- enable x_tt_1v7_hot: vfinal=0.84851, vslot=0.84999, vin=0.85, trel=3.2799e-06, out_final_v=0.84851, clamp_out_mv=-0.0091, rel_ns=279.89, t_us=0.29349
-  - row enable_settle, met on the schematic: 0.293487 us (at most 1) at x_tt_1v7_hot
-- thd x_tt_1v7_hot code=0.0: fund_mv=94.433, h2_db=-47.652, h3_db=-58.316, thd_db=-47.294
-  - row thd, met on the schematic: -47.294 dBc (at most -40) at x_tt_1v7_hot code=0.0
-  - row thd_codes, met on the schematic: -47.294 dBc (at most -40) at x_tt_1v7_hot code=0.0
-- thd x_tt_1v7_hot code=15.0: fund_mv=95.471, h2_db=-56.553, h3_db=-75.698, thd_db=-56.496
-  - row thd, met on the schematic: -56.4957 dBc (at most -40) at x_tt_1v7_hot code=15.0
-  - row thd_codes, met on the schematic: -56.4957 dBc (at most -40) at x_tt_1v7_hot code=15.0
+- ac x_tt_1v7_hot: offset_mv=-1.7163, iref_v=0.60729, m0=0.95757, dc_gain_db=-0.37661, f0_pole_mhz=18.037, q_pole=0.70196, tau_ns=1.1948, f3db_mhz=17.892, f90_mhz=16.525, k_dc=0.95702, fit_rms_pct=0.2124
+  - row q, met on the schematic: 0.70196 (at least 0.601, at most 0.813) at x_tt_1v7_hot
+- trim x_tt_1v7_hot: f0_pole_mhz=19.95, code=10, q_trimmed=0.7047, f0_top_pole_mhz=24.694, f0_bottom_pole_mhz=10.275, f3db_mhz=19.868, f90_mhz=18.142
+  - row f0_trimmed, met on the schematic: 19.95045 MHz (at least 19, at most 21) at x_tt_1v7_hot
+  - row f0_top_slow, missed on the schematic: 24.6937 MHz (at least 35) at x_tt_1v7_hot
+- func x_tt_1v7_hot: pass_db=-0.4229, rej_db=42.072
+  - row function_tt, met on the schematic: -0.422903 dB (at least -1, at most 1) at x_tt_1v7_hot
+  - row function, met on the schematic: -0.422903 dB (at least -1, at most 1) at x_tt_1v7_hot
+  - row rejection_tt, met on the schematic: 42.0719 dB (at least 26) at x_tt_1v7_hot
+  - row rejection, met on the schematic: 42.0719 dB (at least 26) at x_tt_1v7_hot
+- stb x_tt_1v7_hot: pm_buf1_deg=66.861, pm_drv_deg=83.893, buf1_last_crossing_mhz=413.28, drv_last_crossing_mhz=305, pm_deg=66.861
+  - row buffer_pm, met on the schematic: 66.8611 deg (at least 60) at x_tt_1v7_hot
+  - row buf1_own_crossing, met on the schematic: 413.282 MHz (at least 100) at x_tt_1v7_hot
+- noise x_tt_1v7_hot: vn_uv=103.9
+  - row noise, met on the schematic: 103.9 uV (at most 400) at x_tt_1v7_hot
+- pd x_tt_1v7_hot: idd=-2.7316e-08, i_ua=0.027316, clamp_z1_mv=0.0065221, clamp_out_mv=-0.015905
+  - row pd_current, met on the schematic: 0.0273164 uA (at most 1) at x_tt_1v7_hot
+- enable x_tt_1v7_hot: vfinal=0.84828, vslot=0.84998, vin=0.85, trel=3.299e-06, out_final_v=0.84828, clamp_out_mv=-0.0158, rel_ns=298.99, t_us=0.31157
+  - row enable_settle, met on the schematic: 0.31157 us (at most 1) at x_tt_1v7_hot
+- thd x_tt_1v7_hot code=0.0: fund_mv=95.157, h2_db=-44.767, h3_db=-55.365, thd_db=-44.404
+  - row thd, met on the schematic: -44.4039 dBc (at most -40) at x_tt_1v7_hot code=0.0
+  - row thd_codes, met on the schematic: -44.4039 dBc (at most -40) at x_tt_1v7_hot code=0.0
+- thd x_tt_1v7_hot code=15.0: fund_mv=95.744, h2_db=-55.789, h3_db=-80.028, thd_db=-55.771
+  - row thd, met on the schematic: -55.7708 dBc (at most -40) at x_tt_1v7_hot code=15.0
+  - row thd_codes, met on the schematic: -55.7708 dBc (at most -40) at x_tt_1v7_hot code=15.0
 
 ## x_tt_1v9_cold
 
-- ac x_tt_1v9_cold: offset_mv=-4.9349, iref_v=0.68093, f0=2.512e+07, mf0=0.69074, m0=0.96142, f0_mhz=25.12, q=0.71846, dc_gain_db=-0.34171
-  - row q, met on the schematic: 0.718457 (at least 0.601, at most 0.813) at x_tt_1v9_cold
-- trim x_tt_1v9_cold: f0_mhz=20.425, code=4, q_trimmed=0.70475, f0_top_mhz=32.888, f0_bottom_mhz=15.509
-  - row f0_trimmed, met on the schematic: 20.42522 MHz (at least 19, at most 21) at x_tt_1v9_cold
-  - row f0_top_slow, missed on the schematic: 32.88817 MHz (at least 35) at x_tt_1v9_cold
-- func x_tt_1v9_cold: pass_db=-0.39785, rej_db=38.219
-  - row function_tt, met on the schematic: -0.397853 dB (at least -1, at most 1) at x_tt_1v9_cold
-  - row function, met on the schematic: -0.397853 dB (at least -1, at most 1) at x_tt_1v9_cold
-  - row rejection_tt, met on the schematic: 38.2189 dB (at least 26) at x_tt_1v9_cold
-  - row rejection, met on the schematic: 38.2189 dB (at least 26) at x_tt_1v9_cold
-- stb x_tt_1v9_cold: pm_buf1_deg=70.307, pm_drv_deg=83.483, buf1_last_crossing_mhz=691.26, drv_last_crossing_mhz=407.95, pm_deg=70.307
-  - row buffer_pm, met on the schematic: 70.3074 deg (at least 60) at x_tt_1v9_cold
-  - row buf1_own_crossing, met on the schematic: 691.263 MHz (at least 100) at x_tt_1v9_cold
-- noise x_tt_1v9_cold: vn_uv=63.266
-  - row noise, met on the schematic: 63.2663 uV (at most 400) at x_tt_1v9_cold
-- pd x_tt_1v9_cold: idd=-1.0121e-08, i_ua=0.010121, clamp_z1_mv=-0.0044553, clamp_out_mv=-0.00675
-  - row pd_current, met on the schematic: 0.0101211 uA (at most 1) at x_tt_1v9_cold
-- enable x_tt_1v9_cold: vfinal=0.94507, vslot=0.95, vin=0.95, trel=3.3065e-06, out_final_v=0.94507, clamp_out_mv=-0.0031, rel_ns=306.53, t_us=0.31971
-  - row enable_settle, met on the schematic: 0.319706 us (at most 1) at x_tt_1v9_cold
-- thd x_tt_1v9_cold code=0.0: fund_mv=95.535, h2_db=-50.709, h3_db=-59.805, thd_db=-50.204
-  - row thd, met on the schematic: -50.2042 dBc (at most -40) at x_tt_1v9_cold code=0.0
-  - row thd_codes, met on the schematic: -50.2042 dBc (at most -40) at x_tt_1v9_cold code=0.0
-- thd x_tt_1v9_cold code=15.0: fund_mv=96.119, h2_db=-60.415, h3_db=-100.32, thd_db=-60.414
-  - row thd, met on the schematic: -60.4139 dBc (at most -40) at x_tt_1v9_cold code=15.0
-  - row thd_codes, met on the schematic: -60.4139 dBc (at most -40) at x_tt_1v9_cold code=15.0
+- ac x_tt_1v9_cold: offset_mv=-5.0107, iref_v=0.68093, m0=0.96254, dc_gain_db=-0.33164, f0_pole_mhz=25.883, q_pole=0.71086, tau_ns=0.9639, f3db_mhz=25.997, f90_mhz=23.455, k_dc=0.96189, fit_rms_pct=0.2576
+  - row q, met on the schematic: 0.71086 (at least 0.601, at most 0.813) at x_tt_1v9_cold
+- trim x_tt_1v9_cold: f0_pole_mhz=20.361, code=4, q_trimmed=0.70449, f0_top_pole_mhz=35.395, f0_bottom_pole_mhz=14.768, f3db_mhz=20.27, f90_mhz=18.763
+  - row f0_trimmed, met on the schematic: 20.3606 MHz (at least 19, at most 21) at x_tt_1v9_cold
+  - row f0_top_slow, met on the schematic: 35.39548 MHz (at least 35) at x_tt_1v9_cold
+- func x_tt_1v9_cold: pass_db=-0.37984, rej_db=43.46
+  - row function_tt, met on the schematic: -0.379845 dB (at least -1, at most 1) at x_tt_1v9_cold
+  - row function, met on the schematic: -0.379845 dB (at least -1, at most 1) at x_tt_1v9_cold
+  - row rejection_tt, met on the schematic: 43.4602 dB (at least 26) at x_tt_1v9_cold
+  - row rejection, met on the schematic: 43.4602 dB (at least 26) at x_tt_1v9_cold
+- stb x_tt_1v9_cold: pm_buf1_deg=66.156, pm_drv_deg=83.11, buf1_last_crossing_mhz=531.32, drv_last_crossing_mhz=397.14, pm_deg=66.156
+  - row buffer_pm, met on the schematic: 66.1557 deg (at least 60) at x_tt_1v9_cold
+  - row buf1_own_crossing, met on the schematic: 531.321 MHz (at least 100) at x_tt_1v9_cold
+- noise x_tt_1v9_cold: vn_uv=65.226
+  - row noise, met on the schematic: 65.2263 uV (at most 400) at x_tt_1v9_cold
+- pd x_tt_1v9_cold: idd=-1.4092e-08, i_ua=0.014092, clamp_z1_mv=-0.0011033, clamp_out_mv=-0.0055529
+  - row pd_current, met on the schematic: 0.0140917 uA (at most 1) at x_tt_1v9_cold
+- enable x_tt_1v9_cold: vfinal=0.94499, vslot=0.94999, vin=0.95, trel=3.3521e-06, out_final_v=0.94499, clamp_out_mv=-0.0054, rel_ns=352.09, t_us=0.36592
+  - row enable_settle, met on the schematic: 0.365917 us (at most 1) at x_tt_1v9_cold
+- thd x_tt_1v9_cold code=0.0: fund_mv=95.921, h2_db=-48.455, h3_db=-57.387, thd_db=-47.932
+  - row thd, met on the schematic: -47.9316 dBc (at most -40) at x_tt_1v9_cold code=0.0
+  - row thd_codes, met on the schematic: -47.9316 dBc (at most -40) at x_tt_1v9_cold code=0.0
+- thd x_tt_1v9_cold code=15.0: fund_mv=96.298, h2_db=-59.437, h3_db=-102.45, thd_db=-59.436
+  - row thd, met on the schematic: -59.4364 dBc (at most -40) at x_tt_1v9_cold code=15.0
+  - row thd_codes, met on the schematic: -59.4364 dBc (at most -40) at x_tt_1v9_cold code=15.0
 
 ## x_tt_1v9_hot
 
-- ac x_tt_1v9_hot: offset_mv=2.4903, iref_v=0.6074, f0=1.8204e+07, mf0=0.67583, m0=0.95951, f0_mhz=18.204, q=0.70435, dc_gain_db=-0.35905
-  - row q, met on the schematic: 0.704354 (at least 0.601, at most 0.813) at x_tt_1v9_hot
-- trim x_tt_1v9_hot: f0_mhz=19.914, code=10, q_trimmed=0.71022, f0_top_mhz=24.049, f0_bottom_mhz=10.94
-  - row f0_trimmed, met on the schematic: 19.91389 MHz (at least 19, at most 21) at x_tt_1v9_hot
-  - row f0_top_slow, missed on the schematic: 24.04884 MHz (at least 35) at x_tt_1v9_hot
-- func x_tt_1v9_hot: pass_db=-0.41871, rej_db=40.333
-  - row function_tt, met on the schematic: -0.418713 dB (at least -1, at most 1) at x_tt_1v9_hot
-  - row function, met on the schematic: -0.418713 dB (at least -1, at most 1) at x_tt_1v9_hot
-  - row rejection_tt, met on the schematic: 40.3333 dB (at least 26) at x_tt_1v9_hot
-  - row rejection, met on the schematic: 40.3333 dB (at least 26) at x_tt_1v9_hot
-- stb x_tt_1v9_hot: pm_buf1_deg=70.913, pm_drv_deg=83.93, buf1_last_crossing_mhz=556.05, drv_last_crossing_mhz=325.83, pm_deg=70.913
-  - row buffer_pm, met on the schematic: 70.9134 deg (at least 60) at x_tt_1v9_hot
-  - row buf1_own_crossing, met on the schematic: 556.046 MHz (at least 100) at x_tt_1v9_hot
-- noise x_tt_1v9_hot: vn_uv=98.596
-  - row noise, met on the schematic: 98.5955 uV (at most 400) at x_tt_1v9_hot
-- pd x_tt_1v9_hot: idd=-1.8691e-08, i_ua=0.01869, clamp_z1_mv=0.0074323, clamp_out_mv=-0.00544
-  - row pd_current, met on the schematic: 0.0186905 uA (at most 1) at x_tt_1v9_hot
-- enable x_tt_1v9_hot: vfinal=0.95249, vslot=0.94999, vin=0.95, trel=3.2913e-06, out_final_v=0.95249, clamp_out_mv=-0.0061, rel_ns=291.3, t_us=0.29396
-  - row enable_settle, met on the schematic: 0.293955 us (at most 1) at x_tt_1v9_hot
-- thd x_tt_1v9_hot code=0.0: fund_mv=94.855, h2_db=-48.702, h3_db=-57.904, thd_db=-48.209
-  - row thd, met on the schematic: -48.2086 dBc (at most -40) at x_tt_1v9_hot code=0.0
-  - row thd_codes, met on the schematic: -48.2086 dBc (at most -40) at x_tt_1v9_hot code=0.0
-- thd x_tt_1v9_hot code=15.0: fund_mv=95.851, h2_db=-59.167, h3_db=-91.931, thd_db=-59.164
-  - row thd, met on the schematic: -59.1642 dBc (at most -40) at x_tt_1v9_hot code=15.0
-  - row thd_codes, met on the schematic: -59.1642 dBc (at most -40) at x_tt_1v9_hot code=15.0
+- ac x_tt_1v9_hot: offset_mv=2.1237, iref_v=0.6074, m0=0.96072, dc_gain_db=-0.34806, f0_pole_mhz=18.594, q_pole=0.70234, tau_ns=1.1584, f3db_mhz=18.454, f90_mhz=17.04, k_dc=0.96015, fit_rms_pct=0.2219
+  - row q, met on the schematic: 0.70234 (at least 0.601, at most 0.813) at x_tt_1v9_hot
+- trim x_tt_1v9_hot: f0_pole_mhz=19.584, code=9, q_trimmed=0.70361, f0_top_pole_mhz=25.459, f0_bottom_pole_mhz=10.604, f3db_mhz=19.473, f90_mhz=17.877
+  - row f0_trimmed, met on the schematic: 19.58355 MHz (at least 19, at most 21) at x_tt_1v9_hot
+  - row f0_top_slow, missed on the schematic: 25.4591 MHz (at least 35) at x_tt_1v9_hot
+- func x_tt_1v9_hot: pass_db=-0.38401, rej_db=41.919
+  - row function_tt, met on the schematic: -0.384009 dB (at least -1, at most 1) at x_tt_1v9_hot
+  - row function, met on the schematic: -0.384009 dB (at least -1, at most 1) at x_tt_1v9_hot
+  - row rejection_tt, met on the schematic: 41.9187 dB (at least 26) at x_tt_1v9_hot
+  - row rejection, met on the schematic: 41.9187 dB (at least 26) at x_tt_1v9_hot
+- stb x_tt_1v9_hot: pm_buf1_deg=66.714, pm_drv_deg=83.597, buf1_last_crossing_mhz=432.95, drv_last_crossing_mhz=317.56, pm_deg=66.714
+  - row buffer_pm, met on the schematic: 66.7136 deg (at least 60) at x_tt_1v9_hot
+  - row buf1_own_crossing, met on the schematic: 432.953 MHz (at least 100) at x_tt_1v9_hot
+- noise x_tt_1v9_hot: vn_uv=103.03
+  - row noise, met on the schematic: 103.026 uV (at most 400) at x_tt_1v9_hot
+- pd x_tt_1v9_hot: idd=-2.748e-08, i_ua=0.02748, clamp_z1_mv=0.0047432, clamp_out_mv=-0.010191
+  - row pd_current, met on the schematic: 0.0274802 uA (at most 1) at x_tt_1v9_hot
+- enable x_tt_1v9_hot: vfinal=0.95212, vslot=0.94999, vin=0.95, trel=3.3107e-06, out_final_v=0.95212, clamp_out_mv=-0.0102, rel_ns=310.75, t_us=0.30976
+  - row enable_settle, met on the schematic: 0.309758 us (at most 1) at x_tt_1v9_hot
+- thd x_tt_1v9_hot code=0.0: fund_mv=95.514, h2_db=-45.407, h3_db=-55.234, thd_db=-44.976
+  - row thd, met on the schematic: -44.9756 dBc (at most -40) at x_tt_1v9_hot code=0.0
+  - row thd_codes, met on the schematic: -44.9756 dBc (at most -40) at x_tt_1v9_hot code=0.0
+- thd x_tt_1v9_hot code=15.0: fund_mv=96.095, h2_db=-57.962, h3_db=-88.066, thd_db=-57.957
+  - row thd, met on the schematic: -57.9574 dBc (at most -40) at x_tt_1v9_hot code=15.0
+  - row thd_codes, met on the schematic: -57.9574 dBc (at most -40) at x_tt_1v9_hot code=15.0
 
 ## Misses
 
-- row f0_top_slow, missed on the schematic: 29.81373 MHz (at least 35) at x_ff_cold_caphi
-- row f0_top_slow, missed on the schematic: 25.74628 MHz (at least 35) at x_ff_hot_1v7
-- row f0_top_slow, missed on the schematic: 34.49779 MHz (at least 35) at x_ss_cold_caplo
-- row f0_top_slow, missed on the schematic: 26.39972 MHz (at least 35) at x_ss_hot_1v9_caplo
-- row f0_top_slow, missed on the schematic: 31.70673 MHz (at least 35) at x_tt_1v7_cold
-- row f0_top_slow, missed on the schematic: 23.33599 MHz (at least 35) at x_tt_1v7_hot
-- row f0_top_slow, missed on the schematic: 32.88817 MHz (at least 35) at x_tt_1v9_cold
-- row f0_top_slow, missed on the schematic: 24.04884 MHz (at least 35) at x_tt_1v9_hot
+- row f0_top_slow, missed on the schematic: 32.57114 MHz (at least 35) at x_ff_cold_caphi
+- row f0_top_slow, missed on the schematic: 27.80592 MHz (at least 35) at x_ff_hot_1v7
+- row f0_top_slow, missed on the schematic: 28.10458 MHz (at least 35) at x_ss_hot_1v9_caplo
+- row f0_top_slow, missed on the schematic: 34.13613 MHz (at least 35) at x_tt_1v7_cold
+- row f0_top_slow, missed on the schematic: 24.6937 MHz (at least 35) at x_tt_1v7_hot
+- row f0_top_slow, missed on the schematic: 25.4591 MHz (at least 35) at x_tt_1v9_hot

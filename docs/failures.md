@@ -444,6 +444,39 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   meets its track.
 - Fix: XCD 0.7 um higher, 1.5 um from the pad.
 
+## The drawn core put f0 7 % low, Q 0.025 high and the trim at its ends
+- Seen: the core drawn at 11 : 13 with the schematic's bias (trim at the five corners,
+  `signoff sim signoff/copal.toml trim --samples 0`, extracted core): f0 at code 8 7 to 9 %
+  below the schematic's (19.39 against 20.95 MHz at tt), Q at code 8 0.717 (ss_hot) to
+  0.755 (ff_cold), and ss_hot trimmed to code 15 with f0 at 19.81 MHz; the corners'
+  spread at code 8 grew from 1.82x to 1.85x.
+- Cause: the drawing's wiring adds capacitance on z1 and z2 (about 1 pF of wiring in the
+  whole core), more on z2 in proportion, which raises Q; and with N0 = 11 the codes 2..13
+  span about 1.9x, which left the trim about 2 % each way on the schematic.
+- Fix: tails 11 : 14 (drawn again, 27 units in one array), which takes Q down by the
+  square root of 12 / 13; N0 = 10 fixed DAC units, so the codes 2..13 span about 2.0x;
+  the bias block's PMOS turnaround as unit instances, 10 into the vbt diode for 9 in the
+  diode, which lifts the tail line by 11 % and centres f0. The signoff run at 527317f:
+  Q 0.690 (ss_hot) .. 0.727 (ff_cold) at mid code, trimmed codes 2 (ff_cold) .. 13
+  (ss_hot), f0 19.46 .. 20.26 MHz; each end of the trim keeps about 3.5 % of room (ff_cold
+  would pick code 1 were f0 3.8 % higher, ss_hot code 14 were it 3.3 % lower).
+
+## THD at code 0 short of the -48 dBc aim
+- Seen: thd_codes at code 0 (signoff run at 527317f, extracted core): -46.0 dBc at tt,
+  -43.0 at ss_hot, -45.1 at ss_cold, -46.3 at ff_hot, -49.5 at ff_cold; HD2 leads (-43.5
+  dBc at ss_hot). The row's limit, -40 dBc, is met; the aim set when the cascode bias was
+  mended was -48.
+- Cause: the common-source swing modulates the tail current (entry on larger tail units
+  above), and the loop holds the OTAs' input error less tightly as f0 falls toward the
+  2 MHz tone. With N0 = 10 and the tail line centred on the drawn core, code 0 at ss_hot
+  sits at 9.1 MHz (10.7 MHz before the re-centring), so its HD2 rose by about 2 dB.
+- Fix: none kept. A 5 pF capacitor on vbt (a trial on the bias schematic) gained 0.45 dB;
+  larger tail units lose (entry above); N0 = 11 would give back part of it but leaves the
+  trim only about 1.5 % of room at each end. Code 0 serves only a part that runs fast:
+  at each corner's trimmed code THD is -51.0 dBc or better (thd with `--at code=N`, signoff
+  sim, extracted: -53.8 at tt code 7, -53.9 at ss_hot code 13, -52.3 at ff_cold code 2,
+  -51.0 at ss_cold code 6, -54.5 at ff_hot code 7).
+
 ## Risks seen while the first cut's blocks were built (superseded where the entries above say so)
 From the block characterisation decks, schematic:
 - BUF1 and DRV have DC gain ~0.97 (single-stage, loop gain ~33 dB): the filter's

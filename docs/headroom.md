@@ -10,53 +10,72 @@ operating points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest). Margin =
 cascodes and mirrors, and both buffers' tails, pairs and mirrors (24 devices). A
 record, not a row: nothing gates on it.
 
-| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (13/11 = 1.182) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |
+| Corner | least margin, trough (device) | least margin, crest (device) | OTA1 / OTA2 tail (uA) | ratio (14/11 = 1.273) | BUF1 / DRV tail (uA) | vbb unit Vds (V) |
 |---|---|---|---|---|---|---|
-| tt | 146.2 (xdrv.xm5) | 170.2 (xota2.xm2) | 18.00 / 21.27 | 1.1819 | 101.9 / 346.0 | 0.136 |
-| ss_hot | 95.2 (xdrv.xm5) | 174.7 (xbuf1.xm1) | 18.02 / 21.30 | 1.1822 | 101.2 / 343.7 | 0.137 |
-| ff_cold | 129.8 (xota2.xm2) | 130.6 (xota2.xm2) | 17.89 / 21.14 | 1.1814 | 103.1 / 350.0 | 0.136 |
-| ss_cold | 58.2 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 17.29 / 20.45 | 1.1822 | 99.9 / 338.4 | 0.122 |
-| ff_hot | 141.9 (xota1.xc2) | 168.9 (xota1.xc2) | 18.46 / 21.81 | 1.1816 | 103.4 / 351.3 | 0.150 |
-| x_ss_cold_caplo | 58.2 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 17.29 / 20.45 | 1.1822 | 99.9 / 338.4 | 0.122 |
-| x_ff_hot_1v7 | 138.8 (xota1.xc2) | 167.2 (xota2.xc2) | 18.19 / 21.49 | 1.1816 | 100.4 / 341.2 | 0.150 |
-| x_ff_cold_caphi | 129.8 (xota2.xm2) | 130.6 (xota2.xm2) | 17.89 / 21.14 | 1.1814 | 103.1 / 350.0 | 0.136 |
-| x_ss_hot_1v9_caplo | 157.6 (xota1.xc2) | 184.6 (xota2.xc2) | 18.30 / 21.64 | 1.1822 | 104.3 / 354.3 | 0.137 |
-| x_tt_1v7_cold | 81.0 (xdrv.xm5) | 104.6 (xbuf1.xm1) | 17.42 / 20.59 | 1.1818 | 99.6 / 337.5 | 0.129 |
-| x_tt_1v7_hot | 119.5 (xdrv.xm5) | 174.6 (xota2.xc2) | 18.10 / 21.40 | 1.1819 | 100.8 / 342.3 | 0.144 |
-| x_tt_1v9_cold | 142.9 (xota2.xm2) | 143.8 (xota2.xm2) | 17.78 / 21.02 | 1.1818 | 103.5 / 351.2 | 0.129 |
-| x_tt_1v9_hot | 151.5 (xota1.xc2) | 179.0 (xota1.xc2) | 18.38 / 21.73 | 1.1819 | 103.8 / 352.7 | 0.144 |
+| tt | 146.1 (xdrv.xm5) | 172.1 (xota2.xm2) | 18.95 / 24.12 | 1.2725 | 101.9 / 346.0 | 0.136 |
+| ss_hot | 95.1 (xdrv.xm5) | 174.5 (xbuf1.xm1) | 18.97 / 24.15 | 1.2731 | 101.2 / 343.7 | 0.137 |
+| ff_cold | 130.8 (xota2.xm2) | 131.6 (xota2.xm2) | 18.85 / 23.97 | 1.2718 | 103.1 / 350.0 | 0.136 |
+| ss_cold | 58.2 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 18.21 / 23.18 | 1.2728 | 99.9 / 338.4 | 0.122 |
+| ff_hot | 140.1 (xota1.xc2) | 167.6 (xota1.xc2) | 19.45 / 24.74 | 1.2721 | 103.4 / 351.3 | 0.150 |
+| x_ss_cold_caplo | 58.2 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 18.21 / 23.18 | 1.2728 | 99.9 / 338.4 | 0.122 |
+| x_ff_hot_1v7 | 136.8 (xota1.xc2) | 166.4 (xota1.xc2) | 19.15 / 24.37 | 1.2721 | 100.4 / 341.2 | 0.150 |
+| x_ff_cold_caphi | 130.8 (xota2.xm2) | 131.6 (xota2.xm2) | 18.85 / 23.97 | 1.2718 | 103.1 / 350.0 | 0.136 |
+| x_ss_hot_1v9_caplo | 156.4 (xota1.xc2) | 184.9 (xota1.xc2) | 19.27 / 24.54 | 1.2731 | 104.3 / 354.3 | 0.137 |
+| x_tt_1v7_cold | 80.9 (xdrv.xm5) | 104.5 (xbuf1.xm1) | 18.35 / 23.35 | 1.2723 | 99.6 / 337.5 | 0.129 |
+| x_tt_1v7_hot | 119.3 (xdrv.xm5) | 176.3 (xota2.xc2) | 19.06 / 24.26 | 1.2726 | 100.8 / 342.3 | 0.144 |
+| x_tt_1v9_cold | 144.1 (xota2.xm2) | 145.0 (xota2.xm2) | 18.73 / 23.83 | 1.2724 | 103.5 / 351.2 | 0.129 |
+| x_tt_1v9_hot | 150.3 (xota1.xc2) | 178.2 (xota1.xc2) | 19.36 / 24.64 | 1.2726 | 103.8 / 352.7 | 0.144 |
 
 At the ends of the trim range (the same bench with `--at code=0` and `--at code=15`):
 the least margin of the signal path's devices at each corner (mV, side, device).
 
 | Corner | code 0, trough | code 0, crest | code 15, trough | code 15, crest |
 |---|---|---|---|---|
-| tt | 122.3 (xota2.xm2) | 123.4 (xota2.xm2) | 145.7 (xdrv.xm5) | 205.2 (xota2.xm2) |
-| ss_hot | 96.2 (xdrv.xm5) | 153.2 (xota2.xm2) | 94.7 (xdrv.xm5) | 104.8 (xota2.xc1) |
-| ff_cold | 94.3 (xota2.xm2) | 95.4 (xota2.xm2) | 156.4 (xota2.xm2) | 157.0 (xota2.xm2) |
-| ss_cold | 58.8 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 53.0 (xota1.xtail) | 83.5 (xbuf1.xm1) |
-| ff_hot | 122.0 (xota2.xm2) | 123.0 (xota2.xm2) | 107.1 (xota1.xc2) | 134.3 (xota1.xc2) |
-| x_ss_cold_caplo | 58.8 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 53.0 (xota1.xtail) | 83.5 (xbuf1.xm1) |
-| x_ff_hot_1v7 | 118.5 (xota2.xm2) | 119.4 (xota2.xm2) | 104.8 (xota1.xc2) | 132.5 (xota2.xc2) |
-| x_ff_cold_caphi | 94.3 (xota2.xm2) | 95.4 (xota2.xm2) | 156.4 (xota2.xm2) | 157.0 (xota2.xm2) |
-| x_ss_hot_1v9_caplo | 156.2 (xota2.xm2) | 157.2 (xota2.xm2) | 114.7 (xota1.xc2) | 141.1 (xota2.xc2) |
-| x_tt_1v7_cold | 81.7 (xdrv.xm5) | 102.1 (xota2.xm2) | 78.0 (xota1.xtail) | 104.6 (xbuf1.xm1) |
-| x_tt_1v7_hot | 120.7 (xdrv.xm5) | 135.0 (xota2.xm2) | 110.2 (xota1.xc2) | 136.6 (xota2.xc2) |
-| x_tt_1v9_cold | 104.5 (xota2.xm2) | 105.5 (xota2.xm2) | 164.6 (xota1.xtail) | 172.4 (xota2.xm2) |
-| x_tt_1v9_hot | 137.8 (xota2.xm2) | 138.8 (xota2.xm2) | 113.1 (xota1.xc2) | 140.8 (xota2.xc2) |
+| tt | 119.8 (xota2.xm2) | 121.0 (xota2.xm2) | 143.9 (xota2.xtail) | 209.0 (xbuf1.xm1) |
+| ss_hot | 96.2 (xdrv.xm5) | 150.5 (xota2.xm2) | 94.5 (xdrv.xm5) | 73.5 (xota2.xc1) |
+| ff_cold | 92.1 (xota2.xm2) | 93.2 (xota2.xm2) | 159.3 (xota2.xm2) | 159.9 (xota2.xm2) |
+| ss_cold | 58.8 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 46.3 (xota2.xtail) | 83.4 (xbuf1.xm1) |
+| ff_hot | 119.5 (xota2.xm2) | 120.5 (xota2.xm2) | 101.8 (xota1.xc2) | 129.6 (xota1.xc2) |
+| x_ss_cold_caplo | 58.8 (xdrv.xm5) | 83.5 (xbuf1.xm1) | 46.3 (xota2.xtail) | 83.4 (xbuf1.xm1) |
+| x_ff_hot_1v7 | 115.9 (xota2.xm2) | 117.0 (xota2.xm2) | 99.3 (xota1.xc2) | 129.6 (xota1.xc2) |
+| x_ff_cold_caphi | 92.1 (xota2.xm2) | 93.2 (xota2.xm2) | 159.3 (xota2.xm2) | 159.9 (xota2.xm2) |
+| x_ss_hot_1v9_caplo | 153.6 (xota2.xm2) | 154.6 (xota2.xm2) | 109.3 (xota1.xc2) | 138.3 (xota2.xc2) |
+| x_tt_1v7_cold | 81.7 (xdrv.xm5) | 99.8 (xota2.xm2) | 71.1 (xota2.xtail) | 104.5 (xbuf1.xm1) |
+| x_tt_1v7_hot | 120.6 (xdrv.xm5) | 132.5 (xota2.xm2) | 105.0 (xota1.xc2) | 134.5 (xota2.xc2) |
+| x_tt_1v9_cold | 102.2 (xota2.xm2) | 103.3 (xota2.xm2) | 157.7 (xota2.xtail) | 175.4 (xota2.xm1) |
+| x_tt_1v9_hot | 135.2 (xota2.xm2) | 136.3 (xota2.xm2) | 108.0 (xota1.xc2) | 136.3 (xota1.xc2) |
 
 The five least margins at each corner, mid code (mV, side, device):
 
-- tt: 146.2 trough xdrv.xm5; 151.3 trough xbuf1.xm5; 169.4 trough xota2.xm2; 170.2 crest xota2.xm2; 172.2 crest xota2.xm1
-- ss_hot: 95.2 trough xdrv.xm5; 101.6 trough xbuf1.xm5; 132.5 trough xota1.xtail; 133.3 trough xota2.xtail; 153.5 trough xota1.xc2
-- ff_cold: 129.8 trough xota2.xm2; 130.6 crest xota2.xm2; 133.5 crest xota2.xm1; 136.2 trough xota1.xm2; 136.8 trough xota2.xm1
-- ss_cold: 58.2 trough xdrv.xm5; 69.7 trough xota1.xtail; 69.9 trough xota2.xtail; 71.1 trough xbuf1.xm5; 83.5 crest xbuf1.xm1
-- ff_hot: 141.9 trough xota1.xc2; 153.4 trough xota2.xc2; 168.9 crest xota1.xc2; 171.5 trough xota2.xm2; 172.3 crest xota2.xm2
-- x_ss_cold_caplo: 58.2 trough xdrv.xm5; 69.7 trough xota1.xtail; 69.9 trough xota2.xtail; 71.1 trough xbuf1.xm5; 83.5 crest xbuf1.xm1
-- x_ff_hot_1v7: 138.8 trough xota1.xc2; 143.4 trough xbuf1.xm5; 144.1 trough xdrv.xm5; 146.8 trough xota2.xc2; 167.0 trough xota2.xm2
-- x_ff_cold_caphi: 129.8 trough xota2.xm2; 130.6 crest xota2.xm2; 133.5 crest xota2.xm1; 136.2 trough xota1.xm2; 136.8 trough xota2.xm1
-- x_ss_hot_1v9_caplo: 157.6 trough xota1.xc2; 163.5 trough xota2.xc2; 182.0 trough xdrv.xm5; 184.6 crest xota2.xc2; 185.4 trough xbuf1.xm5
-- x_tt_1v7_cold: 81.0 trough xdrv.xm5; 91.3 trough xbuf1.xm5; 94.7 trough xota1.xtail; 94.8 trough xota2.xtail; 104.6 crest xbuf1.xm1
-- x_tt_1v7_hot: 119.5 trough xdrv.xm5; 122.6 trough xbuf1.xm5; 147.8 trough xota1.xc2; 153.0 trough xota2.xc2; 160.4 trough xota1.xtail
-- x_tt_1v9_cold: 142.9 trough xota2.xm2; 143.8 crest xota2.xm2; 144.8 crest xota2.xm1; 148.1 trough xota2.xm1; 149.3 trough xota1.xm2
-- x_tt_1v9_hot: 151.5 trough xota1.xc2; 160.0 trough xota2.xc2; 179.0 crest xota1.xc2; 180.1 crest xota2.xc2; 191.9 trough xota2.xm2
+- tt: 146.1 trough xdrv.xm5; 151.5 trough xbuf1.xm5; 166.3 trough xota2.xtail; 167.5 trough xota1.xtail; 171.2 trough xota2.xm2
+- ss_hot: 95.1 trough xdrv.xm5; 101.7 trough xbuf1.xm5; 123.3 trough xota2.xtail; 123.7 trough xota1.xtail; 152.2 trough xota1.xc2
+- ff_cold: 130.8 trough xota2.xm2; 131.6 crest xota2.xm2; 134.0 crest xota2.xm1; 137.3 trough xota2.xm1; 140.2 trough xota1.xm2
+- ss_cold: 58.2 trough xdrv.xm5; 64.2 trough xota2.xtail; 65.9 trough xota1.xtail; 71.2 trough xbuf1.xm5; 83.5 crest xbuf1.xm1
+- ff_hot: 140.1 trough xota1.xc2; 154.8 trough xota2.xc2; 167.6 crest xota1.xc2; 173.5 trough xota2.xm2; 174.0 crest xota2.xc2
+- x_ss_cold_caplo: 58.2 trough xdrv.xm5; 64.2 trough xota2.xtail; 65.9 trough xota1.xtail; 71.2 trough xbuf1.xm5; 83.5 crest xbuf1.xm1
+- x_ff_hot_1v7: 136.8 trough xota1.xc2; 143.6 trough xbuf1.xm5; 143.9 trough xdrv.xm5; 148.1 trough xota2.xc2; 166.4 crest xota1.xc2
+- x_ff_cold_caphi: 130.8 trough xota2.xm2; 131.6 crest xota2.xm2; 134.0 crest xota2.xm1; 137.3 trough xota2.xm1; 140.2 trough xota1.xm2
+- x_ss_hot_1v9_caplo: 156.4 trough xota1.xc2; 164.7 trough xota2.xc2; 181.8 trough xdrv.xm5; 184.9 crest xota1.xc2; 185.6 trough xbuf1.xm5
+- x_tt_1v7_cold: 80.9 trough xdrv.xm5; 89.0 trough xota2.xtail; 90.7 trough xota1.xtail; 91.4 trough xbuf1.xm5; 104.5 crest xbuf1.xm1
+- x_tt_1v7_hot: 119.3 trough xdrv.xm5; 122.7 trough xbuf1.xm5; 146.4 trough xota1.xc2; 151.5 trough xota2.xtail; 152.4 trough xota1.xtail
+- x_tt_1v9_cold: 144.1 trough xota2.xm2; 145.0 crest xota2.xm2; 145.6 crest xota2.xm1; 148.9 trough xota2.xm1; 153.6 trough xota1.xm2
+- x_tt_1v9_hot: 150.3 trough xota1.xc2; 161.3 trough xota2.xc2; 178.2 crest xota1.xc2; 181.7 crest xota2.xc2; 194.3 trough xota2.xm2
+
+Every margin under 50 mV, at any corner, crossing and code (mV, side, device):
+
+- ss_cold, code 15: 48.0 trough xota1.xtail
+- ss_cold, code 15: 46.3 trough xota2.xtail
+- x_ss_cold_caplo, code 15: 48.0 trough xota1.xtail
+- x_ss_cold_caplo, code 15: 46.3 trough xota2.xtail
+
+Two devices stay under 50 mV (hand-written, records/headroom_notes.md): both OTAs' tails
+at the trough of the swing at ss_cold and x_ss_cold_caplo (the same corner with the
+capacitors low), at code 15 only, 48.0 mV (OTA1) and 46.3 mV (OTA2). The 0.75 V trough
+there, less the lvt pair's Vgs at -40 C, sets the tails' Vds, and at code 15 each W 4 L 2
+unit carries its most current (about 2.4 uA by design), so its Vdsat is at its largest.
+The tail line was raised by a 10 : 9 turnaround in the bias block to centre f0 on the
+extracted core, whose wiring lowers f0 about 7 % below the schematic's; that lifted every
+unit's current by the same share. A larger unit would lower Vdsat but puts more drain and
+overlap capacitance on the common source, which turns its signal swing into tail current
+and HD2 at low codes (docs/failures.md). ss_cold trims to code 6; at codes 0 and 8 every
+device there keeps 58 mV or more.

@@ -21,11 +21,11 @@ row: nothing gates on it. Misses are listed as they came. Every column names its
   their measurement, line for line.
 
 That fit, checked by the model bench itself at tt against the transistors (codes 0, 8 and 15):
-f0 within 0.45 %, Q within 0.55 % (row model_f0: at most 3 %), the 200 mV step within
-0.037 % (row model_step: at most 1 %).
+f0 within 0.42 %, Q within 0.46 % (row model_f0: at most 3 %), the 200 mV step within
+0.035 % (row model_step: at most 1 %).
 
 The model carries temperature only in its OTAs' Gm: gm = gm8 r^agm (T / 300.15 K)^-xt, with
-the exponent xt fitted from Gm at 27 and 42 C (xt = 0.811 for OTA1, 0.807 for OTA2). Its output
+the exponent xt fitted from Gm at 27 and 42 C (xt = 0.795 for OTA1, 0.801 for OTA2). Its output
 conductances, node capacitances, excess phase, buffers and the iref pin are fitted at 27 C
 and held at every temperature, and it has no supply dependence: so it has no column in the
 trim over temperature and supply (record 3), and its temperature columns below extrapolate
@@ -45,11 +45,11 @@ from build/records/thd.dat and model_thd.dat, by the same `make records`).
 
 | in1 (mVpp) | out fundamental (mV peak), transistors | THD (dBc), transistors | HD2 (dBc), transistors | HD3 (dBc), transistors | out fundamental (mV peak), model | THD (dBc), model | HD2 (dBc), model | HD3 (dBc), model |
 |---|---|---|---|---|---|---|---|---|
-| 50 | 23.9 | -68.1 | -68.1 | -101.7 | 23.9 | -94.6 | < -150 | -94.6 |
-| 100 | 47.9 | -62.0 | -62.0 | -89.7 | 47.9 | -82.5 | < -150 | -82.5 |
-| 200 | 95.7 | -55.8 | -55.8 | -77.9 | 95.7 | -70.4 | < -150 | -70.4 |
-| 300 | 143.4 | -52.0 | -52.0 | -71.3 | 143.5 | -63.1 | < -150 | -63.1 |
-| 400 | 191.1 | -49.1 | -49.2 | -66.9 | 191.3 | -57.9 | < -150 | -57.9 |
+| 50 | 24.0 | -66.8 | -66.8 | -99.7 | 24.0 | -93.9 | < -150 | -93.9 |
+| 100 | 48.0 | -60.7 | -60.7 | -87.7 | 48.0 | -81.9 | < -150 | -81.9 |
+| 200 | 96.0 | -54.5 | -54.5 | -75.8 | 96.0 | -69.7 | < -150 | -69.7 |
+| 300 | 143.9 | -50.7 | -50.7 | -69.2 | 144.0 | -62.5 | < -150 | -62.5 |
+| 400 | 191.7 | -47.7 | -47.8 | -65.1 | 191.9 | -57.2 | < -150 | -57.2 |
 
 ## 2. f0 against temperature at one code
 
@@ -71,29 +71,29 @@ about -0.21 %/K, so +/-5 % only within about +/-23 K of the trim temperature.
 
 | T (C) | iref (uA) | f0 (MHz), transistors | Q, transistors | f0 - 20 MHz (%), transistors | f0 (MHz), model | Q, model | f0, model - transistors (%) | Q, model - transistors (%) |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 10.00 | 23.57 | 0.715 | +17.9 | 23.61 | 0.731 | +0.14 | +2.25 |
-| -10 | 10.00 | 21.78 | 0.711 | +8.9 | 21.65 | 0.717 | -0.62 | +0.87 |
-| 27 | 10.00 | 19.78 | 0.707 | -1.1 | 19.69 | 0.704 | -0.47 | -0.44 |
-| 55 | 10.00 | 18.43 | 0.704 | -7.9 | 18.45 | 0.695 | +0.16 | -1.24 |
-| 85 | 10.00 | 17.11 | 0.701 | -14.4 | 17.31 | 0.687 | +1.17 | -2.01 |
+| -40 | 10.00 | 24.08 | 0.709 | +20.4 | 24.57 | 0.724 | +2.00 | +2.06 |
+| -10 | 10.00 | 22.14 | 0.707 | +10.7 | 22.24 | 0.715 | +0.47 | +1.07 |
+| 27 | 10.00 | 20.03 | 0.705 | +0.2 | 19.96 | 0.707 | -0.36 | +0.29 |
+| 55 | 10.00 | 18.65 | 0.703 | -6.8 | 18.55 | 0.702 | -0.54 | -0.15 |
+| 85 | 10.00 | 17.35 | 0.701 | -13.3 | 17.27 | 0.697 | -0.48 | -0.54 |
 
-Transistors: mean slope -0.261 %/K from -40 to 85 C (against f0 at 27 C, 5 points). Within 19..21 MHz from 4 C (interpolated) to 43 C (interpolated), linear between points.
+Transistors: mean slope -0.269 %/K from -40 to 85 C (against f0 at 27 C, 5 points). Within 19..21 MHz from 10 C (interpolated) to 48 C (interpolated), linear between points.
 
-Model, every 5 K (2c): mean slope -0.256 %/K from -40 to 85 C (against f0 at 27 C, 27 points). Within 19..21 MHz from 1 C (interpolated) to 42 C (interpolated), linear between points.
+Model, every 5 K (2c): mean slope -0.293 %/K from -40 to 85 C (against f0 at 27 C, 27 points). Within 19..21 MHz from 9 C (interpolated) to 46 C (interpolated), linear between points.
 
 (b) PTAT reference current, 10 uA at 27 C:
 
 | T (C) | iref (uA) | f0 (MHz), transistors | Q, transistors | f0 - 20 MHz (%), transistors | f0 (MHz), model | Q, model | f0, model - transistors (%) | Q, model - transistors (%) |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 7.77 | 18.80 | 0.707 | -6.0 | 18.96 | 0.715 | +0.89 | +1.12 |
-| -10 | 8.77 | 19.35 | 0.707 | -3.3 | 19.31 | 0.710 | -0.21 | +0.33 |
-| 27 | 10.00 | 19.78 | 0.707 | -1.1 | 19.69 | 0.704 | -0.47 | -0.44 |
-| 55 | 10.93 | 19.98 | 0.706 | -0.1 | 19.95 | 0.700 | -0.17 | -0.91 |
-| 85 | 11.93 | 20.12 | 0.706 | +0.6 | 20.21 | 0.696 | +0.45 | -1.36 |
+| -40 | 7.77 | 19.00 | 0.705 | -5.0 | 19.38 | 0.715 | +2.01 | +1.36 |
+| -10 | 8.77 | 19.57 | 0.705 | -2.2 | 19.65 | 0.711 | +0.43 | +0.82 |
+| 27 | 10.00 | 20.03 | 0.705 | +0.2 | 19.96 | 0.707 | -0.36 | +0.29 |
+| 55 | 10.93 | 20.27 | 0.704 | +1.4 | 20.18 | 0.704 | -0.48 | -0.04 |
+| 85 | 11.93 | 20.48 | 0.703 | +2.4 | 20.39 | 0.702 | -0.42 | -0.25 |
 
-Transistors: mean slope +0.054 %/K from -40 to 85 C (against f0 at 27 C, 5 points). Within 19..21 MHz from -29 C (interpolated) to 85 C (at the point), linear between points.
+Transistors: mean slope +0.059 %/K from -40 to 85 C (against f0 at 27 C, 5 points). Within 19..21 MHz from -40 C (interpolated) to 85 C (at the point), linear between points.
 
-Model, every 5 K (2c): mean slope +0.051 %/K from -40 to 85 C (against f0 at 27 C, 27 points). Within 19..21 MHz from -37 C (interpolated) to 85 C (at the point), linear between points.
+Model, every 5 K (2c): mean slope +0.040 %/K from -40 to 85 C (against f0 at 27 C, 27 points). Within 19..21 MHz from -40 C (at the point) to 85 C (at the point), linear between points.
 
 (c) The model alone, every 5 K from -40 to 85 C (and 27 C), code 7, 1.8 V: the same
 decks as the model's columns above (records/model_ac.sp, records/model_ac_ptat.sp).
@@ -106,33 +106,33 @@ transistors' points), by the same `make records` (`tools/records_long.sh doc` re
 
 | T (C) | f0 (MHz), model, constant iref | Q, model, constant iref | iref (uA), PTAT | f0 (MHz), model, PTAT iref | Q, model, PTAT iref |
 |---|---|---|---|---|---|
-| -40 | 23.61 | 0.731 | 7.77 | 18.96 | 0.715 |
-| -35 | 23.25 | 0.729 | 7.93 | 19.02 | 0.714 |
-| -30 | 22.91 | 0.726 | 8.10 | 19.08 | 0.713 |
-| -25 | 22.58 | 0.724 | 8.27 | 19.14 | 0.712 |
-| -20 | 22.26 | 0.722 | 8.43 | 19.20 | 0.711 |
-| -15 | 21.95 | 0.719 | 8.60 | 19.25 | 0.710 |
-| -10 | 21.65 | 0.717 | 8.77 | 19.31 | 0.710 |
-| -5 | 21.36 | 0.715 | 8.93 | 19.36 | 0.709 |
-| 0 | 21.08 | 0.713 | 9.10 | 19.41 | 0.708 |
-| 5 | 20.80 | 0.711 | 9.27 | 19.47 | 0.707 |
-| 10 | 20.54 | 0.710 | 9.43 | 19.52 | 0.706 |
-| 15 | 20.28 | 0.708 | 9.60 | 19.57 | 0.705 |
-| 20 | 20.03 | 0.706 | 9.77 | 19.62 | 0.705 |
-| 25 | 19.78 | 0.704 | 9.93 | 19.67 | 0.704 |
-| 27 | 19.69 | 0.704 | 10.00 | 19.69 | 0.704 |
-| 30 | 19.55 | 0.703 | 10.10 | 19.72 | 0.703 |
-| 35 | 19.32 | 0.701 | 10.27 | 19.77 | 0.703 |
-| 40 | 19.09 | 0.700 | 10.43 | 19.81 | 0.702 |
-| 45 | 18.87 | 0.698 | 10.60 | 19.86 | 0.701 |
-| 50 | 18.66 | 0.697 | 10.77 | 19.91 | 0.701 |
-| 55 | 18.45 | 0.695 | 10.93 | 19.95 | 0.700 |
-| 60 | 18.25 | 0.694 | 11.10 | 20.00 | 0.699 |
-| 65 | 18.05 | 0.692 | 11.27 | 20.04 | 0.699 |
-| 70 | 17.86 | 0.691 | 11.43 | 20.08 | 0.698 |
-| 75 | 17.67 | 0.690 | 11.60 | 20.13 | 0.698 |
-| 80 | 17.49 | 0.688 | 11.77 | 20.17 | 0.697 |
-| 85 | 17.31 | 0.687 | 11.93 | 20.21 | 0.696 |
+| -40 | 24.57 | 0.724 | 7.77 | 19.38 | 0.715 |
+| -35 | 24.14 | 0.722 | 7.93 | 19.43 | 0.714 |
+| -30 | 23.74 | 0.720 | 8.10 | 19.48 | 0.713 |
+| -25 | 23.33 | 0.719 | 8.27 | 19.52 | 0.713 |
+| -20 | 22.96 | 0.718 | 8.43 | 19.56 | 0.712 |
+| -15 | 22.59 | 0.716 | 8.60 | 19.60 | 0.712 |
+| -10 | 22.24 | 0.715 | 8.77 | 19.65 | 0.711 |
+| -5 | 21.89 | 0.714 | 8.93 | 19.69 | 0.710 |
+| 0 | 21.56 | 0.712 | 9.10 | 19.74 | 0.710 |
+| 5 | 21.25 | 0.711 | 9.27 | 19.78 | 0.709 |
+| 10 | 20.94 | 0.710 | 9.43 | 19.82 | 0.708 |
+| 15 | 20.64 | 0.709 | 9.60 | 19.86 | 0.708 |
+| 20 | 20.35 | 0.708 | 9.77 | 19.90 | 0.707 |
+| 25 | 20.07 | 0.707 | 9.93 | 19.94 | 0.707 |
+| 27 | 19.96 | 0.707 | 10.00 | 19.96 | 0.707 |
+| 30 | 19.79 | 0.706 | 10.10 | 19.98 | 0.706 |
+| 35 | 19.53 | 0.705 | 10.27 | 20.02 | 0.706 |
+| 40 | 19.28 | 0.704 | 10.43 | 20.06 | 0.705 |
+| 45 | 19.03 | 0.703 | 10.60 | 20.10 | 0.705 |
+| 50 | 18.79 | 0.702 | 10.77 | 20.14 | 0.704 |
+| 55 | 18.55 | 0.702 | 10.93 | 20.18 | 0.704 |
+| 60 | 18.32 | 0.701 | 11.10 | 20.22 | 0.703 |
+| 65 | 18.10 | 0.700 | 11.27 | 20.25 | 0.703 |
+| 70 | 17.88 | 0.699 | 11.43 | 20.28 | 0.703 |
+| 75 | 17.67 | 0.699 | 11.60 | 20.32 | 0.702 |
+| 80 | 17.46 | 0.698 | 11.77 | 20.36 | 0.702 |
+| 85 | 17.27 | 0.697 | 11.93 | 20.39 | 0.702 |
 
 ## 3. The trim over temperature and supply (transistors)
 
@@ -145,34 +145,32 @@ Transistors only: the model has no supply dependence, and its temperature is in 
 
 | T (C) | Vdd (V) | code, transistors | f0 after trim (MHz), transistors | Q at the code, transistors | f0 code 15 (MHz), transistors | f0 code 0 (MHz), transistors |
 |---|---|---|---|---|---|---|
-| -40 | 1.7 | 4 | 19.69 | 0.704 | 31.71 | 14.95 |
-| -40 | 1.8 | 4 | 20.09 | 0.704 | 32.36 | 15.25 |
-| -40 | 1.9 | 4 | 20.43 | 0.705 | 32.89 | 15.51 |
-| -10 | 1.7 | 6 | 20.34 | 0.708 | 29.41 | 13.78 |
-| -10 | 1.8 | 5 | 19.63 | 0.704 | 29.97 | 14.04 |
-| -10 | 1.9 | 5 | 19.94 | 0.705 | 30.44 | 14.26 |
-| 27 | 1.7 | 8 | 20.40 | 0.710 | 26.81 | 12.47 |
-| 27 | 1.8 | 7 | 19.78 | 0.707 | 27.29 | 12.68 |
-| 27 | 1.9 | 7 | 20.07 | 0.707 | 27.70 | 12.87 |
-| 55 | 1.7 | 9 | 19.91 | 0.710 | 25.05 | 11.58 |
-| 55 | 1.8 | 9 | 20.24 | 0.710 | 25.47 | 11.76 |
-| 55 | 1.9 | 8 | 19.61 | 0.707 | 25.84 | 11.91 |
-| 85 | 1.7 | 11 | 20.16 | 0.713 | 23.34 | 10.67 |
-| 85 | 1.8 | 10 | 19.65 | 0.710 | 23.72 | 10.82 |
-| 85 | 1.9 | 10 | 19.91 | 0.710 | 24.05 | 10.94 |
+| -40 | 1.7 | 4 | 19.59 | 0.704 | 34.14 | 14.18 |
+| -40 | 1.8 | 4 | 20.00 | 0.704 | 34.81 | 14.48 |
+| -40 | 1.9 | 4 | 20.36 | 0.704 | 35.40 | 14.77 |
+| -10 | 1.7 | 6 | 20.49 | 0.705 | 31.44 | 13.04 |
+| -10 | 1.8 | 5 | 19.63 | 0.704 | 32.03 | 13.31 |
+| -10 | 1.9 | 5 | 19.97 | 0.704 | 32.55 | 13.55 |
+| 27 | 1.7 | 7 | 19.68 | 0.704 | 28.49 | 11.82 |
+| 27 | 1.8 | 7 | 20.03 | 0.705 | 28.99 | 12.04 |
+| 27 | 1.9 | 7 | 20.35 | 0.705 | 29.43 | 12.24 |
+| 55 | 1.7 | 9 | 20.40 | 0.705 | 26.54 | 11.02 |
+| 55 | 1.8 | 8 | 19.70 | 0.704 | 26.98 | 11.22 |
+| 55 | 1.9 | 8 | 20.00 | 0.704 | 27.39 | 11.40 |
+| 85 | 1.7 | 10 | 19.95 | 0.705 | 24.69 | 10.28 |
+| 85 | 1.8 | 10 | 20.27 | 0.705 | 25.10 | 10.45 |
+| 85 | 1.9 | 9 | 19.58 | 0.704 | 25.46 | 10.60 |
 
 ## Misses
 
-- transistors: f0 23.57 MHz (+17.9 %) at -40 C, const iref, code 7 held (outside 19..21 MHz)
-- transistors: f0 21.78 MHz (+8.9 %) at -10 C, const iref, code 7 held (outside 19..21 MHz)
-- transistors: f0 18.43 MHz (-7.9 %) at 55 C, const iref, code 7 held (outside 19..21 MHz)
-- transistors: f0 17.11 MHz (-14.4 %) at 85 C, const iref, code 7 held (outside 19..21 MHz)
-- transistors: f0 18.80 MHz (-6.0 %) at -40 C, ptat iref, code 7 held (outside 19..21 MHz)
-- model: f0 23.61 MHz (+18.0 %) at -40 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
-- model: f0 21.65 MHz (+8.2 %) at -10 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
-- model: f0 18.45 MHz (-7.7 %) at 55 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
-- model: f0 17.31 MHz (-13.4 %) at 85 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
-- model: f0 18.96 MHz (-5.2 %) at -40 C, ptat iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
+- transistors: f0 24.08 MHz (+20.4 %) at -40 C, const iref, code 7 held (outside 19..21 MHz)
+- transistors: f0 22.14 MHz (+10.7 %) at -10 C, const iref, code 7 held (outside 19..21 MHz)
+- transistors: f0 18.65 MHz (-6.8 %) at 55 C, const iref, code 7 held (outside 19..21 MHz)
+- transistors: f0 17.35 MHz (-13.3 %) at 85 C, const iref, code 7 held (outside 19..21 MHz)
+- model: f0 24.57 MHz (+22.8 %) at -40 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
+- model: f0 22.24 MHz (+11.2 %) at -10 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
+- model: f0 18.55 MHz (-7.3 %) at 55 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
+- model: f0 17.27 MHz (-13.7 %) at 85 C, const iref, code 7 held (outside 19..21 MHz; the dense line is in 2c)
 
 signoff also prints the stretch row f0_top_slow (f0 at code 15 >= 35 MHz) at every point
 of the grid; the specification asks it of ss_hot alone, so it is left out here (the
@@ -180,10 +178,10 @@ table's code-15 column holds the figure).
 
 ## Run times
 
-Wall time: 143 s for the model bench, the grid and the transistors' THD runs (21 runs), 17 s for the transistors' temperature runs and all the model runs, three at a time on one ngspice thread each.
+Wall time: 98 s for the model bench, the grid and the transistors' THD runs (21 runs), 14 s for the transistors' temperature runs and all the model runs, three at a time on one ngspice thread each.
 
 Transistors:
-grid: 15 trim runs, 178 s in all, at most 14 s each (copying the sources included); THD: 5 runs, 98 s in all, at most 21 s each; temperature: 10 ac runs, 40 s in all, at most 5 s each.
+grid: 15 trim runs, 126 s in all, at most 10 s each (copying the sources included); THD: 5 runs, 64 s in all, at most 13 s each; temperature: 10 ac runs, 33 s in all, at most 4 s each.
 
 Model:
-the model bench at tt (blocks in place, fit, model filter): 139 s; THD: 5 ngspice runs, 0.6 s in all, at most 0.14 s each; temperature: 54 ngspice runs, 0.8 s in all, at most 0.02 s each.
+the model bench at tt (blocks in place, fit, model filter): 85 s; THD: 5 ngspice runs, 0.5 s in all, at most 0.11 s each; temperature: 54 ngspice runs, 0.7 s in all, at most 0.01 s each.

@@ -2,56 +2,63 @@
 
 Every design-review finding, the test or run that covers it now, and its state:
 the plan's review (O: ordinary operation, L: limits, errors and mode changes,
-B: budgets), a second reading of the plan (cases 1 and 2), and the review of the
-first cut (R1-R6). The findings' own texts are in the plan's design review; this
-table is the project's. Figures name their run: "signoff run" is the whole
-`signoff run signoff/copal.toml` of `make check` (five corners, the 30-sample
-fixed-seed mismatch run at tt), "schematic" or "extracted" says which netlist of
-copal_core it simulated (copal_bias is a schematic in both).
+B: budgets), a second reading of the plan (cases 1 and 2), the review of the
+first cut (R1-R6) and the review of the signed-off design (R8, R9, R11). The
+findings' own texts are in the plan's design review; this table is the project's.
+Figures name their run: "signoff run" is the whole `signoff run signoff/copal.toml`
+(five corners, the 30-sample fixed-seed mismatch run at tt) at commit 527317f with
+the core drawn and extracted; "schematic" says where copal_core's schematic was
+simulated instead (copal_bias is a schematic in both). f0 and Q are those of the
+fitted pole pair (tools/pole.tcl) throughout.
 
 ## The plan's review
 
 | Finding | Test or run that covers it | State |
 |---|---|---|
-| O1 Buffer headroom at ss_cold | `make headroom` (docs/headroom.md): Vds - Vdsat of all 24 signal-path devices at trough and crest, five corners and eight crossings, schematic; thd at every corner | least margin 27.4 mV (BUF1's tail, ss_cold trough); thd -51.6 dBc worst at mid code (ss_cold), signoff run, extracted: met |
-| O2 Measured Q above the limit at typical | ac (q) at every corner; Q centred by the tail ratio, now 9 : 15 | q 0.710 at tt, 0.691 (ss_hot) .. 0.734 (ff_cold), signoff run, extracted: met |
-| O3 Q mismatch from the load mirrors | ac in the 30-sample fixed-seed mismatch run (q_mismatch) | 0.690 .. 0.731, signoff run, extracted: met |
-| O4 Buffer loops must be breakable in a drawn cell | stb on copal_bias + the drawn copal_core through its w1/fb1 and out/fb2 ports (labelled on metal at the core's top edge) | buffer_pm 70.7 deg at tt, 69.9 worst (ff_cold), signoff run, extracted: met |
-| O5 The model misses what sets f0 | the model bench (benches/model.sh, row model_f0) at every corner: the model carries each capacitor node's capacitance to ground and conductance, the floating z1 - z2 and in1 - z2 capacitances, the OTAs' excess phase (one pole from Gm's phase at 20 MHz) and each buffer's gain, pole and output resistance, all fitted from the same corner's block runs on the extracted core and bias schematic | f0 of the model against the transistors at codes 0, 8, 15: worst 0.45 % at tt, 2.37 % at ff_hot (code 8), under 0.5 % at the other corners; Q within 0.79 %; `signoff sim signoff/copal.toml model`, extracted: met |
-| L1 Driver lag moves f0 at the trim ends | trim at every corner prints the picked code and both end f0s | codes 7 (tt), 14 (ss_hot), 2 (ff_cold), 6 (ss_cold), 8 (ff_hot), none at a range end; f0_trimmed 19.71 .. 20.32 MHz, signoff run, extracted: met |
-| L2 Headroom of the buffer tails at low supply | as O1 (the buffer tails are the least margins at ss_cold, x_tt_1v7_cold) | as O1 |
-| L3 The reference pin starves at 1.7 V | ac prints iref_v at every corner; pd at every corner | iref pin 0.70 V at ss_cold, 0.64 V at tt; pd_current <= 0.047 uA (ff_hot), signoff run, extracted: met |
-| L4 Wake-up is a large-signal event | enable at every corner, from operation through a 2 us power-down slot (rel_ns, the clamp release after the edge) | settle 0.27 .. 0.35 us, rel 266 .. 340 ns after the edge, signoff run, extracted: met |
-| L5 A false -90 degree crossing | tests/trim.test: third-pole-1, feedthrough-1, feedthrough-2 beside biquad-1 | 23 of 23 tests pass (`make test`) |
-| B1 Q fails at typical before mismatch | as O2; ac prints f0 at mid code | f0 at mid code 20.75 MHz at tt (15.95 ss_hot .. 27.68 ff_cold), extracted: met |
-| B2 Buffer pair headroom | as O1: the pairs' crest margins | BUF1's pair 96.8 mV at the ss_cold crest (schematic): met |
-| B3 Model f0 ~13 % off | as O5; without the z1 - z2 coupling as its own floating capacitor the model read 0.6 .. 0.8 % low at four corners and 2.7 % low at ff_hot (docs/failures.md) | as O5: met |
-| B4 The trim range equals the corner spread | trim at every corner (as L1); `make crossings` (docs/crossings.md) | range 12.68 .. 27.29 MHz at tt (2.15x, extracted); every corner and crossing picks a code inside the range and meets f0_trimmed. Stretch row f0_top_slow 21.0 MHz at ss_hot against 35: out of reach with this DAC, as B4 predicts (printed, gates nothing) |
+| O1 Buffer headroom at ss_cold | `make headroom` (docs/headroom.md): Vds - Vdsat of all 24 signal-path devices at trough and crest, codes 0, 8 and 15, five corners and eight crossings, schematic; thd at every corner | least margin 58.2 mV at mid code (DRV's tail, ss_cold trough); 46.3 and 48.0 mV at code 15 (OTA2's and OTA1's tails, ss_cold trough; docs/headroom.md says why); thd -51.5 dBc worst at mid code (ss_hot), signoff run: met |
+| O2 Measured Q above the limit at typical | ac (q) at every corner; Q centred by the tail ratio, now 11 : 14 | q 0.706 at tt, 0.690 (ss_hot) .. 0.727 (ff_cold), signoff run: met |
+| O3 Q mismatch from the load mirrors | ac in the 30-sample fixed-seed mismatch run (q_mismatch) | 0.689 .. 0.722, signoff run: met |
+| O4 Buffer loops must be breakable in a drawn cell | stb on copal_bias + the drawn copal_core through its w1/fb1 and out/fb2 ports (labelled on metal at the core's top edge) | buffer_pm 66.5 deg at tt, 65.4 worst (ff_cold), signoff run: met |
+| O5 The model misses what sets f0 | the model bench (benches/model.sh, row model_f0) at every corner: the model carries each capacitor node's capacitance to ground and conductance, the floating in1 - z1, in1 - z2 and z1 - z2 branches, each node's capacitance to its buffer's output, the OTAs' excess phase (a Bessel delay fitted to Gm's phase at 20 MHz) and each buffer's gain, sag, pole and output resistance, all fitted from the same corner's block runs on the extracted core and bias schematic | the model's pole pair against the transistors' at codes 0, 8, 15: f0 within 0.36 .. 0.59 % (ff_cold worst), Q within 0.55 %, signoff run: met |
+| L1 Driver lag moves f0 at the trim ends | trim at every corner prints the picked code and both end f0s | codes 7 (tt), 13 (ss_hot), 2 (ff_cold), 6 (ss_cold), 7 (ff_hot), none at a range end; f0_trimmed 19.46 .. 20.26 MHz, signoff run: met |
+| L2 Headroom of the buffer tails at low supply | as O1 (DRV's and BUF1's tails and BUF1's pair are the least margins at ss_cold, x_tt_1v7_cold) | as O1 |
+| L3 The reference pin starves at 1.7 V | ac prints iref_v at every corner; pd at every corner | iref pin 0.70 V at ss_cold, 0.64 V at tt; pd_current <= 0.056 uA (ff_hot), signoff run: met |
+| L4 Wake-up is a large-signal event | enable at every corner, from operation through a 2 us power-down slot (rel_ns, the clamp release after the edge) | settle 0.29 .. 0.39 us, rel 293 .. 375 ns after the edge, signoff run: met |
+| L5 A false -90 degree crossing | tests/pole.test and tests/trim.test: biquads with a delay, a third pole and a feedthrough floor; the -90 degree crossing is now a plain figure (f90_mhz), not f0 | `make test`: every test passes but the three listed misses of tests/misses.txt (the fit's bias with a floor or a far pole, each under 0.7 %) |
+| B1 Q fails at typical before mismatch | as O2; ac prints f0 at mid code | f0 at mid code 21.16 MHz at tt (16.01 ss_hot .. 29.55 ff_cold), signoff run: met |
+| B2 Buffer pair headroom | as O1: the pairs' crest margins | BUF1's pair 83.5 mV at the ss_cold crest (schematic): met |
+| B3 Model f0 ~13 % off | as O5 | as O5: met |
+| B4 The trim range equals the corner spread | trim at every corner (as L1); `make crossings` (docs/crossings.md) | N0 = 10 fixed units; range 12.04 .. 28.99 MHz at tt (2.41x), every corner and crossing picks a code inside 2 .. 13 and meets f0_trimmed. Stretch row f0_top_slow 21.9 MHz at ss_hot against 35: out of reach with this DAC, as B4 predicts (printed, gates nothing) |
 
 ## Review of the first cut
 
 | Finding | Test or run that covers it | State |
 |---|---|---|
-| R1 Buffer input range at ss_cold | thd with h2_db, h3_db at every corner and at codes 0 and 15 (row thd_codes); `make headroom` | standard-Vt mirrors at L 0.2, W 8 buffer tail units, W 4 OTA tail units (docs/failures.md); thd -51.6 dBc at ss_cold (HD2 -51.9, HD3 -64.5), thd_codes -45.2 dBc worst (ss_hot, code 0), signoff run, extracted: met |
-| R2 Clamps in power-down at ss_cold | pd and enable from operation through a 2 us slot, printing the clamp error | lvt clamp halves; clamp error at the slot's end under 0.03 mV at every corner; pd_current 0.047 uA worst, signoff run, extracted: met |
-| R3 Buffer currents 91.7 and 312.3 uA | `make headroom` prints each buffer's tail current | self-cascoded vbb diode: 99.9 and 340.4 uA at tt, 98.1 and 333.8 at ss_cold, schematic: fixed |
-| R4 Q over code, centred on parasitics | trim prints q_trimmed; the trim sweeps give Q at every code; q and q_mismatch on the extracted core | Q 0.683 (code 0) .. 0.731 (code 15) at tt, 0.704 .. 0.757 at ff_cold, extracted; re-centred after the drawing (9 : 14 -> 9 : 15); stated in the README: met |
-| R5 One trim does not hold over temperature | `make records` (docs/records.md), extracted core and the model: f0 at the code trimmed at tt (7) held over -40..85 C, 1.8 V, with the fixture's constant iref and a PTAT iref; the trim over -40..85 C x 1.7..1.9 V | constant iref: +17.9 % (-40 C) .. -14.4 % (85 C), -0.26 %/K mean, 19..21 MHz only from about 4 to 43 C (stated in the README); PTAT iref: -6.0 % .. +0.6 %; re-trimmed at every grid point: codes 4 .. 11, 19.61 .. 20.43 MHz. The model's records (`make records`, the model fitted at tt in the same run, records/model_ac.sp and model_ac_ptat.sp; its temperature in Gm alone): f0 within -0.62 .. +1.17 % of the transistors' at the five temperatures with either iref; drawn every 5 K (docs/records_f0_temp.png), 19..21 MHz from about 1 to 42 C with the constant iref, -37 to 85 C with the PTAT iref: recorded |
-| R6 CT modulates OTA1's tail: HD2 at low codes | thd_codes (codes 0 and 15) at every corner; rejection at every corner | CT removed; the feedthrough held by a 30 x 0.15 um pair instead: thd at tt code 0 -52.0 dBc (was -35.9), rejection 36.5 dB worst (ff_cold), signoff run, extracted: met |
+| R1 Buffer input range at ss_cold | thd with h2_db, h3_db at every corner and at codes 0 and 15 (row thd_codes); `make headroom` | standard-Vt mirrors at L 0.2, W 16 buffer tail units, wider buffer pairs (docs/failures.md); thd -52.0 dBc at ss_cold (HD2 -52.1, HD3 -68.5), signoff run: met |
+| R2 Clamps in power-down at ss_cold | pd and enable from operation through a 2 us slot, printing the clamp error | lvt clamp halves; clamp error at the slot's end under 0.03 mV at every corner; pd_current 0.056 uA worst, signoff run: met |
+| R3 Buffer currents 91.7 and 312.3 uA | `make headroom` prints each buffer's tail current | self-cascoded vbb diode: 101.9 and 346.0 uA at tt, 99.9 and 338.4 at ss_cold, schematic: fixed |
+| R4 Q over code, centred on parasitics | trim prints q_trimmed; the trim sweeps give Q at every code; q and q_mismatch on the extracted core | Q 0.694 (code 0) .. 0.716 (code 15) at tt, 0.712 .. 0.741 at ff_cold, 0.680 .. 0.698 at ss_hot; q_trimmed 0.694 .. 0.716; centred again on the drawn core (11 : 13 -> 11 : 14), signoff run: met |
+| R5 One trim does not hold over temperature | `make records` (docs/records.md), extracted core and the model: f0 at the code trimmed at tt held over -40..85 C with a constant and a PTAT iref; the trim over -40..85 C x 1.7..1.9 V | constant iref: +20.4 % (-40 C) .. -13.3 % (85 C), -0.27 %/K mean, 19..21 MHz only from about 10 to 48 C (stated in the README); PTAT iref: -5.0 % .. +2.4 %; re-trimmed at every grid point: codes 4 .. 10, 19.58 .. 20.49 MHz. The model's records (`make records`, the model fitted at tt in the same run; its temperature in Gm alone): f0 within -0.54 .. +2.01 % of the transistors' at the five temperatures with either iref, drawn every 5 K (docs/records_f0_temp.png): recorded |
+| R6 CT modulates OTA1's tail: HD2 at low codes | thd_codes (codes 0 and 15) at every corner; rejection at every corner | CT removed; the feedthrough's lag taken back by XCD from in1 to z1; thd_codes -46.0 dBc at tt code 0, -43.0 worst (ss_hot code 0), rejection 40.7 dB worst (ff_hot), signoff run: met. The project's aim of -48 dBc at code 0 is missed at four corners (docs/failures.md) |
+
+## Review of the signed-off design
+
+| Finding | Test or run that covers it | State |
+|---|---|---|
+| R8 OTA2's pair out of saturation at the ff_hot crest, code 0 | `make headroom` at codes 0, 8 and 15; thd_codes | the cascode bias is an lvt NMOS diode from vc to the common source, the cascodes' own device type: OTA2's pair keeps 120.5 mV at the ff_hot crest, code 0 (was -4.4), schematic; the model's code law no longer bends (model_f0 0.45 % at ff_hot, was 2.37), signoff run: fixed |
+| R9 A stale device comment | reading cells/copal_ota.spice | XTAIL's comment gives the unit as W 4 L 2: fixed |
+| R11 f0 and Q read where they are not | tools/pole.tcl, tested by tests/pole.test; trim, ac and the model bench print the fitted pole pair, with the -3 dB frequency, the delay and the -90 degree crossing beside it | the design re-centred on the pole pair (tails 11 : 14, N0 = 10, the tail line 10 : 9 through the bias block's turnaround, XCD for the delay): f0_trimmed 19.46 .. 20.26 MHz, q 0.690 .. 0.727, q_mismatch 0.689 .. 0.722, delay 0.97 .. 1.22 ns at mid code (was 1.17 .. 1.57), signoff run: met |
 
 The planted faults: tests/faults/ota_mirror_diode_on_output.patch (the OTA
 mirror's diode on the output side, in the schematic and the drawn OTA, the core
-drawn again) is caught by function_tt in signoff/copal.toml (pass_db -14.2 dB at
-tt, signoff sim on the patched copy); tests/faults/dac_msb_half_units.patch (the
-DAC's most significant bit built with four units where it needs eight, in the bias
-schematic) is caught by model_f0: the model's code law, fitted at codes 0 and 15,
-puts f0 at code 8 at 18.82 MHz where the transistors give 16.81 (+12.0 %, tt, the
-model bench run by hand on the patched netlist); tests/faults/model_cubic_gm.patch
-(the model's cubic law) by model_step (case 1 below); tests/faults/caps_c2_unit_on_z1.patch
-(one of C2's units drawn on z1) is caught by lvs in signoff/core.toml. In the sign-off
-run of `.ci/run` on a clean clone (commit 05c1dab) every fault was caught: function_tt
--13.74 dB at tt; model_f0 11.15 .. 12.13 % at all five corners; model_step up to
-180.7 % (ss_hot) at four corners (ff_hot, vl 117 mV, passes); lvs.
+drawn again) is caught by function_tt in signoff/copal.toml; tests/faults/dac_msb_half_units.patch
+(the DAC's most significant bit built with four units where it needs eight, in the
+bias schematic) by model_f0, since the model's code law, fitted at codes 0 and 15,
+misses f0 at code 8; tests/faults/model_cubic_gm.patch (the model's cubic law) by
+model_step (case 1 below); tests/faults/caps_c2_unit_on_z1.patch (one of C2's units
+drawn on z1) by lvs in signoff/core.toml. In the signoff run every fault was caught:
+function_tt -16.5 dB at tt; model_f0 13.9 .. 14.2 % at all five corners; model_step
+2.1e9 .. 5.6e9 % at all five corners; lvs.
 
 ## Second reading of the plan
 
@@ -69,13 +76,10 @@ A second reading of the plan and the specification raised two cases.
    **Covered**: model/copal_vdba.va uses the tanh law; the model bench steps in1 from
    VCM - 100 mV to VCM + 100 mV at mid code, on the model and on the transistors in
    the same run, and the project row model_step holds the model's overshoot within
-   1 point and its step within 1 % of the transistors': 0.12 % worst (ss_cold), 0.04 %
-   at tt (`signoff sim signoff/copal.toml model`, extracted). The planted fault
-   tests/faults/model_cubic_gm.patch writes the law as the cubic series: f0 and Q do
-   not move, but the step overshoots by about six times the stimulus before it
-   recovers at tt, and by 14 and 20 % of it at ff_cold and ss_cold (the model bench
-   run by hand on a patched copy); model_step fails. At ff_hot, where vl is 117 mV, the
-   step stays below sqrt(3) vl and the cubic passes there.
+   1 point and its step within 1 % of the transistors': 0.11 % worst (ff_cold), 0.035 %
+   at tt (signoff run). The planted fault tests/faults/model_cubic_gm.patch writes the
+   law as the cubic series: f0 and Q do not move, but the step runs away, and
+   model_step fails at all five corners (2.1e9 .. 5.6e9 %, signoff run).
 2. **BUF1's stability probe sees the biquad's loop.** BUF1 sits inside the biquad's
    main loop, so the loop broken between w1 and fb1 crosses 0 dB near f0 (the biquad
    loop's crossing) before the buffer's own crossing. benches/stb.sp takes the least
