@@ -222,10 +222,12 @@ the mismatch run and the planted faults, and holds each figure to its row;
 `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction, the
 row core_function at every corner) and its planted layout fault. Only a last line
 of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (`.ci/run` on a
-clean clone at commit 05c1dab: 18 of 18 rows and 3 of 3 faults in copal.toml; DRC, LVS,
-extraction, 2 rows and the layout fault in core.toml). signoff/pending lists what is
-open, each row with its figure and reason: no row is open; it keeps the note on the
-stretch row f0_top_slow (printed, gating nothing).
+clean clone at commit 5e9b84d, 8 min 27 s: 18 of 18 rows and 3 of 3 faults in
+copal.toml, every figure the same as the signoff run at 527317f that the tables give;
+DRC, LVS, extraction, 2 rows and the layout fault in core.toml). signoff/pending lists
+what is open, each row with its figure and reason: no row is open; it keeps the note on
+the stretch row f0_top_slow (printed, gating nothing) and names the later parts not
+built yet (the drawn bias block, the drawn macro, the fully differential version).
 
 The model bench (benches/model.sh, a command bench over copal_core and
 copal_bias) builds on `make model`, which signoff/copal.toml loads in every
