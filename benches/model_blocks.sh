@@ -240,7 +240,7 @@ echo "* ---- the transistor filter: out/in1 at codes 0, 8, 15 (fitted in benches
 echo "alter vsig acmag = 1"
 for c in 0 8 15; do
     code $c
-    f0_q tr $c
+    ac_response tr $c
 done
 echo "alter vsig acmag = 0"
 echo "* ---- the 200 mV step at code 8"

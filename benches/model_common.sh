@@ -1,6 +1,6 @@
 # model_common -- shell functions shared by the model bench's two deck writers
 # (benches/model_blocks.sh for the transistors, benches/model_filter.sh for the model);
-# sourced, not run. Both need $vdd set.
+# sourced, not run. Both need $vdd and $dir (the run folder) set.
 
 # the code pins' sources for code $1 (the fixture's Vc3..Vc0)
 code() {
@@ -12,7 +12,7 @@ code() {
 
 # out/in1 in AC at the code set before, the complex response written to ac_$1_c$2.dat in
 # the run folder for the pole-pair fit (benches/model.sh) ($1: tr or mod, $2: the code)
-f0_q() {
+ac_response() {
     echo "ac dec 100 1e4 1e9"
     echo "let h = v(out)/v(in1)"
     echo "wrdata $dir/ac_$1_c$2.dat h"

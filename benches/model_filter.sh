@@ -28,7 +28,7 @@ Iref vref iref 10u
 EOT
 for c in 0 8 15; do
     code $c
-    f0_q mod $c
+    ac_response mod $c
 done
 step "$dir/step_model.dat"
 echo "quit"
