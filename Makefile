@@ -1,6 +1,6 @@
 # COPAL -- make targets.
 #   make          the main job: the drawn core, then the whole filter at typical (ac,
-#                 trim, func through signoff sim, the core extracted) and the plots in docs/
+#                 trim, func through signoff sim, the core extracted) and the plots in doc/
 #   make layout   the drawn core: layout/copal_core.tcl in Magic -> build/layout/copal_core.gds
 #   make model    the Verilog-A model: model/*.va through OpenVAF -> build/model/*.osdi
 #   make test     the tcltest suites (tests/*.test: the pole fit, the trim, the model fit, the
@@ -8,14 +8,14 @@
 #   make check    CI: the layout, the tests, then `signoff run` whole on each configuration
 #                 in signoff/, then the pending list
 #   make bench B=name [C=corner]   one bench at one corner while designing
-#   make headroom, make crossings  records outside CI (tools/records.sh -> docs/*.md)
+#   make headroom, make crossings  records outside CI (tools/records.sh -> doc/*.md)
 #   make model-params  the model's fitted parameters at the five corners -> model/params/
-#   make datasheet     the datasheet's rows table (docs/datasheet.md) from the last `make check`
-#   make curves   the datasheet's curves in docs/ (trim at the five corners, noise and
+#   make datasheet     the datasheet's rows table (doc/datasheet.md) from the last `make check`
+#   make curves   the datasheet's curves in doc/ (trim at the five corners, noise and
 #                 enable at tt, through signoff sim on the extracted core)
 #   make records  the long records on the transistors and the model: THD against amplitude,
 #                 f0 against temperature (constant and PTAT iref), the trim over temperature
-#                 and supply (tools/records_long.sh -> docs/records.md, docs/records_f0_temp.png)
+#                 and supply (tools/records_long.sh -> doc/records.md, doc/records_f0_temp.png)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -77,7 +77,7 @@ model-params: env layout model
 
 # The datasheet's rows table, from the last whole sign-off run (make check).
 datasheet:
-	$(PYTHON_EXE) tools/datasheet_rows.py docs/datasheet.md
+	$(PYTHON_EXE) tools/datasheet_rows.py doc/datasheet.md
 
 # The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python
 # module) from the GDS that `make layout` wrote.
@@ -86,7 +86,7 @@ export PYTHON_EXE
 layout-png:
 	@test -s build/layout/copal_core.gds || { echo "error: no build/layout/copal_core.gds; run 'make layout' first" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
-	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds docs/layout.png 1000
+	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds doc/layout.png 1000
 
 test:
 	@command -v tclsh >/dev/null || { echo "error: the tool 'tclsh' is not on PATH" >&2; exit 1; }
@@ -100,11 +100,11 @@ TRIM_LOG := build/signoff/copal.sim.trim/spec/trim/tt/command.log
 plot:
 	@test -s $(AC_DAT) || { echo "error: no ac response at tt; run 'make' first" >&2; exit 1; }
 	@test -s $(TRIM_LOG) || { echo "error: no trim run at tt; run 'make' first" >&2; exit 1; }
-	gnuplot -e "data='$(AC_DAT)'; out='docs/response.png'" tools/plot_response.gp
+	gnuplot -e "data='$(AC_DAT)'; out='doc/response.png'" tools/plot_response.gp
 	awk '/^code +[0-9]+: f0 /{ sub(":", "", $$2); print $$2, $$4 }' $(TRIM_LOG) > build/trim_f0.dat
 	@test "$$(wc -l < build/trim_f0.dat)" -eq 16 || { echo "error: the trim run did not list 16 codes" >&2; exit 1; }
-	gnuplot -e "data='build/trim_f0.dat'; out='docs/trim.png'" tools/plot_trim.gp
-	@echo "wrote docs/response.png and docs/trim.png"
+	gnuplot -e "data='build/trim_f0.dat'; out='doc/trim.png'" tools/plot_trim.gp
+	@echo "wrote doc/response.png and doc/trim.png"
 
 # The datasheet's curves, each PNG from its generator in tools/ on signoff sim runs of
 # the extracted core: out/in1 at codes 0, 8 and 15 (plot_codes.gp) from the trim
@@ -132,15 +132,15 @@ curves: env layout model
 	d=$(SIM_DIR).enable/spec/enable/tt; \
 	test -s $$d/enable_wave.dat || { echo "error: the enable run wrote no $$d/enable_wave.dat" >&2; exit 1; }; \
 	cp $$d/enable_wave.dat build/curves/ && cp $$d/run.log build/curves/enable_run.log
-	gnuplot -e "dir='build/curves/tt'; out='docs/response_codes.png'" tools/plot_codes.gp
-	gnuplot -e "dir='build/curves'; out='docs/f0_corners.png'" tools/plot_f0_corners.gp
+	gnuplot -e "dir='build/curves/tt'; out='doc/response_codes.png'" tools/plot_codes.gp
+	gnuplot -e "dir='build/curves'; out='doc/f0_corners.png'" tools/plot_f0_corners.gp
 	vn=$$(awk '$$1 == "vn_uv" && $$2 == "=" { print $$3 }' build/curves/noise_run.log); \
 	test -n "$$vn" || { echo "error: the noise run printed no vn_uv" >&2; exit 1; }; \
-	gnuplot -e "data='build/curves/noise_spectrum.dat'; vn='$$vn'; out='docs/noise.png'" tools/plot_noise.gp
+	gnuplot -e "data='build/curves/noise_spectrum.dat'; vn='$$vn'; out='doc/noise.png'" tools/plot_noise.gp
 	tus=$$(awk '$$1 == "t_us" && $$2 == "=" { print $$3 }' build/curves/enable_run.log); \
 	test -n "$$tus" || { echo "error: the enable run printed no t_us" >&2; exit 1; }; \
-	gnuplot -e "data='build/curves/enable_wave.dat'; tus='$$tus'; out='docs/enable.png'" tools/plot_enable.gp
-	@echo "wrote docs/response_codes.png, docs/f0_corners.png, docs/noise.png and docs/enable.png"
+	gnuplot -e "data='build/curves/enable_wave.dat'; tus='$$tus'; out='doc/enable.png'" tools/plot_enable.gp
+	@echo "wrote doc/response_codes.png, doc/f0_corners.png, doc/noise.png and doc/enable.png"
 
 # The pending list is printed whatever the verdict; the first failing run's
 # status is make's.
@@ -153,8 +153,8 @@ bench: env model
 	@test -n "$(B)" || { echo "error: give a bench, e.g. make bench B=ac C=tt" >&2; exit 1; }
 	signoff sim signoff/copal.toml $(B) --corner $(C)
 
-# Records outside CI: headroom on the schematic (docs/headroom.md), the crossings on
-# the extracted core (docs/crossings.md).
+# Records outside CI: headroom on the schematic (doc/headroom.md), the crossings on
+# the extracted core (doc/crossings.md).
 headroom: env model
 	tools/records.sh headroom
 crossings: env layout model
@@ -162,8 +162,8 @@ crossings: env layout model
 # The long records, three runs at a time: on the transistors (extracted core, bias
 # schematic) THD against amplitude, f0 against temperature, the trim over temperature and
 # supply; on the model (parameters fitted at tt by the model bench in the same run) THD
-# against amplitude and f0 against temperature (docs/records.md; the model's f0 every 5 K
-# in docs/records_f0_temp.png, tools/plot_f0_temp.gp).
+# against amplitude and f0 against temperature (doc/records.md; the model's f0 every 5 K
+# in doc/records_f0_temp.png, tools/plot_f0_temp.gp).
 records: env layout model
 	tools/records_long.sh
 

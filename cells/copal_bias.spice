@@ -16,7 +16,7 @@
 * Key figures (schematic; from block characterisation decks run on this cell alone while the first
 * cut was designed, with W2/L2 OTA tail units, a vbt diode of 5 units and a plain W4/L1 vbb diode; the
 * vbt diode is now 6 units, so the per-unit vbt figures below scale by 5/6, the vbb unit is W16/L1, and
-* the tail currents are in docs/headroom.md; those decks are not kept in benches/): all 16 codes by .op at each corner,
+* the tail currents are in doc/headroom.md; those decks are not kept in benches/): all 16 codes by .op at each corner,
 * and a transient of pd 0-3 us, enable (pd falls, iref on) at 3 us, pd again at 5 us; bench load:
 * OTA tails nf=8 + nf=10 at 0.45 V, buffer tails nf=10 + nf=30 at 0.4 V, 20 fF wire, 100 fF on pdb):
 *   per-unit vbt current, tt:  code 0 1.150 uA, code 7 1.879 uA, code 8 1.983 uA (-0.8 %), code 15 2.711 uA
@@ -40,7 +40,7 @@
 * match nf=1 units (seen: W4/L2 nf=4 carries 0.6x per finger) and some W/L edges fail
 * (Pclm/Dsub negative, e.g. W6 L2). All ratioed mirror devices are therefore separate nf=1
 * instances of one geometry; only the vbt diode (nf=6, W=24) uses nf: its unit current against the tails' is printed at every
-* corner by the headroom record (docs/headroom.md).
+* corner by the headroom record (doc/headroom.md).
 *
 .subckt copal_bias vdd vss iref code3 code2 code1 code0 pd vbt vbb pdb rel
 * --- pd buffers: pd -> n1 (= pdb, internal) -> pdx (= pd, internal) -> pdb (output, 100 fF) ---

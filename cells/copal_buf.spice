@@ -6,13 +6,13 @@
 *        fb = inverting gate | vbb = buffer tail gate line | pdb = 1 enabled
 * Power-down (pdb = 0, vbb = vss): XM6 pulls the mirror gate to vdd, tail off;
 *   w floats (the core clamps it to in1).
-* Tail current and headroom: docs/headroom.md (make headroom). Loop margin: the stb
+* Tail current and headroom: doc/headroom.md (make headroom). Loop margin: the stb
 *   bench; BUF1's least margin is the biquad loop's crossing near f0.
 * Why the mirror is standard Vt at L 0.2: at L 0.3 (first cut) its |Vsg| (~1.3 V at
 *   1.7 V, -40 C) put x near 0.37 V and pushed XM1 out of saturation at the crest;
 *   lvt mirrors fixed that but leak from vdd into the clamped output in power-down
 *   (0.77 uA here, 2.96 uA in DRV at ff_hot); at L 0.2 a standard-Vt mirror has
-*   |Vsg| ~1.1 V there and leaks nothing to speak of (docs/failures.md).
+*   |Vsg| ~1.1 V there and leaks nothing to speak of (doc/failures.md).
 .subckt copal_buf vdd vss in w fb vbb pdb
 * input pair (lvt): W/L 93, near weak inversion at 50 uA; W 56 (not 28) lowers Vgs, so the tail keeps its headroom at the
 * ss_cold trough; W no larger: its drain cap loads the mirror node; L 0.6 (not 0.42) for gds, i.e. DC gain and matching

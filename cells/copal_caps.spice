@@ -10,7 +10,7 @@
 * nearer the substrate, so with the larger parasitic in layout) on b1/b2, which
 * are vss (in2, in3) for the lowpass.
 * The first cut had a third capacitor here, CT (1 pF) on OTA1's common source; it
-* is gone: see copal_ota's pair and docs/failures.md.
+* is gone: see copal_ota's pair and doc/failures.md.
 
 .subckt copal_caps z1 z2 b1 b2
 * C1: 4 units of 15.65 x 15.65 um (2.0 fF/um2 + 0.19 fF/um perimeter -> 0.50 pF each)

@@ -6,7 +6,7 @@
 *        fb = inverting gate | vbb = buffer tail gate line | pdb = 1 enabled
 * Power-down (pdb = 0, vbb = vss): XM6 pulls the mirror gate to vdd, tail off;
 *   out floats (the core clamps it to in1).
-* Tail current and headroom: docs/headroom.md (make headroom); loop margin: the stb bench.
+* Tail current and headroom: doc/headroom.md (make headroom); loop margin: the stb bench.
 * Mirror length: L 0.2 was chosen over 0.15 / 0.25 / 0.3 by whole-filter runs:
 *   0.15 drops the filter's DC gain to -0.64 dB (short-channel gds), 0.25 and 0.3
 *   leave the pair 85 / 35 mV from triode at the ss_cold crest (THD -49.9 / -44.5 dBc

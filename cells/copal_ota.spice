@@ -17,7 +17,7 @@
 * source, so vc = V(cs) + Vgs(XN). XN and the cascodes are the same device type,
 * so the pair's Vds (Vgs(XN) - Vgs(cascode)) holds over corners and codes. XN
 * returns its unit into the common source: the pair carries nt - 1 units.
-* Headroom of every device: docs/headroom.md (`make headroom`).
+* Headroom of every device: doc/headroom.md (`make headroom`).
 
 .subckt copal_ota vdd vss p n z vbt pdb nt=8 wp=40
 * tail: nt unit fingers W=4 L=2 each
@@ -26,7 +26,7 @@ XTAIL cs vbt vss vss sky130_fd_pr__nfet_01v8 w={4*nt} l=2 nf={nt} ad={0.29*4*(nt
 * fingers (5 and 6 um) lie on the drawing's 5 nm grid. L 0.2, not 0.15: the lvt Vth falls
 * with L, and the lower Vgs lifts the common source, so the tail keeps its headroom at the
 * ss_cold trough. OTA1's common source follows (in1 + z2)/2, so the pair's
-* Cgs carries in1 into z2; copal_core's XCD cancels most of that lag (docs/failures.md).
+* Cgs carries in1 into z2; copal_core's XCD cancels most of that lag (doc/failures.md).
 XM1 a1 p cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=8 ad={0.29*wp*9/16} as={0.29*wp*9/16} pd={(wp/8+0.29)*9} ps={(wp/8+0.29)*9}
 XM2 a2 n cs vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.2 nf=8 ad={0.29*wp*9/16} as={0.29*wp*9/16} pd={(wp/8+0.29)*9} ps={(wp/8+0.29)*9}
 * cascodes: hide the pair's drain cap from the mirror node and z; raise Rout (Gm*Rout >= 100)

@@ -21,9 +21,9 @@ proc run {{edit {}}} {
         if {$text eq "DELETE"} { file delete -force [file join $tmp $rel]; continue }
         set fh [open [file join $tmp $rel] w]; puts -nonewline $fh $text; close $fh
     }
-    set code [catch {exec $::py [file join $::root tools datasheet_rows.py] --root $tmp docs/datasheet.md 2>@1} out]
+    set code [catch {exec $::py [file join $::root tools datasheet_rows.py] --root $tmp doc/datasheet.md 2>@1} out]
     if {$code == 0} {
-        set fh [open [file join $tmp docs datasheet.md]]; set out [read $fh]; close $fh
+        set fh [open [file join $tmp doc datasheet.md]]; set out [read $fh]; close $fh
     }
     file delete -force $tmp
     return [list $code $out]
@@ -84,7 +84,7 @@ test rows-9 {a missing run output fails} -body {
 } -match glob -result {1 *no build/signoff/core/report.json*}
 
 test rows-10 {a datasheet without the markers fails} -body {
-    run [list docs/datasheet.md "# no markers\n"]
+    run [list doc/datasheet.md "# no markers\n"]
 } -match glob -result {1 *markers*}
 
 test rows-11 {a binding row with no verdict in the report fails} -body {

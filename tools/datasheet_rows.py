@@ -6,14 +6,14 @@ the locked limits files they include) and each row's figures from the run that `
 check` leaves (build/signoff/NAME/spec/values.csv, build/signoff/NAME/report.json), and
 writes the table between the markers
     <!-- rows: begin ... -->  and  <!-- rows: end -->
-of docs/datasheet.md. Each row: its limit, its least and greatest figure over the corners
+of doc/datasheet.md. Each row: its limit, its least and greatest figure over the corners
 (and samples, and code points), where the worst lies, its margin to the nearest limit, the
 source of its figures and signoff's verdict. A row with no figure, a missing file or a
 missing marker is an error (exit 1).
 
 Usage: python3 tools/datasheet_rows.py [--root DIR] [DOC]
   DIR: the project's root (default: here); DOC: the datasheet, relative to it
-  (default docs/datasheet.md).
+  (default doc/datasheet.md).
 """
 import csv
 import json
@@ -133,7 +133,7 @@ def main():
         args = args[2:]
     if len(args) > 1:
         fail("usage: datasheet_rows.py [--root DIR] [DOC]")
-    doc = args[0] if args else "docs/datasheet.md"
+    doc = args[0] if args else "doc/datasheet.md"
     if not os.path.isfile(doc):
         fail(f"no {doc}")
     with open(doc) as fh:

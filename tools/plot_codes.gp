@@ -1,7 +1,7 @@
-# plot_codes.gp -- docs/response_codes.png: |out/in1| and its phase at codes 0, 8
+# plot_codes.gp -- doc/response_codes.png: |out/in1| and its phase at codes 0, 8
 # and 15, from the trim bench's sweeps at tt (ngspice wrdata of the complex h =
 # v(out)/v(in1): columns f, Re h, Im h), as `make curves` calls it:
-#   gnuplot -e "dir='build/curves/tt'; out='docs/response_codes.png'" tools/plot_codes.gp
+#   gnuplot -e "dir='build/curves/tt'; out='doc/response_codes.png'" tools/plot_codes.gp
 # The phase is unwrapped along each sweep (it runs past -180 degrees above f0).
 if (!exists("dir") || !exists("out")) { print "plot_codes.gp: set dir and out"; exit status 1 }
 f(c) = sprintf("%s/sweep_%02d.dat", dir, c)

@@ -1,9 +1,9 @@
-# plot_enable.gp -- docs/enable.png: the enable bench's receive slot at mid code, tt:
+# plot_enable.gp -- doc/enable.png: the enable bench's receive slot at mid code, tt:
 # enabled 1 us, a 2 us power-down slot (pd high, iref off), then pd falls at 3 us.
 # Reads the bench's wrdata (columns: time, v(in1), v(out), v(pd), v(x1.rel)) and the
 # settling time it printed (t_us: to 2 mV of out's final level, from the edge), as
 # `make curves` calls it:
-#   gnuplot -e "data='build/curves/enable_wave.dat'; tus='0.30953'; out='docs/enable.png'" tools/plot_enable.gp
+#   gnuplot -e "data='build/curves/enable_wave.dat'; tus='0.30953'; out='doc/enable.png'" tools/plot_enable.gp
 if (!exists("data") || !exists("tus") || !exists("out")) { print "plot_enable.gp: set data, tus and out"; exit status 1 }
 if (system(sprintf("test -s %s && echo ok", data)) ne "ok") { print "plot_enable.gp: no ".data; exit status 1 }
 tus = tus + 0

@@ -1,8 +1,8 @@
-# plot_f0_corners.gp -- docs/f0_corners.png: f0 against the trim code at the five
+# plot_f0_corners.gp -- doc/f0_corners.png: f0 against the trim code at the five
 # corners, one line each, with the 19-21 MHz band of the trimmed f0 marked. Reads
 # DIR/f0_CORNER.dat (two columns: code, f0 in MHz, from the trim bench's command.log
 # at that corner), as `make curves` calls it:
-#   gnuplot -e "dir='build/curves'; out='docs/f0_corners.png'" tools/plot_f0_corners.gp
+#   gnuplot -e "dir='build/curves'; out='doc/f0_corners.png'" tools/plot_f0_corners.gp
 if (!exists("dir") || !exists("out")) { print "plot_f0_corners.gp: set dir and out"; exit status 1 }
 corners = "tt ss_hot ff_cold ss_cold ff_hot"
 colours = "#000000 #d62728 #1f77b4 #9467bd #ff7f0e"

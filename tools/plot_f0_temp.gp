@@ -1,11 +1,11 @@
-# plot_f0_temp.gp -- docs/records_f0_temp.png: f0 against temperature at the code trimmed
+# plot_f0_temp.gp -- doc/records_f0_temp.png: f0 against temperature at the code trimmed
 # at tt, held, 1.8 V: the model's lines every 5 K from -40 to 85 C with a constant and with
 # a PTAT reference current, the transistors' points (extracted core, bias schematic) at
 # -40, -10, 27, 55 and 85 C overlaid, and the 19-21 MHz band marked. Reads the data files
 # of `make records` (tools/records_long.sh), "-" where a run gave no figure:
 #   model: build/records/model_temp.dat (iref temp_c code iref_ua f0_mhz q run_s)
 #   tr:    build/records/temp.dat (iref temp_c corner code iref_ua f0_mhz q f0_err_pct run_s)
-#   gnuplot -e "model='build/records/model_temp.dat'; tr='build/records/temp.dat'; out='docs/records_f0_temp.png'" tools/plot_f0_temp.gp
+#   gnuplot -e "model='build/records/model_temp.dat'; tr='build/records/temp.dat'; out='doc/records_f0_temp.png'" tools/plot_f0_temp.gp
 if (!exists("model") || !exists("tr") || !exists("out")) { print "plot_f0_temp.gp: set model, tr and out"; exit status 1 }
 if (system(sprintf("test -s %s && echo ok", model)) ne "ok") { print "plot_f0_temp.gp: no ".model; exit status 1 }
 if (system(sprintf("test -s %s && echo ok", tr)) ne "ok") { print "plot_f0_temp.gp: no ".tr; exit status 1 }

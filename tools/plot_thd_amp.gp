@@ -1,10 +1,10 @@
-# plot_thd_amp.gp -- docs/records_thd_amp.png: THD, HD2 and HD3 at 2 MHz against the
+# plot_thd_amp.gp -- doc/records_thd_amp.png: THD, HD2 and HD3 at 2 MHz against the
 # amplitude at in1, mid code (8), tt: the transistors (extracted core, bias schematic) and
 # the model (fitted at tt), with the specification's -40 dBc marked. Reads the data files of
 # `make records` (tools/records_long.sh), "-" where a run gave no figure:
 #   tr:    build/records/thd.dat        (vpp_mv fund_mv thd_db h2_db h3_db run_s)
 #   model: build/records/model_thd.dat  (the same columns)
-#   gnuplot -e "tr='build/records/thd.dat'; model='build/records/model_thd.dat'; out='docs/records_thd_amp.png'" tools/plot_thd_amp.gp
+#   gnuplot -e "tr='build/records/thd.dat'; model='build/records/model_thd.dat'; out='doc/records_thd_amp.png'" tools/plot_thd_amp.gp
 if (!exists("model") || !exists("tr") || !exists("out")) { print "plot_thd_amp.gp: set tr, model and out"; exit status 1 }
 if (system(sprintf("test -s %s && echo ok", model)) ne "ok") { print "plot_thd_amp.gp: no ".model; exit status 1 }
 if (system(sprintf("test -s %s && echo ok", tr)) ne "ok") { print "plot_thd_amp.gp: no ".tr; exit status 1 }

@@ -1,6 +1,6 @@
-# plot_trim.gp -- docs/trim.png: f0 against the trim code, from the trim bench's
+# plot_trim.gp -- doc/trim.png: f0 against the trim code, from the trim bench's
 # per-code f0 list (two columns: code, f0 in MHz), as `make plot` calls it:
-#   gnuplot -e "data='...trim_f0.dat'; out='docs/trim.png'" tools/plot_trim.gp
+#   gnuplot -e "data='...trim_f0.dat'; out='doc/trim.png'" tools/plot_trim.gp
 if (!exists("data") || !exists("out")) { print "plot_trim.gp: set data and out"; exit status 1 }
 set terminal pngcairo size 640,400 font ",9"
 set output out

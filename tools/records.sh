@@ -3,10 +3,10 @@
 # (signoff/copal.toml plus the crossings and the headroom bench).
 #   tools/records.sh headroom    Vds - Vdsat of the signal path at trough and crest at the
 #                                five corners and the eight crossings, on the schematic
-#                                (device names need it) -> docs/headroom.md
+#                                (device names need it) -> doc/headroom.md
 #   tools/records.sh crossings   every bench once at each crossing, on the extracted core
 #                                (build/layout/copal_core.gds, `make layout`) and the bias
-#                                schematic, as CI simulates them -> docs/crossings.md
+#                                schematic, as CI simulates them -> doc/crossings.md
 # Each corner runs in its own copy of the sources under build/records/MODE/CORNER (one run
 # folder a worker), four at a time. A bench that gives no figure stops the record with a
 # non-zero exit after the file is written; a row missed at a crossing is recorded, not an error.
@@ -16,8 +16,8 @@ mode=${1:-}
 corners="tt ss_hot ff_cold ss_cold ff_hot"
 crossings="x_ss_cold_caplo x_ff_hot_1v7 x_ff_cold_caphi x_ss_hot_1v9_caplo x_tt_1v7_cold x_tt_1v7_hot x_tt_1v9_cold x_tt_1v9_hot"
 case "$mode" in
-  headroom) list="$corners $crossings"; out=docs/headroom.md ;;
-  crossings) list="$crossings"; out=docs/crossings.md ;;
+  headroom) list="$corners $crossings"; out=doc/headroom.md ;;
+  crossings) list="$crossings"; out=doc/crossings.md ;;
   *) echo "usage: tools/records.sh headroom|crossings" >&2; exit 2 ;;
 esac
 command -v signoff >/dev/null || { echo "error: the tool 'signoff' is not on PATH" >&2; exit 1; }

@@ -15,10 +15,10 @@
 #            tt held: benches/ac.sp (the fixture's constant 10 uA) and records/ac_ptat.sp
 #            (a PTAT reference current, 10 uA at 27 C); the model: records/model_ac.sp and
 #            records/model_ac_ptat.sp at the same points and every 5 K from -40 to 85 C
-#            (the line of docs/records_f0_temp.png, tools/plot_f0_temp.gp)
-#   tools/records_long.sh        runs them all, writes the data files, docs/records.md and
-#                                docs/records_f0_temp.png
-#   tools/records_long.sh doc    writes docs/records.md and the PNG again from the data files
+#            (the line of doc/records_f0_temp.png, tools/plot_f0_temp.gp)
+#   tools/records_long.sh        runs them all, writes the data files, doc/records.md and
+#                                doc/records_f0_temp.png
+#   tools/records_long.sh doc    writes doc/records.md and the PNG again from the data files
 # Each transistor run has its own copy of the sources under build/records/RECORD/POINT (one
 # run folder a worker, one ngspice thread a run); each model run its own folder under
 # build/records/model/, where the script writes point.spice (.temp, .param vdd, code, vpp
@@ -27,12 +27,12 @@
 # figures go to whitespace-separated files build/records/{thd,grid,temp}.dat (transistors),
 # build/records/model_{fit,thd,temp}.dat (model), "-" where a run gave no figure, which
 # write_doc reads. A run that gives no figure makes the script exit non-zero after
-# docs/records.md is written; a miss of the specification is recorded, not an error.
+# doc/records.md is written; a miss of the specification is recorded, not an error.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mode=${1:-run}
 top=build/records
-out=docs/records.md
+out=doc/records.md
 jobs=3
 vpps="0.05 0.1 0.2 0.3 0.4"
 temps="-40 -10 27 55 85"
@@ -263,20 +263,20 @@ span() {
     }' "$1"
 }
 
-# docs/records_f0_temp.png from the model's line and the transistors' points, and
-# docs/records_thd_amp.png (THD against amplitude, both); non-zero when gnuplot is missing
+# doc/records_f0_temp.png from the model's line and the transistors' points, and
+# doc/records_thd_amp.png (THD against amplitude, both); non-zero when gnuplot is missing
 # or fails
 write_plot() {
-  command -v gnuplot >/dev/null || { echo "error: the tool 'gnuplot' is not on PATH; docs/records_f0_temp.png not drawn" >&2; return 1; }
-  gnuplot -e "model='$top/model_temp.dat'; tr='$top/temp.dat'; out='docs/records_f0_temp.png'" tools/plot_f0_temp.gp ||
-    { echo "error: tools/plot_f0_temp.gp failed; docs/records_f0_temp.png not drawn" >&2; return 1; }
-  echo "wrote docs/records_f0_temp.png"
-  gnuplot -e "tr='$top/thd.dat'; model='$top/model_thd.dat'; out='docs/records_thd_amp.png'" tools/plot_thd_amp.gp ||
-    { echo "error: tools/plot_thd_amp.gp failed; docs/records_thd_amp.png not drawn" >&2; return 1; }
-  echo "wrote docs/records_thd_amp.png"
+  command -v gnuplot >/dev/null || { echo "error: the tool 'gnuplot' is not on PATH; doc/records_f0_temp.png not drawn" >&2; return 1; }
+  gnuplot -e "model='$top/model_temp.dat'; tr='$top/temp.dat'; out='doc/records_f0_temp.png'" tools/plot_f0_temp.gp ||
+    { echo "error: tools/plot_f0_temp.gp failed; doc/records_f0_temp.png not drawn" >&2; return 1; }
+  echo "wrote doc/records_f0_temp.png"
+  gnuplot -e "tr='$top/thd.dat'; model='$top/model_thd.dat'; out='doc/records_thd_amp.png'" tools/plot_thd_amp.gp ||
+    { echo "error: tools/plot_thd_amp.gp failed; doc/records_thd_amp.png not drawn" >&2; return 1; }
+  echo "wrote doc/records_thd_amp.png"
 }
 
-# the data files -> docs/records.md; the model's columns beside the transistors'
+# the data files -> doc/records.md; the model's columns beside the transistors'
 write_doc() {
   local g=$top/grid.dat h=$top/thd.dat m=$top/temp.dat mf=$top/model_fit.dat mh=$top/model_thd.dat mm=$top/model_temp.dat
   for f in "$g" "$h" "$m" "$mf" "$mh" "$mm"; do
@@ -334,7 +334,7 @@ write_doc() {
     echo "at 200 mVpp; the other amplitudes are recorded against the same figure. The model's only"
     echo "large-signal law is each OTA's I = gm vl tanh(vd / vl), an odd function: it makes HD3 and"
     echo "no HD2 (its HD2 is the solver's floor, shown as < -150), so its THD is its HD3, while the"
-    echo "transistors' THD is their HD2. docs/records_thd_amp.png draws both (tools/plot_thd_amp.gp,"
+    echo "transistors' THD is their HD2. doc/records_thd_amp.png draws both (tools/plot_thd_amp.gp,"
     echo "from build/records/thd.dat and model_thd.dat, by the same \`make records\`)."
     echo
     echo "| in1 (mVpp) | out fundamental (mV peak), transistors | THD (dBc), transistors | HD2 (dBc), transistors | HD3 (dBc), transistors | out fundamental (mV peak), model | THD (dBc), model | HD2 (dBc), model | HD3 (dBc), model |"
@@ -361,7 +361,7 @@ write_doc() {
     echo "transistors' f0 against 20 MHz; \"model - transistors\" is the model's f0 (Q) against the"
     echo "transistors' at the same point. The specification asks f0 19..21 MHz (+/-5 %) after trim;"
     echo "the trim row trims at each corner, so a part trimmed once at 27 C holds it only as far as"
-    echo "this record shows. The design review (R5, docs/review.md) found, with a constant iref,"
+    echo "this record shows. The design review (R5, doc/review.md) found, with a constant iref,"
     echo "about -0.21 %/K, so +/-5 % only within about +/-23 K of the trim temperature."
     for i in const ptat; do
       echo
@@ -392,7 +392,7 @@ write_doc() {
     echo
     echo "![f0 against temperature at code $code: the model every 5 K, the transistors' points](records_f0_temp.png)"
     echo
-    echo "docs/records_f0_temp.png is drawn by tools/plot_f0_temp.gp (gnuplot) from"
+    echo "doc/records_f0_temp.png is drawn by tools/plot_f0_temp.gp (gnuplot) from"
     echo "build/records/model_temp.dat (the model's lines) and build/records/temp.dat (the"
     echo "transistors' points), by the same \`make records\` (\`tools/records_long.sh doc\` redraws it)."
     echo

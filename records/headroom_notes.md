@@ -7,5 +7,5 @@ The tail line was raised by a 10 : 9 turnaround in the bias block to centre f0 o
 extracted core, whose wiring lowers f0 about 7 % below the schematic's; that lifted every
 unit's current by the same share. A larger unit would lower Vdsat but puts more drain and
 overlap capacitance on the common source, which turns its signal swing into tail current
-and HD2 at low codes (docs/failures.md). ss_cold trims to code 6; at codes 0 and 8 every
+and HD2 at low codes (doc/failures.md). ss_cold trims to code 6; at codes 0 and 8 every
 device there keeps 58 mV or more.

@@ -159,7 +159,7 @@ each corner), with the 19..21 MHz band. Trimmed codes: 7 (tt), 13 (ss_hot), 2
 ![THD against amplitude](records_thd_amp.png)
 
 THD, HD2 and HD3 at 2 MHz against the amplitude at in1, mid code, tt: the transistors
-(extracted) and the model (`make records`, docs/records.md). The transistors' THD is
+(extracted) and the model (`make records`, doc/records.md). The transistors' THD is
 their HD2: -66.8 dBc at 50 mVpp, -54.5 at 200 mVpp, -47.7 at 400 mVpp. The model has
 no HD2 (see the model's limits below).
 
@@ -193,12 +193,12 @@ The drawn core, 284.15 x 86 um (`make layout`, tools/layout_png.py).
 | power-down | 0.018 uA at tt, 0.056 uA at ff_hot | extracted, pd bench (`signoff run`) |
 
 Headroom (Vds - Vdsat of every signal-path device at the trough and crest of the
-200 mVpp swing, schematic, `make headroom`, docs/headroom.md): at least 58.2 mV at mid
+200 mVpp swing, schematic, `make headroom`, doc/headroom.md): at least 58.2 mV at mid
 code over the five corners and eight crossings (DRV's tail at the ss_cold trough), and at
 least 58.8 mV at code 0. At code 15 the two OTA tails keep 48.0 and 46.3 mV at the
-ss_cold trough, where no part trims (ss_cold trims to code 6); docs/headroom.md says why.
+ss_cold trough, where no part trims (ss_cold trims to code 6); doc/headroom.md says why.
 
-The tails move with the corner by a few percent (docs/headroom.md) and the OTA tails
+The tails move with the corner by a few percent (doc/headroom.md) and the OTA tails
 with the code (Iu (10 + code)): the total is 499 uA at code 0 and 555 uA at code 15
 (tt, extracted, the model bench's operating points).
 

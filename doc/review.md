@@ -15,7 +15,7 @@ fitted pole pair (tools/pole.tcl) throughout.
 
 | Finding | Test or run that covers it | State |
 |---|---|---|
-| O1 Buffer headroom at ss_cold | `make headroom` (docs/headroom.md): Vds - Vdsat of all 24 signal-path devices at trough and crest, codes 0, 8 and 15, five corners and eight crossings, schematic; thd at every corner | least margin 58.2 mV at mid code (DRV's tail, ss_cold trough); 46.3 and 48.0 mV at code 15 (OTA2's and OTA1's tails, ss_cold trough; docs/headroom.md says why); thd -51.5 dBc worst at mid code (ss_hot), signoff run: met |
+| O1 Buffer headroom at ss_cold | `make headroom` (doc/headroom.md): Vds - Vdsat of all 24 signal-path devices at trough and crest, codes 0, 8 and 15, five corners and eight crossings, schematic; thd at every corner | least margin 58.2 mV at mid code (DRV's tail, ss_cold trough); 46.3 and 48.0 mV at code 15 (OTA2's and OTA1's tails, ss_cold trough; doc/headroom.md says why); thd -51.5 dBc worst at mid code (ss_hot), signoff run: met |
 | O2 Measured Q above the limit at typical | ac (q) at every corner; Q centred by the tail ratio, now 11 : 14 | q 0.706 at tt, 0.690 (ss_hot) .. 0.727 (ff_cold), signoff run: met |
 | O3 Q mismatch from the load mirrors | ac in the 30-sample fixed-seed mismatch run (q_mismatch) | 0.689 .. 0.722, signoff run: met |
 | O4 Buffer loops must be breakable in a drawn cell | stb on copal_bias + the drawn copal_core through its w1/fb1 and out/fb2 ports (labelled on metal at the core's top edge) | buffer_pm 66.5 deg at tt, 65.4 worst (ff_cold), signoff run: met |
@@ -28,18 +28,18 @@ fitted pole pair (tools/pole.tcl) throughout.
 | B1 Q fails at typical before mismatch | as O2; ac prints f0 at mid code | f0 at mid code 21.16 MHz at tt (16.01 ss_hot .. 29.55 ff_cold), signoff run: met |
 | B2 Buffer pair headroom | as O1: the pairs' crest margins | BUF1's pair 83.5 mV at the ss_cold crest (schematic): met |
 | B3 Model f0 ~13 % off | as O5 | as O5: met |
-| B4 The trim range equals the corner spread | trim at every corner (as L1); `make crossings` (docs/crossings.md) | N0 = 10 fixed units; range 12.04 .. 28.99 MHz at tt (2.41x), every corner and crossing picks a code inside 2 .. 13 and meets f0_trimmed. Stretch row f0_top_slow 21.9 MHz at ss_hot against 35: out of reach with this DAC, as B4 predicts (printed, gates nothing) |
+| B4 The trim range equals the corner spread | trim at every corner (as L1); `make crossings` (doc/crossings.md) | N0 = 10 fixed units; range 12.04 .. 28.99 MHz at tt (2.41x), every corner and crossing picks a code inside 2 .. 13 and meets f0_trimmed. Stretch row f0_top_slow 21.9 MHz at ss_hot against 35: out of reach with this DAC, as B4 predicts (printed, gates nothing) |
 
 ## Review of the first cut
 
 | Finding | Test or run that covers it | State |
 |---|---|---|
-| R1 Buffer input range at ss_cold | thd with h2_db, h3_db at every corner and at codes 0 and 15 (row thd_codes); `make headroom` | standard-Vt mirrors at L 0.2, W 16 buffer tail units, wider buffer pairs (docs/failures.md); thd -52.0 dBc at ss_cold (HD2 -52.1, HD3 -68.5), signoff run: met |
+| R1 Buffer input range at ss_cold | thd with h2_db, h3_db at every corner and at codes 0 and 15 (row thd_codes); `make headroom` | standard-Vt mirrors at L 0.2, W 16 buffer tail units, wider buffer pairs (doc/failures.md); thd -52.0 dBc at ss_cold (HD2 -52.1, HD3 -68.5), signoff run: met |
 | R2 Clamps in power-down at ss_cold | pd and enable from operation through a 2 us slot, printing the clamp error | lvt clamp halves; clamp error at the slot's end under 0.03 mV at every corner; pd_current 0.056 uA worst, signoff run: met |
 | R3 Buffer currents 91.7 and 312.3 uA | `make headroom` prints each buffer's tail current | self-cascoded vbb diode: 101.9 and 346.0 uA at tt, 99.9 and 338.4 at ss_cold, schematic: fixed |
 | R4 Q over code, centred on parasitics | trim prints q_trimmed; the trim sweeps give Q at every code; q and q_mismatch on the extracted core | Q 0.694 (code 0) .. 0.716 (code 15) at tt, 0.712 .. 0.741 at ff_cold, 0.680 .. 0.698 at ss_hot; q_trimmed 0.694 .. 0.716; centred again on the drawn core (11 : 13 -> 11 : 14), signoff run: met |
-| R5 One trim does not hold over temperature | `make records` (docs/records.md), extracted core and the model: f0 at the code trimmed at tt held over -40..85 C with a constant and a PTAT iref; the trim over -40..85 C x 1.7..1.9 V | constant iref: +20.4 % (-40 C) .. -13.3 % (85 C), -0.27 %/K mean, 19..21 MHz only from about 10 to 48 C (stated in the README); PTAT iref: -5.0 % .. +2.4 %; re-trimmed at every grid point: codes 4 .. 10, 19.58 .. 20.49 MHz. The model's records (`make records`, the model fitted at tt in the same run; its temperature in Gm alone): f0 within -0.54 .. +2.01 % of the transistors' at the five temperatures with either iref, drawn every 5 K (docs/records_f0_temp.png): recorded |
-| R6 CT modulates OTA1's tail: HD2 at low codes | thd_codes (codes 0 and 15) at every corner; rejection at every corner | CT removed; the feedthrough's lag taken back by XCD from in1 to z1; thd_codes -46.0 dBc at tt code 0, -43.0 worst (ss_hot code 0), rejection 40.7 dB worst (ff_hot), signoff run: met. The project's aim of -48 dBc at code 0 is missed at four corners (docs/failures.md) |
+| R5 One trim does not hold over temperature | `make records` (doc/records.md), extracted core and the model: f0 at the code trimmed at tt held over -40..85 C with a constant and a PTAT iref; the trim over -40..85 C x 1.7..1.9 V | constant iref: +20.4 % (-40 C) .. -13.3 % (85 C), -0.27 %/K mean, 19..21 MHz only from about 10 to 48 C (stated in the README); PTAT iref: -5.0 % .. +2.4 %; re-trimmed at every grid point: codes 4 .. 10, 19.58 .. 20.49 MHz. The model's records (`make records`, the model fitted at tt in the same run; its temperature in Gm alone): f0 within -0.54 .. +2.01 % of the transistors' at the five temperatures with either iref, drawn every 5 K (doc/records_f0_temp.png): recorded |
+| R6 CT modulates OTA1's tail: HD2 at low codes | thd_codes (codes 0 and 15) at every corner; rejection at every corner | CT removed; the feedthrough's lag taken back by XCD from in1 to z1; thd_codes -46.0 dBc at tt code 0, -43.0 worst (ss_hot code 0), rejection 40.7 dB worst (ff_hot), signoff run: met. The project's aim of -48 dBc at code 0 is missed at four corners (doc/failures.md) |
 
 ## Review of the signed-off design
 

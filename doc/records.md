@@ -40,7 +40,7 @@ tone, window and harmonic sums) at code 8, vpp = V. The specification asks THD <
 at 200 mVpp; the other amplitudes are recorded against the same figure. The model's only
 large-signal law is each OTA's I = gm vl tanh(vd / vl), an odd function: it makes HD3 and
 no HD2 (its HD2 is the solver's floor, shown as < -150), so its THD is its HD3, while the
-transistors' THD is their HD2. docs/records_thd_amp.png draws both (tools/plot_thd_amp.gp,
+transistors' THD is their HD2. doc/records_thd_amp.png draws both (tools/plot_thd_amp.gp,
 from build/records/thd.dat and model_thd.dat, by the same `make records`).
 
 | in1 (mVpp) | out fundamental (mV peak), transistors | THD (dBc), transistors | HD2 (dBc), transistors | HD3 (dBc), transistors | out fundamental (mV peak), model | THD (dBc), model | HD2 (dBc), model | HD3 (dBc), model |
@@ -64,7 +64,7 @@ currents and measurement) at code 7 and the same temperatures. "f0 - 20 MHz" is 
 transistors' f0 against 20 MHz; "model - transistors" is the model's f0 (Q) against the
 transistors' at the same point. The specification asks f0 19..21 MHz (+/-5 %) after trim;
 the trim row trims at each corner, so a part trimmed once at 27 C holds it only as far as
-this record shows. The design review (R5, docs/review.md) found, with a constant iref,
+this record shows. The design review (R5, doc/review.md) found, with a constant iref,
 about -0.21 %/K, so +/-5 % only within about +/-23 K of the trim temperature.
 
 (a) Constant reference current, 10 uA:
@@ -100,7 +100,7 @@ decks as the model's columns above (records/model_ac.sp, records/model_ac_ptat.s
 
 ![f0 against temperature at code 7: the model every 5 K, the transistors' points](records_f0_temp.png)
 
-docs/records_f0_temp.png is drawn by tools/plot_f0_temp.gp (gnuplot) from
+doc/records_f0_temp.png is drawn by tools/plot_f0_temp.gp (gnuplot) from
 build/records/model_temp.dat (the model's lines) and build/records/temp.dat (the
 transistors' points), by the same `make records` (`tools/records_long.sh doc` redraws it).
 

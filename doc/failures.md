@@ -223,13 +223,13 @@ wire loads) at tt unless a corner is named, and name the run that showed them.
   points, are within 0.7 %. OTA2's Gm is 139.8 uS at code 0, 85 % of its input pair's
   gm (164.9 uS, schematic), against 93 % at codes 8 and 15; the pair's Vds - Vdsat at
   the crest is 3 mV and -4 mV at code 0 (`signoff sim records/records.toml headroom
-  --corner ff_hot --schematic --at code=0`), 65 mV at code 8 (docs/headroom.md).
+  --corner ff_hot --schematic --at code=0`), 65 mV at code 8 (doc/headroom.md).
 - Cause: at ff_hot and low tail current OTA2's pair sits at the edge of saturation at
   the crest, so less of its signal current reaches z2 (why its cascode leaves so little
   room there at code 0 was not traced); the fitted exponent of Gm against the tail
   current rises to 1.10 (0.95 at tt).
 - State: left open at first, since every row held (ff_hot trimmed to code 8, where the
-  margin was 65 mV). The headroom record (`make headroom`, docs/headroom.md) then ran at
+  margin was 65 mV). The headroom record (`make headroom`, doc/headroom.md) then ran at
   codes 0 and 15 too: OTA2's pair at -4.4 mV at the ff_hot crest and 4.0 mV at
   x_ff_hot_1v7 at code 0, and OTA2's tail at 10.7 mV at the ss_cold trough at code 15
   (schematic). Both are repaired (the next two entries after the model's).
