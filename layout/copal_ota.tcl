@@ -1,41 +1,10 @@
-# copal_ota.tcl -- layout of COPAL's two OTAs in one Magic cell, copal_otas.
-#
-# Draws OTA1 (copal_ota nt=11 wp=40) on the left and OTA2 (copal_ota nt=14
-# wp=48) as its mirror image on the right, over one shared tail array:
-#
-#   .subckt copal_otas vdd vss in1 w1 z1 z2 vbt pdb
-#   XOTA1 vdd vss in1 z2 z1 vbt pdb copal_ota nt=11 wp=40
-#   XOTA2 vdd vss w1  z2 z2 vbt pdb copal_ota nt=14 wp=48
-#
-# Matching (why the cell looks the way it does):
-# - Tails: the 11 + 14 unit fingers (W 4 L 2 on vbt) set the filter's Q
-#   through gm1/gm2, so they share one two-row array with dummies at the
-#   row ends: 16 slots below, 15 above, the lower row offset by half a
-#   pitch. Each OTA's units are mirror-symmetric about the centre line, so
-#   both sets have their x centroid on it. Two rows of 16 would leave OTA1's
-#   odd count 0.13 um off it. The lower row holds 6 + 8 units, the upper
-#   5 + 6 and both XB1 bias units, which puts the y centroids 0.24 and
-#   0.37 um below the array's middle, 0.135 um apart (the least any split of
-#   11 and 14 over two rows gives).
-# - Input pairs: 8 + 8 fingers of XM1/XM2 in A B B A order four times with
-#   a dummy at each end, inside a p-tap ring (vss), one ring per OTA. Both
-#   pairs have 8 fingers, 5 um (OTA1) and 6 um (OTA2) wide, so OTA2's row
-#   is 1 um taller; the p gates of both sit on one line.
-# - Cascodes XC1/XC2 side by side, with the cascode bias diode XN in the
-#   same ring; mirror XM3/XM4 one nf=2 device with a shared source;
-#   XB2/XB3 likewise.
-# Routing: metal1 inside devices, metal2 buses and pins, metal3 for the
-# long verticals (tail to pair, bias to mirror) and the pdb line.
-#
-# Device cells come from the kit's generators (magic::gencell_makecell);
-# each is placed by explicit coordinates, wires are explicit rectangles.
-# Coordinates are in um. Every proc below that takes an x draws OTA1's
-# side with x measured from the cell's centre line (negative = left);
-# S = -1 draws the same shape mirrored for OTA2.
-#
-# Entry points: copal_otas_draw (builds cell copal_otas, lower-left corner
-# at 0,0) and copal_otas_pins (pin table). The file loads no rc file, writes
-# no GDS and does not quit.
+# =============================================================================
+# copal_ota.tcl
+# OTA1 and OTA2 over one shared tail array
+# =============================================================================
+
+# Coordinates are in um, x measured from the cell's centre line. Each proc draws
+# OTA1's side, and S = -1 mirrors the same shape into OTA2's side.
 
 namespace eval copal_otas {
     variable X0 25.65   ;# centre line of the cell (cell 51.3 x 32.0 um)
@@ -43,12 +12,14 @@ namespace eval copal_otas {
     variable dev        ;# generated device cells by role
 }
 
+# -- Drawing helpers ----------------------------------------------------------
+
 proc copal_otas::g5 {v} {
-    # snap to the 5 nm grid
+    # 5 nm grid
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 }
 
-# Paint a rectangle, x relative to the centre line and mirrored by S.
+# rectangle, mirrored by S
 proc copal_otas::P {layer x1 y1 x2 y2} {
     variable X0
     variable S
@@ -60,13 +31,13 @@ proc copal_otas::P {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a rectangle given by centre and half sizes.
+# rectangle from centre and half sizes
 proc copal_otas::C {layer x y hx hy} {
     P $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
-# via1 centred at (x, y). KLayout wants 0.085 um of metal on two opposite
-# sides of the cut: o = v stretches both metals vertically, h horizontally.
+# via1 at (x, y). KLayout wants 0.085 um of metal on two opposite sides of
+# the cut, so o = v stretches both metals vertically and o = h horizontally.
 proc copal_otas::V1 {x y {o v}} {
     if {$o eq "v"} {set hx 0.13; set hy 0.16} else {set hx 0.16; set hy 0.13}
     C m1 $x $y $hx $hy
@@ -74,7 +45,7 @@ proc copal_otas::V1 {x y {o v}} {
     C via1 $x $y 0.13 0.13
 }
 
-# via2 centred at (x, y), metal2 stretched as for V1.
+# via2 at (x, y), stretched as for V1
 proc copal_otas::V2 {x y {o v}} {
     if {$o eq "v"} {set hx 0.14; set hy 0.185} else {set hx 0.185; set hy 0.14}
     C m2 $x $y $hx $hy
@@ -82,12 +53,12 @@ proc copal_otas::V2 {x y {o v}} {
     C via2 $x $y 0.14 0.14
 }
 
-# mcon (li to metal1) 0.17 um square at (x, y), over existing li and metal1.
+# mcon at (x, y)
 proc copal_otas::MC {x y} {
     C mcon $x $y 0.085 0.085
 }
 
-# Place a generated cell with its origin at (x, y).
+# generated cell, origin at (x, y)
 proc copal_otas::place {cell x y} {
     variable X0
     variable S
@@ -97,10 +68,8 @@ proc copal_otas::place {cell x y} {
     getcell $cell child 0 0
 }
 
-# One side of a p-tap guard ring: tap (0.41 wide) with contacts, local
-# interconnect and, if m1 is 1, mcons and metal1 over it. horizontal: x1..x2
-# at height y (lower edge); vertical: y1..y2 at x (left edge). The contact
-# rows stop short of the ends so that crossing sides do not merge cuts.
+# one side of a p-tap ring, horizontal or vertical, metal1 optional. The
+# contact rows stop short of the ends so that crossing sides do not merge cuts.
 proc copal_otas::tapside {dir a1 a2 c {m1 1}} {
     if {$dir eq "h"} {
         P psd $a1 $c $a2 [expr {$c + 0.41}]
@@ -127,10 +96,11 @@ proc copal_otas::tapside {dir a1 a2 c {m1 1}} {
     }
 }
 
-# ---------------------------------------------------------------------------
-# Device cells (the generator's w is per finger). One-sided gate contacts
-# (topc/botc) move the diffusion 0.155 um (nfet) or 0.18 um (pfet) off the
-# cell origin; the place calls below correct for it.
+# -- Device cells -------------------------------------------------------------
+
+# The generator's w is per finger. A one-sided gate contact moves the diffusion
+# 0.155 um (nfet) or 0.18 um (pfet) off the cell origin, and every place call
+# corrects for it.
 proc copal_otas::gen {} {
     variable dev
     set dev [dict create]
@@ -138,37 +108,30 @@ proc copal_otas::gen {} {
     set nl sky130::sky130_fd_pr__nfet_01v8_lvt
     set p  sky130::sky130_fd_pr__pfet_01v8
     set pl sky130::sky130_fd_pr__pfet_01v8_lvt
-    # input pair fingers, W 5 (OTA1) and 6 (OTA2), L 0.2: gate contact on top
-    # (XM2, dummies) or bottom (XM1)
+    # input pair fingers, W 5 and 6, L 0.2
     foreach w {5 6} {
         dict set dev pt$w [magic::gencell_makecell $nl w $w l 0.2 nf 1 guard 0 topc 1 botc 0]
         dict set dev pb$w [magic::gencell_makecell $nl w $w l 0.2 nf 1 guard 0 topc 0 botc 1]
     }
-    # tail unit, W 4 L 2: gate contact on top (lower row) or bottom (upper row)
+    # tail unit, W 4 L 2
     dict set dev tt [magic::gencell_makecell $n w 4 l 2 nf 1 guard 0 topc 1 botc 0]
     dict set dev tb [magic::gencell_makecell $n w 4 l 2 nf 1 guard 0 topc 0 botc 1]
-    # cascode, W 10 = 2 x 5, L 0.42, gates on the bottom (vc)
+    # cascode, 2 x W 5, L 0.42
     dict set dev xc [magic::gencell_makecell $nl w 5 l 0.42 nf 2 guard 0 topc 0 botc 1]
-    # PMOS with their own n-tap rings (vdd, metal1 on the top side)
+    # PMOS in n-tap rings
     dict set dev mir [magic::gencell_makecell $pl w 2.6 l 0.65 nf 2 guard 1 topc 1 botc 0 viagt 100]
     dict set dev bm  [magic::gencell_makecell $p w 2 l 1 nf 2 guard 1 topc 1 botc 0 viagt 100]
     dict set dev sw  [magic::gencell_makecell $p w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0 viagt 100]
-    # cascode bias diode, W 0.42 L 3, gate contact on top
+    # cascode bias diode
     dict set dev xn  [magic::gencell_makecell $nl w 0.42 l 3 nf 1 guard 0 topc 1 botc 0]
 }
 
-# ---------------------------------------------------------------------------
-# Tail array: W4/L2 units on vbt, slot pitch 2.9 um, 15 slots in the upper
-# row and 16 in the lower, both centred on the centre line.
-#   row 1 (upper):    D   T2  T1  T2  B1  T1  T2  T1  T2  T1  B2  T2  T1  T2  D
-#   row 0 (lower):  D   T1  T2  T2  T1  T2  T1  T2  T2  T1  T2  T1  T2  T2  T1  D
-# T1 = OTA1's tail (11, drain cs1), T2 = OTA2's (14, cs2), B1/B2 = XB1 of
-# OTA1/OTA2 (drain bp), D = dummy (all terminals on vss). Drains face
-# outwards (x < 0 to the left, x > 0 to the right, the upper centre unit to
-# the left) so both halves are mirror images. Sources go straight to vss
-# (lower row to the bottom strap, upper row to the ring's top side); drains
-# to metal2 buses over the rows; cs1 and cs2 rise on metal3 at the array's
-# left and right ends.
+# -- Tail array ---------------------------------------------------------------
+
+# T1 and T2 are OTA1's and OTA2's tail units, B1 and B2 their XB1 bias units and
+# D a dummy. The rows hold 16 and 15 slots, the lower one offset by half a pitch,
+# so that both OTAs' unit sets are mirror-symmetric about the centre line and
+# share their x centroid. Drains face outwards to keep the halves mirrored.
 proc copal_otas::tail {} {
     variable dev
     variable S
@@ -189,7 +152,7 @@ proc copal_otas::tail {} {
         for {set i 0} {$i < $n} {incr i} {
             set role [lindex $row($r) $i]
             set x [expr {($i - ($n - 1) / 2.0) * $pt}]
-            # lower row: gate contact on top; upper row: on the bottom
+            # gate contact towards the other row
             if {$r == 0} {
                 place [dict get $dev tt] $x [expr {$yc($r) + 0.155}]
             } else {
@@ -205,7 +168,7 @@ proc copal_otas::tail {} {
                 P m1 [expr {$xs - 0.115}] 10.2 [expr {$xs + 0.115}] 10.6
             }
             if {$role eq "B1" || $role eq "B2"} {
-                # XB1 drain: up through the ring on metal2, then metal3 (per OTA)
+                # XB1 drain up to metal3
                 V1 $xd 9.85
                 P m2 [expr {$xd - 0.13}] 9.69 [expr {$xd + 0.13}] 10.99
                 V2 $xd 10.8
@@ -216,17 +179,14 @@ proc copal_otas::tail {} {
             set xmin($net) [expr {min($xmin($net), $xd)}]
             set xmax($net) [expr {max($xmax($net), $xd)}]
         }
-        # buses: cs1 runs to the left end, cs2 to the right end
+        # cs1 bus to the left, cs2 to the right
         P m2 -23.4 [expr {$bus($r,cs1) - 0.3}] [expr {$xmax(cs1) + 0.2}] [expr {$bus($r,cs1) + 0.3}]
         P m2 [expr {$xmin(cs2) - 0.2}] [expr {$bus($r,cs2) - 0.3}] 23.4 [expr {$bus($r,cs2) + 0.3}]
         V2 -23.2 $bus($r,cs1)
         V2 23.2 $bus($r,cs2)
     }
-    # dummies: at each array end, both rows' stripes and gate contacts
-    # joined across the gap between the rows and to the ring's side (kept
-    # under 3 um wide: wider metal1 needs 0.28 um spacing). The upper part
-    # clears the gate contact of the lower row's last unit, which sits under
-    # the upper dummy.
+    # end dummies to the ring. These straps stay under 3 um wide, because wider
+    # metal1 needs 0.28 um spacing.
     foreach sx {-1 1} {
         set S $sx
         P m1 -23.25 1.05 -22.78 5.65
@@ -234,12 +194,12 @@ proc copal_otas::tail {} {
         P m1 -21.56 5.65 -19.04 6.4
     }
     set S 1
-    # vbt: one metal1 strap over both rows' gate contacts, out on metal2 to the left edge
+    # vbt strap, out to the left edge
     P m1 -18.38 5.21 18.38 6.09
     P m1 -19.83 5.21 19.83 5.44
     V1 -18.0 5.65
     P m2 -25.65 5.49 -17.87 5.81
-    # p-tap ring: bottom side under the vss strap, top side shared with the pairs' rings
+    # p-tap ring around the array
     tapside h -23.81 23.81 0.3
     tapside h -23.81 23.81 10.95
     tapside v 0.3 11.36 -23.81
@@ -248,18 +208,15 @@ proc copal_otas::tail {} {
     P m1 -23.95 10.45 23.95 11.6
     P m1 -23.95 0 -23.25 11.6
     P m1 23.25 0 23.95 11.6
-    # metal3 links from the tail buses to the pairs' common sources
+    # tail buses up to the pairs
     P m3 -23.35 1.885 -23.05 13.665
     P m3 23.05 3.685 23.35 13.665
 }
 
-# ---------------------------------------------------------------------------
-# One OTA, drawn for OTA1 (left half, s = 1) and mirrored for OTA2
-# (s = -1); the wiring is the same, only the nets at the edges differ
-# (p input in1/w1, output z1/z2) and the pair's finger width (5 or 6 um,
-# diffusion from y 12.4 up). Pair row (x = -21.205 + 1.05 i, i = 0..17):
-#   D A B B A A B B A A B B A A B B A D      A = XM1 (gate p, drain a1)
-#                                            B = XM2 (gate n = z2, drain a2)
+# -- One OTA ------------------------------------------------------------------
+
+# s = 1 draws OTA1 and s = -1 mirrors it into OTA2. In the pair row, A is XM1
+# (gate p, drain a1) and B is XM2 (gate n, drain a2).
 proc copal_otas::ota {s} {
     variable dev
     variable S
@@ -267,7 +224,8 @@ proc copal_otas::ota {s} {
     set wf [expr {$s > 0 ? 5 : 6}]
     set yp [expr {12.4 + $wf / 2.0}]
     set yt [expr {12.4 + $wf + 0.275}]  ;# top gate contacts (n, dummies)
-    # --- input pair
+
+    # -- Input pair -----------------------------------------------------------
     set order {D A B B A A B B A A B B A A B B A D}
     for {set i 0} {$i < 18} {incr i} {
         set role [lindex $order $i]
@@ -278,7 +236,7 @@ proc copal_otas::ota {s} {
             place [dict get $dev pt$wf] $x [expr {$yp + 0.155}]
         }
         if {$role eq "D"} continue
-        # drains face the ends of the row: left half drain left, right half drain right
+        # drains towards the row ends
         if {$i < 9} {set xd [expr {$x - 0.245}]; set xs [expr {$x + 0.245}]} \
         else        {set xd [expr {$x + 0.245}]; set xs [expr {$x - 0.245}]}
         V1 $xs 13.5
@@ -288,7 +246,7 @@ proc copal_otas::ota {s} {
     P m2 -20.53 14.6 -4.03 15.2       ;# a1
     P m2 -19.48 16.0 -5.08 16.6       ;# a2
     V2 -23.2 13.5
-    # gates: p along the bottom, n (z2) along the top
+    # p gates below, n gates above
     P m1 -20.3 11.92 -4.26 12.24
     P m1 -19.25 [expr {$yt - 0.115}] -5.31 [expr {$yt + 0.205}]
     V1 -20.155 12.08
@@ -297,7 +255,7 @@ proc copal_otas::ota {s} {
     # dummies to the ring
     P m1 -21.8 12.4 -20.845 [expr {$yt + 0.115}]
     P m1 -3.715 12.4 -2.73 [expr {$yt + 0.115}]
-    # p-tap ring around the pair (bottom side is the tail ring's top side)
+    # p-tap ring around the pair
     tapside h -22.36 -2.2 19.2
     tapside v 10.95 19.61 -22.36
     tapside v 10.95 19.61 -2.61
@@ -305,24 +263,23 @@ proc copal_otas::ota {s} {
     P m1 -22.5 10.45 -21.8 19.71
     P m1 -2.73 10.45 -2.08 19.71
 
-    # --- cascodes (XC1 at -17, XC2 at -14.2), gates vc on the bottom
+    # -- Cascodes -------------------------------------------------------------
     set yd 22.9
     place [dict get $dev xc] -17.0 [expr {$yd - 0.155}]
     place [dict get $dev xc] -14.2 [expr {$yd - 0.155}]
-    # vc strap over both cascodes' gate contacts, on to XN's drain
+    # vc strap on to XN
     P m1 -17.545 19.92 -11.175 20.24
-    # a1 up from the pair's first A finger, across to XC1's outer diffusions
+    # a1 up to XC1
     P m2 -20.53 14.74 -20.27 21.06
     V1 -17.71 20.9
     V1 -16.29 20.9
     P m2 -20.53 20.74 -16.16 21.06
-    # a2 up from the a2 bus to XC2's outer diffusions
+    # a2 up to XC2
     P m2 -15.04 16.3 -14.78 21.06
     V1 -14.91 20.9
     V1 -13.49 20.9
     P m2 -15.04 20.74 -13.36 21.06
-    # XN: drain (left) down to the vc strap and up to its gate, source cs
-    # from the pair's source bus on metal3
+    # XN diode, source on cs
     place [dict get $dev xn] -9.645 21.5
     P m1 -11.405 19.92 -11.175 21.555
     P m1 -11.405 21.135 -11.125 21.945
@@ -330,15 +287,16 @@ proc copal_otas::ota {s} {
     V2 -8.0 21.345
     P m3 -8.15 13.335 -7.85 21.53
     V2 -8.0 13.5
-    # p-tap ring around the cascodes (bottom side shared with the pair's ring);
-    # top side without metal1 so the drains can cross it
+    # p-tap ring around the cascodes. Its top side has no metal1, so that the
+    # drains can cross it.
     tapside h -22.36 -2.2 25.85 0
     tapside v 19.2 26.26 -22.36
     tapside v 19.2 26.26 -2.61
     P m1 -22.5 19.1 -21.8 26.26
     P m1 -2.73 19.1 -2.08 26.26
 
-    # --- PMOS row (n-wells merged by the caller), ring tops on the vdd strap
+    # -- PMOS row -------------------------------------------------------------
+    # n-wells merged in copal_otas_draw
     set om 28.82
     set ob 29.12
     set os 29.91
@@ -346,39 +304,39 @@ proc copal_otas::ota {s} {
     place [dict get $dev mir] -15.6 $om
     place [dict get $dev bm]  -11.51 $ob
     place [dict get $dev sw]  -8.3 $os
-    # mirror: gate strap and diode (left drain g), source to vdd on metal2
+    # mirror: gate strap and diode on g
     P m1 -16.655 30.145 -14.825 30.375
     P m1 -16.655 29.9 -16.375 30.375
     V1 -15.6 29.6
     P m2 -15.73 29.44 -15.47 31.16
     V1 -15.6 31.0
-    # g: XC1 drain up to the mirror's left drain, XSW drain across to it
+    # g: XC1 and XSW drains
     P m1 -17.115 25.3 -16.885 26.7
     P m1 -17.115 26.4 -16.425 26.7
     P m1 -16.655 26.4 -16.425 27.4
     P m1 -18.295 29.0 -16.425 29.3
     P m1 -18.295 29.0 -18.065 29.6
-    # z: XC2 drain up to the mirror's right drain; out on metal2 towards the centre
+    # z: XC2 drain, out towards the centre
     P m1 -14.315 25.3 -14.085 26.7
     P m1 -14.775 26.4 -14.085 26.7
     P m1 -14.79 26.4 -14.53 27.4
     V1 -14.66 26.9
     P m2 -14.79 26.74 -2.87 27.06
     P m2 -3.13 26.74 -2.87 32.0        ;# z pin on the top edge
-    # bias mirror XB2/XB3: gate strap and diode (right drain bp), left drain vc down
+    # bias mirror XB2/XB3, diode on bp
     P m1 -12.635 30.145 -10.105 30.375
     P m1 -10.385 29.9 -10.105 30.375
     P m1 -12.915 19.92 -12.685 29.0
     V1 -11.51 29.6
     P m2 -11.64 29.44 -11.38 31.16
     V1 -11.51 31.0
-    # bp: XSW2 drain to XB2, and XB1 (tail array) up on metal3
+    # bp: XSW2 and XB1 drains
     P m1 -10.335 28.98 -8.405 29.32
     P m1 -8.635 28.98 -8.405 29.6
     V1 -9.8 29.15
     V2 -9.8 29.15
     P m3 -10.01 10.635 -9.635 29.315
-    # XSW and XSW2: sources to their n-tap rings (vdd), gates up to the pdb line
+    # XSW and XSW2 to vdd and pdb
     P m1 -18.735 28.9 -18.505 29.6
     MC -18.62 29.045
     P m1 -8.195 28.9 -7.965 29.6
@@ -390,11 +348,12 @@ proc copal_otas::ota {s} {
     }
 }
 
-# ---------------------------------------------------------------------------
+# -- Cell and pins ------------------------------------------------------------
+
 proc copal_otas_draw {} {
     copal_otas::gen
     load copal_otas
-    # start from an empty cell
+    # start empty
     box values -100um -100um 200um 200um
     select area
     delete
@@ -403,13 +362,13 @@ proc copal_otas_draw {} {
     copal_otas::ota 1
     copal_otas::ota -1
     set copal_otas::S 1
-    # n inputs of both pairs (OTA2's 1 um higher) and OTA2's output: one z2 net
+    # z2: both n inputs and OTA2's output
     copal_otas::P m2 -5.585 17.56 3.13 17.88
     copal_otas::P m2 2.87 17.56 3.13 32.0
     copal_otas::P m2 2.87 18.56 5.585 18.88
     # one n-well under both PMOS rows
     copal_otas::P nwell -19.455 26.6 19.455 31.04
-    # vdd strap, pdb line (metal3) with its pin stub on the left edge
+    # vdd strap, pdb line and its pin stub
     copal_otas::P m1 -25.65 30.66 25.65 32.0
     copal_otas::P m3 -23.365 31.2 18.565 31.6
     copal_otas::V2 -23.2 31.4
@@ -426,7 +385,7 @@ proc copal_otas_draw {} {
     box values 0um 0um 0um 0um
 }
 
-# Pin table: {name layer x1 y1 x2 y2}, um, cell coordinates.
+# pin table {name layer x1 y1 x2 y2}, um
 proc copal_otas_pins {} {
     return {
         {vss   metal1  0.0   0.0   51.3  0.85}
