@@ -1,0 +1,59 @@
+# =============================================================================
+# model_common.tcl
+# Procedures shared by the model bench's two decks
+# =============================================================================
+
+namespace eval model_bench {}
+
+# -- Run helpers --------------------------------------------------------------
+
+proc model_bench::fail {message} {
+    puts stderr "model.tcl: $message"
+    exit 1
+}
+
+proc model_bench::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a number as awk prints it, integers whole and the rest to six digits
+proc model_bench::number {value} {
+    if {$value == floor($value) && abs($value) < 2147483647} {
+        return [format %d [expr {entier($value)}]]
+    }
+    return [format %.6g $value]
+}
+
+# -- Deck lines ---------------------------------------------------------------
+
+# code pins' sources
+proc model_bench::code_pins {channel code vdd} {
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set level $vdd
+        } else {
+            set level 0
+        }
+        puts $channel "alter vc$bit dc = $level"
+    }
+}
+
+# out/in1 at the code set before, for the pole-pair fit
+proc model_bench::ac_response {channel dir who code} {
+    puts $channel "ac dec 100 1e4 1e9"
+    puts $channel "let h = v(out)/v(in1)"
+    puts $channel "wrdata $dir/ac_${who}_c$code.dat h"
+}
+
+# 200 mV step at code 8 from VCM - 100 mV. The source's dc value is set to the
+# first level, because ngspice takes the dc value, not the pulse's first level,
+# for the transient's operating point.
+proc model_bench::step {channel vdd file} {
+    code_pins $channel 8 $vdd
+    puts $channel "alter vsig dc = [number [expr {$vdd / 2.0 - 0.1}]]"
+    puts $channel "tran 0.1n 1.1u 0 0.1n"
+    puts $channel "wrdata $file v(out) v(src)"
+}
