@@ -3,7 +3,7 @@
 # Model bench deck of the behavioural filter
 # =============================================================================
 
-# the model filter in the transistor filter's fixture, with the fitted parameters
+# model filter with the fitted parameters, in the transistor filter's fixture
 proc model_bench::write_filter_deck {channel run params} {
     dict with run {}
     if {![file isfile $params] || [file size $params] == 0} {

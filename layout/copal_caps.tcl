@@ -20,7 +20,7 @@ namespace eval copal_caps {
     variable W    105.0      ;# cell width
     variable H    84.0       ;# cell height
     variable pad  0.8        ;# via stack pads, square
-    # The z lanes are narrow and 1.0 um apart to keep the z1 - z2 coupling down.
+    # The z lanes are narrow and 1.0 um apart to keep z1 - z2 coupling down.
     variable lane 0.4
     # Lane centres keep every via stack 1.4 um or more from any MIM (capm.11,
     # capm.2b_a).

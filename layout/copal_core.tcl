@@ -193,8 +193,8 @@ proc copal_core_draw {} {
     core::portlabel vdd m1 0 $v1 1.0 $v2 power
 
     # -- Capacitor nodes ------------------------------------------------------
-    # z1 and z2 are the high-impedance nodes, so each keeps one riser and its own
-    # track straight into its capacitor pin.
+    # z1 and z2 are the high-impedance nodes, so each keeps one riser and its
+    # own track straight into its capacitor pin.
     foreach {z y buffer xg} [list z2 $y_z2 copal_drv 101.09 z1 $y_z1 copal_buf 62.9] {
         set xa [core::up copal_otas $z $y]
         lassign [core::pin copal_caps $z] cx1 cy1 cx2 cy2

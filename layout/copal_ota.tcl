@@ -3,8 +3,8 @@
 # OTA1 and OTA2 over one shared tail array
 # =============================================================================
 
-# Coordinates are in um, x measured from the cell's centre line. Each proc draws
-# OTA1's side, and S = -1 mirrors the same shape into OTA2's side.
+# Coordinates are in um, x measured from the cell's centre line. Each proc
+# draws OTA1's side, and S = -1 mirrors the same shape into OTA2's side.
 
 namespace eval copal_otas {
     variable X0 25.65   ;# centre line of the cell (cell 51.3 x 32.0 um)
@@ -128,10 +128,10 @@ proc copal_otas::gen {} {
 
 # -- Tail array ---------------------------------------------------------------
 
-# T1 and T2 are OTA1's and OTA2's tail units, B1 and B2 their XB1 bias units and
-# D a dummy. The rows hold 16 and 15 slots, the lower one offset by half a pitch,
-# so that both OTAs' unit sets are mirror-symmetric about the centre line and
-# share their x centroid. Drains face outwards to keep the halves mirrored.
+# T1 and T2 are OTA1's and OTA2's tail units, B1 and B2 their XB1 bias units
+# and D a dummy. The rows hold 16 and 15 slots, the lower one offset by half a
+# pitch, so that both OTAs' unit sets are mirror-symmetric about the centre
+# line and share their x centroid. Drains face outwards, mirroring the halves.
 proc copal_otas::tail {} {
     variable dev
     variable S

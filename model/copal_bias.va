@@ -11,16 +11,16 @@ module copal_bias(vdd, vss, iref, code3, code2, code1, code0, pd, ib, en);
 
   // -- Parameters ------------------------------------------------------------
   parameter real n0    = 10.0  from (0:inf);  // fixed DAC units
-  parameter real iref0 = 10e-6 from (0:inf);  // reference current of the fit (A)
+  parameter real iref0 = 10e-6 from (0:inf);  // fitted reference current (A)
   parameter real rpin  = 64e3  from (0:inf);  // iref pin, V / I (ohm)
-  parameter real vsw   = 0.05  from (0:inf);  // width of the pins' thresholds (V)
-  parameter real idd   = 0.0   from [0:inf);  // supply current while enabled (A)
+  parameter real vsw   = 0.05  from (0:inf);  // pins' threshold width (V)
+  parameter real idd   = 0.0   from [0:inf);  // supply current, enabled (A)
 
   real half, b3, b2, b1, b0, code, e, iin;
 
   analog begin
-    // Smooth thresholds at vdd / 2, because OpenVAF models continuous time only
-    // and a transition() would compile and be wrong.
+    // Smooth thresholds at vdd / 2, because OpenVAF models continuous time
+    // only and a transition() would compile and be wrong.
     half = V(vdd, vss) / 2.0;
     b3 = 0.5 * (1.0 + tanh((V(code3, vss) - half) / vsw));
     b2 = 0.5 * (1.0 + tanh((V(code2, vss) - half) / vsw));

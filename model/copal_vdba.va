@@ -14,15 +14,15 @@ module copal_vdba(p, n, z, w, h, ib, en, vss);
   // OTA
   parameter real gm8    = 250e-6 from (0:inf);  // Gm at r = 1 and T = tfit (S)
   parameter real agm    = 1.0    from [0:2];    // its exponent against r
-  parameter real xt     = 1.0    from [-3:3];   // its exponent against T, fixed current
+  parameter real xt     = 1.0    from [-3:3];   // its exponent against T
   parameter real tfit   = 300.15 from (0:inf);  // temperature of the fit (K)
-  parameter real vl     = 0.07   from (0:inf);  // tanh scale, tail current gm vl (V)
-  parameter real vos    = 0.0;                  // input offset, p - n at balance (V)
-  parameter real go8    = 1e-6   from [0:inf);  // output conductance at z, r = 1 (S)
+  parameter real vl     = 0.07   from (0:inf);  // tanh scale (V)
+  parameter real vos    = 0.0;                  // input offset (V)
+  parameter real go8    = 1e-6   from [0:inf);  // conductance at z, r = 1 (S)
   parameter real ago    = 1.0    from [-2:3];   // its exponent against r
   parameter real vz0    = 0.9;                  // z at the operating point (V)
-  parameter real cz     = 0.0    from [0:inf);  // capacitance at z beside the filter capacitor (F)
-  parameter real td8    = 0.0    from [0:inf);  // excess-phase delay at r = 1 (s)
+  parameter real cz     = 0.0    from [0:inf);  // parasitic C at z (F)
+  parameter real td8    = 0.0    from [0:inf);  // phase delay, r = 1 (s)
   parameter real atd    = -1.0   from [-3:3];   // its exponent against r
   parameter real cb     = 0.0    from [0:inf);  // capacitance from z to w (F)
   parameter real cp     = 0.0    from [0:inf);  // input capacitance at p (F)
@@ -31,7 +31,7 @@ module copal_vdba(p, n, z, w, h, ib, en, vss);
   parameter real vw0    = 0.9;                  // w at the operating point (V)
   parameter real rout   = 100.0  from (0:inf);  // output resistance (ohm)
   parameter real taub   = 0.0    from [0:inf);  // pole time constant (s)
-  parameter real sag    = 0.0    from [0:0.1);  // gain's sag above 1 / (2 pi tsag)
+  parameter real sag    = 0.0    from [0:0.1);  // gain sag above 1/(2 pi tsag)
   parameter real tsag   = 0.0    from [0:inf);  // its time constant (s)
   // power-down
   parameter real rclamp = 2.65e3 from (0:inf);  // clamp resistance (ohm)
@@ -42,7 +42,7 @@ module copal_vdba(p, n, z, w, h, ib, en, vss);
   real r, e, gm, go, td, vd, iota;
 
   analog begin
-    // -- OTA ------------------------------------------------------------------
+    // -- OTA -----------------------------------------------------------------
     // r is the tail current against code 8, e the enable
     r = max(V(ib, vss), 1e-3);
     e = min(max(V(en, vss), 0.0), 1.0);
@@ -66,7 +66,7 @@ module copal_vdba(p, n, z, w, h, ib, en, vss);
     I(z, vss) <+ ddt(cz * V(z, vss));
     I(p, vss) <+ ddt(cp * V(p, vss));
 
-    // -- Buffer ---------------------------------------------------------------
+    // -- Buffer --------------------------------------------------------------
     // doublet, V(zd) + tsag dV(zd)/dt = V(z) + tsag (1 - sag) dV(z)/dt
     I(zd, vss) <+ V(zd, vss) - V(z, vss);
     I(zd, vss) <+ ddt(tsag * V(zd, vss) - tsag * (1.0 - sag) * V(z, vss));
@@ -78,7 +78,7 @@ module copal_vdba(p, n, z, w, h, ib, en, vss);
     // input capacitance, bootstrapped by the buffer's own output
     I(z, w) <+ ddt(cb * V(z, w));
 
-    // -- Power-down -----------------------------------------------------------
+    // -- Power-down ----------------------------------------------------------
     // z and w clamped to h
     I(z, h) <+ (1.0 - e) * V(z, h) / rclamp;
     I(w, h) <+ (1.0 - e) * V(w, h) / rclamp;
