@@ -265,7 +265,7 @@ Iout 0 out dc 0 ac 0
     puts $channel "alter vpd dc = 0"
 
     # transistor filter: responses, then the step
-    puts $channel "* ---- the transistor filter: out/in1 at codes 0, 8, 15 (fitted in benches/model.sh)"
+    puts $channel "* ---- the transistor filter: out/in1 at codes 0, 8, 15 (fitted in the model bench)"
     puts $channel "alter vsig acmag = 1"
     foreach code {0 8 15} {
         code_pins $channel $code $vdd
