@@ -248,6 +248,25 @@ has the transistor macro's ports.
 
     X1 vdd vss in1 in2 in3 out iref code3 code2 code1 code0 pd copal_model
 
+The two Verilog-A modules have the ports of the following table. Inside copal_model,
+VDBA1 takes in1 and z2 into z1 and buffers z1 to w1, and VDBA2 takes w1 and z2 into z2
+and buffers z2 to out.
+
+| Module | Port | Function |
+|---|---|---|
+| copal_vdba | p, n | OTA inputs |
+| copal_vdba | z | OTA output, the capacitor node |
+| copal_vdba | w | buffer output |
+| copal_vdba | h | level held in power-down (in1 in the macro) |
+| copal_vdba | ib | tail line from the bias model, V(ib) = r |
+| copal_vdba | en | enable from the bias model, 0 to 1 V |
+| copal_vdba | vss | reference |
+| copal_bias | vdd, vss | supply, carrying the fitted supply current while enabled |
+| copal_bias | iref | reference pin, a sink of rpin to vss |
+| copal_bias | code3..code0 | trim code, threshold vdd/2 |
+| copal_bias | pd | power-down, high for off |
+| copal_bias | ib, en | tail line and enable out |
+
 `make model` compiles both files with OpenVAF into build/model/. ngspice loads them
 before it parses the deck, by `pre_osdi FILE` in a control section or `osdi FILE` in a
 .spiceinit. `make model-params` writes the parameters fitted at each corner to
@@ -353,3 +372,33 @@ each block is listed in the following table.
 | copal_buf.tcl | BUF1, DRV and the clamps | pairs ABBA common-centroid with end dummies and guard rings |
 | copal_caps.tcl | C1 and C2 | a 3 x 2 common-centroid array (C1 C2 C1 over C1 C2 C1) in a ring of 14 dummy units |
 | copal_core.tcl | the core | the four blocks and XCD placed, z1 and z2 each on one riser and its own track |
+
+The core's floorplan is drawn below (um, x to the right and y up). Every block's
+lower-left corner sits at y = 2.
+
+```
+   y 86 +-------------------------------------------------------+---------------+
+        |  ports w1 fb1 fb2 out leave upward (metal3)     [XCD] |               |
+   y 55 |  rel, vbb, pdb, in1, w1, z1, z2 tracks (metal2)       |   copal_caps  |
+   y 43 |  ---------------- vdd rail (metal1) ----------------- |  z1, z2 pins  |
+   y 40 |                                                       |  on its left  |
+        |  [copal_otas] | [copal_buf] | [copal_drv] | [clamps]  |  b1, b2 on    |
+   y  2 |  vertical metal3 in the 10 um gaps between them       |  its right    |
+   y  0 +--------------- vss rail (metal1 + metal2) ------------+---------------+
+        x 0            57.3          93.7         150.7   173.9  179.15       284.15
+```
+
+Tracks run in metal2 and verticals in metal3, never over a block or the capacitors.
+z1 and z2, the two high-impedance nodes, each take one metal3 riser from the OTA's pin
+to their own track, which runs straight into the capacitor's pin. The core's pins are
+listed in the following table.
+
+| Pin | Edge | Layer | Net |
+|---|---|---|---|
+| vdd, vss | left | metal1 | supply |
+| in1 | left | metal2 | input and clamp level |
+| vbt, vbb | left | metal2 | OTA and buffer tail lines from copal_bias |
+| pdb, rel | left | metal2 | power-down and clamp release from copal_bias |
+| in2, in3 | right | metal2 | bottom plates of C1 and C2 |
+| w1, fb1 | top | metal3 | BUF1's output and feedback input, tied in copal |
+| out, fb2 | top | metal3 | DRV's output and feedback input, tied in copal |
