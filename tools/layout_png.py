@@ -1,24 +1,23 @@
 #!/usr/bin/env python3
-"""layout_png.py -- a small picture of a drawn GDS cell, for the README and datasheet.
+# =============================================================================
+# layout_png.py
+# Picture of a drawn GDS cell
+# =============================================================================
 
-Usage: $PYTHON_EXE tools/layout_png.py IN.gds OUT.png [WIDTH_PX]
-Draws the top cell with KLayout's default palette (no layer properties file),
-all levels of hierarchy, white background, and only the drawing layers of a
-SKY130 analog cell (wells, diffusion, poly, local interconnect, metals 1-4, the
-MIM), so that boundary and marker layers do not cover the picture; writes a PNG. Any missing input or a GDS with no top cell fails
-with a message and exit 1.
-"""
 import os
 import sys
 
-# SKY130 GDS layer/datatype pairs shown: nwell, diff, tap, poly, li1, met1..met4, capm
+# Only the drawing layers are shown, so that boundary and marker layers do not
+# cover the picture: nwell, diff, tap, poly, li1, met1..met4, capm.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20),
          (70, 20), (71, 20), (89, 44)}
 
 
 def main(argv):
     if len(argv) < 3:
-        print("usage: layout_png.py IN.gds OUT.png [WIDTH_PX]", file=sys.stderr)
+        print("usage: $PYTHON_EXE tools/layout_png.py IN.gds OUT.png [WIDTH_PX]\n"
+              "Draws the top cell, every level of hierarchy, in KLayout's default palette\n"
+              "on white (default width 900 px).", file=sys.stderr)
         return 1
     src, out = argv[1], argv[2]
     width = int(argv[3]) if len(argv) > 3 else 900
@@ -30,6 +29,8 @@ def main(argv):
     except ImportError as e:
         print(f"layout_png.py: KLayout's Python module is missing ({e}); run it with $PYTHON_EXE", file=sys.stderr)
         return 1
+
+    # white view, all levels
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -39,12 +40,15 @@ def main(argv):
     if cv.cell is None:
         print(f"layout_png.py: {src} has no top cell", file=sys.stderr)
         return 1
+
+    # drawing layers only
     it = view.begin_layers()
     while not it.at_end():
         lp = it.current()
         lp.visible = (lp.source_layer, lp.source_datatype) in SHOWN
         view.set_layer_properties(it, lp)
         it.next()
+
     view.max_hier()
     view.zoom_fit()
     bbox = cv.cell.dbbox()

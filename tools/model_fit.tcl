@@ -1,67 +1,28 @@
 #!/usr/bin/env tclsh
-# model_fit.tcl -- COPAL's model fit and its comparison with the transistors (use case 4).
-#
-#   tclsh tools/model_fit.tcl fit BLOCKS VL1 VL2 > copal_params.spice
-#     BLOCKS: the model bench's block figures, lines "name = number" (benches/model_blocks.sh);
-#     VL1, VL2: each OTA's current into its held z node against Vd, lines "x vd x i"
-#     (ngspice wrdata). Writes the parameters as .param lines and .model cards for
-#     model/copal.spice, each with its value's source in a comment.
-#   tclsh tools/model_fit.tcl compare BLOCKS MODEL STEP_TR STEP_MODEL PARAMS
-#     BLOCKS and MODEL hold f0_tr_cN, q_tr_cN and f0_mod_cN, q_mod_cN (codes 0, 8, 15);
-#     f0 and Q are the fitted pole pairs (tools/pole.tcl). STEP_*: the 200 mV step, lines
-#     "t out t src" (src: the stimulus behind 50 ohm). Prints "name = number":
-#     f0_pole_err_pct and q_pole_err_pct (the worst code), each code's f0, the step's
-#     figures and step_err_pct, and the fitted parameters (read back from PARAMS).
-# Any missing file, missing figure, garbled line or unphysical result: a message on
-# stderr and exit 1.
-#
-# The laws fitted (model/copal_vdba.va, model/copal_bias.va):
-#   tail line r(code) = (n0 + code) / (n0 + 8), n0 = 10 (the DAC as designed)
-#   X(code) = X8 * r^aX, through codes 0 and 15, for X = Gm, go, td (each OTA)
-#   td: a second-order Bessel section 1 / (1 + s td + s^2 td^2 / 3) matching Gm's phase at
-#       fhi: with t = tan(-arg Gm(fhi)), w td = 3 (sqrt(1 + 4 t^2 / 3) - 1) / (2 t)
-#   Gm(T) = Gm(T0) (T/T0)^-xt, through T0 and T1 at code 8
-#   vl and Imax: the least-squares Imax tanh((vd - vos) / vl) of the Gm-against-Vd curve;
-#        vos: its zero crossing
-#   cx (z1 - z2 coupling, floating) = Im(Y21(fhi) - Gm2(fhi) A1(fhi)) / (2 pi fhi), code 8: what
-#        reaches z2's hold as z1 moves, less what OTA2 passes through w1
-#   cf1 (in1 - z1 feedthrough, floating) = Im(I_in1 / V_z1)(fhi) / (2 pi fhi), code 8: what
-#        reaches in1's hold as z1 moves, w1 and z2 held; OTA1's Gm is the current into
-#        z1's hold as in1 moves less j w cf1
-#   cf2, rf2 (in1 - z2 feedthrough, floating: a capacitance behind a resistance) from
-#        1 / Y = rf2 + 1 / (j w cf2), Y = I_z2 / V_in1 at fhi, code 8; OTA1's pair carries in1
-#        through its common source into z2, whose impedance gives the real part
-#   a floating capacitance cx or cf1 between -0.5 % of C2 and 0 is fitted as 0; below that
-#        it fails
-#   Y_z: z1's admittance as z1 moves (y1), z2's as z2 moves less OTA2's Gm and the in1 - z2
-#        branch (y2f - gm2 - Y(cf2, rf2)), each with the other capacitor node held and the
-#        buffers in place
-#   cb (z to its buffer's output) = (Re Y_z(fhi) - Re Y_z(flo)) / (2 pi (fhi Im A(fhi) -
-#        flo Im A(flo))), A the buffer's gain in place: the conductance that the node loses
-#        as its buffer's output lags
-#   go = Re Y_z(flo) less cb's part; cz = Im Y_z(fhi) / (2 pi fhi) - C (the filter capacitor,
-#        measured from its bottom plate) - cb (1 - Re A(fhi)) - cx (and - cf1 at z1): the
-#        node's capacitance to ground alone; cz and cb are the means of codes 0 and 15
-#   buffer: a = Re A(flo), rout = Re Zout(flo), a pole taub and a doublet (sag, tsag) from
-#     A at fmid and fhi (the buffers' shared tail line moves with their common sources, and
-#     DRV's gain sags ~0.2 % from a few MHz on); DRV's gain is measured with the fixture's
-#     load taken off, which the model's rout then drives
+# =============================================================================
+# model_fit.tcl
+# Model parameter fit and model-to-transistor comparison
+# =============================================================================
 
 namespace eval mfit {
+    # DAC offset: tail line (n0 + code) units
     variable n0 10.0
+
+    # probe frequencies
     variable flo 1e5
     variable fmid 5e6
     variable fhi 2e7
     variable pi [expr {acos(-1.0)}]
-    # floating capacitances below zero are fitted as 0 down to this fraction of C2
+    # A floating capacitance a little below zero is fitted as 0, down to this
+    # fraction of C2.
     variable float_floor 0.005
-    # a buffer's gain that sags less than this by fhi is taken as flat
+    # A buffer's gain that sags less than this by fhi is taken as flat.
     variable sag_floor 2e-4
 }
 
-# ---- input
+# -- Input --------------------------------------------------------------------
 
-# A figure as ngspice prints it: a decimal number, finite (no nan, inf, hex or overflow).
+# finite decimal number, as ngspice prints it
 proc mfit::number_ok {v} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} { return 0 }
     return [expr {abs(double($v)) < 1e300}]
@@ -86,7 +47,7 @@ proc mfit::read_kv {path} {
         dict set d $k $v
     }
     if {[dict size $d] == 0} { error "model_fit: $path holds no figures" }
-    # where the figures came from, for the messages (not a figure's name: it has a dot)
+    # source path for the messages; the dot keeps it apart from any figure name
     dict set d .path $path
     return $d
 }
@@ -99,9 +60,7 @@ proc mfit::get {d k} {
     return [dict get $d $k]
 }
 
-# Reads a wrdata file of two vectors ("x a x b" a line, x the sweep or time): returns
-# {lineno x a b} for each line. Errors on a missing file, a line of another field count,
-# a field that is not a finite decimal number, and two x columns that differ.
+# wrdata of two vectors ("x a x b"), as {lineno x a b} lines
 proc mfit::read_wrdata {path} {
     if {![file readable $path]} { error "model_fit: '$path' is missing or unreadable" }
     set fh [open $path r]; set text [read $fh]; close $fh
@@ -124,7 +83,7 @@ proc mfit::read_wrdata {path} {
     return $out
 }
 
-# A curve (wrdata of vd and i against the sweep): {vd i} pairs, at least min of them.
+# Gm curve as {vd i} pairs
 proc mfit::read_pairs {path {min 10}} {
     set out {}
     foreach r [read_wrdata $path] { lappend out [lrange $r 2 3] }
@@ -132,13 +91,12 @@ proc mfit::read_pairs {path {min 10}} {
     return $out
 }
 
-# ---- the laws
+# -- Laws ---------------------------------------------------------------------
 
-# phase (radians) of re + j im
+# phase of re + j im, radians
 proc mfit::arg {re im} { return [expr {atan2($im, $re)}] }
 
-# One pole matching a lag phase at f: tau = tan(-phase) / (2 pi f). A lead (phase > 0)
-# is not a pole: error.
+# one pole matching a lag at f
 proc mfit::pole_tau {re im f what} {
     variable pi
     if {$re <= 0} { error "model_fit: $what: real part $re is not positive (wrong sign or no gain)" }
@@ -147,10 +105,9 @@ proc mfit::pole_tau {re im f what} {
     return [expr {tan(-$ph) / (2 * $pi * $f)}]
 }
 
-# A second-order Bessel section 1 / (1 + s td + s^2 td^2 / 3) matching a lag phase at f:
-# tan(-phase) = x / (1 - x^2 / 3) with x = 2 pi f td, solved for its root below sqrt(3).
-# A lead, or no lag at all, is no delay: error. A positive real part keeps the lag below
-# 90 deg.
+# The OTAs' excess phase is a second-order Bessel section
+# 1 / (1 + s td + s^2 td^2 / 3) matching the lag at f: tan(-phase) = x / (1 - x^2 / 3)
+# with x = 2 pi f td, solved for its root below sqrt(3).
 proc mfit::bessel_delay {re im f what} {
     variable pi
     if {$re <= 0} { error "model_fit: $what: real part $re is not positive (wrong sign or no gain)" }
@@ -161,12 +118,11 @@ proc mfit::bessel_delay {re im f what} {
     return [expr {3.0 * (sqrt(1.0 + 4.0 * $t * $t / 3.0) - 1.0) / (2.0 * $t) / (2 * $pi * $f)}]
 }
 
-# A buffer's gain a (1 + s tsag (1 - sag)) / ((1 + s tsag) (1 + s taub)) from its values
-# {re im} at flo, fmid and fhi: returns {a taub sag tsag}. a is the gain at flo, taub the
-# pole that leaves the phase at fhi, and the doublet the sag of the magnitude at fmid and
-# fhi beyond that pole's; with g = |A| / (a |pole|), 1 + f^2 u s = g^2 (1 + f^2 u) at both,
-# s = (1 - sag)^2 and u = (2 pi tsag)^2, solved in closed form, and all of it repeated
-# until the doublet's own phase at fhi settles. A sag below sag_floor at fhi is no sag.
+# Buffer gain a (1 + s tsag (1 - sag)) / ((1 + s tsag) (1 + s taub)) from A at flo, fmid
+# and fhi, returned as {a taub sag tsag}. The doublet stands for the sag of the buffers'
+# shared tail line, which moves with their common sources. With g = |A| / (a |pole|),
+# 1 + f^2 u s = g^2 (1 + f^2 u) at fmid and fhi, s = (1 - sag)^2, u = (2 pi tsag)^2, is
+# solved in closed form and repeated until the doublet's own phase at fhi settles.
 proc mfit::buffer_gain {alo amid ahi what} {
     variable flo; variable fmid; variable fhi; variable pi; variable sag_floor
     lassign $alo re im
@@ -181,7 +137,7 @@ proc mfit::buffer_gain {alo amid ahi what} {
         set lag [expr {atan($wh * $tsag * (1 - $sag)) - atan($wh * $tsag) - $ph}]
         if {$lag <= 0} { error "model_fit: $what leads at fhi; a pole cannot fit it" }
         set taub [expr {tan($lag) / $wh}]
-        # a: the magnitude at flo less the doublet's and the pole's share there
+        # gain less the doublet and pole at flo
         set x [expr {$wl * $tsag}]
         set a [expr {$ml * sqrt((1 + $x * $x) * (1 + pow($wl * $taub, 2)) / (1 + pow($x * (1 - $sag), 2)))}]
         set gm [expr {hypot([lindex $amid 0], [lindex $amid 1]) / $a * sqrt(1 + pow($wm * $taub, 2))}]
@@ -207,10 +163,9 @@ proc mfit::buffer_gain {alo amid ahi what} {
     return [list $a $taub $sag $tsag]
 }
 
-# The capacitance cb from a node to its buffer's output, from the node's admittance Y and
-# the buffer's gain A at two frequencies: cb's current is j w cb (1 - A), whose real part
-# -w cb Im A is the conductance the node loses as the buffer lags. Returns cb; errors when
-# the buffer does not lag more at the upper frequency or the conductance rises.
+# Capacitance cb from a node to its buffer's output. Its current j w cb (1 - A) has the
+# real part -w cb Im A, the conductance that the node loses as the buffer lags, so cb
+# follows from the rise of Re Y between two frequencies.
 proc mfit::boot_cap {ylo yhi alo ahi flo fhi what} {
     variable pi
     set den [expr {2 * $pi * ($fhi * [lindex $ahi 1] - $flo * [lindex $alo 1])}]
@@ -222,7 +177,7 @@ proc mfit::boot_cap {ylo yhi alo ahi flo fhi what} {
     return $cb
 }
 
-# X = X8 r^a through two codes: returns {X8 a}. Both values must be positive.
+# X = X8 r^a through two codes, tail line r = (n0 + code) / (n0 + 8)
 proc mfit::code_law {c0 x0 c1 x1 what} {
     variable n0
     if {$x0 <= 0 || $x1 <= 0} { error "model_fit: $what: values $x0, $x1 must be positive" }
@@ -234,12 +189,10 @@ proc mfit::code_law {c0 x0 c1 x1 what} {
     return [list $x8 $a]
 }
 
-# The curve I(vd) of a pair with a mirror: returns {vl vos imax gm0 rms}, rms relative to
-# imax, for I = imax tanh((vd - vos) / vl), gm0 = imax / vl. vos is the curve's one zero
-# crossing; imax and vl are its least-squares tanh (for each vl the best imax is linear; vl
-# by golden section between 0.2 and 5 times the half swing over the slope at balance). The
-# curve must rise through zero once, reach 2.5 vl each side of balance, and be tanh-shaped
-# (rms residual at most maxrms of imax).
+# I = imax tanh((vd - vos) / vl) through a pair's Gm curve, returned as
+# {vl vos imax gm0 rms}. vos is the one zero crossing. For each vl the best imax is
+# linear, and vl is found by golden section between 0.2 and 5 times the half swing over
+# the slope at balance.
 proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
     set pairs [lsort -real -index 0 $pairs]
     set n [llength $pairs]
@@ -252,8 +205,7 @@ proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
         error "model_fit: $what: the current does not go from negative to positive with Vd (sign or wiring)"
     }
     set ihalf [expr {($imax - $imin) / 2.0}]
-    # the balance point: the one zero crossing, interpolated (the end signs above make
-    # sure there is one)
+    # balance point
     set vos ""
     for {set i 0} {$i < $n - 1} {incr i} {
         lassign [lindex $pairs $i] va ia
@@ -263,7 +215,7 @@ proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
             set vos [expr {$va + ($vb - $va) * (-$ia) / ($ib - $ia)}]
         }
     }
-    # first guess: the slope at balance by least squares over |vd - vos| <= 10 mV
+    # slope within 10 mV of balance
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0; set m 0
     foreach p $pairs {
         lassign $p v i
@@ -278,7 +230,7 @@ proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
     set slope [expr {($m * $sxy - $sx * $sy) / ($m * $sxx - $sx * $sx)}]
     if {$slope <= 0} { error "model_fit: $what: slope at balance $slope is not positive" }
     set v0 [expr {$ihalf / $slope}]
-    # golden section on vl of the least-squares residual
+    # golden section on vl
     set a [expr {0.2 * $v0}]; set b [expr {5.0 * $v0}]
     set g [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set c [expr {$b - $g * ($b - $a)}]; set d [expr {$a + $g * ($b - $a)}]
@@ -305,8 +257,7 @@ proc mfit::tanh_fit {pairs what {maxrms 0.05}} {
     return [list $vl $vos $im [expr {$im / $vl}] $rms]
 }
 
-# For one vl: the least-squares imax of I = imax tanh((vd - vos) / vl), and the residual's
-# sum of squares. Returns {imax ss}.
+# least-squares imax for one vl, as {imax ss}
 proc mfit::tanh_ls {pairs vos vl} {
     set st 0.0; set stt 0.0
     foreach p $pairs {
@@ -324,11 +275,9 @@ proc mfit::tanh_ls {pairs vos vl} {
     return [list $im $ss]
 }
 
-# A floating capacitance from the imaginary part im (S) of what reaches a held node at w
-# (rad/s); c2 is the smaller filter capacitor. Returns {fitted measured}. A value a little
-# below zero is no capacitance and is fitted as 0 (z1 - z2 reads -1.1 to -1.6 fF at
-# 20 MHz on the schematic, through the buffers' shared tail line); one below
-# -float_floor c2 is a wrong sign or a wrong figure, not a coupling, and fails.
+# Floating capacitance from Im of what reaches a held node, as {fitted measured}. A value
+# a little below zero comes through the buffers' shared tail line and is fitted as 0.
+# One below -float_floor C2 is a wrong sign or figure, so it fails.
 proc mfit::floating_cap {im w c2 what} {
     variable float_floor
     if {$w <= 0 || $c2 <= 0} { error "model_fit: $what: frequency $w or C2 $c2 not positive" }
@@ -340,10 +289,7 @@ proc mfit::floating_cap {im w c2 what} {
     return [list [expr {max($c, 0.0)}] $c]
 }
 
-# A capacitance behind a resistance from its admittance re + j im (S) at w (rad/s):
-# returns {C R}, 1 / (re + j im) = R + 1 / (j w C). The phase must lie between 45 and 90
-# deg: a real part of zero or below is no resistance, and one at or above the imaginary
-# part puts the branch's corner below w, where it no longer acts as a capacitance.
+# capacitance behind a resistance, as {C R}
 proc mfit::series_rc {re im w what} {
     if {$w <= 0} { error "model_fit: $what: frequency $w not positive" }
     if {$re <= 0 || $im <= $re} {
@@ -353,7 +299,7 @@ proc mfit::series_rc {re im w what} {
     return [list [expr {$m / ($w * $im)}] [expr {$re / $m}]]
 }
 
-# {re im} of a capacitance c behind a resistance r at f (Hz): j w c / (1 + j w r c)
+# admittance of c behind r at f
 proc mfit::rc_admittance {c r f} {
     variable pi
     set x [expr {2 * $pi * $f * $r * $c}]
@@ -361,12 +307,11 @@ proc mfit::rc_admittance {c r f} {
     return [list [expr {$x * $y}] $y]
 }
 
-# ---- the fit
+# -- Fit ----------------------------------------------------------------------
 
 proc mfit::cplx {d base} { return [list [get $d ${base}_re] [get $d ${base}_im]] }
 
-# OTA k's Gm {re im} from the figures gmK_TAG. OTA1's is the current into z1's hold as in1
-# moves, so j w cf1 comes off it.
+# OTA1's Gm is read as the current into z1's hold as in1 moves, so j w cf1 comes off it.
 proc mfit::ota_gm {d k tag cf1} {
     variable pi; variable flo; variable fhi
     lassign [cplx $d gm${k}_$tag] re im
@@ -382,33 +327,37 @@ proc mfit::fit {blocks vl1 vl2} {
     set d [read_kv $blocks]
     set w [expr {2 * $pi * $fhi}]
     set p [dict create]
-    # the reference pin and the supply
+    # reference pin and supply
     set vpin [get $d op_iref_c8]
     set ipin [get $d op_ipin_c8]
     if {$ipin <= 0 || $vpin <= 0} { error "model_fit: reference pin $vpin V, $ipin A: not a sink" }
     dict set p rpin [expr {$vpin / $ipin}]
     dict set p iref0 $ipin
     dict set p idd [get $d op_idd_c8]
-    # filter capacitors, from their bottom plates at fhi (code 8)
+
+    # filter capacitors from their bottom plates
     foreach k {1 2} {
         lassign [cplx $d c${k}y_hi_c8] re im
         if {$im <= 0} { error "model_fit: C$k: the bottom plate's current $im does not lead (sign)" }
         dict set p c$k [expr {$im / $w}]
     }
-    # in1 - z1: XCD and the wiring; OTA1's forward figures carry its current, which
-    # comes off them so that the delay is OTA1's own
+
+    # in1 - z1 feedthrough (XCD and the wiring). Its current comes off OTA1's forward
+    # figures, so that the fitted delay is OTA1's own.
     lassign [cplx $d yf1_hi_c8] re im
     lassign [floating_cap $im $w [dict get $p c2] "in1 - z1 feedthrough"] cf1 measured
     dict set p cf1 $cf1
     dict set p measured.cf1 $measured
-    # in1 - z2: OTA1's pair carries in1 through its common source, a capacitance behind a
-    # resistance; the branch's own current comes off z2's admittance below
+
+    # OTA1's pair carries in1 through its common source into z2, whose impedance gives
+    # the branch a real part. Its current comes off z2's admittance below.
     lassign [cplx $d f2_hi_c8] fr fi
     lassign [series_rc $fr $fi $w "in1 - z2 feedthrough"] cf2 rf2
     dict set p cf2 $cf2
     dict set p rf2 $rf2
     dict set p measured.cf2 $cf2
-    # the OTAs
+
+    # each OTA
     set t0 [expr {[get $d t0] + 273.15}]
     set t1 [expr {[get $d t1] + 273.15}]
     foreach k {1 2} vl [list $vl1 $vl2] {
@@ -418,7 +367,7 @@ proc mfit::fit {blocks vl1 vl2} {
             set gm($c) $re
             lassign [ota_gm $d $k hi_c$c $cf1] re im
             set td($c) [bessel_delay $re $im $fhi "OTA$k Gm at code $c"]
-            # the node in place: z2's own current less OTA2's and in1 - z2's
+            # node admittance in place, z2's less OTA2 and the in1 - z2 branch
             foreach t {lo hi} f [list $flo $fhi] {
                 if {$k == 1} {
                     set node($t) [cplx $d y1_${t}_c$c]
@@ -433,8 +382,10 @@ proc mfit::fit {blocks vl1 vl2} {
             set cb($c) [boot_cap $node(lo) $node(hi) $gain(lo) $gain(hi) $flo $fhi "z$k at code $c"]
             set go($c) [expr {[lindex $node(lo) 0] - 2 * $pi * $flo * $cb($c) * [lindex $gain(lo) 1]}]
             if {$go($c) <= 0} { error "model_fit: z$k conductance at code $c is $go($c): not positive" }
+            # capacitance to ground, less the filter capacitor and cb's share
             set cz($c) [expr {[lindex $node(hi) 1] / $w - [dict get $p c$k] - $cb($c) * (1.0 - [lindex $gain(hi) 0])}]
         }
+
         lassign [code_law 0 $gm(0) 15 $gm(15) "OTA$k Gm"] gm8 agm
         lassign [code_law 0 $go(0) 15 $go(15) "z$k conductance"] go8 ago
         if {$td(0) > 0 && $td(15) > 0} {
@@ -442,15 +393,17 @@ proc mfit::fit {blocks vl1 vl2} {
         } else {
             error "model_fit: OTA$k excess phase: td $td(0), $td(15) s: no delay to fit"
         }
+        # cz and cb: mean of codes 0 and 15
         set czk [expr {($cz(0) + $cz(15)) / 2.0}]
         set cbk [expr {($cb(0) + $cb(15)) / 2.0}]
-        # temperature, at code 8
+
+        # Gm(T) = Gm(T0) (T / T0)^-xt at code 8
         set g8 [lindex [ota_gm $d $k lo_c8 $cf1] 0]
         set gt [lindex [ota_gm $d $k t1 $cf1] 0]
         if {$g8 <= 0 || $gt <= 0} { error "model_fit: OTA$k Gm at code 8 ($g8) or at T1 ($gt) not positive" }
         if {$t1 == $t0} { error "model_fit: the two temperatures are equal" }
         set xt [expr {-log($gt / $g8) / log($t1 / $t0)}]
-        # the model's ranges (model/copal_vdba.va): a fit outside them is no fit
+        # ranges of model/copal_vdba.va
         foreach {n v lo hi} [list agm $agm 0 2 ago $ago -2 3 atd $atd -3 3 xt $xt -3 3] {
             if {$v < $lo || $v > $hi} {
                 error "model_fit: OTA$k $n = [format %.4g $v] lies outside the model's range \[$lo, $hi\]"
@@ -462,31 +415,36 @@ proc mfit::fit {blocks vl1 vl2} {
             dict set p ota$k.$n $v
         }
     }
-    # the floating capacitances between the nodes, at code 8, and the nodes' capacitances
-    # to ground alone
+
+    # z1 - z2 coupling at code 8: what reaches z2's hold as z1 moves, less what OTA2
+    # passes through w1
     lassign [cplx $d y21_hi_c8] yr yi
     lassign [cplx $d gm2_hi_c8] gr gi
     lassign [cplx $d a1_hi_c8] ar ai
     lassign [floating_cap [expr {$yi - ($gr * $ai + $gi * $ar)}] $w [dict get $p c2] "z1 - z2 coupling"] cx measured
     dict set p cx $cx
     dict set p measured.cx $measured
+
+    # node capacitances to ground alone
     foreach k {1 2} {
         set czk [expr {[dict get $p ota$k.cz] - $cx - ($k == 1 ? $cf1 : 0.0)}]
         if {$czk < 0} { error "model_fit: z$k: node capacitance below the filter and floating capacitors ($czk F)" }
         dict set p ota$k.cz $czk
     }
-    # each VDBA's operating point: OTA1 p = in1, n = z2, z = z1, w = w1; OTA2 p = w1, n = z2,
-    # z = z2, w = out
+
+    # operating points (OTA1 z = z1, w = w1; OTA2 z = z2, w = out)
     dict set p ota1.vz0 [get $d op_z1_c8]
     dict set p ota1.vw0 [get $d op_w1_c8]
     dict set p ota2.vz0 [get $d op_z2_c8]
     dict set p ota2.vw0 [get $d op_out_c8]
-    # input capacitance at in1 (OTA1's p): from in1's admittance at fhi
+
+    # input capacitance at in1
     lassign [cplx $d yin_hi_c8] re im
     if {$im <= 0} { error "model_fit: in1's admittance $im does not lead (sign)" }
     dict set p ota1.cp [expr {($im - [lindex [rc_admittance $cf2 $rf2 $fhi] 1]) / $w - $cf1}]
     dict set p ota2.cp 0.0
-    # the buffers
+
+    # buffers (DRV's gain is measured unloaded, and the model's rout drives the load)
     foreach k {1 2} zo {zo1_lo zo2_lo} an {a1 a2u} {
         lassign [buffer_gain [cplx $d ${an}_lo_c8] [cplx $d ${an}_mid_c8] [cplx $d ${an}_hi_c8] \
             "buffer $k gain"] a taub sag tsag
@@ -495,12 +453,15 @@ proc mfit::fit {blocks vl1 vl2} {
         if {$re <= 0} { error "model_fit: buffer $k output resistance $re is not positive" }
         dict set p ota$k.rout $re
     }
+
     # power-down clamps
     lassign [cplx $d yclamp_lo] re im
     if {$re <= 0} { error "model_fit: clamp conductance $re is not positive" }
     dict set p rclamp [expr {1.0 / $re}]
     return $p
 }
+
+# -- Parameter file -----------------------------------------------------------
 
 proc mfit::g {x} { return [format %.6g $x] }
 
@@ -533,9 +494,9 @@ proc mfit::params_spice {p} {
     return [join $o \n]
 }
 
-# ---- the comparison
+# -- Comparison ---------------------------------------------------------------
 
-# worst relative error (%) over the codes, keeping its sign; returns {abs_worst code signed}
+# worst error over the codes, as {abs_pct code signed_pct}
 proc mfit::worst_err {tr mod codes what} {
     set best -1.0; set at ""; set signed 0
     foreach c $codes {
@@ -548,11 +509,9 @@ proc mfit::worst_err {tr mod codes what} {
     return [list $best $at $signed]
 }
 
-# The step's figures from "t out t src" lines (src: the stimulus behind the source
-# resistance): {initial final peak overshoot_pct step}, initial over 50..99 ns, final over
-# the last 100 ns, the edge at 100 ns; the overshoot (peak - final) in % of the stimulus's
-# step, which must rise by at least 0.1 V (or the file is not the step). The output may
-# do anything, run away included: its figures are numbers whatever it does.
+# Step figures {initial final peak overshoot_pct step} from "t out t src" lines, with the
+# edge at 100 ns. The overshoot is taken against the stimulus's own step, so an output
+# that runs away still gives numbers.
 proc mfit::step_figures {path} {
     set pts [read_pairs_t $path]
     set tend [lindex $pts end 0]
@@ -577,7 +536,7 @@ proc mfit::step_figures {path} {
     return [list $vi $vf $peak $os $step]
 }
 
-# A step (wrdata of out and src against time): {t out src}, time never going back.
+# step wrdata as {t out src}
 proc mfit::read_pairs_t {path} {
     set out {}
     set last -1
@@ -596,6 +555,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     set mod [read_kv $model]
     set codes {0 8 15}
     set out {}
+
+    # pole pairs
     lassign [worst_err $tr $mod $codes f0] fe fc fs
     lassign [worst_err $tr $mod $codes q] qe qc qs
     lappend out "f0_pole_err_pct = [format %.4g $fe]" "f0_pole_err_code = $fc" "f0_pole_err_signed_pct = [format %.4g $fs]"
@@ -606,6 +567,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
         lappend out "q_tr_c$c = [format %.4g [get $tr q_tr_c$c]]"
         lappend out "q_model_c$c = [format %.4g [get $mod q_mod_c$c]]"
     }
+
+    # step
     lassign [step_figures $step_tr] ti tf tp tos tstep
     if {$tstep <= 0} { error "model_fit: $step_tr: the transistors' output does not step up ($tstep V)" }
     lassign [step_figures $step_mod] mi mf mp mos mstep
@@ -615,7 +578,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     lappend out "step_tr_mv = [format %.5g [expr {$tstep * 1e3}]]" "step_model_mv = [format %.5g [expr {$mstep * 1e3}]]"
     lappend out "step_os_diff_pct = [format %.4g $dos]" "step_size_diff_pct = [format %.4g $dstep]"
     lappend out "step_err_pct = [format %.4g [expr {max($dos, $dstep)}]]"
-    # the fitted parameters, read back as written
+
+    # fitted parameters, read back
     if {![file readable $params]} { error "model_fit: '$params' is missing" }
     set fh [open $params r]; set text [read $fh]; close $fh
     set seen {}
@@ -658,7 +622,8 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     return [join $out \n]
 }
 
-# ---- command line (only when run as a script)
+# -- Command line -------------------------------------------------------------
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set cmd [lindex $argv 0]
     if {[catch {

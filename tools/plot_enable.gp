@@ -1,13 +1,19 @@
-# plot_enable.gp -- doc/enable.png: the enable bench's receive slot at mid code, tt:
-# enabled 1 us, a 2 us power-down slot (pd high, iref off), then pd falls at 3 us.
-# Reads the bench's wrdata (columns: time, v(in1), v(out), v(pd), v(x1.rel)) and the
-# settling time it printed (t_us: to 2 mV of out's final level, from the edge), as
-# `make curves` calls it:
-#   gnuplot -e "data='build/curves/enable_wave.dat'; tus='0.30953'; out='doc/enable.png'" tools/plot_enable.gp
-if (!exists("data") || !exists("tus") || !exists("out")) { print "plot_enable.gp: set data, tus and out"; exit status 1 }
+# =============================================================================
+# plot_enable.gp
+# Power-down slot and wake-up at mid code
+# =============================================================================
+
+if (!exists("data") || !exists("tus") || !exists("out")) {
+  print "usage: gnuplot -e \"data='WAVE'; tus='T_US'; out='PNG'\" tools/plot_enable.gp (WAVE: the enable bench's wrdata, T_US: its t_us)"
+  exit status 1 }
 if (system(sprintf("test -s %s && echo ok", data)) ne "ok") { print "plot_enable.gp: no ".data; exit status 1 }
+
+# the pd edge falls at 3 us
 tus = tus + 0
 t_settle = 3 + tus
+
+# -- Page ---------------------------------------------------------------------
+
 set terminal pngcairo size 640,400 font ",9"
 set output out
 set multiplot title "COPAL power-down slot and wake-up, mid code (8), tt" font ",10"
@@ -18,6 +24,7 @@ set rmargin 3
 set arrow 1 from 3, graph 0 to 3, graph 1 nohead dt 2 lc rgb "gray40"
 set arrow 2 from t_settle, graph 0 to t_settle, graph 1 nohead dt 3 lc rgb "gray40"
 
+# pd and clamp release
 set size 1, 0.42
 set origin 0, 0.52
 set format x ""
@@ -29,6 +36,7 @@ set label 3 "power-down slot:\npd high, iref off" at 2, first 0.9 center font ",
 plot data using ($1*1e6):4 with lines lw 2 lc rgb "#d62728" title "pd", \
      data using ($1*1e6):5 with lines lw 2 lc rgb "#1f77b4" title "x1.rel (clamp release)"
 
+# in1 and out
 set size 1, 0.54
 set origin 0, 0
 set format x "%g"

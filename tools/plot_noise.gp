@@ -1,9 +1,13 @@
-# plot_noise.gp -- doc/noise.png: the output noise density of the noise bench at
-# mid code, tt (ngspice wrdata of onoise_spectrum: columns f, V/sqrt(Hz)), with the
-# integrated figure the bench printed (vn, uVrms), as `make curves` calls it:
-#   gnuplot -e "data='build/curves/noise_spectrum.dat'; vn='82.337'; out='doc/noise.png'" tools/plot_noise.gp
-if (!exists("data") || !exists("vn") || !exists("out")) { print "plot_noise.gp: set data, vn and out"; exit status 1 }
+# =============================================================================
+# plot_noise.gp
+# Output noise density at mid code
+# =============================================================================
+
+if (!exists("data") || !exists("vn") || !exists("out")) {
+  print "usage: gnuplot -e \"data='SPECTRUM'; vn='UVRMS'; out='PNG'\" tools/plot_noise.gp (the noise bench's wrdata and its vn_uv)"
+  exit status 1 }
 if (system(sprintf("test -s %s && echo ok", data)) ne "ok") { print "plot_noise.gp: no ".data; exit status 1 }
+
 set terminal pngcairo size 640,400 font ",9"
 set output out
 set logscale xy

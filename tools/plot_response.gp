@@ -1,7 +1,12 @@
-# plot_response.gp -- doc/response.png from the ac bench's response.dat
-# (columns: f, |out/in1| in dB, f, phase in degrees), as `make plot` calls it:
-#   gnuplot -e "data='...response.dat'; out='doc/response.png'" tools/plot_response.gp
-if (!exists("data") || !exists("out")) { print "plot_response.gp: set data and out"; exit status 1 }
+# =============================================================================
+# plot_response.gp
+# Gain and phase of out/in1 at mid code
+# =============================================================================
+
+if (!exists("data") || !exists("out")) {
+  print "usage: gnuplot -e \"data='RESPONSE'; out='PNG'\" tools/plot_response.gp (the ac bench's response.dat)"
+  exit status 1 }
+
 set terminal pngcairo size 640,400 font ",9"
 set output out
 set logscale x

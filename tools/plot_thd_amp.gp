@@ -1,13 +1,16 @@
-# plot_thd_amp.gp -- doc/records_thd_amp.png: THD, HD2 and HD3 at 2 MHz against the
-# amplitude at in1, mid code (8), tt: the transistors (extracted core, bias schematic) and
-# the model (fitted at tt), with the specification's -40 dBc marked. Reads the data files of
-# `make records` (tools/records_long.sh), "-" where a run gave no figure:
-#   tr:    build/records/thd.dat        (vpp_mv fund_mv thd_db h2_db h3_db run_s)
-#   model: build/records/model_thd.dat  (the same columns)
-#   gnuplot -e "tr='build/records/thd.dat'; model='build/records/model_thd.dat'; out='doc/records_thd_amp.png'" tools/plot_thd_amp.gp
-if (!exists("model") || !exists("tr") || !exists("out")) { print "plot_thd_amp.gp: set tr, model and out"; exit status 1 }
+# =============================================================================
+# plot_thd_amp.gp
+# Distortion at 2 MHz against input amplitude
+# =============================================================================
+
+if (!exists("model") || !exists("tr") || !exists("out")) {
+  print "usage: gnuplot -e \"tr='THD'; model='MODEL_THD'; out='PNG'\" tools/plot_thd_amp.gp (the long records' thd.dat and model_thd.dat)"
+  exit status 1 }
 if (system(sprintf("test -s %s && echo ok", model)) ne "ok") { print "plot_thd_amp.gp: no ".model; exit status 1 }
 if (system(sprintf("test -s %s && echo ok", tr)) ne "ok") { print "plot_thd_amp.gp: no ".tr; exit status 1 }
+
+# -- Page ---------------------------------------------------------------------
+
 set terminal pngcairo size 640,400 font ",9"
 set output out
 set datafile missing "-"
@@ -22,8 +25,10 @@ set arrow 1 from 0, -40 to 450, -40 nohead dt 2 lc rgb "#555555"
 set label 1 "limit -40 dBc (at 200 mVpp)" at 10, -38 font ",8"
 set bmargin 5
 set label 2 "transistors: extracted core, bias schematic (benches/thd.sp); model: records/model_thd.sp, fitted at tt" at screen 0.5, screen 0.03 center font ",8" noenhanced
-# the model's HD2 is nil (its tanh law is odd): below the plot, not drawn
+
+# The model's tanh law is odd, so its HD2 is nil and is left off the plot.
 clip(x) = (x < -110) ? NaN : x
+
 plot tr using 1:3 with linespoints lw 2 pt 7 lc rgb "#d62728" title "THD, transistors", \
      tr using 1:4 with linespoints lw 1 pt 6 dt 2 lc rgb "#d62728" title "HD2, transistors", \
      tr using 1:5 with linespoints lw 1 pt 4 dt 3 lc rgb "#d62728" title "HD3, transistors", \

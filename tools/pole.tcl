@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# ----------------------------------------------------------------------------
-# pole.tcl  Dominant pole pair fit of an AC sweep
-# ----------------------------------------------------------------------------
+# =============================================================================
+# pole.tcl
+# Dominant pole pair fit of an AC sweep
+# =============================================================================
 
 namespace eval pole {
     variable min_points    8
@@ -10,15 +11,13 @@ namespace eval pole {
     variable window        1.5
     variable max_steps     60
     variable step_tol      1e-9
-    # A bound well above the circuit's own residual (about 0.1 % of K), so only
-    # a response that is not a dominant pair with far poles is refused.
+    # The residual bound sits well above a real filter's own, so only a
+    # response that is no dominant pair with far poles is refused.
     variable max_rms_pct   2.0
     variable pi            [expr {acos(-1.0)}]
 }
 
-# ----------------------------------------------------------------------------
-# Sweep reader
-# ----------------------------------------------------------------------------
+# -- Sweep reader -------------------------------------------------------------
 
 proc pole::read_sweep {path} {
     variable min_points
@@ -65,11 +64,9 @@ proc pole::read_sweep {path} {
     return $points
 }
 
-# ----------------------------------------------------------------------------
-# Plain readings
-# ----------------------------------------------------------------------------
+# -- Plain readings -----------------------------------------------------------
 
-# Each step is brought within (-180, 180] of the one before.
+# phase unwrapped along the sweep
 proc pole::unwrapped_phase {points {name sweep}} {
     variable pi
     set out {}
@@ -108,7 +105,7 @@ proc pole::f90 {points {name sweep}} {
     error "pole: $name: the phase never crosses -90 degrees going down"
 }
 
-# Returns {f3db index}, index being that of the first point below -3 dB.
+# -3 dB point and the index of the first point below it
 proc pole::f3db {points {name sweep}} {
     lassign [lindex $points 0] f re im
     set level [expr {10.0 * log10(($re * $re + $im * $im) / 2.0)}]
@@ -132,9 +129,7 @@ proc pole::f3db {points {name sweep}} {
     error "pole: $name: the sweep never falls 3 dB below its first point"
 }
 
-# ----------------------------------------------------------------------------
-# Least-squares pass
-# ----------------------------------------------------------------------------
+# -- Least-squares pass -------------------------------------------------------
 
 # Model K exp(-s tau) / (s^2/w0^2 + s/(Q w0) + 1) with w0 = u wref and
 # tau = v / wref, so that every parameter is of order one. Returns the sum of
@@ -206,7 +201,7 @@ proc pole::pass {freqs reals imags wref k u q v} {
     return [list $cost $normal [list $g0 $g1 $g2 $g3]]
 }
 
-# Gaussian elimination with partial pivoting.
+# Gaussian elimination, partial pivoting
 proc pole::solve {matrix rhs} {
     set n [llength $rhs]
     set rows {}
@@ -250,12 +245,9 @@ proc pole::solve {matrix rhs} {
     return $x
 }
 
-# ----------------------------------------------------------------------------
-# Fit
-# ----------------------------------------------------------------------------
+# -- Fit ----------------------------------------------------------------------
 
-# Refuses a fit that is non-physical, lies outside its window or leaves too
-# large a residual.
+# refuse unphysical or poor fits
 proc pole::judge {name f0 q k fstart ftop rms_pct} {
     variable max_rms_pct
     if {$q <= 0.0 || $f0 <= 0.0 || $k <= 0.0} {
@@ -270,7 +262,7 @@ proc pole::judge {name f0 q k fstart ftop rms_pct} {
     }
 }
 
-# Returns a dict: f0 q tau k f3db f90 rms_pct steps (Hz, s).
+# dict of f0 q tau k f3db f90 rms_pct steps (Hz, s)
 proc pole::fit {points {name sweep}} {
     variable min_passband
     variable max_start_deg
@@ -279,7 +271,7 @@ proc pole::fit {points {name sweep}} {
     variable step_tol
     variable pi
 
-    # Passband and plain readings
+    # passband and plain readings
     set phase0 [lindex [unwrapped_phase [lrange $points 0 0] $name] 0]
     if {abs($phase0) > $max_start_deg} {
         error "pole: $name: phase at the lowest frequency is [format %.1f $phase0] deg, not a lowpass passband"
@@ -294,7 +286,7 @@ proc pole::fit {points {name sweep}} {
         error "pole: $name: the sweep ends below [format %.4g [expr {$ftop / 1e6}]] MHz, $window times its -3 dB frequency"
     }
 
-    # Window
+    # fit window
     set freqs {}
     set reals {}
     set imags {}
@@ -306,7 +298,7 @@ proc pole::fit {points {name sweep}} {
         lappend imags $im
     }
 
-    # Start values
+    # start values
     lassign [lindex $points 0] f re im
     set k [expr {hypot($re, $im)}]
     set m90 {}
@@ -364,7 +356,7 @@ proc pole::fit {points {name sweep}} {
         error "pole: $name: the fit did not converge in $max_steps steps"
     }
 
-    # Results
+    # results
     set f0 [expr {$u * $wref / (2.0 * $pi)}]
     set tau [expr {$v / $wref}]
     set rms_pct [expr {100.0 * sqrt($cost / [llength $freqs]) / abs($k)}]
@@ -372,9 +364,7 @@ proc pole::fit {points {name sweep}} {
     return [dict create f0 $f0 q $q tau $tau k $k f3db $f3 f90 $f90 rms_pct $rms_pct steps $step]
 }
 
-# ----------------------------------------------------------------------------
-# Command
-# ----------------------------------------------------------------------------
+# -- Command line -------------------------------------------------------------
 
 proc pole::main {argv} {
     if {[llength $argv] != 1 || [string match -* [lindex $argv 0]]} {

@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
-# ----------------------------------------------------------------------------
-# trim.tcl  Trim code search over the codes' AC sweeps
-# ----------------------------------------------------------------------------
+# =============================================================================
+# trim.tcl
+# Trim code search over the codes' AC sweeps
+# =============================================================================
 
 source [file join [file dirname [file normalize [info script]]] pole.tcl]
 
 namespace eval trim {}
 
-# The index (code) whose f0 lies closest to the target; on a tie, the lower code.
+# -- Code search --------------------------------------------------------------
+
+# code nearest the target, a tie to the lower
 proc trim::pick {f0s target} {
     if {[llength $f0s] == 0} {
         error "trim: no f0 to pick from"
@@ -25,6 +28,8 @@ proc trim::pick {f0s target} {
     }
     return $best
 }
+
+# -- Command line -------------------------------------------------------------
 
 # The n-th sweep file is code n-1.
 proc trim::main {argv} {
@@ -48,7 +53,7 @@ proc trim::main {argv} {
         error "usage: trim.tcl ?-target MHZ? SWEEP_CODE0 SWEEP_CODE1 ... (at least two codes)"
     }
 
-    # Fit every code
+    # fit every code
     set fits {}
     set f0s {}
     foreach path $files {
@@ -58,7 +63,7 @@ proc trim::main {argv} {
     }
     set code [pick $f0s [expr {$target_mhz * 1e6}]]
 
-    # Report
+    # report
     set i 0
     foreach result $fits {
         dict with result {
