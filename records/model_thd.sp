@@ -1,29 +1,38 @@
-COPAL model_thd -- the model macro: 2 MHz at in1 (vpp), a held code: THD, HD2 and HD3 of out, coherent over two periods after settling (records only)
-* benches/thd.sp's tone and measurement on copal_model (model/copal.spice) in place of the
-* transistors, with the parameters that the model bench fitted at tt. point.spice, in the
-* folder ngspice runs in, is written by tools/records_long.sh: .temp, .param vdd, code and
-* vpp, and the fitted parameters' .include. The OSDI models (make model) are loaded by the
-* .spiceinit that the script points SPICE_USERINIT_DIR at.
-* The model's only large-signal law is each OTA's I = gm vl tanh(vd / vl): odd, so it
+COPAL model_thd
+* =============================================================================
+* model_thd.sp
+* Model macro's distortion of a 2 MHz tone
+* =============================================================================
+* point.spice sets .temp, vdd, code, vpp and the fitted parameters. It is written into
+* the run folder by the long records flow, whose .spiceinit loads the OSDI models.
+* The model's only large-signal law, each OTA's I = gm vl tanh(vd / vl), is odd, so it
 * makes HD3 and no HD2 of its own.
-* The tone starts from the operating point; 1 us passes before the window, which is
-* exactly two periods (1 us), sampled on a uniform 0.25 ns grid. Harmonics 2-7.
+
 .include point.spice
 .include ../model/copal.spice
 .include ../benches/copal_fixture.spice
+
+* -- Model filter and sources ---------------------------------------------------
 X1 vdd 0 in1 0 0 out ipin code3 code2 code1 code0 pd copal_model
-* the reference pin's current, read by a 0 V source (the model's bias reads it)
+
+* The model's bias reads the reference pin's current through this 0 V source.
 Vmi iref ipin 0
 Vsig src 0 dc {vdd/2} sin({vdd/2} {vpp/2} 2e6)
 Vpd pds 0 0
 Iref vref iref 10u
+
+* -- Measurement ----------------------------------------------------------------
 .control
 save v(out)
+
+* The tone starts from the operating point and settles for 1 us. The window is then
+* exactly two periods on a uniform 0.25 ns grid, so the harmonics are coherent.
 tran 0.25n 2u 0 0.25n
 linearize
-* window: samples 4000 .. 7999 of the 0.25 ns grid (1 us .. 2 us)
 let w = v(out)[4000,7999]
 let tw = time[4000,7999]
+
+* harmonics 1 to 7
 let f1 = 2e6
 let k = 1
 let hsum = 0
@@ -44,6 +53,8 @@ while k <= 7
   end
   let k = k + 1
 end
+
+* figures
 let thd_db = 10*log10(hsum) - 20*log10(a1)
 let h2_db = 20*log10(a2/a1)
 let h3_db = 20*log10(a3/a1)
