@@ -1,6 +1,10 @@
-# A test input for tools/datasheet_rows.py: the second configuration.
+# =============================================================================
+# core.toml
+# Test case: second configuration
+# =============================================================================
+
 [[spec]]
-name = "at_least"
+name = "core_function"
 figure = "c.g"
 min = -1.0
 unit = "dB"
