@@ -24,7 +24,7 @@ comma := ,
 # the specification's five corners (signoff/copal.limits.toml), for the targets that visit each
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
-.PHONY: all env env-layout layout layout-png model test check bench plot curves headroom crossings records model-params datasheet clean
+.PHONY: all env env-layout layout layout-png model test check bench plot curves headroom crossings records model-params doc-tables clean
 all: env layout model
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
@@ -75,9 +75,9 @@ model-params: env layout model
 	done
 	@echo "wrote model/params/{$(subst $(eval) ,$(comma),$(CORNERS))}.spice"
 
-# The datasheet's rows table, from the last whole sign-off run (make check).
-datasheet:
-	$(PYTHON_EXE) tools/datasheet_rows.py doc/datasheet.md
+# The README's and datasheet's marked tables, from the last whole sign-off run (make check).
+doc-tables:
+	$(PYTHON_EXE) tools/doc_tables.py README.md doc/datasheet.md
 
 # The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python
 # module) from the GDS that `make layout` wrote.
@@ -146,7 +146,13 @@ curves: env layout model
 # status is make's.
 check: env layout model test
 	@test -n "$(CONFIGS)" || { echo "error: no sign-off configuration in signoff/" >&2; exit 1; }
+	@mkdir -p build/signoff; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
+	if [ "$$commit" = unknown ]; then changes=unknown; \
+	elif [ -n "$$(git status --porcelain)" ]; then changes=uncommitted; else changes=none; fi; \
+	printf 'commit=%s\nchanges=%s\n' "$$commit" "$$changes" > build/signoff/run.txt
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; done; \
+	echo "== tables of README.md and doc/datasheet.md against the run"; \
+	$(PYTHON_EXE) tools/doc_tables.py --check README.md doc/datasheet.md || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; \
 	echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
 
 bench: env model
@@ -156,16 +162,16 @@ bench: env model
 # Records outside CI: headroom on the schematic (doc/headroom.md), the crossings on
 # the extracted core (doc/crossings.md).
 headroom: env model
-	tools/records.sh headroom
+	tclsh tools/records.tcl headroom
 crossings: env layout model
-	tools/records.sh crossings
+	tclsh tools/records.tcl crossings
 # The long records, three runs at a time: on the transistors (extracted core, bias
 # schematic) THD against amplitude, f0 against temperature, the trim over temperature and
 # supply; on the model (parameters fitted at tt by the model bench in the same run) THD
 # against amplitude and f0 against temperature (doc/records.md; the model's f0 every 5 K
 # in doc/records_f0_temp.png, tools/plot_f0_temp.gp).
 records: env layout model
-	tools/records_long.sh
+	tclsh tools/records_long.tcl
 
 clean:
 	rm -rf build
