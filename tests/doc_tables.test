@@ -178,6 +178,15 @@ test rows-7 {mismatch and code rows: their words, figures and worst point} -body
     list [lrange [cells $datasheet q_mismatch] 0 4] [lrange [cells $datasheet thd_codes] 0 4]
 } -result {{{a mismatch row (3 mismatch samples)} {0.601 .. 0.813} {0.6951 .. 0.7185} {tt sample 2} 0.0941} {{a row at two codes (at code [0, 15])} {<= -40 dBc} {-60.25 .. -42.97} {slow code=0} 2.97}}
 
+test rows-8 {the same figures in the other order: the same worst and margins} -body {
+    set values [slurp [file join $case build/signoff/copal/spec/values.csv]]
+    set lines [split [string trimright $values \n] \n]
+    set swapped [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]\n
+    lassign [run [list build/signoff/copal/spec/values.csv $swapped]] code output readme datasheet
+    list [lrange [cells $datasheet f0_trimmed] 2 4] [lrange [cells $datasheet function] 2 4] \
+        [lrange [cells $datasheet thd] 2 4]
+} -result {{{19.6 .. 20.7} slow 0.3} {{19.2 .. 20.7} slow 0.2} {{-52.5 .. -45} slow 5}}
+
 # -- Pole, trim and model tables ----------------------------------------------
 
 test pole-1 {a line a corner in the configuration's order, as the logs print them} -body {
