@@ -1,29 +1,15 @@
-# COPAL -- make targets.
-#   make          the main job: the drawn core, then the whole filter at typical (ac,
-#                 trim, func through signoff sim, the core extracted) and the plots in doc/
-#   make layout   the drawn core: layout/copal_core.tcl in Magic -> build/layout/copal_core.gds
-#   make model    the Verilog-A model: model/*.va through OpenVAF -> build/model/*.osdi
-#   make test     the tcltest suites (tests/*.test: the pole fit, the trim, the model fit, the
-#                 datasheet's rows)
-#   make check    CI: the layout, the tests, then `signoff run` whole on each configuration
-#                 in signoff/, then the pending list
-#   make bench B=name [C=corner]   one bench at one corner while designing
-#   make headroom, make crossings  records outside CI (tools/records.sh -> doc/*.md)
-#   make model-params  the model's fitted parameters at the five corners -> model/params/
-#   make datasheet     the datasheet's rows table (doc/datasheet.md) from the last `make check`
-#   make curves   the datasheet's curves in doc/ (trim at the five corners, noise and
-#                 enable at tt, through signoff sim on the extracted core)
-#   make records  the long records on the transistors and the model: THD against amplitude,
-#                 f0 against temperature (constant and PTAT iref), the trim over temperature
-#                 and supply (tools/records_long.sh -> doc/records.md, doc/records_f0_temp.png)
+# =============================================================================
+# Makefile
+# Build, check and record targets of COPAL
+# =============================================================================
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 comma := ,
-# the specification's five corners (signoff/copal.limits.toml), for the targets that visit each
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
+# -- Main job -----------------------------------------------------------------
 .PHONY: all env env-layout layout layout-png model test check bench plot curves headroom crossings records model-params doc-tables clean
 all: env layout model
 	signoff sim signoff/copal.toml ac --corner tt
@@ -31,20 +17,20 @@ all: env layout model
 	signoff sim signoff/copal.toml func --corner tt
 	$(MAKE) plot layout-png
 
-# Stops with a clear message when the kit or a tool is missing.
+# -- Kit and tools ------------------------------------------------------------
 env:
 	@if [ -z "$${PDK_ROOT:-}" ]; then echo "error: PDK_ROOT is not set (it must hold sky130A)" >&2; exit 1; fi
 	@if [ ! -d "$$PDK_ROOT/sky130A/libs.tech/combined" ]; then echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; fi
 	@for t in ngspice tclsh signoff gnuplot; do \
 	  command -v $$t >/dev/null || { echo "error: the tool '$$t' is not on PATH" >&2; exit 1; }; done
 
-# The drawn core needs Magic (drawing, extraction), Netgen (LVS) and KLayout (DRC, picture).
 env-layout: env
 	@for t in magic netgen klayout; do \
 	  command -v $$t >/dev/null || { echo "error: the tool '$$t' is not on PATH (the layout needs it)" >&2; exit 1; }; done
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
 
-# Headless Magic in its own folder (a stale .mag there would be loaded and painted over).
+# -- Layout -------------------------------------------------------------------
+# Magic runs in a fresh folder, because it would load a stale .mag and paint over it.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: env-layout
 	rm -rf build/layout && mkdir -p build/layout
@@ -52,8 +38,7 @@ layout: env-layout
 	@test -s build/layout/copal_core.gds || { tail -20 build/layout/magic.log; echo "error: magic wrote no build/layout/copal_core.gds" >&2; exit 1; }
 	@echo "wrote build/layout/copal_core.gds"
 
-# The behavioural model (model/copal_vdba.va, model/copal_bias.va), compiled for
-# ngspice's OSDI loader; signoff/copal.toml loads the results in every simulation.
+# -- Model --------------------------------------------------------------------
 VA := $(wildcard model/*.va)
 model:
 	@command -v openvaf >/dev/null || { echo "error: the tool 'openvaf' is not on PATH (the model needs it)" >&2; exit 1; }
@@ -62,8 +47,7 @@ model:
 	for f in $(VA); do openvaf "$$f" -o build/model/$$(basename "$$f" .va).osdi || exit 1; done
 	@echo "wrote build/model/ ($(notdir $(VA:.va=.osdi)))"
 
-# The model's parameters for its users: the model bench at the five corners (extracted
-# core, bias schematic), each corner's fit copied to model/params/CORNER.spice (generated).
+# fitted parameters at the five corners
 model-params: env layout model
 	signoff sim signoff/copal.toml model --samples 0
 	mkdir -p model/params
@@ -77,12 +61,12 @@ model-params: env layout model
 	done
 	@echo "wrote model/params/{$(subst $(eval) ,$(comma),$(CORNERS))}.spice"
 
-# The README's and datasheet's marked tables, from the last whole sign-off run (make check).
+# -- Documents ----------------------------------------------------------------
+# tables from the last make check
 doc-tables:
 	$(PYTHON_EXE) tools/doc_tables.py README.md doc/datasheet.md
 
-# The picture of the drawn core (generated; tools/layout_png.py on KLayout's Python
-# module) from the GDS that `make layout` wrote.
+# picture of the drawn core
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 layout-png:
@@ -90,13 +74,14 @@ layout-png:
 	@$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds doc/layout.png 1000
 
+# -- Tests and sign-off -------------------------------------------------------
 test:
 	@command -v tclsh >/dev/null || { echo "error: the tool 'tclsh' is not on PATH" >&2; exit 1; }
-	@$(PYTHON_EXE) -c 'import tomllib' 2>/dev/null || { echo "error: $(PYTHON_EXE) (PYTHON_EXE) is missing or has no tomllib: the datasheet generator's tests need Python 3.11 or later" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import tomllib' 2>/dev/null || { echo "error: $(PYTHON_EXE) (PYTHON_EXE) is missing or has no tomllib: the document tables' generator needs Python 3.11 or later" >&2; exit 1; }
 	tclsh tests/all.tcl
 
-# The response of the ac run at tt (tools/plot_response.gp) and f0 against the
-# code from the trim run at tt (tools/plot_trim.gp). Both PNGs are generated.
+# -- Plots and curves ---------------------------------------------------------
+# response and trim at tt
 AC_DAT := build/signoff/copal.sim.ac/spec/ac/tt/response.dat
 TRIM_LOG := build/signoff/copal.sim.trim/spec/trim/tt/command.log
 plot:
@@ -108,13 +93,8 @@ plot:
 	gnuplot -e "data='build/trim_f0.dat'; out='doc/trim.png'" tools/plot_trim.gp
 	@echo "wrote doc/response.png and doc/trim.png"
 
-# The datasheet's curves, each PNG from its generator in tools/ on signoff sim runs of
-# the extracted core: out/in1 at codes 0, 8 and 15 (plot_codes.gp) from the trim
-# bench's sweeps at tt; f0 against code at the five corners (plot_f0_corners.gp) from
-# its command.log at each; the output noise density (plot_noise.gp) and the
-# power-down slot and wake-up (plot_enable.gp) at tt. Every signoff sim empties its
-# bench's folder, so each run's files are copied into build/curves/ before the next.
-# The trim runs leave out the mismatch samples (--samples 0): no curve uses them.
+# Every signoff sim empties its bench's folder, so each run's files are copied into
+# build/curves/ before the next run starts.
 SIM_DIR := build/signoff/copal.sim
 curves: env layout model
 	rm -rf build/curves && mkdir -p build/curves
@@ -144,8 +124,9 @@ curves: env layout model
 	gnuplot -e "data='build/curves/enable_wave.dat'; tus='$$tus'; out='doc/enable.png'" tools/plot_enable.gp
 	@echo "wrote doc/response_codes.png, doc/f0_corners.png, doc/noise.png and doc/enable.png"
 
-# The pending list is printed whatever the verdict; the first failing run's
-# status is make's.
+# -- Continuous integration ---------------------------------------------------
+# The pending list is printed whatever the verdict, and the first failure's status
+# is make's.
 check: env layout model test
 	@test -n "$(CONFIGS)" || { echo "error: no sign-off configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/signoff; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
@@ -157,21 +138,16 @@ check: env layout model test
 	$(PYTHON_EXE) tools/doc_tables.py --check README.md doc/datasheet.md || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; \
 	echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
 
+# one bench at one corner
 bench: env model
 	@test -n "$(B)" || { echo "error: give a bench, e.g. make bench B=ac C=tt" >&2; exit 1; }
 	signoff sim signoff/copal.toml $(B) --corner $(C)
 
-# Records outside CI: headroom on the schematic (doc/headroom.md), the crossings on
-# the extracted core (doc/crossings.md).
+# -- Records outside CI -------------------------------------------------------
 headroom: env model
 	tclsh tools/records.tcl headroom
 crossings: env layout model
 	tclsh tools/records.tcl crossings
-# The long records, three runs at a time: on the transistors (extracted core, bias
-# schematic) THD against amplitude, f0 against temperature, the trim over temperature and
-# supply; on the model (parameters fitted at tt by the model bench in the same run) THD
-# against amplitude and f0 against temperature (doc/records.md; the model's f0 every 5 K
-# in doc/records_f0_temp.png, tools/plot_f0_temp.gp).
 records: env layout model
 	tclsh tools/records_long.tcl
 
