@@ -1,28 +1,36 @@
-COPAL enable -- a receive slot: enabled 1 us, a 2 us power-down slot (pd high, iref off), then pd falls and iref restarts at 3 us
-* t_us: time from the enable edge to out's last exit from a 2 mV band around its
-* final level, the mean of out over the last 0.5 us of a 6 us run (3 us after the edge).
-* Also the clamp error at the slot's end (out - in1, mV) and rel's rise after the edge.
+COPAL enable: a receive slot, enabled, powered down 2 us, enabled again
+* =============================================================================
+* enable.sp
+* Settling after enable, clamp error and release
+* =============================================================================
 .include ../cells/copal.spice
 .param code=8
 .include copal_fixture.spice
 X1 vdd 0 in1 0 0 out iref code3 code2 code1 code0 pd copal
 Vsig src 0 dc {vdd/2}
+
+* enabled to 1 us, pd high and iref off to 3 us, then enabled
 Vpd pds 0 pwl(0 0 1u 0 1.0002u {vdd} 3u {vdd} 3.0002u 0)
 Iref vref iref pwl(0 10u 1u 10u 1.0002u 0 3u 0 3.0002u 10u)
 .control
 save v(out) v(in1) v(x1.rel) v(pd)
 tran 0.5n 6u 0 0.5n
+
+* final level, and out and in1 at the slot's end
 meas tran vfinal avg v(out) from=5.5u to=6u
 meas tran vslot find v(out) at=2.999u
 meas tran vin find v(in1) at=2.999u
+
+* last exit from a 2 mV band after the edge, 0 if out never left it
 let err = abs(v(out) - vfinal)
-* the last time out lay outside the band, counted from the edge (0 if it never left it)
 let after = time gt 3u
 let tlast = vecmax(time * (err gt 2m) * after)
 let t_us = (tlast - 3u)*1e6
 if tlast < 3u
   let t_us = 0
 end
+
+* rel's rise after the edge
 meas tran trel when v(x1.rel)=0.9 rise=1 td=3u
 let rel_ns = (trel - 3u)*1e9
 let slot_mv = (vslot - vin)*1e3
@@ -30,7 +38,8 @@ echo "out_final_v = $&vfinal"
 echo "clamp_out_mv = $&slot_mv"
 echo "rel_ns = $&rel_ns"
 echo "t_us = $&t_us"
-* the waveforms for the datasheet (tools/plot_enable.gp): time, in1, out, pd, rel
+
+* waveforms for the plot: time, in1, out, pd, rel
 set wr_singlescale
 wrdata enable_wave.dat v(in1) v(out) v(pd) v(x1.rel)
 .endc

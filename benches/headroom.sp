@@ -1,10 +1,11 @@
-COPAL headroom -- Vds - Vdsat of every signal-path device at the trough and crest of the 200 mVpp swing
-* A record, not a row: run on the schematic (device names) by `make headroom`.
-* The 2 MHz tone lies far below f0, so the swing is taken as two operating
-* points, in1 = VCM - 100 mV (trough) and VCM + 100 mV (crest): every filter node
-* follows in1 there. Margin = |Vds| - |Vdsat| in mV (negative: out of saturation).
-* Also the tail currents of the two OTAs and their ratio (it sets Q), each OTA's
-* pair gm, and the two buffers' tail currents.
+COPAL headroom: Vds - Vdsat of the signal path at trough and crest
+* =============================================================================
+* headroom.sp
+* Saturation margins, tail currents and pair gm
+* =============================================================================
+* Device names need the schematic (signoff sim --schematic). The 2 MHz tone
+* lies far below f0, so every filter node follows in1, and the swing is taken
+* as two operating points at VCM -/+ 100 mV.
 .include ../cells/copal.spice
 .param code=8
 .include copal_fixture.spice
@@ -15,12 +16,15 @@ Iref vref iref 10u
 .control
 op
 let vcm = v(vdd)/2
+
+* tail currents and their ratio, which sets Q
 let itail1 = @m.x1.xcore.xota1.xtail.msky130_fd_pr__nfet_01v8[id]
 let itail2 = @m.x1.xcore.xota2.xtail.msky130_fd_pr__nfet_01v8[id]
 let ibuf1 = @m.x1.xcore.xbuf1.xm5.msky130_fd_pr__nfet_01v8[id]
 let idrv = @m.x1.xcore.xdrv.xm5.msky130_fd_pr__nfet_01v8[id]
 let ratio = itail2/itail1
-* each pair device's gm at the operating point: the OTA's Gm is about this (mirror load)
+
+* pair gm, about each OTA's Gm with its mirror load
 let gm1 = @m.x1.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let gm2 = @m.x1.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let gmid1 = gm1/(1e6*@m.x1.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -38,12 +42,16 @@ echo "buf1_tail_ua = $&c"
 echo "drv_tail_ua = $&d"
 let vbd = v(x1.xbias.vbd)
 echo "vbb_unit_vds = $&vbd"
-* the two levels as variables: vectors stay behind in the first op's plot
+
+* The two levels are kept as variables, since vectors stay behind in the
+* first op's plot.
 let vlo = vcm - 0.1
 let vhi = vcm + 0.1
 set vlo = "$&vlo"
 set vhi = "$&vhi"
 set vcm = "$&vcm"
+
+* margin |Vds| - |Vdsat| in mV at each level, negative out of saturation
 set worst = 1000
 foreach level $vlo $vhi
   alter vsig dc = $level

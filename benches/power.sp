@@ -1,5 +1,8 @@
-COPAL power -- supply power, enabled, mid code, from a transient; iref excluded (it has its own supply)
-* Also prints the iref pin voltage (the reference's headroom) and the mean current.
+COPAL power: supply power enabled, mid code
+* =============================================================================
+* power.sp
+* Supply current, power and reference pin voltage
+* =============================================================================
 .include ../cells/copal.spice
 .param code=8
 .include copal_fixture.spice
@@ -10,9 +13,13 @@ Iref vref iref 10u
 .control
 save i(Vdd) v(vdd) v(iref)
 tran 1n 2u
+
+* means over the second microsecond; iref has its own supply
 meas tran idd avg i(Vdd) from=1u to=2u
 meas tran viref avg v(iref) from=1u to=2u
-* the supply voltage as a vector (the .param vdd is not visible in .control)
+
+* The supply is measured as a vector because .param vdd is not visible in
+* .control.
 meas tran vsup avg v(vdd) from=1u to=2u
 let p_mw = -idd*vsup*1e3
 let idd_ua = -idd*1e6

@@ -1,15 +1,8 @@
-COPAL stb -- loop gain of each unity-gain buffer (BUF1: w1/fb1, DRV: out/fb2) by Tian's probe, on copal_bias + copal_core
-* Each loop is broken at the buffer's feedback input: Vp (0 V dc) in series
-* from the output (driver side) to fb (load side), Ip injecting into the
-* output. Two AC runs a loop, voltage then current injection:
-*   Tv = -v(output)/v(fb),  Ti = (1 + i(Vp)) / (-i(Vp)),
-*   T  = (Tv Ti - 1) / (Tv + Ti + 2)            (Middlebrook's double injection)
-* Breaking w1/fb1 leaves the biquad's own loop closed through w1, so BUF1's
-* measured T = A / (1 + A T_biquad) rises through 0 dB near f0 before it falls
-* through 0 dB at the buffer's own crossing. The margin of a loop is therefore
-* the least distance from -180 degrees over ALL its 0 dB crossings, and the
-* loop must end below 0 dB with at least one downward crossing inside the
-* sweep (to 20 GHz), or no margin is printed and the figure fails.
+COPAL stb: loop gain of BUF1 and DRV by Tian's probe
+* =============================================================================
+* stb.sp
+* Phase margin of each unity-gain buffer
+* =============================================================================
 .param code=8
 .include copal_fixture.spice
 Vsig src 0 dc {vdd/2} ac 0
@@ -17,14 +10,22 @@ Vpd pds 0 0
 Iref vref iref 10u
 XB vdd 0 iref code3 code2 code1 code0 pd vbt vbb pdb rel copal_bias
 XC vdd 0 in1 0 0 out fb2 w1 fb1 vbt vbb pdb rel copal_core
-* the probes, all off until the control block turns one on
+
+* Each loop is broken at the buffer's feedback input: Vp (0 V) in series from
+* the output to fb, Ip injecting into the output. All are off until the control
+* block turns one on.
 Vp1 fb1 w1 dc 0 ac 0
 Ip1 0 w1 dc 0 ac 0
 Vp2 fb2 out dc 0 ac 0
 Ip2 0 out dc 0 ac 0
 .control
 save v(w1) v(fb1) v(out) v(fb2) i(Vp1) i(Vp2)
-* ---- BUF1: voltage, then current injection
+
+* Two AC runs a loop, voltage then current injection:
+*   Tv = -v(output)/v(fb),  Ti = (1 + i(Vp)) / (-i(Vp)),
+*   T  = (Tv Ti - 1) / (Tv + Ti + 2)
+
+* BUF1
 alter Vp1 ac = 1
 ac dec 50 1e4 2e10
 let tv = -v(w1)/v(fb1)
@@ -34,7 +35,8 @@ ac dec 50 1e4 2e10
 let ti = (1 + i(Vp1))/(-i(Vp1))
 let t1 = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 alter Ip1 ac = 0
-* ---- DRV: voltage, then current injection
+
+* DRV
 alter Vp2 ac = 1
 ac dec 50 1e4 2e10
 let tv = -v(out)/v(fb2)
@@ -44,7 +46,13 @@ ac dec 50 1e4 2e10
 let ti = (1 + i(Vp2))/(-i(Vp2))
 let t2 = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let t1 = ac2.t1
-* ---- margins: every 0 dB crossing, phase interpolated in |T|, frequency in log f
+
+* BUF1's probe leaves the biquad's loop closed through w1, so its T rises
+* through 0 dB near f0 before it falls through 0 dB at the buffer's own
+* crossing. The margin is therefore the least distance from -180 degrees over
+* every 0 dB crossing, and a loop must end below 0 dB with a downward crossing
+* inside the sweep, or no margin is printed.
+* margins: every 0 dB crossing, phase interpolated in |T|
 let pms = vector(2)
 let ok = vector(2)
 let flast = vector(2)
@@ -81,7 +89,7 @@ while loop < 2
         end
         let fa = real(frequency[i-1])
         let fb = real(frequency[i])
-* crossing frequency interpolated in log f, as the phase is in |T|
+* crossing frequency in log f, as the phase in |T|
         let fc = fa*exp(fr*ln(fb/fa))/1e6
         if m1 > m2
           let ndown = ndown + 1
@@ -97,6 +105,8 @@ while loop < 2
   let ok[loop] = (ndown ge 1) and (mg[n-1] lt 1)
   let loop = loop + 1
 end
+
+* figures, only when both loops have their own crossing
 let pm_buf1 = pms[0]
 let pm_drv = pms[1]
 let f1_last = flast[0]

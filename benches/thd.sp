@@ -1,11 +1,12 @@
-COPAL thd -- 2 MHz at in1 (vpp, 200 mVpp unless set), mid code: THD, HD2 and HD3 of out, coherent over two periods after settling
-* The tone starts from the operating point; 1 us (12 time constants of the
-* slowest pole, and any offset's settle) passes before the window, which is
-* exactly two periods (1 us), sampled on a uniform 0.25 ns grid. Harmonics 2-7.
+COPAL thd: a 2 MHz tone at in1, mid code
+* =============================================================================
+* thd.sp
+* THD, HD2 and HD3 at the output
+* =============================================================================
 .include ../cells/copal.spice
 .param code=8
-* the tone's amplitude in Vpp: the row's 200 mVpp; the THD-against-amplitude record
-* (make records) sets it with --at vpp=VALUE
+
+* amplitude in Vpp; the THD record sets it with --at vpp=VALUE
 .param vpp=0.2
 .include copal_fixture.spice
 X1 vdd 0 in1 0 0 out iref code3 code2 code1 code0 pd copal
@@ -16,9 +17,14 @@ Iref vref iref 10u
 save v(out)
 tran 0.25n 2u 0 0.25n
 linearize
-* window: samples 4000 .. 7999 of the 0.25 ns grid (1 us .. 2 us)
+
+* The window starts after 1 us, about 12 time constants of the slowest pole,
+* and spans exactly two periods on the uniform 0.25 ns grid (samples 4000 to
+* 7999).
 let w = v(out)[4000,7999]
 let tw = time[4000,7999]
+
+* harmonics 1 to 7 by a coherent DFT
 let f1 = 2e6
 let k = 1
 let hsum = 0
@@ -39,6 +45,8 @@ while k <= 7
   end
   let k = k + 1
 end
+
+* figures
 let thd_db = 10*log10(hsum) - 20*log10(a1)
 let h2_db = 20*log10(a2/a1)
 let h3_db = 20*log10(a3/a1)
