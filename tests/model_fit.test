@@ -1,7 +1,7 @@
-# model_fit.test -- tcltest tests of tools/model_fit.tcl, the model fit and its comparison
-# with the transistor filter. Inputs are in tests/cases/model/ (made by
-# tests/cases/make_model_cases.tcl); the known answers are the parameters in
-# tests/cases/model_truth.tcl that those inputs were made from.
+# =============================================================================
+# model_fit.test
+# Tests of the model fit and its comparison
+# =============================================================================
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -9,12 +9,18 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases model]
 source [file join $root tools model_fit.tcl]
+
+# known answers behind the generated inputs
 source [file join $here cases model_truth.tcl]
+
+# -- Helpers ------------------------------------------------------------------
 
 proc case {name} { file join $::cases $name }
 proc rel_err {a b} { expr {abs($a - $b) / abs($b)} }
-# The names in NAMES whose value in dict GOT is off the truth's (truth::expected) by
-# more than TOL relative (or by more than 0.1 mV for a vos); empty when all are in.
+
+# The names in NAMES whose value in dict GOT is off the truth's
+# (truth::expected) by more than TOL relative, or by more than 0.1 mV for a
+# vos; empty when all are in.
 proc off {got names {tol 0.005} {want {}}} {
     if {$want eq {}} { set want [truth::expected] }
     set bad {}
@@ -28,24 +34,28 @@ proc off {got names {tol 0.005} {want {}}} {
     }
     return $bad
 }
+
 proc fit_good {} {
     mfit::fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]
 }
 proc fit_blocks {name} {
     mfit::fit [case $name] [case vl1_good.dat] [case vl2_good.dat]
 }
+
 # "name = number" lines into a dict
 proc figures {text} {
     set d [dict create]
     foreach l [split $text \n] { if {[regexp {^(\S+) = (\S+)$} $l -> k v]} { dict set d $k $v } }
     return $d
 }
+
 proc run_fit {args} {
     set code [catch {exec [info nameofexecutable] [file join $::root tools model_fit.tcl] {*}$args 2>@1} out]
     list $code $out
 }
 
-# ---- the fit of known block figures (blocks_good.txt: 27 C, second temperature 42 C)
+# -- Fit of known block figures -----------------------------------------------
+# blocks_good.txt at 27 C, second temperature 42 C
 
 test fit-1 {bias pin and supply: rpin = V/I, iref0, idd at code 8} -body {
     off [fit_good] {rpin iref0 idd}
@@ -119,7 +129,8 @@ test fit-12 {the command writes .param lines and .model cards whose values are t
     list $code [expr {[lsort [dict keys $got]] eq $names}] [off $got $names]
 } -result {0 1 {}}
 
-# ---- the tanh curve I = Imax tanh((vd - vos) / vl), alone
+# -- The tanh curve alone -----------------------------------------------------
+# I = Imax tanh((vd - vos) / vl)
 
 proc tanh_case {name} { mfit::tanh_fit [mfit::read_pairs [case $name]] $name }
 
@@ -181,7 +192,8 @@ test tanh-13 {a missing curve file, through the fit} -body {
     mfit::fit [case blocks_good.txt] [case vl1_good.dat] [case no_such_curve.dat]
 } -returnCodes error -match glob -result {*no_such_curve.dat' is missing*}
 
-# ---- the code law X = X8 r^a, r = (11 + code) / 19
+# -- The code law -------------------------------------------------------------
+# X = X8 r^a, r = (10 + code) / 18
 
 test law-1 {through the truth's Gm at codes 0 and 15: X8 and a back} -body {
     set g0 [truth::law 193e-6 0.95 0]; set g15 [truth::law 193e-6 0.95 15]
@@ -219,7 +231,7 @@ test law-7 {the fit on Gm swapped between codes 0 and 15 (Gm falls as the tail c
     fit_blocks blocks_swapped_codes.txt
 } -returnCodes error -match glob -result {*OTA1*}
 
-# ---- one pole at 20 MHz
+# -- One pole at 20 MHz -------------------------------------------------------
 
 test pole-1 {tau back from a one-pole phase at 20 MHz} -body {
     lassign [truth::pole 2e-4 2e7 0.55e-9] re im
@@ -236,7 +248,7 @@ test pole-3 {a negative real part (a swapped sign) fails} -body {
     mfit::pole_tau [expr {-$re}] [expr {-$im}] 2e7 Gm
 } -returnCodes error -match glob -result {*not positive*}
 
-# ---- the excess phase as a second-order Bessel section
+# -- Excess phase as a Bessel section -----------------------------------------
 
 test delay-1 {td back from the section's phase at 20 MHz, OTA1's 0.55 ns, within 1e-9} -body {
     lassign [truth::bessel 2e-4 2e7 0.55e-9] re im
@@ -271,9 +283,10 @@ test delay-6 {a negative real part (a swapped sign) fails} -body {
     mfit::bessel_delay [expr {-$re}] [expr {-$im}] 2e7 Gm
 } -returnCodes error -match glob -result {*not positive*}
 
-# ---- the capacitance from a node to its buffer's output
+# -- Node capacitance to its buffer's output ----------------------------------
 
-# {re im} of a node's admittance go + j w c + j w cb (1 - A) at f, A = a / (1 + j w taub)
+# {re im} of a node's admittance go + j w c + j w cb (1 - A) at f,
+# A = a / (1 + j w taub)
 proc node_y {go c cb a f taub} {
     set w [expr {2 * $truth::pi * $f}]
     lassign [truth::pole $a $f $taub] ar ai
@@ -308,10 +321,11 @@ test boot-4 {a buffer that leads fails} -body {
     mfit::boot_cap $ylo $yhi [truth::pole 0.965 1e5 0.74e-9] [list $ar [expr {-$ai}]] 1e5 2e7 z2
 } -returnCodes error -match glob -result {*z2: the buffer's gain does not lag*}
 
-# ---- a buffer's gain: a, a doublet (sag, tsag) and a pole (taub) from flo, fmid and fhi
+# -- Buffer gain, doublet and pole --------------------------------------------
+# a, sag, tsag and taub from flo, fmid and fhi
 
-# the fit's {a taub sag tsag} of a buffer with those values, from its gain at the three
-# frequencies (truth::buffer's law)
+# the fit's {a taub sag tsag} of a buffer with those values, from its gain at
+# the three frequencies (truth::buffer's law)
 proc buffer_fit {a taub sag tsag} {
     set saved $truth::ota(2)
     set truth::ota(2) [dict create a $a taub $taub sag $sag tsag $tsag]
@@ -363,7 +377,7 @@ test sag-9 {DRV's gain at fmid missing from the block figures} -body {
     fit_blocks blocks_no_mid.txt
 } -returnCodes error -match glob -result {*figure 'a2u_mid_c8_re' is missing*}
 
-# ---- a capacitance behind a resistance
+# -- A capacitance behind a resistance ----------------------------------------
 
 test rc-1 {16.4 fF behind 41.7 kohm back from its admittance at 20 MHz, within 1e-9; and at 5 MHz} -body {
     set out {}
@@ -398,7 +412,8 @@ test rc-6 {in1 - z2's real part with its sign swapped, through the fit: fails} -
     fit_blocks blocks_f2_sign.txt
 } -returnCodes error -match glob -result {*in1 - z2 feedthrough: -*is no capacitance behind a resistance*}
 
-# ---- bad block figures: each fails with its own message
+# -- Bad block figures --------------------------------------------------------
+# each fails with its own message
 
 test blocks-1 {a missing blocks file} -body {
     mfit::fit [case no_such_blocks.txt] [case vl1_good.dat] [case vl2_good.dat]
@@ -476,7 +491,7 @@ test blocks-19 {in1 - z1's current with its sign swapped: -101 fF, far below the
     fit_blocks blocks_yf1_sign.txt
 } -returnCodes error -match glob -result {*in1 - z1 feedthrough -1.013e-13 F is below -5.2e-15 F*}
 
-# ---- the floating capacitances between the nodes
+# -- Floating capacitances between the nodes ----------------------------------
 
 proc truth_with {key value} {
     set saved $truth::top
@@ -531,7 +546,8 @@ test float-9 {z1 - z2 at -12 fF, below -0.5 % of C2: fails} -body {
     fit_blocks blocks_cx_negative.txt
 } -returnCodes error -match glob -result {*z1 - z2 coupling -1.2e-14 F is below -5.2e-15 F*}
 
-# ---- the comparison: the worst code of f0 and Q, unequal errors in both orders
+# -- Comparison ---------------------------------------------------------------
+# worst code of f0 and Q, unequal errors in both orders
 
 proc worst {model what} {
     mfit::worst_err [mfit::read_kv [case blocks_good.txt]] [mfit::read_kv [case $model]] {0 8 15} $what
@@ -602,7 +618,8 @@ test compare-7 {a parameters file without its .model cards: the parameters canno
     compare model_a.txt step_q0707.dat step_q0707.dat params_partial.spice
 } -returnCodes error -match glob -result {*model*}
 
-# ---- the step: overshoot in % of the stimulus's step (0.2 V in these cases), the step's size
+# -- The step -----------------------------------------------------------------
+# overshoot in % of the 0.2 V stimulus, and the step's size
 
 test step-1 {Q 0.70711 at 20 MHz, 194.0 mV from 0.8009 V: overshoot 4.3214 % of the output's step, so 4.1918 % of the 0.2 V stimulus, within 0.02} -body {
     lassign [mfit::step_figures [case step_q0707.dat]] vi vf peak os size
@@ -655,7 +672,8 @@ test step-10 {a missing step file fails} -body {
     mfit::step_figures [case no_such_step.dat]
 } -returnCodes error -match glob -result {*no_such_step.dat' is missing*}
 
-# ---- the command line: exit 1 and a message on a bad input
+# -- Command line -------------------------------------------------------------
+# exit 1 and a message on a bad input
 
 test command-1 {compare end to end on the fit's own output: exit 0 and the figures} -body {
     lassign [run_fit fit [case blocks_good.txt] [case vl1_good.dat] [case vl2_good.dat]] code params
@@ -678,8 +696,7 @@ test command-4 {no command: exit 1 and the usage} -body {
     run_fit
 } -match glob -result {1 {usage:*}}
 
-
-# ---- the fit's checks of shape, sweep and edge
+# -- Checks of shape, sweep and edge ------------------------------------------
 
 test shape-1 {a curve with one zero crossing and the right end signs, but no tanh (a sine): fails} -body {
     tanh_case vl_bump.dat

@@ -1,6 +1,7 @@
-# ----------------------------------------------------------------------------
-# pole.test  Tests of the pole pair fit, tools/pole.tcl
-# ----------------------------------------------------------------------------
+# =============================================================================
+# pole.test
+# Tests of the pole pair fit
+# =============================================================================
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -19,9 +20,7 @@ proc pair_ok {name f0 q} {
     list [expr {[rel_err [dict get $result f0] $f0] < 0.005}] [expr {[rel_err [dict get $result q] $q] < 0.005}]
 }
 
-# ----------------------------------------------------------------------------
-# Pairs with a delay
-# ----------------------------------------------------------------------------
+# -- Pairs with a delay -------------------------------------------------------
 
 test biquad-a {13.7 MHz, Q 0.55, 0.6 ns: f0 and Q within 0.5 %} -body {
     pair_ok pole_biquad_a.dat 13.7e6 0.55
@@ -59,9 +58,7 @@ test biquad-order {the three pairs keep their own f0 and Q, in either order} -bo
     list $f0s $qs
 } -result {{27.30 13.70 41.00} {0.830 0.550 0.707}}
 
-# ----------------------------------------------------------------------------
-# A third pole far above, a feedthrough floor
-# ----------------------------------------------------------------------------
+# -- Far third pole and feedthrough floor -------------------------------------
 
 test far-a {third pole at 15 f0: f0 and Q of the pair within 0.5 %} -body {
     pair_ok pole_far_a.dat 13.7e6 0.55
@@ -96,9 +93,7 @@ test far-floor {third pole at 20 f0 and floor +0.003 together: f0 and Q within 0
     pair_ok pole_far_floor.dat 41e6 0.707
 } -result {1 1}
 
-# ----------------------------------------------------------------------------
-# Plain readings
-# ----------------------------------------------------------------------------
+# -- Plain readings -----------------------------------------------------------
 
 test f90-delay {f90 lies below f0 by the delay's phase, as bisection finds it} -body {
     set points [pole::read_sweep [file join $cases pole_biquad_b.dat]]
@@ -110,9 +105,7 @@ test f3db-c {f3db of the 41 MHz Q 0.707 pair is f0 within 0.5 %} -body {
     expr {[rel_err [lindex [pole::f3db [pole::read_sweep [file join $cases pole_biquad_c.dat]]] 0] 41e6] < 0.005}
 } -result 1
 
-# ----------------------------------------------------------------------------
-# Inputs the fit refuses
-# ----------------------------------------------------------------------------
+# -- Inputs the fit refuses ---------------------------------------------------
 
 test bad-missing {a missing sweep} -body {
     fit_file no_such_sweep.dat
@@ -187,9 +180,7 @@ test judge-pass {a fit inside its bounds passes} -body {
     pole::judge x 20e6 0.6 1.0 1e5 30e6 0.1
 } -result {}
 
-# ----------------------------------------------------------------------------
-# Command
-# ----------------------------------------------------------------------------
+# -- Command ------------------------------------------------------------------
 
 proc run_pole {args} {
     set code [catch {exec [info nameofexecutable] [file join $::root tools pole.tcl] {*}$args 2>@1} out]

@@ -1,6 +1,7 @@
-# ----------------------------------------------------------------------------
-# trim.test  Tests of the trim measurement, tools/trim.tcl
-# ----------------------------------------------------------------------------
+# =============================================================================
+# trim.test
+# Tests of the trim measurement
+# =============================================================================
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -15,10 +16,11 @@ proc fit_file {name} { pole::fit [sweep_of $name] $name }
 proc rel_err {a b} { expr {abs($a - $b) / abs($b)} }
 customMatch below {apply {{bound actual} { expr {[string is double -strict $actual] && $actual < $bound} }}}
 
-# The codes of make_cases.tcl: f0 linear in (11 + code), Q 0.74, third pole at 12 f0.
+# the codes of make_cases.tcl: f0 linear in (11 + code), Q 0.74, pole at 12 f0
 proc code_f0 {code} { expr {19.3e6 * (11.0 + $code) / 18.0} }
 
-# Where |H| first falls to 1/sqrt(2) of its value at fstart, by bisection in log f.
+# where |H| first falls to 1/sqrt(2) of its value at fstart, by bisection in
+# log f
 proc true_f3db {fstart lo hi f0 q fp} {
     lassign [analytic::h $fstart $f0 $q $fp] re im
     set level [expr {($re * $re + $im * $im) / 2.0}]
@@ -30,9 +32,7 @@ proc true_f3db {fstart lo hi f0 q fp} {
     expr {sqrt($lo * $hi)}
 }
 
-# ----------------------------------------------------------------------------
-# f0 and Q of one code: the fitted pair
-# ----------------------------------------------------------------------------
+# -- Fitted pair of one code --------------------------------------------------
 
 test biquad-1 {odd f0 and Q: the fitted f0 within 0.5 % of 17.3 MHz} -body {
     rel_err [dict get [fit_file biquad.dat] f0] 17.3e6
@@ -59,9 +59,7 @@ test code-1 {code 0, third pole at 12 f0: f0 and Q of the pair within 0.5 %} -bo
     list [expr {[rel_err [dict get $result f0] [code_f0 0]] < 0.005}] [expr {[rel_err [dict get $result q] 0.74] < 0.005}]
 } -result {1 1}
 
-# ----------------------------------------------------------------------------
-# The -90 degree crossing, kept as f90
-# ----------------------------------------------------------------------------
+# -- The -90 degree crossing (f90) --------------------------------------------
 
 test f90-1 {the pure pair: f90 at f0 within 0.5 %} -body {
     rel_err [pole::f90 [sweep_of biquad.dat]] 17.3e6
@@ -90,9 +88,8 @@ test bad-1 {a first-order lowpass never crosses -90 degrees} -body {
     pole::f90 [sweep_of never_crossing.dat]
 } -returnCodes error -match glob -result {*never crosses -90*}
 
-# ----------------------------------------------------------------------------
-# The pick: closest f0, unequal distances, both orders, ties to the lower code
-# ----------------------------------------------------------------------------
+# -- The pick -----------------------------------------------------------------
+# closest f0, unequal distances, both orders, ties to the lower code
 
 test pick-1 {rising f0, the upper neighbour is closer} -body {
     trim::pick {12.1e6 14.0e6 16.3e6 18.9e6 20.6e6 22.8e6} 20e6
@@ -116,9 +113,7 @@ test tie-2 {falling f0, equal distances: still the lower code} -body {
     trim::pick {23.0e6 20.5e6 19.5e6 17.0e6} 20e6
 } -result 1
 
-# ----------------------------------------------------------------------------
-# The command on 16 codes
-# ----------------------------------------------------------------------------
+# -- The command on 16 codes --------------------------------------------------
 
 proc run_trim {args} {
     set cmd [list [info nameofexecutable] [file join $::root tools trim.tcl] {*}$args]

@@ -1,13 +1,12 @@
-# analytic.tcl -- known responses for the trim measurement's tests.
-# H(f) of a second-order lowpass, optionally with a third real pole, a delay
-# and a constant feedthrough floor added:
-#   H = 1 / (1 - (f/f0)^2 + j f/(f0 Q)) * 1 / (1 + j f/fp) * exp(-j 2 pi f tau) + floor
-# Used by make_cases.tcl to write the sweeps and by the tests to find the
-# true -90 degree crossing by bisection.
+# =============================================================================
+# analytic.tcl
+# Known lowpass responses for the fit tests
+# =============================================================================
 
 namespace eval analytic {}
 
-# Returns {re im} of H at f.
+# {re im} of H at f:
+#   H = exp(-j 2 pi f tau) / ((1 - (f/f0)^2 + j f/(f0 Q)) (1 + j f/fp)) + floor
 proc analytic::h {f f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     set x [expr {double($f) / $f0}]
     # 1 / (a + j b)
@@ -38,8 +37,8 @@ proc analytic::h {f f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     return [list [expr {$re + $floor}] $im]
 }
 
-# Continuous phase in degrees (the lowpass's own, built from its factors so it
-# needs no unwrapping): used only for the bisection below.
+# Continuous phase of H in degrees, built from its factors so that it needs no
+# unwrapping; for the bisection below
 proc analytic::phase {f f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     set pi [expr {acos(-1.0)}]
     set x [expr {double($f) / $f0}]
@@ -62,8 +61,8 @@ proc analytic::phase {f f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     return [expr {$ph * 180.0 / $pi}]
 }
 
-# The frequency in [lo, hi] where the phase equals -90 degrees (one crossing
-# assumed in the interval), by bisection in log f.
+# The frequency in [lo, hi] where the phase equals -90 degrees, by bisection in
+# log f. One crossing is assumed in the interval.
 proc analytic::crossing {lo hi f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     for {set i 0} {$i < 200} {incr i} {
         set mid [expr {sqrt($lo * $hi)}]
@@ -76,7 +75,7 @@ proc analytic::crossing {lo hi f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     return [expr {sqrt($lo * $hi)}]
 }
 
-# Writes a sweep from fstart to fstop at n points a decade, as wrdata does.
+# a sweep from fstart to fstop at n points a decade, as wrdata writes it
 proc analytic::write {path header fstart fstop n f0 q {fp 0} {floor 0.0} {tau 0.0}} {
     set fh [open $path w]
     puts $fh "# $header"

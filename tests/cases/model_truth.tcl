@@ -1,27 +1,9 @@
-# model_truth.tcl -- the known parameters behind the model fit's test inputs, and the
-# laws that turn them into the model bench's figures. make_model_cases.tcl writes
-# tests/cases/model/ from them; tests/model_fit.test checks that tools/model_fit.tcl
-# returns them. The laws are the fit's (tools/model_fit.tcl, model/copal_vdba.va):
-#   r(code) = (11 + code) / 19,  X(code) = X8 r^aX  (Gm, go, td of each OTA)
-#   Gm(f) = Gm / (1 + j w td - (w td)^2 / 3)      (a second-order Bessel section: the excess
-#                                                  phase as a delay; w = 2 pi f)
-#   gm1(f) = Gm1(f) + j 2 pi f cf1               (z1's hold as in1 moves: OTA1 and in1 - z1)
-#   yf1(f) = j 2 pi f cf1                         (in1's hold as z1 moves)
-#   Y_z(f) = go + j 2 pi f (C + cz + cx + cf1 at z1 or cf2 at z2) + j 2 pi f cb (1 - A(f))
-#                                                 (the capacitor node, filter capacitor C; the
-#                                                  floating cx, cf1, cf2 seen with the far end
-#                                                  held; cb to the buffer's output, A its gain
-#                                                  in place)
-#   y2f(f) = Y_z2(f) + Gm2(f)                     (z2's hold as z2 moves: OTA2's own input too)
-#   Y21(f) = Gm2(f) A1(f) + j 2 pi f cx           (z2's hold as z1 moves: OTA2 via w1, and cx)
-#   A(f) = a (1 + j 2 pi f tsag (1 - sag)) / ((1 + j 2 pi f tsag) (1 + j 2 pi f taub))
-#                                                 (each buffer: a doublet and a pole)
-#   f2(f) = j w cf2 / (1 + j w rf2 cf2)           (in1 - z2: a capacitance behind a resistance)
-#   Gm(T) = Gm(T0) (T / T0)^-xt                   (kelvin)
-#   I(vd) = Imax tanh((vd - vos) / vl)            (the pair's large-signal current)
-#   step: out = vi + size (1 - e^(-zeta w0 t) (cos wd t + zeta / sqrt(1 - zeta^2) sin wd t))
-# The values are near the typical corner's but odd, and unequal between the two OTAs, so
-# that a swapped OTA, code, sign or factor of 2 shows.
+# =============================================================================
+# model_truth.tcl
+# Known parameters behind the model fit's test inputs
+# =============================================================================
+# The values are near the typical corner's but odd, and unequal between the two
+# OTAs, so that a swapped OTA, code, sign or factor of 2 shows.
 
 namespace eval truth {
     variable pi [expr {acos(-1.0)}]
@@ -32,8 +14,8 @@ namespace eval truth {
     # the bias pin, the supply and the filter capacitors; t0, t1 in degrees C
     variable top [dict create vpin 0.6400 ipin 10.10e-6 idd 0.5310e-3 \
         c1 2.090e-12 c2 1.040e-12 cx 11.7e-15 cf1 101.3e-15 cf2 16.4e-15 rf2 41.7e3 rclamp 2697.4 t0 27.0 t1 42.0]
-    # each VDBA: cz0, cz15 and cb0, cb15 the node's capacitances at codes 0 and 15 (the fit
-    # takes their means)
+    # each VDBA: cz0, cz15 and cb0, cb15 the node's capacitances at codes 0 and
+    # 15 (the fit takes their means)
     variable ota
     set ota(1) [dict create gm8 193.0e-6 agm 0.95 xt 0.81 vl 0.093 vos -1.9e-3 \
         go8 1.84e-6 ago 0.72 td8 0.55e-9 atd -0.72 cz0 90.0e-15 cz15 93.0e-15 \
@@ -43,8 +25,8 @@ namespace eval truth {
         go8 2.73e-6 ago 0.78 td8 0.345e-9 atd -0.67 cz0 215.0e-15 cz15 223.0e-15 \
         cb0 455.0e-15 cb15 391.0e-15 \
         cp 0.0 a 0.9687 taub 0.076e-9 sag 0.0021 tsag 22.0e-9 rout 308.3 vz0 0.9019 vw0 0.8969]
-    # DRV's gain with the fixture's 1 pF load on (a2_*): cb at z2 is fitted with it, DRV's
-    # own gain and pole must not be
+    # DRV's gain with the fixture's 1 pF load on (a2_*): cb at z2 is fitted
+    # with it, DRV's own gain and pole must not be
     variable a2_loaded 0.9650
     variable taub2_loaded 0.74e-9
     # the transistor filter's f0 and Q at codes 0, 8, 15
@@ -52,9 +34,11 @@ namespace eval truth {
         q_tr_c8 0.7100 f0_tr_c15 27.29e6 q_tr_c15 0.7314]
 }
 
+# code law: r(code) = (n0 + code) / (n0 + 8), X(code) = X8 r^a (Gm, go, td)
 proc truth::r {code} { variable n0; expr {($n0 + $code) / ($n0 + 8.0)} }
 proc truth::law {x8 a code} { expr {$x8 * pow([r $code], $a)} }
-# {re im} of x / (1 + j u - u^2 / 3), u = 2 pi f td
+# {re im} of x / (1 + j u - u^2 / 3), u = 2 pi f td: the excess phase as a
+# second-order Bessel section
 proc truth::bessel {x f td} {
     variable pi
     set u [expr {2 * $pi * $f * $td}]
@@ -68,14 +52,15 @@ proc truth::pole {x f tau} {
     set wt [expr {2 * $pi * $f * $tau}]
     list [expr {$x / (1 + $wt * $wt)}] [expr {-$x * $wt / (1 + $wt * $wt)}]
 }
-# {re im} of j w c / (1 + j w r c)
+# {re im} of j w c / (1 + j w r c), a capacitance behind a resistance
 proc truth::series {c r f} {
     variable pi
     set w [expr {2 * $pi * $f}]
     set x [expr {$w * $r * $c}]
     list [expr {$w * $c * $x / (1 + $x * $x)}] [expr {$w * $c / (1 + $x * $x)}]
 }
-# {re im} of buffer k's gain at f: a, its doublet and its pole
+# {re im} of buffer k's gain at f, a doublet and a pole, w = 2 pi f:
+#   A = a (1 + j w tsag (1 - sag)) / ((1 + j w tsag) (1 + j w taub))
 proc truth::buffer {k f} {
     variable pi; variable ota
     set p $ota($k)
@@ -90,12 +75,14 @@ proc truth::buffer {k f} {
 }
 # the kelvin temperature of a dict's t0 or t1
 proc truth::kelvin {c} { expr {$c + 273.15} }
-# Gm of OTA k at code 8 and temperature t1, given t0 and t1 in degrees C
+# Gm of OTA k at code 8 and temperature t1, given t0 and t1 in degrees C:
+#   Gm(T) = Gm(T0) (T / T0)^-xt, in kelvin
 proc truth::gm_t1 {k t0 t1} {
     variable ota
     expr {[dict get $ota($k) gm8] * pow([kelvin $t1] / [kelvin $t0], -[dict get $ota($k) xt])}
 }
-# what the fit must return: its dict's keys (tools/model_fit.tcl mfit::fit), with t0 in C
+# what the fit must return: its dict's keys (tools/model_fit.tcl mfit::fit),
+# with t0 in C
 proc truth::expected {{t0 27.0}} {
     variable top; variable ota
     set e [dict create rpin [expr {[dict get $top vpin] / [dict get $top ipin]}] \
@@ -106,7 +93,8 @@ proc truth::expected {{t0 27.0}} {
         foreach n {gm8 agm xt vl vos go8 ago td8 atd cp a taub sag tsag rout vz0 vw0} {
             dict set e ota$k.$n [dict get $ota($k) $n]
         }
-        # a coupling below zero is fitted as 0, and stays in the nodes' capacitances
+        # a coupling below zero is fitted as 0, and stays in the nodes'
+        # capacitances
         dict set e ota$k.cz [expr {([dict get $ota($k) cz0] + [dict get $ota($k) cz15]) / 2.0 \
             + min([dict get $top cx], 0.0)}]
         dict set e ota$k.cb [expr {([dict get $ota($k) cb0] + [dict get $ota($k) cb15]) / 2.0}]
@@ -115,9 +103,10 @@ proc truth::expected {{t0 27.0}} {
     }
     return $e
 }
-# the pair's current at vd
+# the pair's current at vd, Imax tanh((vd - vos) / vl)
 proc truth::tanh_i {vd imax vl vos} { expr {$imax * tanh(($vd - $vos) / $vl)} }
-# the unit second-order step at t (s) after the edge, f0 (Hz), Q < 0.5 excluded
+# the unit second-order step at t (s) after the edge, f0 (Hz), for Q > 0.5:
+#   1 - e^(-zeta w0 t) (cos wd t + zeta / sqrt(1 - zeta^2) sin wd t)
 proc truth::step2 {t f0 q} {
     variable pi
     if {$t <= 0} { return 0.0 }
