@@ -17,60 +17,38 @@ set geometry {
     pmos    {sky130_fd_pr__pfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58}
 }
 
-# -- Lists, one entry a marker pair -------------------------------------------
-# each list: prefix, count, drain, gate, source, body, geometry
+# -- Lists --------------------------------------------------------------------
+# marker pair, prefix, count, drain, gate, source, body, geometry
 
-set blocks {}
-
-# reference diode and its cascodes
-lappend blocks {
-    {XMD 19 xr   iref vss vss mirror}
-    {XMC 19 iref vcn  xr  vss cascode}
+set lists {
+     1  XMD    19  xr    iref  vss  vss  mirror
+     1  XMC    19  iref  vcn   xr   vss  cascode
+     2  XMPC    3  vcn   vgpb  vdd  vdd  pmos
+     3  XMU0   10  xa0   iref  vss  vss  mirror
+     3  XMK0   10  vgpd  vcn   xa0  vss  cascode
+     4  XMU1    1  xa1   iref  vss  vss  mirror
+     4  XMK1    1  vgpd  vc0   xa1  vss  cascode
+     5  XMU2    2  xa2   iref  vss  vss  mirror
+     5  XMK2    2  vgpd  vc1   xa2  vss  cascode
+     6  XMU3    4  xa3   iref  vss  vss  mirror
+     6  XMK3    4  vgpd  vc2   xa3  vss  cascode
+     7  XMU4    8  xa4   iref  vss  vss  mirror
+     7  XMK4    8  vgpd  vc3   xa4  vss  cascode
+     8  XMPD    9  vgpd  vgpd  vdd  vdd  pmos
+     8  XMPO   10  vbt   vgpd  vdd  vdd  pmos
+     9  XMBN    4  vgpb  iref  vss  vss  mirror
+    10  XMPB    3  vgpb  vgpb  vdd  vdd  pmos
+    10  XMPBO  13  vbb   vgpb  vdd  vdd  pmos
 }
-
-# vcn charge units
-lappend blocks {
-    {XMPC 3 vcn vgpb vdd vdd pmos}
-}
-
-# DAC fixed units
-lappend blocks {
-    {XMU0 10 xa0  iref vss vss mirror}
-    {XMK0 10 vgpd vcn  xa0 vss cascode}
-}
-
-# DAC bits: 2^bit units on xa(bit+1), cascode gates on vc(bit)
-for {set bit 0} {$bit < 4} {incr bit} {
-    set slot  [expr {$bit + 1}]
-    set units [expr {1 << $bit}]
-    lappend blocks [list \
-        [list XMU$slot $units xa$slot iref     vss      vss mirror] \
-        [list XMK$slot $units vgpd    vc$bit   xa$slot  vss cascode]]
-}
-
-# PMOS turnaround and its copy into the vbt diode
-lappend blocks {
-    {XMPD  9 vgpd vgpd vdd vdd pmos}
-    {XMPO 10 vbt  vgpd vdd vdd pmos}
-}
-
-# vbb line sink
-lappend blocks {
-    {XMBN 4 vgpb iref vss vss mirror}
-}
-
-# vbb line PMOS diode and its copy
-lappend blocks {
-    {XMPB   3 vgpb vgpb vdd vdd pmos}
-    {XMPBO 13 vbb  vgpb vdd vdd pmos}
-}
+set pairs 10
 
 # -- Writing ------------------------------------------------------------------
 
-proc device_lines {block} {
+# the device lines of one marker pair
+proc device_lines {pair} {
     set lines {}
-    foreach entry $block {
-        lassign $entry prefix count drain gate source body kind
+    foreach {number prefix count drain gate source body kind} $::lists {
+        if {$number != $pair} continue
         for {set i 0} {$i < $count} {incr i} {
             lappend lines "${prefix}_$i $drain $gate $source $body [dict get $::geometry $kind]"
         }
@@ -93,12 +71,12 @@ proc rewrite {text} {
         incr number
         if {$line eq $::begin_marker} {
             if {$inside} { fail "line $number: a begin marker inside a generated list" }
-            if {$pair >= [llength $::blocks]} {
-                fail "line $number: more marker pairs than the [llength $::blocks] lists"
-            }
-            lappend out $line {*}[device_lines [lindex $::blocks $pair]]
-            set inside 1
             incr pair
+            if {$pair > $::pairs} {
+                fail "line $number: more than $::pairs marker pairs"
+            }
+            lappend out $line {*}[device_lines $pair]
+            set inside 1
         } elseif {$line eq $::end_marker} {
             if {!$inside} { fail "line $number: an end marker without a begin marker" }
             lappend out $line
@@ -108,8 +86,8 @@ proc rewrite {text} {
         }
     }
     if {$inside} { fail "the last generated list has no end marker" }
-    if {$pair != [llength $::blocks]} {
-        fail "$pair marker pairs for [llength $::blocks] lists"
+    if {$pair != $::pairs} {
+        fail "$pair marker pairs where $::pairs are needed"
     }
     join $out \n
 }
@@ -141,5 +119,5 @@ if {$new eq $old} {
     set channel [open $path w]
     puts -nonewline $channel $new
     close $channel
-    puts "copal_bias_units.tcl: rewrote [llength $blocks] marker pairs in $path"
+    puts "copal_bias_units.tcl: rewrote $pairs marker pairs in $path"
 }
