@@ -27,7 +27,7 @@ XM4 out x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=8 ad=2.61 as=2.61 pd=20.
 * The lvt pair gives only gm/Id ~20 at 27 C, so 3.4 mS needs 34 buffer units
 * (340 uA) on vbb.
 
-* tail; W 16 units, as BUF1's
+* tail of W 16 units, as BUF1's
 XM5 tail vbb vss vss sky130_fd_pr__nfet_01v8 w=544 l=1 nf=34 ad=81.2 as=81.2 pd=570.15 ps=570.15
 
 * power-down: mirror gate to vdd

@@ -44,7 +44,7 @@ XSW g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218
 * bias unit
 XB1 bp vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bias mirror; W 2 keeps XB3 saturated at the ss_hot crest, code 15
+* bias mirror, W 2 to keep XB3 saturated at the ss_hot crest, code 15
 XB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB3 vc bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
