@@ -78,6 +78,7 @@ layout-png:
 test:
 	@command -v tclsh >/dev/null || { echo "error: the tool 'tclsh' is not on PATH" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import tomllib' 2>/dev/null || { echo "error: $(PYTHON_EXE) (PYTHON_EXE) is missing or has no tomllib: the document tables' generator needs Python 3.11 or later" >&2; exit 1; }
+	tclsh cells/copal_bias_units.tcl -check
 	tclsh tests/all.tcl
 
 # -- Plots and curves ---------------------------------------------------------

@@ -185,7 +185,7 @@ open.
      - The README gives THD at code 0, tt as -52.0 dBc where the run gave -48.45 dBc.
      - Minor
      - Every table of figures in the README and the datasheet is written from the named run by tools/doc_tables.py.
-     - ``make check``, whose last step fails when a committed table differs from the run.
+     - ``make check``, which fails when a committed table differs from the run.
    * - R8
      - OTA2's pair leaves saturation at the ff_hot crest at code 0, which bends the model's code law.
      - Major

@@ -7,7 +7,8 @@ voltage differencing buffered amplifiers (VDBAs), each a mirror-loaded OTA feedi
 capacitor node and a closed-loop unity-gain buffer, and two grounded MIM capacitors. A
 cascode mirror from an outside reference current biases it, a 4-bit binary current DAC
 tunes both gm together, and a power-down pin shuts it off with its nodes parked at the
-input's level. The circuits are hand-written SPICE on the kit's devices, the core is
+input's level. The circuits are hand-written SPICE on the kit's devices (the bias
+block's regular unit lists are typed out by cells/copal_bias_units.tcl), the core is
 drawn in Magic over the kit's device generators, and a Verilog-A model stands for it in
 chip-level simulation. The datasheet is doc/datasheet.md.
 

@@ -74,8 +74,8 @@ The blocks are listed in the following table, one file each in cells/.
 | copal | the macro: copal_bias and copal_core, with fb1 tied to w1 and fb2 to out |
 
 The regular unit lists of copal_bias (the diode, cascode and DAC units) are typed out by
-cells/copal_bias_units.tcl between marker comments. The rest of every cell is
-hand-written.
+cells/copal_bias_units.tcl between marker comments, and `make test` checks that they
+match it. The rest of every cell is hand-written.
 
 ## 3. Pins
 
@@ -94,8 +94,9 @@ The macro's pins are listed in the following table.
 
 COPAL has no clocked logic and no state. The code and pd pins are static CMOS inputs
 that drive inverters, the DAC's transmission gates and the power-down pull-ups and
-pull-downs. A code changed while the filter is enabled moves the tail line within
-nanoseconds.
+pull-downs. A code changed while the filter is enabled moved the tail line within
+about 10 ns in the first cut's bias characterisation (schematic, doc/failures.md,
+section 7).
 
 ## 4. Operating conditions
 

@@ -503,3 +503,18 @@ Later entries supersede them where they say so.
   15 % either way over temperature (gm/Id goes as 1/T in weak inversion).
 * Under mismatch one of 6 seeds put vbb 9.5 % low, because the 4-unit sink and 3-unit
   PMOS diode in copal_bias dominate.
+
+The bias block was characterised alone in the first cut, with decks that are not kept
+(schematic, W 2, L 2 OTA tail units, a vbt diode of 5 units and a plain W 4, L 1 vbb
+diode). The figures below therefore describe that cut, not the present block.
+
+* The tail line's unit current at tt was 1.150 uA at code 0 and 2.711 uA at code 15, a
+  ratio of 2.356 against the ideal 26 / 11 = 2.364, monotonic over the 16 codes. Six
+  mismatch seeds gave a least step of 0.81 LSB.
+* The iref pin sat at 0.640 V at tt, 0.700 V at ss_cold and 0.588 V at ff_hot.
+* After the enable edge vbt settled within 1 % in 126 ns at tt, code 8, because the
+  reference current itself charges about 2 pF of mirror gates on the pin. rel rose 157 to
+  261 ns after the edge over the corners and codes tried, always after vbt had settled.
+* A code step from 7 to 8 at tt moved vbt within 1 % of its step in 10 ns, with a glitch
+  of +5 and -1.4 mV.
+* rel fell 0.8 ns and pdb 1.1 ns (into 100 fF) after pd rose, at tt.
