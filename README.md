@@ -86,7 +86,7 @@ Two commands do all of the work on a machine with the tools of section 5.
 `.ci/run` installs what the checks need and calls `make check`. Without PDK_ROOT
 (holding sky130A), or with a tool missing, make stops with a clear message and a
 non-zero exit. The other targets (one bench at one corner, the layout, the model's
-parameters, the records kept outside CI) are listed in doc/datasheet.md, section 10.
+parameters, the records kept outside CI) are listed in doc/datasheet.md, section 10, with the repository's folders.
 
 ## 4. Sign-off
 
@@ -113,17 +113,3 @@ built and signed off with the tools of this table.
 | Python | 3.11 | tools/doc_tables.py (TOML, which Tcl lacks here) and tools/layout_png.py (KLayout's module) |
 | gnuplot | 6.0 | the plots |
 | signoff | 1.6c | the sign-off |
-
-## 6. Repository
-
-| Folder | What it holds |
-|---|---|
-| cells/ | the circuits, one block a file |
-| layout/ | the drawn core, one block a file |
-| benches/ | the ngspice benches and the command benches (trim, model) |
-| model/ | the Verilog-A model, its macro netlist, its fitted parameters and an example deck |
-| tools/ | the measurements (pole fit, trim pick, model fit), the record flows, the plots and the table generator |
-| tests/ | the Tcl test suites, their cases and the planted faults |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
-| records/ | the records kept outside CI |
-| doc/ | the datasheet, the design review, the failures, the records and the plots |

@@ -262,7 +262,7 @@ The tail currents of the four signal blocks at every corner are recorded in
 doc/headroom.md (`make headroom`, schematic), with the least Vds - Vdsat of every
 signal-path device at the trough and the crest of the swing.
 
-## 10. Make targets
+## 10. Make targets and files
 
 The targets below the two main ones are listed in the following table.
 
@@ -281,6 +281,20 @@ The targets below the two main ones are listed in the following table.
 | `make headroom` | doc/headroom.md, Vds - Vdsat of the signal path at the corners and crossings (schematic) |
 | `make crossings` | doc/crossings.md, every bench at the crossings of the specification's ranges (extracted) |
 | `make records` | doc/records.md, THD against amplitude, f0 against temperature and the trim over temperature and supply (extracted, and the model) |
+
+The repository's folders are listed in the following table.
+
+| Folder | What it holds |
+|---|---|
+| cells/ | the circuits, one block a file |
+| layout/ | the drawn core, one block a file |
+| benches/ | the ngspice benches and the command benches (trim, model) |
+| model/ | the Verilog-A model, its macro netlist, its fitted parameters and an example deck |
+| tools/ | the measurements (pole fit, trim pick, model fit), the record flows, the plots and the table generator |
+| tests/ | the Tcl test suites, their cases and the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| records/ | the records kept outside CI |
+| doc/ | the datasheet, the design review, the failures, the records and the plots |
 
 ## 11. The model
 
