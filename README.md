@@ -86,7 +86,8 @@ Two commands do all of the work on a machine with the tools of section 5.
 `.ci/run` installs what the checks need and calls `make check`. Without PDK_ROOT
 (holding sky130A), or with a tool missing, make stops with a clear message and a
 non-zero exit. The other targets (one bench at one corner, the layout, the model's
-parameters, the records kept outside CI) are listed in doc/datasheet.md, section 10, with the repository's folders.
+parameters, the records kept outside CI) and the repository's folders are listed in
+doc/datasheet.md, section 10.
 
 ## 4. Sign-off
 
