@@ -325,17 +325,11 @@ def table_rows(run):
                 extra.append("at " + ", ".join(f"{key} {value}" for key, value in row["at"].items()))
             what = row.get("about", "") + (f" ({'; '.join(extra)})" if extra else "")
             what = what.replace("|", "\\|")
-            figures = [(float(value), where) for value, where in run.figures(name, values, row)]
-            least = min(value for value, _ in figures)
-            greatest = max(value for value, _ in figures)
-            margins = []
-            if row.get("min") is not None:
-                margins.append((least - row["min"], min(figures, key=lambda entry: entry[0])[1]))
-            if row.get("max") is not None:
-                margins.append((row["max"] - greatest, max(figures, key=lambda entry: entry[0])[1]))
-            margin, where = min(margins)
+            figures = run.figures(name, values, row)
+            numbers = [float(value) for value, _ in figures]
+            margin, _, where = worst(row, figures)
             row_source = ROWS_MODEL_SOURCE if row["name"].startswith("model_") else ROWS_SOURCES[name]
-            rows.append([row["name"], what, limit_text(row), f"{derived(least)} .. {derived(greatest)}", where,
+            rows.append([row["name"], what, limit_text(row), f"{derived(min(numbers))} .. {derived(max(numbers))}", where,
                          derived(margin), f"{row_source}; `signoff run {path}`",
                          verdict(row, verdicts, margin, f"build/signoff/{name}/report.json")])
     return markdown(["Row", "What", "Limit", "Figures (least .. greatest)", "Worst at", "Margin", "Source",
@@ -366,7 +360,7 @@ def table_trim(run):
         rows.append([corner] + [figure(figures, name, path) for name in names])
 
     # mismatch run: f0 as judged, the rest from each sample's own log
-    mismatch = [row for config in run.configs[:1] for row in config[3]
+    mismatch = [row for row in run.configs[0][3]
                 if row.get("samples") and row.get("figure") == "trim.f0_pole_mhz"]
     if mismatch:
         row = mismatch[0]

@@ -102,13 +102,20 @@ proc records::start_step {steps} {
     if {[dict exists $step env]} { set environment [dict get $step env] }
 
     # The child takes the working folder and environment at the open.
+    # A variable the caller had is restored afterwards, not dropped.
     set here [pwd]
     cd $folder
-    foreach {name value} $environment { set ::env($name) $value }
+    set saved {}
+    foreach {name value} $environment {
+        if {[info exists ::env($name)]} { dict set saved $name $::env($name) }
+        set ::env($name) $value
+    }
     set start [clock milliseconds]
     set errors [expr {[dict exists $step errors] ? [list 2> [dict get $step errors]] : [list 2>@1]}]
     set failed [catch {open |[concat [dict get $step command] [list < /dev/null] $errors] r} channel]
-    foreach {name value} $environment { unset ::env($name) }
+    foreach {name value} $environment {
+        if {[dict exists $saved $name]} { set ::env($name) [dict get $saved $name] } else { unset ::env($name) }
+    }
     cd $here
 
     if {$failed} {
