@@ -33,10 +33,11 @@ XDRV vdd vss z2 out fb2 vbb pdb copal_drv
 * C1 on z1, C2 on z2
 XCAPS z1 z2 in2 in3 copal_caps
 
-* ~100 fF from in1 to z1. OTA1's pair Cgs carries in1 into z2, a
-* right-half-plane zero pair that delays out/in1; the zero this capacitor adds
-* takes the lag back at every code.
-XCD z1 in1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* ~200 fF from in1 to z1. OTA1's pair Cgs carries in1 into z2, a
+* right-half-plane zero pair that delays out/in1, and the lag of OTA1's Gm and
+* of BUF1 lies in the in1 path alone. The zero this capacitor adds takes that
+* lag back at mid code, where it also sets the depth of the band-stop's notch.
+XCD z1 in1 sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 
 * -- Power-down clamps --------------------------------------------------------
 * Transmission gates from z1, z2, w1 and out to in1, closed while rel = 0.

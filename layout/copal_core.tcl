@@ -30,8 +30,9 @@ namespace eval core {
     variable y_rel 55.0
     variable vdd_rail {40.3 42.3}
     variable vss_rail {0.0 1.2}
-    # XCD clear of every metal2
-    variable at_xcd {168.9 52.4}
+    # XCD clear of every metal2, side s
+    variable at_xcd {168.7 53.85}
+    variable s_xcd 9.35
 }
 
 # -- Drawing helpers ----------------------------------------------------------
@@ -142,7 +143,7 @@ proc core::leftport {name w {x {}} {ytrack {}}} {
 
 proc copal_core_draw {} {
     namespace upvar core at at W W H H y_z2 y_z2 y_z1 y_z1 y_w1 y_w1 y_in1 y_in1 \
-        y_pdb y_pdb y_vbb y_vbb y_rel y_rel vdd_rail vdd_rail vss_rail vss_rail at_xcd at_xcd
+        y_pdb y_pdb y_vbb y_vbb y_rel y_rel vdd_rail vdd_rail vss_rail vss_rail at_xcd at_xcd s_xcd s_xcd
 
     # blocks, each in its own cell
     copal_otas_draw
@@ -150,7 +151,7 @@ proc copal_core_draw {} {
     copal_drv_draw
     copal_clamps_draw
     copal_caps_draw
-    set xcd [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
+    set xcd [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $s_xcd l $s_xcd]
 
     # placement
     load copal_core
@@ -198,7 +199,7 @@ proc copal_core_draw {} {
     foreach {z y buffer xg} [list z2 $y_z2 copal_drv 101.09 z1 $y_z1 copal_buf 62.9] {
         set xa [core::up copal_otas $z $y]
         lassign [core::pin copal_caps $z] cx1 cy1 cx2 cy2
-        core::wire m2 0.8 $xa $y [expr {$cx1 + 0.8}] $y
+        core::wire m2 0.4 $xa $y [expr {$cx1 + 0.8}] $y
         core::side $buffer in $xg $y
         core::up copal_clamps $z $y
         core::name $z m2 [expr {$xa + 5.0}] $y
@@ -232,9 +233,9 @@ proc copal_core_draw {} {
 
     # XCD: bottom plate on in1, top plate on the z1 track. The via stack sits
     # beyond the end of the w1 track, so that z1 crosses no other net.
-    core::rect m3 158.22 [expr {$y_in1 - 0.4}] [expr {$xc - 4.23}] [expr {$y_in1 + 0.4}]
-    set xs [expr {$xc + 1.7}]
-    core::rect m4 [expr {$xs - 0.5}] [expr {$y_z1 - 0.4}] [expr {$xs + 0.5}] [expr {$yc - 2.3}]
+    core::rect m3 158.22 [expr {$y_in1 - 0.4}] [expr {$xc - $s_xcd / 2.0 - 0.73}] [expr {$y_in1 + 0.4}]
+    set xs [expr {$xc + 1.9}]
+    core::rect m4 [expr {$xs - 0.5}] [expr {$y_z1 - 0.4}] [expr {$xs + 0.5}] [expr {$yc - $s_xcd / 2.0 + 1.2}]
     core::rect via3 [expr {$xs - 0.2}] [expr {$y_z1 - 0.2}] [expr {$xs + 0.2}] [expr {$y_z1 + 0.2}]
     core::rect m3 [expr {$xs - 0.4}] [expr {$y_z1 - 0.4}] [expr {$xs + 1.4}] [expr {$y_z1 + 0.4}]
     core::v2 [expr {$xs + 1.0}] $y_z1

@@ -209,4 +209,55 @@ test command-usage {no sweep: usage and a non-zero exit} -body {
     run_pole
 } -match glob -result {1 {usage:*}}
 
+# -- Frequencies against the fit ----------------------------------------------
+# tests/cases/modes_log.txt logs 15.07 MHz and, last, 14.385 MHz against the
+# 13.7 MHz pair of pole_biquad_a.dat: 1.1 and 1.05.
+
+proc ratio_run {args} {
+    lassign [run_pole [file join $::cases pole_biquad_a.dat] --ratio {*}$args] code out
+    set figures {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+_ratio) = (\S+)$} $line -> name value]} {
+            lappend figures $name [format %.3f $value]
+        }
+    }
+    list $code $figures
+}
+
+test ratio-known {two frequencies over a known f0, the last logged line counting} -body {
+    ratio_run [file join $cases modes_log.txt] bp_peak_mhz bs_notch_mhz
+} -result {0 {bp_peak_ratio 1.100 bs_notch_ratio 1.050}}
+
+test ratio-order {the same two names in the other order keep their own values} -body {
+    ratio_run [file join $cases modes_log.txt] bs_notch_mhz bp_peak_mhz
+} -result {0 {bs_notch_ratio 1.050 bp_peak_ratio 1.100}}
+
+test ratio-missing-log {a missing log: non-zero exit, no figures} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases no_such_log.txt] bp_peak_mhz
+} -match glob -result {1 *log*missing or unreadable*}
+
+test ratio-missing-name {a name the log does not hold fails} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log.txt] hp_peak_mhz
+} -match glob -result {1 *no line 'hp_peak_mhz = ...'*}
+
+test ratio-garbled {a garbled value fails} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log_garbled.txt] bp_peak_mhz
+} -match glob -result {1 *no positive frequency*}
+
+test ratio-negative {a negative frequency fails} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log_garbled.txt] bs_notch_mhz
+} -match glob -result {1 *no positive frequency*}
+
+test ratio-not-mhz {a name that is no frequency in MHz fails} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log.txt] bp_peak_db
+} -match glob -result {1 *no frequency figure*}
+
+test ratio-no-names {--ratio with a log and no name: usage} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log.txt]
+} -match glob -result {1 {usage:*}}
+
+test ratio-unknown-option {another option after the sweep: usage} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratios [file join $cases modes_log.txt] bp_peak_mhz
+} -match glob -result {1 {usage:*}}
+
 cleanupTests

@@ -364,14 +364,64 @@ proc pole::fit {points {name sweep}} {
     return [dict create f0 $f0 q $q tau $tau k $k f3db $f3 f90 $f90 rms_pct $rms_pct steps $step]
 }
 
+# -- Frequencies against the fit ----------------------------------------------
+
+# The last "NAME = number" line of a bench log, a frequency in MHz
+proc pole::logged_mhz {path name} {
+    if {![regexp {^[A-Za-z]\w*_mhz$} $name]} {
+        error "pole: '$name' is no frequency figure (a name ending in _mhz)"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "pole: log '$path' is missing or unreadable"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set value {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> found]} {
+            set value $found
+        }
+    }
+    if {$value eq ""} {
+        error "pole: $path has no line '$name = ...'"
+    }
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value] || $value <= 0} {
+        error "pole: $path: $name '$value' is no positive frequency"
+    }
+    return [expr {double($value)}]
+}
+
+# each logged frequency over the fitted f0, named NAME without _mhz plus _ratio
+proc pole::ratios {f0 path names} {
+    set out {}
+    foreach name $names {
+        set f [logged_mhz $path $name]
+        lappend out [string range $name 0 end-4]_ratio [expr {$f * 1e6 / $f0}]
+    }
+    return $out
+}
+
 # -- Command line -------------------------------------------------------------
 
 proc pole::main {argv} {
-    if {[llength $argv] != 1 || [string match -* [lindex $argv 0]]} {
-        error "usage: pole.tcl SWEEP"
+    set usage "usage: pole.tcl SWEEP \[--ratio LOG NAME_mhz ...\]"
+    if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
+        error $usage
     }
     set path [lindex $argv 0]
+    set names {}
+    if {[llength $argv] > 1} {
+        if {[lindex $argv 1] ne "--ratio" || [llength $argv] < 4} {
+            error $usage
+        }
+        set log [lindex $argv 2]
+        set names [lrange $argv 3 end]
+    }
     set result [fit [read_sweep $path] $path]
+    # read every logged frequency before printing, so a bad log prints nothing
+    set rows [expr {[llength $names] ? [ratios [dict get $result f0] $log $names] : {}}]
     dict with result {
         puts [format "f0_pole_mhz = %.5f" [expr {$f0 / 1e6}]]
         puts [format "q_pole = %.5f" $q]
@@ -380,6 +430,9 @@ proc pole::main {argv} {
         puts [format "f90_mhz = %.5f" [expr {$f90 / 1e6}]]
         puts [format "k_dc = %.6f" $k]
         puts [format "fit_rms_pct = %.4f" $rms_pct]
+    }
+    foreach {name value} $rows {
+        puts [format "%s = %.5f" $name $value]
     }
 }
 
