@@ -169,8 +169,8 @@ findings and the repairs that the design carries.
 ==================================
 
 The signed-off single-ended design was read and run on a clean clone. R7 and R9
-are mended in the documents and netlists, R8 and R11 in the design, and R10 is
-open.
+are mended in the documents and netlists, R8 and R11 in the design, and R10 by a
+bench and a project row.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +199,8 @@ open.
    * - R10
      - Supply rejection is only 28 dB at 1 MHz, so 1 mV of ripple gives about 40 uV at out.
      - Major
-     - Open; a psrr bench and a project row of at least 25 dB at 1 MHz are planned.
-     - psrr at every corner (planned, not run yet).
+     - A psrr bench reads out against a ripple on vdd at 100 kHz, 1 MHz and 10 MHz, and the project row psrr_1m holds 25 dB at 1 MHz. DRV's own rejection sets it, OTA1's mirror adds to it, and the design keeps 27.7 dB or more at every corner.
+     - psrr at every corner in `signoff run`.
    * - R11
      - The dominant pole pair sits 16 to 20 % above the f0 read at the -90 degree crossing, and its Q is lower.
      - Critical
@@ -211,8 +211,8 @@ open.
 ==============================================
 
 The plan for the drawn macro, the biquad's other responses and the fully
-differential version was reviewed by hand. Each fix is in the plan, and none is
-built yet.
+differential version was reviewed by hand. Each fix is in the plan. V3 is built
+with the modes bench, and the others wait for the differential version.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +236,8 @@ built yet.
    * - V3
      - The band-stop zero sits 4.2 % above f0, so the notch at the trimmed 20 MHz is only about -19 dB.
      - Major
-     - Open; the row judges the notch's minimum and its frequency against the same code's f0.
-     - The modes bench at every corner (planned).
+     - The rows judge the notch's minimum and its frequency against the same run's fitted f0. The first run gave -21.9 dB at ff_cold, because the in1 path's lag was left over, so XCD went from 102 to about 180 fF, which puts the notch at -27.8 dB or deeper.
+     - modes at every corner in `signoff run` (bs_notch, bs_notch_ratio).
    * - V4
      - BUF1 at 60 uA lags enough to move Q in the differential version.
      - Major

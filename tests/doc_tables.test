@@ -80,12 +80,12 @@ proc block {text name} {
 test results-1 {two limits, the worst at the upper end, listed second} -body {
     lassign [run] code output readme
     list $code [cells $readme "f0 after trim"]
-} -result {0 {{19 .. 21 MHz} 19.60 {20.70 (slow)} {extracted core, bias schematic} pass}}
+} -result {0 {{19 .. 21 MHz} 19.60 {20.70 (slow)} {extracted core and bias} pass}}
 
 test results-2 {two limits, the worst at the lower end, listed second} -body {
     lassign [run] code output readme
     cells $readme "Passband gain"
-} -result {{19 .. 21 MHz} 20.70 {19.20 (slow)} {extracted core, bias schematic} pass}
+} -result {{19 .. 21 MHz} 20.70 {19.20 (slow)} {extracted core and bias} pass}
 
 test results-3 {the same figures in the other order pick the same worst} -body {
     set values [slurp [file join $case build/signoff/copal/spec/values.csv]]
@@ -93,32 +93,32 @@ test results-3 {the same figures in the other order pick the same worst} -body {
     set swapped [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]\n
     lassign [run [list build/signoff/copal/spec/values.csv $swapped]] code output readme
     list $code [cells $readme "f0 after trim"] [cells $readme "Passband gain"] [cells $readme "Q with mismatch"]
-} -result {0 {{19 .. 21 MHz} 19.60 {20.70 (slow)} {extracted core, bias schematic} pass} {{19 .. 21 MHz} 20.70 {19.20 (slow)} {extracted core, bias schematic} pass} {{0.601 .. 0.813} {0.6951 .. 0.71854} {0.6951 (tt sample 2)} {extracted core, bias schematic} pass}}
+} -result {0 {{19 .. 21 MHz} 19.60 {20.70 (slow)} {extracted core and bias} pass} {{19 .. 21 MHz} 20.70 {19.20 (slow)} {extracted core and bias} pass} {{0.601 .. 0.813} {0.6951 .. 0.71854} {0.6951 (tt sample 2)} {extracted core and bias} pass}}
 
 test results-4 {an upper limit, its worst the greatest figure} -body {
     lassign [run] code output readme
     cells $readme "THD, 200 mVpp at 2 MHz"
-} -result {{<= -40 dBc} -52.5 {-45.0 (slow)} {extracted core, bias schematic} pass}
+} -result {{<= -40 dBc} -52.5 {-45.0 (slow)} {extracted core and bias} pass}
 
 test results-5 {a stretch row asked of one corner: no tt figure, its own verdict} -body {
     lassign [run] code output readme
     cells $readme "f0 at top code, slow"
-} -result {{>= 35 MHz} {slow only} {21.0 (slow)} {extracted core, bias schematic} {stretch: missed}}
+} -result {{>= 35 MHz} {slow only} {21.0 (slow)} {extracted core and bias} {stretch: missed}}
 
 test results-6 {a model row names the model as its source} -body {
     lassign [run] code output readme
     cells $readme "Model f0 error"
-} -result {{<= 3 %} 0.5 {2.5 (slow)} {model against extracted core} pass}
+} -result {{<= 3 %} 0.5 {2.5 (slow)} {model against extracted core and bias} pass}
 
 test results-7 {a mismatch row: typical is the range over its samples} -body {
     lassign [run] code output readme
     cells $readme "Q with mismatch"
-} -result {{0.601 .. 0.813} {0.6951 .. 0.71854} {0.6951 (tt sample 2)} {extracted core, bias schematic} pass}
+} -result {{0.601 .. 0.813} {0.6951 .. 0.71854} {0.6951 (tt sample 2)} {extracted core and bias} pass}
 
 test results-8 {a row at two codes: each code's tt figure, the worst with its code} -body {
     lassign [run] code output readme
     cells $readme "THD at codes 0 and 15"
-} -result {{<= -40 dBc} {code 0: -44.5, code 15: -60.25} {-42.97 (slow, code 0)} {extracted core, bias schematic} pass}
+} -result {{<= -40 dBc} {code 0: -44.5, code 15: -60.25} {-42.97 (slow, code 0)} {extracted core and bias} pass}
 
 test results-9 {the second configuration's row, its source and verdict} -body {
     lassign [run] code output readme
@@ -129,11 +129,11 @@ test results-10 {rows in the configurations' order, the run sentence first, text
     lassign [run] code output readme
     set labels {}
     foreach line [split [block $readme results] \n] {
-        if {[regexp {^\| ([^|]+) \| [^-]} $line -> label]} { lappend labels [string trim $label] }
+        if {[regexp {^\| ([^|]+) \|} $line -> label]} { lappend labels [string trim $label] }
     }
     list [lindex [split [block $readme results] \n] 0] $labels \
         [string match "*Before the table.*After the table.*" $readme] [string match "*old results*" $readme]
-} -result {{Figures from `make check` at commit 1a2b3c4 (two corners, and 3 fixed-seed mismatch samples at tt).} {Parameter {f0 after trim} {Passband gain} {THD, 200 mVpp at 2 MHz} {f0 at top code, slow} {Model f0 error} {Q with mismatch} {THD at codes 0 and 15} {f0 after trim with mismatch} {Passband gain, drawn core}} 1 0}
+} -result {{Figures from `make check` at commit 1a2b3c4 (two corners, and 3 fixed-seed mismatch samples at tt).} {Parameter {f0 after trim} {Passband gain} {THD, 200 mVpp at 2 MHz} {f0 at top code, slow} {Model f0 error} {Q with mismatch} {THD at codes 0 and 15} {f0 after trim with mismatch} {Band-pass peak gain} {High-pass gain at 100 MHz} {Band-stop notch depth} {Passband gain, drawn core} {Passband gain, drawn bias} {Passband gain, drawn macro}} 1 0}
 
 test results-11 {a row with no label fails} -body {
     set text [slurp [file join $case signoff/core.toml]]
@@ -146,7 +146,7 @@ test results-11 {a row with no label fails} -body {
 test rows-1 {two limits, the worst at the upper end: margin 21 - 20.7 = 0.3 at slow} -body {
     lassign [run] code output readme datasheet
     lrange [cells $datasheet f0_trimmed] 1 6
-} -result {{19 .. 21 MHz} {19.6 .. 20.7} slow 0.3 {extracted core + bias schematic; `signoff run signoff/copal.toml`} pass}
+} -result {{19 .. 21 MHz} {19.6 .. 20.7} slow 0.3 {extracted core + extracted bias; `signoff run signoff/copal.toml`} pass}
 
 test rows-2 {the worst at the lower end, listed second: margin 19.2 - 19 = 0.2 at slow} -body {
     lassign [run] code output readme datasheet
@@ -166,7 +166,7 @@ test rows-4 {a lower limit in the second configuration, worst listed second} -bo
 test rows-5 {a stretch row: its own word and a negative margin} -body {
     lassign [run] code output readme datasheet
     lrange [cells $datasheet f0_top_slow] 0 7
-} -result {{a stretch row, missed (stretch; at slow)} {>= 35 MHz} {21 .. 21} slow -14 {extracted core + bias schematic; `signoff run signoff/copal.toml`} {stretch: missed}}
+} -result {{a stretch row, missed (stretch; at slow)} {>= 35 MHz} {21 .. 21} slow -14 {extracted core + extracted bias; `signoff run signoff/copal.toml`} {stretch: missed}}
 
 test rows-6 {a bar in the row's words is escaped, so the table keeps its columns} -body {
     lassign [run] code output readme datasheet
@@ -294,6 +294,45 @@ test fail-15 {a failed run leaves the documents as they were} -body {
     list $code [string match "*old results*" $readme] [string match "*old rows*" $datasheet]
 } -result {1 1 1}
 
+# -- Modes table and the drawn configurations ---------------------------------
+
+test modes-1 {a line a corner: the lowpass pair and ratios from the fit, the dB figures as judged} -body {
+    lassign [run] code output readme datasheet
+    list $code [cells [block $datasheet modes] tt] [cells [block $datasheet modes] slow]
+} -result {0 {20.80400 0.68279 -0.72567 1.02360 -1.8206 -33.879 1.07436} {15.75100 0.66913 -0.86391 1.02018 -2.0861 -45.165 1.06774}}
+
+test modes-2 {a corner with no modes fit fails} -body {
+    run [list build/signoff/copal/spec/modes/slow/post.log DELETE]
+} -match glob -result {1 {*modes/slow/post.log*} * *}
+
+test modes-3 {a garbled ratio fails} -body {
+    run [edited build/signoff/copal/spec/modes/tt/post.log "bs_notch_ratio = 1.07436" "bs_notch_ratio = 1.07x36"]
+} -match glob -result {1 {*modes/tt/post.log line 9: garbled figure*} * *}
+
+test modes-4 {a response row missing from the run fails} -body {
+    set values [slurp [file join $case build/signoff/copal/spec/values.csv]]
+    set kept [lsearch -all -inline -not -glob [split $values \n] hp_pass,*]
+    run [list build/signoff/copal/spec/values.csv [join $kept \n]]
+} -match glob -result {1 {*row hp_pass has no figure*} * *}
+
+test modes-5 {a missed row keeps the verdict that the run gave it} -body {
+    lassign [run] code output readme
+    cells $readme "High-pass gain at 100 MHz"
+} -result {{-2 .. 1 dB} -1.8206 {-2.0861 (slow)} {extracted core and bias} pending}
+
+test configs-1 {the drawn bias and macro rows name their own sources} -body {
+    lassign [run] code output readme
+    list [cells $readme "Passband gain, drawn bias"] [cells $readme "Passband gain, drawn macro"]
+} -result {{{-1 .. 1 dB} -0.39 {-0.46 (slow)} {extracted bias, core schematic} pass} {{-1 .. 1 dB} -0.39 {-0.46 (slow)} {extracted macro} pass}}
+
+test configs-2 {a missing drawn configuration fails} -body {
+    run [list signoff/macro.toml DELETE]
+} -match glob -result {1 {*signoff/macro.toml*} * *}
+
+test configs-3 {a drawn configuration with no run fails} -body {
+    run [list build/signoff/bias/spec/values.csv DELETE]
+} -match glob -result {1 {*build/signoff/bias/spec/values.csv*} * *}
+
 # -- Check mode ---------------------------------------------------------------
 
 test check-1 {a freshly generated document passes} -body {
@@ -303,7 +342,7 @@ test check-1 {a freshly generated document passes} -body {
     file delete -force $folder
     lrange $result 0 1
 } -result {0 {doc_tables: README.md: results match the run
-doc_tables: doc/datasheet.md: rows, pole, trim, model match the run}}
+doc_tables: doc/datasheet.md: rows, pole, trim, model, modes match the run}}
 
 test check-2 {one figure edited fails, naming the table and both lines} -body {
     set folder [fresh]

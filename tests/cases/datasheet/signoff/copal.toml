@@ -36,3 +36,26 @@ max = 21.0
 unit = "MHz"
 samples = 3
 about = "the trim in every sample"
+
+[[spec]]
+name = "bp_peak"
+figure = "modes.bp_peak_db"
+min = -1.0
+max = 1.0
+unit = "dB"
+about = "a band-pass row"
+
+[[spec]]
+name = "hp_pass"
+figure = "modes.hp_pass_db"
+min = -2.0
+max = 1.0
+unit = "dB"
+about = "a high-pass row, missed at one corner"
+
+[[spec]]
+name = "bs_notch"
+figure = "modes.bs_notch_db"
+max = -25.0
+unit = "dB"
+about = "a band-stop row"

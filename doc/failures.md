@@ -518,3 +518,41 @@ diode). The figures below therefore describe that cut, not the present block.
 * A code step from 7 to 8 at tt moved vbt within 1 % of its step in 10 ns, with a glitch
   of +5 and -1.4 mV.
 * rel fell 0.8 ns and pdb 1.1 ns (into 100 fF) after pd rose, at tt.
+
+## 8. The whole macro and the other responses
+
+### 8.1 The band-stop notch was shallow at the fast corners
+
+The first modes run (extracted core, bias schematic, mid code) gave the notch at -24.7
+dB at tt, -21.9 dB at ff_cold, -23.3 dB at ff_hot and -27.5 dB at ss_hot, against at
+most -25 dB, where the plan expected about -32 dB. At the zero the real parts of the
+numerator cancel, so the depth is set by what is left of its imaginary part against the
+denominator's w C1 gm2. The in1 path carries the lag of OTA1's Gm and of BUF1, which
+the in3 path lacks, and XCD's lead, j w Cd gm2, takes part of it back. With XCD at
+102 fF the lag was left over at every corner. An ideal capacitor added beside XCD on a
+scratch copy of the extracted netlist deepened the notch at every corner, to -28.7 dB
+at ff_cold with 80 fF more and -33.2 dB with 100 fF more. The same capacitor loads z1,
+and the band-pass peak, about C1 / C1t, fell with it, to -0.96 dB at ss_hot with 100 fF
+more against at least -1 dB. XCD went from 7 to 9.35 um a side (about 180 fF), which
+keeps both rows clear: the notch reads -27.8 dB at ff_cold and -46.2 dB at ss_hot, and
+the band-pass peak -0.58 to -0.87 dB. f0 at mid code fell by 1.7 % and Q by 2.2 %
+(0.684 at tt), and the trim still picks code 13 at ss_hot and code 2 at ff_cold. The
+200 MHz rejection rose, because XCD's feed also cancels part of the in1 feedthrough
+into z2.
+
+### 8.2 The high-pass gain at 100 MHz missed at ff_hot
+
+hp_pass_db read -1.70 to -2.12 dB over the corners, -2.12 dB at ff_hot against at least
+-2 dB. The divider of C2 against z2's own capacitance takes 1.44 dB at tt, so z2 carries
+about 190 fF, where the plan assumed 85 fF. DRV takes 0.40 dB more at 100 MHz.
+Narrowing the z1 and z2 tracks from 0.8 to 0.4 um lifted the worst figure to -2.09 dB,
+and a longer DRV mirror gained nothing. The row stays pending with its three attempts
+(doc/attempts/hp_pass.md).
+
+### 8.3 Scratch decks read f0 9 % low
+
+A copy of a signoff run's deck (run.sp and cells.spice), run by hand with ngspice in
+another folder, gave the lowpass f0 at 19.20 MHz where the signoff run had given 21.10
+MHz from the same files. signoff's .spiceinit sets `ngbehavior=hsa`, and without it the
+kit's models are read differently. Scratch runs now use the same .spiceinit through
+SPICE_USERINIT_DIR.
