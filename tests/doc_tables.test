@@ -320,6 +320,19 @@ test modes-5 {a missed row keeps the verdict that the run gave it} -body {
     cells $readme "High-pass gain at 100 MHz"
 } -result {{-2 .. 1 dB} -1.8206 {-2.0861 (slow)} {extracted core and bias} pending}
 
+test psrr-1 {a line a corner at the three frequencies, the simulator's own lines passed over} -body {
+    lassign [run] code output readme datasheet
+    list $code [cells [block $datasheet psrr] tt] [cells [block $datasheet psrr] slow]
+} -result {0 {28.251 28.204 24.778} {28.042 27.958 23.298}}
+
+test psrr-2 {a corner with no psrr run fails} -body {
+    run [list build/signoff/copal/spec/psrr/tt/run.log DELETE]
+} -match glob -result {1 {*psrr/tt/run.log*} * *}
+
+test psrr-3 {a figure missing from the log fails} -body {
+    run [edited build/signoff/copal/spec/psrr/slow/run.log "psrr_10m_db = 23.298\n" ""]
+} -match glob -result {1 {*psrr/slow/run.log has no figure psrr_10m_db*} * *}
+
 test configs-1 {the drawn bias and macro rows name their own sources} -body {
     lassign [run] code output readme
     list [cells $readme "Passband gain, drawn bias"] [cells $readme "Passband gain, drawn macro"]
@@ -342,7 +355,7 @@ test check-1 {a freshly generated document passes} -body {
     file delete -force $folder
     lrange $result 0 1
 } -result {0 {doc_tables: README.md: results match the run
-doc_tables: doc/datasheet.md: rows, pole, trim, model, modes match the run}}
+doc_tables: doc/datasheet.md: rows, pole, trim, model, modes, psrr match the run}}
 
 test check-2 {one figure edited fails, naming the table and both lines} -body {
     set folder [fresh]
