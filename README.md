@@ -87,7 +87,7 @@ Two commands do all of the work on a machine with the tools of section 5.
 (holding sky130A), or with a tool missing, make stops with a clear message and a
 non-zero exit. The other targets (one bench at one corner, the layout, the model's
 parameters, the records kept outside CI) and the repository's folders are listed in
-doc/datasheet.md, section 10.
+doc/datasheet.md, section 12.
 
 ## 4. Sign-off
 
