@@ -36,7 +36,9 @@ layout: env-layout
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal_core.tcl > magic.log 2>&1 || { tail -20 build/layout/magic.log 2>/dev/null; echo "error: magic failed (build/layout/magic.log)" >&2; exit 1; }
 	@test -s build/layout/copal_core.gds || { tail -20 build/layout/magic.log; echo "error: magic wrote no build/layout/copal_core.gds" >&2; exit 1; }
-	@echo "wrote build/layout/copal_core.gds"
+	mkdir -p build/layout/bias && cd build/layout/bias && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/copal_bias.tcl > magic.log 2>&1 && mv copal_bias.gds .. || { tail -20 build/layout/bias/magic.log 2>/dev/null; echo "error: magic failed (build/layout/bias/magic.log)" >&2; exit 1; }
+	@test -s build/layout/copal_bias.gds || { tail -20 build/layout/bias/magic.log; echo "error: magic wrote no build/layout/copal_bias.gds" >&2; exit 1; }
+	@echo "wrote build/layout/copal_core.gds and build/layout/copal_bias.gds"
 
 # -- Model --------------------------------------------------------------------
 VA := $(wildcard model/*.va)
