@@ -12,6 +12,7 @@ namespace eval copal_bias {
     variable H 86.0
     variable dev [dict create]
     variable taps [dict create]
+    variable users [dict create]
 }
 
 # -- Drawing helpers ----------------------------------------------------------
@@ -23,29 +24,19 @@ proc copal_bias::trect {layers x0 y0 s dx1 dy1 dx2 dy2} {
         [expr {$x0 + $s * $dx2}] [expr {$y0 + $s * $dy2}]
 }
 
-# metal1 stub, vertical or horizontal, 0.23 wide
-proc copal_bias::vm1 {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+# vertical and horizontal lines of width w
+proc copal_bias::vline {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] \
+        [expr {max($y1, $y2)}]
 }
-proc copal_bias::hm1 {y x1 x2} {
-    rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.115}] [expr {max($x1, $x2)}] [expr {$y + 0.115}]
+proc copal_bias::hline {layer y x1 x2 w} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] \
+        [expr {$y + $w / 2.0}]
 }
-
-# metal2 line, horizontal or vertical
-proc copal_bias::hm2 {y x1 x2 {w 0.3}} {
-    rect metal2 [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
-}
-proc copal_bias::vm2 {x y1 y2 {w 0.3}} {
-    rect metal2 [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
-}
-
-# metal3 riser
-proc copal_bias::vm3 {x y1 y2 {w 0.4}} {
-    rect metal3 [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
-}
-proc copal_bias::hm3 {y x1 x2 {w 0.4}} {
-    rect metal3 [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
-}
+proc copal_bias::vm1 {x y1 y2} { vline metal1 $x $y1 $y2 0.23 }
+proc copal_bias::hm1 {y x1 x2} { hline metal1 $y $x1 $x2 0.23 }
+proc copal_bias::hm2 {y x1 x2 {w 0.3}} { hline metal2 $y $x1 $x2 $w }
+proc copal_bias::vm3 {x y1 y2} { vline metal3 $x $y1 $y2 0.4 }
 
 # mcon on an li pad of its own
 proc copal_bias::lipad {x y} {
@@ -67,10 +58,12 @@ proc copal_bias::risers {} {
     variable xana
     variable taps
     dict for {net ys} $taps {
-        vm3 [dict get [dict merge $xout $xana] $net] [tcl::mathfunc::min {*}$ys] \
-            [tcl::mathfunc::max {*}$ys]
+        vm3 [dict get [dict merge $xout $xana] $net] [lmin $ys] [lmax $ys]
     }
 }
+
+proc copal_bias::lmin {values} { return [tcl::mathfunc::min {*}$values] }
+proc copal_bias::lmax {values} { return [tcl::mathfunc::max {*}$values] }
 
 # Tap ring inside the box, 0.41 wide: kind p (substrate) or n (in an n-well
 # that the caller draws). Only the sides named in m1 get metal1, so that
@@ -88,11 +81,9 @@ proc copal_bias::tapring {kind x1 y1 x2 y2 m1} {
         rect [list $d li] $a1 $b1 $a2 $b2
         # contact rows stop short of the corners, so that crossing sides do
         # not merge their cuts
-        if {$dir eq "h"} {
-            set cut [list [expr {$a1 + 0.12}] [expr {$b1 + 0.12}] [expr {$a2 - 0.12}] [expr {$b2 - 0.12}]]
-        } else {
-            set cut [list [expr {$a1 + 0.12}] [expr {$b1 + 0.61}] [expr {$a2 - 0.12}] [expr {$b2 - 0.61}]]
-        }
+        set e [expr {$dir eq "h" ? 0.12 : 0.61}]
+        set cut [list [expr {$a1 + 0.12}] [expr {$b1 + $e}] [expr {$a2 - 0.12}] \
+            [expr {$b2 - $e}]]
         rect $c {*}$cut
         if {$side in $m1} {
             rect metal1 $a1 $b1 $a2 $b2
@@ -166,7 +157,7 @@ proc copal_bias::colx {c} {
     return [expr {$x0 + $c * $pitch}]
 }
 
-# bus y of a net in the channels of row r: {A-channel y} and {B-channel y}
+# y of a net's bus in the A channel (units) or B channel (cascodes) of row r
 proc copal_bias::busA {r net} {
     variable yU
     variable chA0
@@ -246,24 +237,25 @@ proc copal_bias::tile {r c kind} {
     }
     link $x $y $s 1
     # cascode drain and gate up to channel B
-    set xd [expr {$x - 0.445 * $s}]
-    set yb [busB $r $top]
-    vm1 $xd $yc $yb
-    v1 $xd $yb
     trect li $x $y $s 0.3 3.185 1.2 3.355
     set xg [expr {$x + 1.2 * $s}]
     set yg [expr {$y + 3.27 * $s}]
     lipad $xg $yg
-    set yb [busB $r $gate]
-    vm1 $xg $yg $yb
-    v1 $xg $yb
+    stub [expr {$x - 0.445 * $s}] $yc [busB $r $top]
+    stub $xg $yg [busB $r $gate]
 }
 
 # unit contact down (or up) to its channel A bus
 proc copal_bias::unitstub {r x yd xs net} {
-    set yb [busA $r $net]
-    vm1 $xs $yd $yb
-    v1 $xs $yb
+    stub $xs $yd [busA $r $net]
+}
+
+# metal1 stub onto a bus, noted among the bus's users
+proc copal_bias::stub {x y yb} {
+    variable users
+    vm1 $x $y $yb
+    v1 $x $yb
+    dict lappend users $yb $x
 }
 
 # metal1 from the unit's drain (side 1) or source (side -1) to the cascode's
@@ -296,13 +288,17 @@ proc copal_bias::unit_array {} {
     variable xout
     variable xin
     variable ring
+    variable users
     lassign $ring rx1 ry1 rx2 ry2
 
     # tiles, and the x of every stub on each bus
     for {set r 0} {$r < 4} {incr r} {
         for {set c 0} {$c < 14} {incr c} {
-            set kind [expr {$c == 0 || $c == 13 ? "dummy" : [lindex $rows $r [expr {$c - 1}]]}]
-            tile $r $c $kind
+            if {$c == 0 || $c == 13} {
+                tile $r $c dummy
+            } else {
+                tile $r $c [lindex $rows $r [expr {$c - 1}]]
+            }
         }
         # gates of the twelve units on iref, in li, out to the iref riser
         set y [lindex $yU $r]
@@ -319,7 +315,6 @@ proc copal_bias::unit_array {} {
     }
 
     # buses: vss ends on the ring, the rest on their risers
-    set users [bus_users]
     foreach {net y} [array_buses] {
         if {$net eq "vss"} {
             hm2 $y [expr {$rx1 + 0.205}] [expr {$rx2 - 0.205}]
@@ -338,13 +333,12 @@ proc copal_bias::unit_array {} {
             lappend xs [dict get $xout $net]
             tap $net $y
         }
-        hm2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        hm2 $y [expr {[lmin $xs] - 0.16}] [expr {[lmax $xs] + 0.16}]
     }
     foreach {net y} [array_buses] { lappend ys($net) $y }
     lappend ys(iref) {*}$ygate
     foreach net {iref xr xa0 xa4} {
-        set x [dict get $xin $net]
-        vm3 $x [tcl::mathfunc::min {*}$ys($net)] [tcl::mathfunc::max {*}$ys($net)]
+        vm3 [dict get $xin $net] [lmin $ys($net)] [lmax $ys($net)]
     }
 
     # p-tap ring, and two straps down to the vss rail. The middle rows lie
@@ -356,28 +350,6 @@ proc copal_bias::unit_array {} {
     rect psc [expr {$rx1 + 0.5}] [expr {$ym - 0.085}] [expr {$rx2 - 0.5}] [expr {$ym + 0.085}]
     rect metal1 $rx1 0.6 [expr {$rx1 + 1.0}] $ry1
     rect metal1 [expr {$rx2 - 1.0}] 0.6 $rx2 $ry1
-}
-
-# x of the stubs on each bus, keyed by the bus's y
-proc copal_bias::bus_users {} {
-    variable rows
-    variable yU
-    variable sU
-    variable group
-    set users [dict create]
-    for {set r 0} {$r < 4} {incr r} {
-        set s [lindex $sU $r]
-        for {set c 1} {$c < 13} {incr c} {
-            set x [colx $c]
-            set kind [lindex $rows $r [expr {$c - 1}]]
-            lassign [dict get $group $kind] drain gate top
-            dict lappend users [busA $r $drain] [expr {$x + 1.645 * $s}]
-            if {$gate eq ""} continue
-            dict lappend users [busB $r $top] [expr {$x - 0.445 * $s}]
-            dict lappend users [busB $r $gate] [expr {$x + 1.2 * $s}]
-        }
-    }
-    return $users
 }
 
 # -- PMOS mirrors -------------------------------------------------------------
@@ -462,12 +434,13 @@ proc copal_bias::pmos_rows {} {
             lappend xs [dict get [dict merge $xout $xana] $net]
             tap $net $y
         }
-        hm2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        hm2 $y [expr {[lmin $xs] - 0.16}] [expr {[lmax $xs] + 0.16}]
     }
 
     # n-tap ring in one n-well over both rows; its top side lies under the rail
     tapring n $rx1 $ry1 $rx2 $ry2 {t l r}
-    rect nwell [expr {$rx1 - 0.18}] [expr {$ry1 - 0.18}] [expr {$rx2 + 0.18}] [expr {$ry2 + 0.18}]
+    rect nwell [expr {$rx1 - 0.18}] [expr {$ry1 - 0.18}] [expr {$rx2 + 0.18}] \
+        [expr {$ry2 + 0.18}]
 }
 
 # -- Digital block ------------------------------------------------------------
@@ -480,7 +453,6 @@ proc copal_bias::pmos_rows {} {
 
 namespace eval copal_bias {
     variable xdig 66.3                  ;# left edge of the strips' rings
-    variable xdigR 94.3                 ;# right edge
     variable vddstrap {64.8 65.8}
     variable xana [dict create vbt 96.4 vbb 97.2]
     variable vssstrap {95.2 95.8}
@@ -511,6 +483,11 @@ proc copal_bias::strip {name y0 x0 wN wP tracks cols} {
     set x $x0
     set stubs {}
     foreach col $cols {
+        # {at X}: the next column starts at X or beyond
+        if {[lindex $col 0] eq "at"} {
+            set x [expr {max($x, [lindex $col 1])}]
+            continue
+        }
         # extents of the column about its axis
         set left 0
         set right 0
@@ -599,7 +576,8 @@ proc copal_bias::strip_rings {name xL xR} {
     dict with info {}
     tapring p $xL $y0 $xR [expr {$yRt + 0.41}] {b r}
     tapring n $xL $yRb $xR [expr {$yRn + 0.41}] {t l}
-    rect nwell [expr {$xL - 0.18}] [expr {$yRb - 0.18}] [expr {$xR + 0.18}] [expr {$yRn + 0.59}]
+    rect nwell [expr {$xL - 0.18}] [expr {$yRb - 0.18}] [expr {$xR + 0.18}] \
+        [expr {$yRn + 0.59}]
 }
 
 # metal2 track segments of a strip, each from its first stub to its last and
@@ -613,8 +591,8 @@ proc copal_bias::strip_tracks {name {extra {}}} {
         set net [string range $key 6 end]
         if {[dict exists $extra $net]} { lappend xs {*}[dict get $extra $net] }
         set y [dict get $info ytrack $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        set x1 [expr {[lmin $xs] - 0.16}]
+        set x2 [expr {[lmax $xs] + 0.16}]
         foreach seg $segments {
             lassign $seg n y0 a b
             if {$y0 == $y && $x1 < $b + 0.3 && $x2 > $a - 0.3} {
@@ -639,13 +617,17 @@ namespace eval copal_bias {
                   [list P XTP$k 0.42 0.15 cb$k vc$k vcn 1 1]] \
             [list [list N XTD$k 0.42 0.15 cb$k vc$k vss -1 1]]
     }
-    # pd buffers, pull-downs and pull-ups
+    # pd buffers, pull-downs and pull-ups. The switches on the array's lines
+    # sit next to the array's risers, and those on vbt and vbb at the right
+    # end beside their own risers, so that no bias line runs along pdb.
     variable pd_cols {
+        {{N XPDC 0.42 0.5 pdx - vss -1 1}   {P XPUD 0.42 0.5 n1 - vdd 1 1}}
+        {{P XPUB 0.42 0.5 n1 - vdd 1 1}}
         {{N XI1N 0.42 0.3 pd n1 vss -1 1}   {P XI1P 1 0.3 pd n1 vdd -1 1}}
         {{N XI2N 0.42 0.3 n1 pdx vss -1 1}  {P XI2P 1 0.3 n1 pdx vdd -1 1}}
         {{N XI3N 1.5 0.3 pdx pdb vss -1 1}  {P XI3P 3.5 0.3 pdx pdb vdd -1 1}}
-        {{N XPDC 0.42 0.5 pdx - vss -1 1}   {P XPUD 0.42 0.5 n1 - vdd 1 1}}
-        {{N XPDT 0.42 0.5 pdx - vss -1 1}   {P XPUB 0.42 0.5 n1 - vdd 1 1}}
+        {at 90.0}
+        {{N XPDT 0.42 0.5 pdx - vss -1 1}}
         {{N XPDB 0.42 0.5 pdx - vss -1 1}}
     }
     # iref pull-down and the clamp-release delay; XMS follows by hand
@@ -661,18 +643,22 @@ namespace eval copal_bias {
     # strips: base y, tallest NMOS and PMOS, tracks from the lowest. The
     # pdb and rel tracks lie at their ports' y.
     variable digital [list \
-        code [list 12.0 0.42 0.84 {vcn vc0 vc1 vc2 vc3 {code0 code1 code2 code3} {cb0 cb1 cb2 cb3}} $code_cols] \
+        code [list 12.0 0.42 0.84 \
+                  {vcn vc0 vc1 vc2 vc3 {code0 code1 code2 code3} {cb0 cb1 cb2 cb3}} \
+                  $code_cols] \
         pd   [list 27.89 1.5 3.5 {pd n1 pdx pdb} $pd_cols] \
         rel  [list 45.79 4 2 {n1 pdx ramp r1 r2 rel xn} $rel_cols]]
 }
 
 proc copal_bias::digital {} {
     variable digital
+    variable strips
     variable xdig
     variable vddstrap
     variable vssstrap
     variable xout
-    variable dev
+    variable W
+    variable H
     set x0 [expr {$xdig + 0.81}]
     dict for {name spec} $digital {
         lassign $spec y0 wN wP tracks cols
@@ -687,31 +673,35 @@ proc copal_bias::digital {} {
     set xm [g [expr {[dict get $info xend] + 4.87}]]
     put XMS $xm [expr {$yNb + 2.0 - 0.155}]
     set yg [expr {$yNb - 0.275}]
-    rect li [expr {$xm - 4.435}] [expr {$yg - 0.085}] [expr {$xm + 5.3}] [expr {$yg + 0.085}]
+    hline li $yg [expr {$xm - 4.435}] [expr {$xm + 5.3}] 0.17
     lipad [expr {$xm + 5.3}] $yg
-    foreach dx {-4.58 0 4.58} { vm1 [expr {$xm + $dx}] [expr {$yNb + 0.05}] [expr {$y0 + 0.2}] }
+    foreach dx {-4.58 0 4.58} {
+        vm1 [expr {$xm + $dx}] [expr {$yNb + 0.05}] [expr {$y0 + 0.2}]
+    }
     set yxs [expr {$yNb + 0.5}]
     set mr [dict get $info XMR]
     foreach x [list [dict get $mr xs] [expr {$xm - 2.29}] [expr {$xm + 2.29}]] { v1 $x $yxs }
     hm2 $yxs [expr {[dict get $mr xs] - 0.16}] [expr {$xm + 2.45}]
     set xR [g [expr {$xm + 5.3 + 0.165 + 0.4 + 0.41}]]
-    variable strips
     dict set strips rel XMS [dict create xg [expr {$xm + 5.3}] yg $yg]
 
     # rings, straps and tracks
     foreach name {code pd rel} {
+        if {[dict get $S($name) xend] > $xR - 0.81 + 0.35} {
+            error "copal_bias.tcl: strip $name runs past its ring"
+        }
         strip_rings $name $xdig $xR
         set info $S($name)
         # n-ring to the vdd strap, p-ring to the vss strap
-        set yn [expr {[dict get $info yRn] + 0.205}]
-        rect metal1 [lindex $vddstrap 0] [expr {$yn - 0.205}] [expr {$xdig + 0.2}] [expr {$yn + 0.205}]
-        set yp [expr {[dict get $info y0] + 0.205}]
-        rect metal1 [expr {$xR - 0.2}] [expr {$yp - 0.205}] [lindex $vssstrap 1] [expr {$yp + 0.205}]
+        hline metal1 [expr {[dict get $info yRn] + 0.205}] [lindex $vddstrap 0] \
+            [expr {$xdig + 0.2}] 0.41
+        hline metal1 [expr {[dict get $info y0] + 0.205}] [expr {$xR - 0.2}] \
+            [lindex $vssstrap 1] 0.41
     }
-    variable W
-    variable H
-    rect metal1 [lindex $vddstrap 0] [dict get $S(code) yRn] [lindex $vddstrap 1] [expr {$H - 1.0}]
-    rect metal1 [lindex $vssstrap 0] 8.12 [lindex $vssstrap 1] [expr {[dict get $S(rel) y0] + 0.41}]
+    lassign $vddstrap a b
+    rect metal1 $a [dict get $S(code) yRn] $b [expr {$H - 1.0}]
+    lassign $vssstrap a b
+    rect metal1 $a 8.12 $b [expr {[dict get $S(rel) y0] + 0.41}]
 
     # code strip: vc0 .. vc3 and vcn out to their risers, code inputs up from
     # their lines under the array
@@ -811,11 +801,9 @@ proc copal_bias::analog {} {
     set xt 101.53
     set yt 7.22                        ;# diffusion top
     put XMT $xt [expr {$yt - 2.0 + 0.155}]
-    rect li [expr {$xt - 6.725}] [expr {$yt + 0.19}] [expr {$xt + 6.725}] [expr {$yt + 0.36}]
-    foreach k {-5 -3 -1 1 3 5} {
-        set x [expr {$xt + $k * 1.145}]
-        rect mcon [expr {$x - 0.085}] [expr {$yt + 0.19}] [expr {$x + 0.085}] [expr {$yt + 0.36}]
-    }
+    set yg [expr {$yt + 0.275}]
+    hline li $yg [expr {$xt - 6.725}] [expr {$xt + 6.725}] 0.17
+    foreach k {-5 -3 -1 1 3 5} { crect mcon [expr {$xt + $k * 1.145}] $yg 0.17 0.17 }
     rect metal1 [expr {$xt - 6.8}] [expr {$yt + 0.16}] [expr {$xt + 6.8}] [expr {$yt + 0.7}]
     foreach dx {-4.58 0 4.58} { vm1 [expr {$xt + $dx}] [expr {$yt - 0.1}] [expr {$yt + 0.3}] }
     foreach dx {-6.87 -2.29 2.29 6.87} { vm1 [expr {$xt + $dx}] [expr {$yt - 3.9}] 0.6 }
@@ -834,16 +822,18 @@ proc copal_bias::analog {} {
     put XMBB $xb [expr {$yd - 8.0 + 0.155}]
     put XMBC $xc [expr {$yd - 5.0 + 0.155}]
     set yg [expr {$yd + 0.275}]
-    rect li [expr {$xb - 0.5}] [expr {$yg - 0.085}] [expr {$xb + 0.5}] [expr {$yg + 0.085}]
-    rect li [expr {$xc - 1.435}] [expr {$yg - 0.085}] [expr {$xc + 1.435}] [expr {$yg + 0.085}]
-    foreach x [list $xb [expr {$xc - 1.185}] [expr {$xc - 0.395}] [expr {$xc + 0.395}] [expr {$xc + 1.185}]] {
-        rect mcon [expr {$x - 0.085}] [expr {$yg - 0.085}] [expr {$x + 0.085}] [expr {$yg + 0.085}]
+    hline li $yg [expr {$xb - 0.5}] [expr {$xb + 0.5}] 0.17
+    hline li $yg [expr {$xc - 1.435}] [expr {$xc + 1.435}] 0.17
+    foreach x [list $xb [expr {$xc - 1.185}] [expr {$xc - 0.395}] [expr {$xc + 0.395}] \
+                   [expr {$xc + 1.185}]] {
+        crect mcon $x $yg 0.17 0.17
     }
     rect metal1 [expr {$xb - 0.4}] [expr {$yd + 0.16}] [expr {$xc + 1.4}] [expr {$yd + 0.7}]
     foreach dx {-0.79 0.79} { vm1 [expr {$xc + $dx}] [expr {$yd - 0.1}] [expr {$yd + 0.3}] }
     # vbd: XMBB's drain to XMBC's sources
     set yv [expr {$yd - 3.0}]
-    foreach x [list [expr {$xb - 0.645}] [expr {$xc - 1.58}] $xc [expr {$xc + 1.58}]] { v1 $x $yv }
+    foreach dx {-1.58 0 1.58} { v1 [expr {$xc + $dx}] $yv }
+    v1 [expr {$xb - 0.645}] $yv
     hm2 $yv [expr {$xb - 0.805}] [expr {$xc + 1.74}]
     # XMBB's source to the ring
     vm1 [expr {$xb + 0.645}] [expr {$yd - 15.9}] [expr {$yd - 16.6}]
@@ -856,7 +846,7 @@ proc copal_bias::analog {} {
     rect metal2 [expr {$xc + 0.84}] [expr {$yb - 0.16}] $W 53.2
     # ring to the vss strap
     variable vssstrap
-    rect metal1 [lindex $vssstrap 0] [expr {$yd - 17.0}] 98.2 [expr {$yd - 16.59}]
+    hline metal1 [expr {$yd - 16.795}] [lindex $vssstrap 0] 98.2 0.41
 
     # cascode bias diode XMCB (W 1.26 L 7), gate on top, tied to its drain
     set xm 52.0
@@ -864,7 +854,8 @@ proc copal_bias::analog {} {
     put XMCB $xm [expr {$ym + 0.63 + 0.155}]
     set yg [expr {$ym + 1.26 + 0.275}]
     lipad [expr {$xm + 3.2}] $yg
-    rect metal1 [expr {$xm + 3.055}] [expr {$ym + 1.16}] [expr {$xm + 3.76}] [expr {$yg + 0.115}]
+    rect metal1 [expr {$xm + 3.055}] [expr {$ym + 1.16}] [expr {$xm + 3.76}] \
+        [expr {$yg + 0.115}]
     vm1 [expr {$xm - 3.645}] [expr {$ym + 0.1}] 50.2
     tapring p 47.4 50.0 56.6 53.3 {b}
     rect metal1 47.4 49.3 48.4 50.1
@@ -920,6 +911,7 @@ proc copal_bias::devices {} {
     make XMCB nfet_01v8 1.26 7 1 topc 1 botc 0
     dict for {name spec} $digital {
         foreach col [lindex $spec 4] {
+            if {[lindex $col 0] eq "at"} continue
             foreach d $col {
                 lassign $d type role w l
                 cellfor $type $w $l
