@@ -581,9 +581,10 @@ proc copal_bias::strip_rings {name xL xR} {
 }
 
 # metal2 track segments of a strip, each from its first stub to its last and
-# on to any extra x given
+# on to any extra x given, within the cell
 proc copal_bias::strip_tracks {name {extra {}}} {
     variable strips
+    variable W
     set info [dict get $strips $name]
     set segments {}
     dict for {key xs} $info {
@@ -592,7 +593,7 @@ proc copal_bias::strip_tracks {name {extra {}}} {
         if {[dict exists $extra $net]} { lappend xs {*}[dict get $extra $net] }
         set y [dict get $info ytrack $net]
         set x1 [expr {[lmin $xs] - 0.16}]
-        set x2 [expr {[lmax $xs] + 0.16}]
+        set x2 [expr {min([lmax $xs] + 0.16, $W)}]
         foreach seg $segments {
             lassign $seg n y0 a b
             if {$y0 == $y && $x1 < $b + 0.3 && $x2 > $a - 0.3} {
