@@ -230,7 +230,7 @@ proc copal_bias::tile {r c kind} {
     unitstub $r $x $yd [expr {$x - 1.645 * $s}] vss
     unitstub $r $x $yd [expr {$x + 1.645 * $s}] $drain
     if {$kind eq "S"} {
-        # sink unit: the cascode slot holds a dummy on the unit's source
+        # sink unit, a dummy cascode on its source
         trect li $x $y $s -0.56 2.9 0.56 3.355
         link $x $y $s -1
         return
@@ -437,7 +437,7 @@ proc copal_bias::pmos_rows {} {
         hm2 $y [expr {[lmin $xs] - 0.16}] [expr {[lmax $xs] + 0.16}]
     }
 
-    # n-tap ring in one n-well over both rows; its top side lies under the rail
+    # n-tap ring and well round both rows, top side under the rail
     tapring n $rx1 $ry1 $rx2 $ry2 {t l r}
     rect nwell [expr {$rx1 - 0.18}] [expr {$ry1 - 0.18}] [expr {$rx2 + 0.18}] \
         [expr {$ry2 + 0.18}]
@@ -448,7 +448,7 @@ proc copal_bias::pmos_rows {} {
 # row in an n-well ring. Device terminals reach the channel, or their rail, in
 # metal1. Every gate pad is carried sideways in li to a contact beside the
 # device, so that its stub clears the device's own drain and source.
-# Bias lines (iref, vcn, vgpd, vgpb, vbt, vbb) never enter a channel: they
+# Bias lines (iref, vcn, vgpd, vgpb, vbt, vbb) stay out of the channels and
 # reach their devices in metal2 at row level.
 
 namespace eval copal_bias {
@@ -483,7 +483,7 @@ proc copal_bias::strip {name y0 x0 wN wP tracks cols} {
     set x $x0
     set stubs {}
     foreach col $cols {
-        # {at X}: the next column starts at X or beyond
+        # {at X} starts the next column at X or beyond
         if {[lindex $col 0] eq "at"} {
             set x [expr {max($x, [lindex $col 1])}]
             continue
@@ -631,7 +631,7 @@ namespace eval copal_bias {
         {{N XPDT 0.42 0.5 pdx - vss -1 1}}
         {{N XPDB 0.42 0.5 pdx - vss -1 1}}
     }
-    # iref pull-down and the clamp-release delay; XMS follows by hand
+    # iref pull-down and the clamp-release delay (XMS is drawn by hand)
     variable rel_cols {
         {{N XPDI 0.42 0.5 pdx - vss 1 -1}}
         {{N XCR 3 2.2 ramp vss vss -1 1}    {P XPRE 1 0.3 n1 ramp vdd -1 1}}
@@ -704,8 +704,7 @@ proc copal_bias::digital {} {
     lassign $vssstrap a b
     rect metal1 $a 8.12 $b [expr {[dict get $S(rel) y0] + 0.41}]
 
-    # code strip: vc0 .. vc3 and vcn out to their risers, code inputs up from
-    # their lines under the array
+    # vc0 .. vc3 and vcn out to their risers, code inputs up from their lines
     set extra [dict create]
     foreach net {vcn vc0 vc1 vc2 vc3} { dict set extra $net [dict get $xout $net] }
     set info $S(code)
@@ -721,7 +720,7 @@ proc copal_bias::digital {} {
     strip_tracks code $extra
     foreach net {vcn vc0 vc1 vc2 vc3} { tap $net [dict get $info ytrack $net] }
 
-    # pd strip: pd up from its line, pdb out to its port
+    # pd up from its line, pdb out to its port
     set info $S(pd)
     set xp [expr {$xdig + 0.3}]
     set y [dict get $info ytrack pd]
@@ -756,8 +755,8 @@ proc copal_bias::bias_lines {} {
     set yNb [dict get $pd yNb]
     set yPb [dict get $pd yPb]
 
-    # pull-downs and pull-ups of the pd strip: a drain on the contact's
-    # middle, or on a metal1 extension where two lines pass the same device
+    # pull-downs and pull-ups of the pd strip. Where two lines pass one
+    # device, one of them lands on a metal1 extension of its drain.
     foreach {role net y ext} [list \
         XPDC vcn  [expr {$yNb + 0.21}] {} \
         XPDB vbb  [expr {$yNb + 0.21}] {} \
