@@ -10,7 +10,7 @@ source [file join $here copal_buf.tcl]
 
 namespace eval macro {
     # leaf outlines, um
-    variable bias_w 120.0
+    variable bias_w 110.0
     variable bias_h 86.0
     variable core_w 284.15
     variable core_h 86.0
@@ -21,7 +21,7 @@ namespace eval macro {
     variable lines {vbt 7.65 pdb 33.40 vbb 53.00 rel 55.00}
     variable y_shield 54.0
     # bias inputs on the left edge, centre y
-    variable inputs {iref 12.0 code3 20.0 code2 23.0 code1 26.0 code0 29.0 pd 32.0}
+    variable inputs {iref 20.0 code3 11.0 code2 9.0 code1 7.0 code0 5.0 pd 3.0}
     # core ports, core um
     variable y_in1 14.08
     variable in2 {42.9 43.4}
