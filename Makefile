@@ -38,7 +38,9 @@ layout: env-layout
 	@test -s build/layout/copal_core.gds || { tail -20 build/layout/magic.log; echo "error: magic wrote no build/layout/copal_core.gds" >&2; exit 1; }
 	mkdir -p build/layout/bias && cd build/layout/bias && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/copal_bias.tcl > magic.log 2>&1 && mv copal_bias.gds .. || { tail -20 build/layout/bias/magic.log 2>/dev/null; echo "error: magic failed (build/layout/bias/magic.log)" >&2; exit 1; }
 	@test -s build/layout/copal_bias.gds || { tail -20 build/layout/bias/magic.log; echo "error: magic wrote no build/layout/copal_bias.gds" >&2; exit 1; }
-	@echo "wrote build/layout/copal_core.gds and build/layout/copal_bias.gds"
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal.tcl > copal.log 2>&1 || { tail -20 copal.log; echo "error: magic failed (build/layout/copal.log)" >&2; exit 1; }
+	@for f in copal.gds copal.lef; do test -s build/layout/$$f || { tail -20 build/layout/copal.log; echo "error: magic wrote no build/layout/$$f" >&2; exit 1; }; done
+	@echo "wrote build/layout/copal_core.gds, copal_bias.gds, and the macro's copal.gds and copal.lef"
 
 # -- Model --------------------------------------------------------------------
 VA := $(wildcard model/*.va)
@@ -68,13 +70,13 @@ model-params: env layout model
 doc-tables:
 	$(PYTHON_EXE) tools/doc_tables.py README.md doc/datasheet.md
 
-# picture of the drawn core
+# picture of the drawn macro
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 layout-png:
-	@test -s build/layout/copal_core.gds || { echo "error: no build/layout/copal_core.gds; run 'make layout' first" >&2; exit 1; }
+	@test -s build/layout/copal.gds || { echo "error: no build/layout/copal.gds; run 'make layout' first" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
-	$(PYTHON_EXE) tools/layout_png.py build/layout/copal_core.gds doc/layout.png 1000
+	$(PYTHON_EXE) tools/layout_png.py build/layout/copal.gds doc/layout.png 1400
 
 # -- Tests and sign-off -------------------------------------------------------
 test:
