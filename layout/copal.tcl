@@ -9,6 +9,7 @@ source [file join $here copal_buf.tcl]
 # -- Floorplan ----------------------------------------------------------------
 
 namespace eval macro {
+    namespace path ::copal_buf
     # leaf outlines, um
     variable bias_w 110.0
     variable bias_h 86.0
@@ -39,8 +40,6 @@ namespace eval macro {
 }
 
 # -- Helpers ------------------------------------------------------------------
-
-proc macro::rect {layers x1 y1 x2 y2} { copal_buf::rect $layers $x1 $y1 $x2 $y2 }
 
 # metals over an area and the vias between them, stacked
 proc macro::stack {x1 y1 x2 y2 metals} {
@@ -113,9 +112,9 @@ proc copal_draw {} {
     # metal2 between vbb and rel, because a step on rel would otherwise
     # couple into every buffer tail.
     foreach {name y} $lines {
-        macro::rect metal2 $bias_w [expr {$y - 0.2}] $x0 [expr {$y + 0.2}]
+        copal_buf::rect metal2 $bias_w [expr {$y - 0.2}] $x0 [expr {$y + 0.2}]
     }
-    macro::rect metal2 [expr {$bias_w + 0.6}] [expr {$y_shield - 0.2}] \
+    copal_buf::rect metal2 [expr {$bias_w + 0.6}] [expr {$y_shield - 0.2}] \
         [expr {$x0 - 0.6}] [expr {$y_shield + 0.2}]
     foreach dx {1.0 2.0 3.0} {
         copal_buf::v2 [expr {$s1 + $dx}] $y_shield
@@ -125,34 +124,34 @@ proc copal_draw {} {
     # -- Supplies -------------------------------------------------------------
     # vss rails joined in metal1, vss strap from the bottom edge to the shield
     lassign $vss_rail r1 r2
-    macro::rect metal1 $bias_w $r1 $x0 $r2
+    copal_buf::rect metal1 $bias_w $r1 $x0 $r2
     macro::stack $s1 $r1 $s2 $r2 {metal1 metal2 metal3 metal4}
-    macro::rect metal4 $s1 0 $s2 [expr {$y_shield + 0.6}]
+    copal_buf::rect metal4 $s1 0 $s2 [expr {$y_shield + 0.6}]
 
     # vdd strap from the core's rail past the bias's rail to the top edge
     lassign $vdd_core v1 v2
-    macro::rect metal1 $d1 $v1 $x0 $v2
-    macro::rect metal1 $bias_w [expr {$bias_h - 2.0}] $d2 $bias_h
+    copal_buf::rect metal1 $d1 $v1 $x0 $v2
+    copal_buf::rect metal1 $bias_w [expr {$bias_h - 2.0}] $d2 $bias_h
     macro::stack $d1 $v1 $d2 $v2 {metal1 metal2 metal3 metal4}
     macro::stack $d1 [expr {$bias_h - 2.0}] $d2 $bias_h {metal1 metal2 metal3 metal4}
-    macro::rect metal4 $d1 $v1 $d2 $H
+    copal_buf::rect metal4 $d1 $v1 $d2 $H
 
-    # -- Input --------------------------------------------------------------
+    # -- Input ----------------------------------------------------------------
     # in1 drops to the bottom edge on metal3, crossing vbt at a right angle
-    macro::rect metal2 [expr {$xi - 0.2}] [expr {$y_in1 - 0.2}] $x0 [expr {$y_in1 + 0.2}]
+    copal_buf::rect metal2 [expr {$xi - 0.2}] [expr {$y_in1 - 0.2}] $x0 [expr {$y_in1 + 0.2}]
     copal_buf::v2 $xi $y_in1
-    macro::rect metal3 [expr {$xi - 0.2}] 0 [expr {$xi + 0.2}] $y_in1
+    copal_buf::rect metal3 [expr {$xi - 0.2}] 0 [expr {$xi + 0.2}] $y_in1
 
     # -- Buffer feedback ------------------------------------------------------
     # fb1 to w1, and fb2 to out, in metal3 above the core
     lassign $fb1 a1 a2
     lassign $w1 b1 b2
-    macro::rect metal3 [expr {$x0 + $a1}] $core_h [expr {$x0 + $b2}] [expr {$core_h + 0.8}]
+    copal_buf::rect metal3 [expr {$x0 + $a1}] $core_h [expr {$x0 + $b2}] [expr {$core_h + 0.8}]
     lassign $fb2 a1 a2
     lassign $out b1 b2
-    macro::rect metal3 [expr {$x0 + $a1}] $core_h [expr {$x0 + $a2}] [expr {$core_h + 1.3}]
-    macro::rect metal3 [expr {$x0 + $a1}] [expr {$core_h + 0.5}] [expr {$x0 + $b2}] [expr {$core_h + 1.3}]
-    macro::rect metal3 [expr {$x0 + $b1}] $core_h [expr {$x0 + $b2}] $H
+    copal_buf::rect metal3 [expr {$x0 + $a1}] $core_h [expr {$x0 + $a2}] [expr {$core_h + 1.3}]
+    copal_buf::rect metal3 [expr {$x0 + $a1}] [expr {$core_h + 0.5}] [expr {$x0 + $b2}] [expr {$core_h + 1.3}]
+    copal_buf::rect metal3 [expr {$x0 + $b1}] $core_h [expr {$x0 + $b2}] $H
 
     # -- Pins -----------------------------------------------------------------
     macro::pin vdd metal4 $d1 [expr {$H - 1.0}] $d2 $H inout power
@@ -168,8 +167,9 @@ proc copal_draw {} {
         macro::pin $name metal2 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}] input $use
     }
 
-    # Fixed outline. Magic reads FIXED_BBOX in the snap grid's units, and only
-    # the kit's generators set that grid to internal units (5 nm) otherwise.
+    # Fixed outline. Magic reads FIXED_BBOX in the units of its snap grid,
+    # which stays at lambda (10 nm) unless a device generator has run, so the
+    # grid is set to internal units (5 nm) first.
     snap internal
     select top cell
     magic::box values 0um 0um ${W}um ${H}um
