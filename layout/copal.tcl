@@ -9,7 +9,6 @@ source [file join $here copal_buf.tcl]
 # -- Floorplan ----------------------------------------------------------------
 
 namespace eval macro {
-    namespace path ::copal_buf
     # leaf outlines, um
     variable bias_w 110.0
     variable bias_h 86.0
@@ -40,6 +39,9 @@ namespace eval macro {
 }
 
 # -- Helpers ------------------------------------------------------------------
+
+# drawing helpers of copal_buf.tcl
+namespace eval macro { namespace path ::copal_buf }
 
 # metals over an area and the vias between them, stacked
 proc macro::stack {x1 y1 x2 y2 metals} {
