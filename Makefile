@@ -34,9 +34,9 @@ env-layout: env
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: env-layout
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal_core.tcl > magic.log 2>&1 || { tail -20 build/layout/magic.log 2>/dev/null; echo "error: magic failed (build/layout/magic.log)" >&2; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal_core.tcl > magic.log 2>&1 || { tail -20 magic.log 2>/dev/null; echo "error: magic failed (build/layout/magic.log)" >&2; exit 1; }
 	@test -s build/layout/copal_core.gds || { tail -20 build/layout/magic.log; echo "error: magic wrote no build/layout/copal_core.gds" >&2; exit 1; }
-	mkdir -p build/layout/bias && cd build/layout/bias && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/copal_bias.tcl > magic.log 2>&1 && mv copal_bias.gds .. || { tail -20 build/layout/bias/magic.log 2>/dev/null; echo "error: magic failed (build/layout/bias/magic.log)" >&2; exit 1; }
+	mkdir -p build/layout/bias && cd build/layout/bias && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/copal_bias.tcl > magic.log 2>&1 && mv copal_bias.gds .. || { tail -20 magic.log 2>/dev/null; echo "error: magic failed (build/layout/bias/magic.log)" >&2; exit 1; }
 	@test -s build/layout/copal_bias.gds || { tail -20 build/layout/bias/magic.log; echo "error: magic wrote no build/layout/copal_bias.gds" >&2; exit 1; }
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal.tcl > copal.log 2>&1 || { tail -20 copal.log; echo "error: magic failed (build/layout/copal.log)" >&2; exit 1; }
 	@for f in copal.gds copal.lef; do test -s build/layout/$$f || { tail -20 build/layout/copal.log; echo "error: magic wrote no build/layout/$$f" >&2; exit 1; }; done

@@ -1,6 +1,6 @@
 * =============================================================================
 * func_body.spice
-* Body shared by func.sp and core_func.sp
+* Body of the decks that run the 2 MHz and 200 MHz tones
 * =============================================================================
 .param code=8
 .include copal_fixture.spice
