@@ -556,3 +556,30 @@ another folder, gave the lowpass f0 at 19.20 MHz where the signoff run had given
 MHz from the same files. signoff's .spiceinit sets `ngbehavior=hsa`, and without it the
 kit's models are read differently. Scratch runs now use the same .spiceinit through
 SPICE_USERINIT_DIR.
+
+### 8.4 What the bias block's drawing met
+
+* vdd was shorted to vss (signoff pex: "the ports vdd and vss are shorted"). The digital
+  strips came out 0.2 um wider than the place first chosen for the vss strap, so every
+  n-ring's metal1 top side ran into it. The strap moved right.
+* One unit row's gates floated (LVS: 46 nfet classes against 42), because the iref riser
+  over the left dummy column started above row 0's gate tap. The riser now spans every
+  iref tap.
+* Magic gave 220 metal1 spacing markers where the cascode drain stubs started 5 nm
+  beyond their contacts, and LU.2 (n-diffusion more than 15 um from a p-tap) in the
+  array's middle rows. The stubs start inside the contacts, and an li tap strip crosses
+  the middle channel.
+* A PMOS diode tie's li pad sat too near the n-ring (li.3), a metal1 bar stopped short
+  of an mcon (met1.5), the vss strap sat 0.08 um from XMT's bar (met1.2), and the pdb
+  and rel tracks ran 0.16 um past the cell's edge. The macro's outline check found the
+  last one. Each was moved or trimmed.
+
+### 8.5 The macro's outline came out twice its size
+
+The first LEF of the macro gave SIZE 834.3 by 178 um for a macro of 417.15 by 89 um.
+Magic reads the FIXED_BBOX property in the units of its snap grid. The leaves' scripts
+run the kit's device generators, which leave the snap at internal units (5 nm), while
+the macro's script runs none, so its snap stayed at lambda (10 nm). The macro sets
+`snap internal` before it writes the property and takes the values from the box. Both
+leaves' GDS also hold the same generated device cells, named by a hash of their
+parameters, so the macro reads them with `gds noduplicates true`.
