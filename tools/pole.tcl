@@ -19,14 +19,20 @@ namespace eval pole {
 
 # -- Sweep reader -------------------------------------------------------------
 
-proc pole::read_sweep {path} {
-    variable min_points
+# whole text of an input file, named by its kind in the error
+proc pole::read_text {path kind} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "pole: sweep '$path' is missing or unreadable"
+        error "pole: $kind '$path' is missing or unreadable"
     }
     set fh [open $path r]
     set text [read $fh]
     close $fh
+    return $text
+}
+
+proc pole::read_sweep {path} {
+    variable min_points
+    set text [read_text $path sweep]
 
     set points {}
     set lineno 0
@@ -371,12 +377,7 @@ proc pole::logged_mhz {path name} {
     if {![regexp {^[A-Za-z]\w*_mhz$} $name]} {
         error "pole: '$name' is no frequency figure (a name ending in _mhz)"
     }
-    if {![file isfile $path] || ![file readable $path]} {
-        error "pole: log '$path' is missing or unreadable"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+    set text [read_text $path log]
     set value {}
     foreach line [split $text \n] {
         if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> found]} {
