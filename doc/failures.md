@@ -583,3 +583,14 @@ the macro's script runs none, so its snap stayed at lambda (10 nm). The macro se
 `snap internal` before it writes the property and takes the values from the box. Both
 leaves' GDS also hold the same generated device cells, named by a hash of their
 parameters, so the macro reads them with `gds noduplicates true`.
+
+### 8.6 The DAC fault went uncaught once the bias was extracted
+
+After copal_bias got its layout key, the signoff run said "no item of spec:model_f0
+went from pass to fail" for dac_msb_half_units. The patch changed
+cells/copal_bias.spice only, while every row now simulates the extraction of the drawn
+bias, as entry 4.2 found for the core. The patch now takes the same four units out of
+the drawn array too: their drains go to vss and their cascodes become dummies, in the
+schematic and in layout/copal_bias.tcl alike, so LVS still matches. A unit drawn as a
+dummy in the middle of the array shorted iref to vss, because the array's gates are one
+line, so the units keep their gates on iref.
