@@ -75,7 +75,7 @@ Figures from `make check` at commit 8e26bca with uncommitted changes (five corne
 | Supply rejection at 1 MHz | >= 25 dB | 28.2206 | 27.6712 (ff_hot) | extracted core and bias | pass |
 | Band-pass peak gain | -1 .. 1 dB | -0.7252673 | -0.8585203 (ss_hot) | extracted core and bias | pass |
 | Band-pass peak over f0 | 0.95 .. 1.05 | 1.02358 | 1.02776 (ff_cold) | extracted core and bias | pass |
-| High-pass gain at 100 MHz | -2 .. 1 dB | -1.81983 | -2.093174 (ff_hot) | extracted core and bias | error |
+| High-pass gain at 100 MHz | -2 .. 1 dB | -1.81983 | -2.093174 (ff_hot) | extracted core and bias | fail |
 | Band-stop notch depth | <= -25 dB | -33.8835 | -27.8133 (ff_cold) | extracted core and bias | pass |
 | Band-stop notch over f0 | 1 .. 1.1 | 1.07428 | 1.0833 (ff_hot) | extracted core and bias | pass |
 | Passband gain, drawn core | -1 .. 1 dB | -0.400004 | -0.463543 (ss_cold) | extracted core | pass |

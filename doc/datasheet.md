@@ -158,7 +158,7 @@ Figures from `make check` at commit 8e26bca with uncommitted changes (five corne
 | psrr_1m | Supply rejection at 1 MHz, out against a ripple on vdd, mid code | >= 25 dB | 27.67 .. 28.22 | ff_hot | 2.671 | extracted core + extracted bias; `signoff run signoff/copal.toml` | pass |
 | bp_peak | Band-pass out/in2, peak gain, mid code | -1 .. 1 dB | -0.8585 .. -0.5776 | ss_hot | 0.1415 | extracted core + extracted bias; `signoff run signoff/copal.toml` | pass |
 | bp_peak_ratio | Band-pass peak frequency over the same run's lowpass f0, mid code | 0.95 .. 1.05 | 1.02 .. 1.028 | ff_cold | 0.02224 | extracted core + extracted bias; `signoff run signoff/copal.toml` | pass |
-| hp_pass | High-pass out/in3 at 100 MHz, mid code | -2 .. 1 dB | -2.093 .. -1.669 | ff_hot | -0.09317 | extracted core + extracted bias; `signoff run signoff/copal.toml` | error |
+| hp_pass | High-pass out/in3 at 100 MHz, mid code | -2 .. 1 dB | -2.093 .. -1.669 | ff_hot | -0.09317 | extracted core + extracted bias; `signoff run signoff/copal.toml` | fail |
 | bs_notch | Band-stop (in1 and in3 from one source), notch minimum against the DC gain, mid code | <= -25 dB | -43.94 .. -27.81 | ff_cold | 2.813 | extracted core + extracted bias; `signoff run signoff/copal.toml` | pass |
 | bs_notch_ratio | Band-stop notch frequency over the same run's lowpass f0, mid code | 1 .. 1.1 | 1.068 .. 1.083 | ff_hot | 0.0167 | extracted core + extracted bias; `signoff run signoff/copal.toml` | pass |
 | core_function | Gain of a 2 MHz tone through the whole filter, its core drawn and extracted | -1 .. 1 dB | -0.4635 .. -0.4 | ss_cold | 0.5365 | extracted core; `signoff run signoff/core.toml` | pass |
@@ -440,8 +440,8 @@ to z2, which stands for OTA1's pair carrying in1 through its common source.
 ### 13.3 Fit
 
 At each corner the model bench simulates the blocks in place in the signed-off netlist
-(the extracted core and the bias schematic), with z1, z2, w1 and in1 held by sources where
-a measurement needs it. tools/model_fit.tcl then fits the parameters, and the bench runs
+(the extracted core and bias), with z1, z2, w1 and in1 held by sources where a
+measurement needs it. tools/model_fit.tcl then fits the parameters, and the bench runs
 the model filter and the transistor filter side by side. The parameters and the figures
 they are fitted from are listed in the following table (flo = 100 kHz, fmid = 5 MHz,
 fhi = 20 MHz, codes 0 and 15 for the code laws and code 8 otherwise).

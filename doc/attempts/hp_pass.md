@@ -14,7 +14,7 @@ a capacitive divider and DRV. The in3 pin drives z2 through C2, so the pass gain
 C2 / (C2 + Cz2) times DRV's gain. The split at tt reads -1.44 dB from in3 to z2 and
 -0.40 dB from z2 to out (DRV's own error is -0.28 dB at 10 MHz). A divider of -1.44 dB
 puts Cz2 near 190 fF against C2's 1.04 pF, where the plan assumed 85 fF. The model
-bench reads z2's capacitance as 223 fF at tt (model/params/tt.spice, cz of OTA2). The
+bench reads z2's capacitance as 220 fF at tt (model/params/tt.spice, cz of OTA2). The
 schematic alone reads -1.67 dB at ff_hot, so the drawn wiring costs a further 0.45 dB.
 Of the extracted wiring on z2, the largest parts are 34.5 fF to vss (the dummy
 capacitors around C2 and the vss rails), 12.2 fF to z1 and 7.4 fF to vdd.
