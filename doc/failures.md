@@ -591,6 +591,8 @@ went from pass to fail" for dac_msb_half_units. The patch changed
 cells/copal_bias.spice only, while every row now simulates the extraction of the drawn
 bias, as entry 4.2 found for the core. The patch now takes the same four units out of
 the drawn array too: their drains go to vss and their cascodes become dummies, in the
-schematic and in layout/copal_bias.tcl alike, so LVS still matches. A unit drawn as a
-dummy in the middle of the array shorted iref to vss, because the array's gates are one
-line, so the units keep their gates on iref.
+schematic and in layout/copal_bias.tcl alike, so LVS still matches, and its fault entry
+draws the layouts again (build = "make layout"), which the first clean-clone run showed
+it lacked. A unit drawn as a dummy in the middle of the array shorted iref to vss,
+because the array's gates are one line, so the units keep their gates on iref. On a
+patched copy the model bench read model_f0 at 14.0 to 14.1 % at every corner.
