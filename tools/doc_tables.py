@@ -61,6 +61,8 @@ LABELS = {
     "hp_pass": "High-pass gain at 100 MHz",
     "bs_notch": "Band-stop notch depth",
     "bs_notch_ratio": "Band-stop notch over f0",
+    "model_f0_off": "Model f0 error off its fit point",
+    "wake_gain": "Passband gain after wake-up",
     "bias_function": "Passband gain, drawn bias",
     "macro_function": "Passband gain, drawn macro",
 }
