@@ -48,12 +48,12 @@ proc model_bench::collect_figures {log figures} {
     close $channel
 }
 
-# pole pair of each response, appended as f0_WHO_cN (Hz) and q_WHO_cN
-proc model_bench::fit_pole_pairs {root dir who figures} {
+# pole pair of each response, appended as f0_WHO_LABEL (Hz) and q_WHO_LABEL
+proc model_bench::fit_pole_pairs {root dir who figures labels} {
     set channel [open $figures a]
-    foreach code {0 8 15} {
-        set response $dir/ac_${who}_c$code.dat
-        set result $dir/pole_${who}_c$code.txt
+    foreach label $labels {
+        set response $dir/ac_${who}_$label.dat
+        set result $dir/pole_${who}_$label.txt
         if {[catch {exec tclsh $root/tools/pole.tcl $response > $result 2>@ stderr}]} {
             fail "the pole-pair fit failed on $response"
         }
@@ -66,9 +66,9 @@ proc model_bench::fit_pole_pairs {root dir who figures} {
                 fail "garbled line in $result: $line"
             }
             if {$name eq "f0_pole_mhz"} {
-                puts $channel [format "f0_%s_c%s = %.9g" $who $code [expr {$value * 1e6}]]
+                puts $channel [format "f0_%s_%s = %.9g" $who $label [expr {$value * 1e6}]]
             } else {
-                puts $channel "q_${who}_c$code = $value"
+                puts $channel "q_${who}_$label = $value"
             }
         }
     }
@@ -86,6 +86,7 @@ proc model_bench::write_deck {writer path args} {
 # -- Bench --------------------------------------------------------------------
 
 proc model_bench::main {} {
+    variable off_codes
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             fail "$name is not set (run it through signoff)"
@@ -130,12 +131,19 @@ proc model_bench::main {} {
     collect_figures $dir/model_filter.log $dir/model_filter.txt
 
     # pole pairs and the comparison
-    fit_pole_pairs $root $dir tr $dir/blocks.txt
-    fit_pole_pairs $root $dir mod $dir/model_filter.txt
+    set labels [concat {c0 c8 c15} [lmap code $off_codes {string cat off_c $code}]]
+    fit_pole_pairs $root $dir tr $dir/blocks.txt $labels
+    fit_pole_pairs $root $dir mod $dir/model_filter.txt $labels
     if {[catch {exec tclsh $root/tools/model_fit.tcl compare $dir/blocks.txt \
             $dir/model_filter.txt $dir/step_tr.dat $dir/step_model.dat \
             $dir/copal_params.spice >@ stdout 2>@ stderr}]} {
         fail "the comparison failed (tools/model_fit.tcl compare)"
+    }
+
+    # points off the fit
+    if {[catch {exec tclsh $root/tools/model_fit.tcl off $dir/blocks.txt \
+            $dir/model_filter.txt {*}$off_codes >@ stdout 2>@ stderr}]} {
+        fail "the comparison off the fit failed (tools/model_fit.tcl off)"
     }
 }
 

@@ -109,6 +109,7 @@ proc model_bench::measure_at {channel frequency tag} {
 # Each hold is a source behind a resistor of 1e12 ohm (open) or 1 mohm (held).
 # The core's z1 and z2 are reached as xcore.z1 and xcore.z2, its labelled nets.
 proc model_bench::write_blocks_deck {channel run} {
+    variable off_codes
     dict with run {}
     set low 1e5
     set mid 5e6
@@ -269,11 +270,16 @@ Iout 0 out dc 0 ac 0
     puts $channel "alter vsig acmag = 1"
     foreach code {0 8 15} {
         code_pins $channel $code $vdd
-        ac_response $channel $dir tr $code
+        ac_response $channel $dir tr c$code
     }
     puts $channel "alter vsig acmag = 0"
     puts $channel "* ---- the 200 mV step at code 8"
     step $channel $vdd $dir/step_tr.dat
+
+    # responses off the fit
+    puts $channel "* ---- the transistor filter at codes [join $off_codes {, }], 40 K from the corner"
+    figure $channel t_off [off_temperature $temperature]
+    off_responses $channel $dir tr $vdd $temperature
 
     puts $channel "quit"
     puts $channel ".endc"

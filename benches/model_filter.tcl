@@ -26,9 +26,12 @@ Iref vref iref 10u
     # responses, then the step
     foreach code {0 8 15} {
         code_pins $channel $code $vdd
-        ac_response $channel $dir mod $code
+        ac_response $channel $dir mod c$code
     }
     step $channel $vdd $dir/step_model.dat
+
+    # responses off the fit
+    off_responses $channel $dir mod $vdd $temperature
 
     puts $channel "quit"
     puts $channel ".endc"

@@ -672,6 +672,81 @@ test step-10 {a missing step file fails} -body {
     mfit::step_figures [case no_such_step.dat]
 } -returnCodes error -match glob -result {*no_such_step.dat' is missing*}
 
+# -- Points off the fit -------------------------------------------------------
+# codes 4 and 11 at t_off, unequal errors in both orders and both signs
+
+proc compare_off {blocks model {codes {4 11}}} {
+    figures [mfit::compare_off [case $blocks] [case $model] $codes]
+}
+proc worst_off {blocks model} {
+    set d [compare_off $blocks $model]
+    lmap n {f0_off_err_pct f0_off_err_code f0_off_err_temp_c f0_off_err_signed_pct} { dict get $d $n }
+}
+
+test off-1 {f0 +1.2 / -2.5 % at codes 4 / 11, 67 C: worst 2.5 % at code 11, sign -} -body {
+    worst_off blocks_off.txt off_model_a.txt
+} -result {2.5 11 67 -2.5}
+
+test off-2 {f0 -2.5 / +1.2 %: worst 2.5 % at code 4, sign -} -body {
+    worst_off blocks_off.txt off_model_b.txt
+} -result {2.5 4 67 -2.5}
+
+test off-3 {f0 -1.2 / +2.5 %: worst 2.5 % at code 11, sign +} -body {
+    worst_off blocks_off.txt off_model_c.txt
+} -result {2.5 11 67 2.5}
+
+test off-4 {each point's signed f0 and Q errors, and its f0 (MHz) from the right file} -body {
+    set d [compare_off blocks_off.txt off_model_a.txt]
+    lmap n {f0_off_c4_signed_pct q_off_c4_signed_pct f0_off_c11_signed_pct q_off_c11_signed_pct
+            f0_off_tr_c11_mhz f0_off_model_c11_mhz} { dict get $d $n }
+} -result {1.2 0.8 -2.5 -0.3 19.87 19.373}
+
+test off-5 {the fit's errors at codes 0, 8 and 15 (4 %) are not the off-point figure} -body {
+    dict get [compare_off blocks_off.txt off_model_a.txt] f0_off_err_pct
+} -result 2.5
+
+test off-6 {a hot corner (85 C, t1 70 C) with t_off 45 C below it} -body {
+    worst_off blocks_off_hot.txt off_model_a.txt
+} -result {2.5 11 45 -2.5}
+
+test off-7 {a model figure missing} -body {
+    compare_off blocks_off.txt off_model_missing.txt
+} -returnCodes error -match glob -result {*figure 'f0_mod_off_c11' is missing*}
+
+test off-8 {a garbled model figure} -body {
+    compare_off blocks_off.txt off_model_garbled.txt
+} -returnCodes error -match glob -result {*'1.5q61e+07' is not a number*}
+
+test off-9 {block figures without t_off} -body {
+    compare_off blocks_good.txt off_model_a.txt
+} -returnCodes error -match glob -result {*figure 't_off' is missing*}
+
+test off-10 {t_off 37 C, inside the fit's 27 to 42 C} -body {
+    compare_off blocks_off_near.txt off_model_a.txt
+} -returnCodes error -match glob -result {*t_off 37* lies within the fit's own temperatures*}
+
+test off-11 {code 8, one the fit reads} -body {
+    compare_off blocks_off.txt off_model_a.txt {4 8}
+} -returnCodes error -match glob -result {*code 8 is one the fit reads*}
+
+test off-12 {a code that is no code (16, and a word)} -body {
+    list [catch {compare_off blocks_off.txt off_model_a.txt {16}} a] $a \
+        [catch {compare_off blocks_off.txt off_model_a.txt {four}} b] $b
+} -result {1 {model_fit: '16' is not a code from 0 to 15} 1 {model_fit: 'four' is not a code from 0 to 15}}
+
+test off-13 {no code given} -body {
+    compare_off blocks_off.txt off_model_a.txt {}
+} -returnCodes error -match glob -result {*no code off the fit given*}
+
+test off-14 {the command: exit 0 and the figures; no code, exit 1 and the usage; a missing file, exit 1} -body {
+    lassign [run_fit off [case blocks_off.txt] [case off_model_b.txt] 4 11] code out
+    set d [figures $out]
+    lassign [run_fit off [case blocks_off.txt] [case off_model_b.txt]] usage_code usage
+    lassign [run_fit off [case blocks_off.txt] [case no_such_model.txt] 4 11] missing_code missing
+    list $code [dict get $d f0_off_err_pct] [dict get $d f0_off_err_code] \
+        $usage_code [lindex [split $usage \n] 0] $missing_code [string match {*no_such_model.txt' is missing*} $missing]
+} -result {0 2.5 4 1 {usage: model_fit.tcl off BLOCKS MODEL CODE ...} 1 1}
+
 # -- Command line -------------------------------------------------------------
 # exit 1 and a message on a bad input
 

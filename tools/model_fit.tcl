@@ -496,12 +496,13 @@ proc mfit::params_spice {p} {
 
 # -- Comparison ---------------------------------------------------------------
 
-# worst error over the codes, as {abs_pct code signed_pct}
-proc mfit::worst_err {tr mod codes what} {
+# worst error over the codes, as {abs_pct code signed_pct}; a tag such as _off
+# names another set of points
+proc mfit::worst_err {tr mod codes what {tag ""}} {
     set best -1.0; set at ""; set signed 0
     foreach c $codes {
-        set t [get $tr ${what}_tr_c$c]
-        set m [get $mod ${what}_mod_c$c]
+        set t [get $tr ${what}_tr${tag}_c$c]
+        set m [get $mod ${what}_mod${tag}_c$c]
         if {$t <= 0} { error "model_fit: transistor $what at code $c is $t" }
         set e [expr {100.0 * ($m - $t) / $t}]
         if {abs($e) > $best} { set best [expr {abs($e)}]; set at $c; set signed $e }
@@ -622,6 +623,42 @@ proc mfit::compare {blocks model step_tr step_mod params} {
     return [join $out \n]
 }
 
+# -- Points off the fit -------------------------------------------------------
+
+# Worst f0 error at codes that no fit reads, all at the temperature t_off, which
+# must lie farther from the corner's t0 than the fit's second temperature t1.
+proc mfit::compare_off {blocks model codes} {
+    set tr [read_kv $blocks]
+    set mod [read_kv $model]
+    if {[llength $codes] == 0} { error "model_fit: no code off the fit given" }
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c < 0 || $c > 15} {
+            error "model_fit: '$c' is not a code from 0 to 15"
+        }
+        if {$c in {0 8 15}} { error "model_fit: code $c is one the fit reads" }
+    }
+    set t0 [get $tr t0]
+    set t1 [get $tr t1]
+    set toff [get $tr t_off]
+    if {abs($toff - $t0) <= abs($t1 - $t0)} {
+        error "model_fit: t_off $toff C lies within the fit's own temperatures ($t0 and $t1 C)"
+    }
+    set out {}
+
+    lassign [worst_err $tr $mod $codes f0 _off] fe fc fs
+    lappend out "f0_off_err_pct = [format %.4g $fe]" "f0_off_err_code = $fc" \
+        "f0_off_err_temp_c = [format %.4g $toff]" "f0_off_err_signed_pct = [format %.4g $fs]"
+    foreach c $codes {
+        foreach what {f0 q} {
+            lassign [worst_err $tr $mod [list $c] $what _off] - - signed
+            lappend out "${what}_off_c${c}_signed_pct = [format %.4g $signed]"
+        }
+        lappend out "f0_off_tr_c${c}_mhz = [format %.5g [expr {[get $tr f0_tr_off_c$c] / 1e6}]]"
+        lappend out "f0_off_model_c${c}_mhz = [format %.5g [expr {[get $mod f0_mod_off_c$c] / 1e6}]]"
+    }
+    return [join $out \n]
+}
+
 # -- Command line -------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -636,7 +673,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {[llength $argv] != 6} { error "usage: model_fit.tcl compare BLOCKS MODEL STEP_TR STEP_MODEL PARAMS" }
                 puts [mfit::compare {*}[lrange $argv 1 end]]
             }
-            default { error "usage: model_fit.tcl fit|compare ..." }
+            off {
+                if {[llength $argv] < 4} { error "usage: model_fit.tcl off BLOCKS MODEL CODE ..." }
+                puts [mfit::compare_off [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]]
+            }
+            default { error "usage: model_fit.tcl fit|compare|off ..." }
         }
     } msg]} {
         puts stderr $msg

@@ -228,6 +228,38 @@ put $dir/model_b.txt "$gen: f0 errors -4, +0.5, +1 % and Q errors -1, -0.5, +3 %
 put $dir/model_c.txt "$gen: f0 errors -1, +4.5, -4 % and Q errors -2, +1, -2.5 % at codes 0, 8, 15" [model_lines {0 -1 -2 8 4.5 1 15 -4 -2.5}]
 put $dir/model_missing.txt "$gen: model_a.txt without q_mod_c15" [lrange [model_lines {0 1 3 8 0.5 -0.5 15 -4 -1}] 0 end-1]
 
+# -- Points off the fit -------------------------------------------------------
+# blocks_good.txt with t_off and the transistor filter at codes 4 and 11 there,
+# as the bench appends them; model copies with known errors at those points,
+# each entry the code, the f0 error in % and the Q error in %
+proc off_tr_lines {lines t_off} {
+    set l [concat $lines [list "t_off = [num $t_off]"]]
+    dict for {name value} $truth::filter_off { lappend l "$name = [num $value]" }
+    return $l
+}
+proc off_model_lines {errs} {
+    set l [model_lines {0 1 3 8 0.5 -0.5 15 -4 -1}]
+    foreach {c ef eq} $errs {
+        lappend l "f0_mod_off_c$c = [num [expr {[dict get $truth::filter_off f0_tr_off_c$c] * (1 + $ef / 100.0)}]]"
+        lappend l "q_mod_off_c$c = [num [expr {[dict get $truth::filter_off q_tr_off_c$c] * (1 + $eq / 100.0)}]]"
+    }
+    return $l
+}
+put $dir/blocks_off.txt "$gen: blocks_good.txt with codes 4 and 11 at t_off 67 C" [off_tr_lines $gl $truth::t_off]
+put $dir/blocks_off_hot.txt "$gen: blocks_hot.txt (85 C, t1 70 C) with codes 4 and 11 at t_off 45 C" \
+    [off_tr_lines [lines_of [blocks 85.0 70.0]] 45.0]
+put $dir/blocks_off_near.txt "$gen: blocks_good.txt with codes 4 and 11 at t_off 37 C, inside the fit's 27 to 42 C" \
+    [off_tr_lines $gl 37.0]
+set off_a [off_model_lines {4 1.2 0.8 11 -2.5 -0.3}]
+put $dir/off_model_a.txt "$gen: model_a.txt with f0 errors +1.2, -2.5 % and Q errors +0.8, -0.3 % at codes 4, 11 off the fit" $off_a
+put $dir/off_model_b.txt "$gen: model_a.txt with f0 errors -2.5, +1.2 % and Q errors -0.3, +0.8 % at codes 4, 11 off the fit" \
+    [off_model_lines {4 -2.5 -0.3 11 1.2 0.8}]
+put $dir/off_model_c.txt "$gen: model_a.txt with f0 errors -1.2, +2.5 % and Q errors +0.8, -0.3 % at codes 4, 11 off the fit" \
+    [off_model_lines {4 -1.2 0.8 11 2.5 -0.3}]
+put $dir/off_model_missing.txt "$gen: off_model_a.txt without f0_mod_off_c11" [lsearch -all -inline -not -glob $off_a "f0_mod_off_c11 = *"]
+put $dir/off_model_garbled.txt "$gen: off_model_a.txt with a garbled number in f0_mod_off_c4" \
+    [lmap l $off_a { regsub {^f0_mod_off_c4 = .*$} $l {f0_mod_off_c4 = 1.5q61e+07} }]
+
 # -- Fit output ---------------------------------------------------------------
 # written from the truth in the fit's format (good), and cut (partial)
 proc params_lines {} {

@@ -32,6 +32,10 @@ namespace eval truth {
     # the transistor filter's f0 and Q at codes 0, 8, 15
     variable filter [dict create f0_tr_c0 12.68e6 q_tr_c0 0.6826 f0_tr_c8 20.75e6 \
         q_tr_c8 0.7100 f0_tr_c15 27.29e6 q_tr_c15 0.7314]
+    # the same at codes 4 and 11, 40 K above t0
+    variable t_off 67.0
+    variable filter_off [dict create f0_tr_off_c4 15.43e6 q_tr_off_c4 0.6931 \
+        f0_tr_off_c11 19.87e6 q_tr_off_c11 0.7187]
 }
 
 # code law: r(code) = (n0 + code) / (n0 + 8), X(code) = X8 r^a (Gm, go, td)
