@@ -253,7 +253,8 @@ with the modes bench, and the others wait for the differential version.
 =================================
 
 The design centred on its pole pair was run on a clean clone and at the kit's
-skew corners. These findings are open, and their fixes are planned.
+skew corners. R14 to R16 are mended by checks that can fail, each with a planted
+fault that it catches. R12 and R13 are open, and their fixes are planned.
 
 .. list-table::
    :header-rows: 1
@@ -275,10 +276,10 @@ skew corners. These findings are open, and their fixes are planned.
      - Open; DRV is sized again for its remaining duties.
      - power at tt, and every row at the five corners and in the mismatch run (planned).
    * - R14
-     - The model bench runs at its fit point, so a flipped temperature exponent passes unseen.
+     - The model bench runs at its fit point, so a flipped temperature exponent passes unseen: with xt's sign flipped, model_f0 and model_step at tt read their clean figures to every digit.
      - Major
-     - Open; the model bench also runs 40 K away and at a code outside the fit, held by a project row.
-     - model bench with a planted flipped exponent (planned).
+     - The model bench also runs both filters at codes 4 and 11, 40 K from the corner's temperature, and the project row model_f0_off holds their worst f0 error at 3 %. The clean model reads 0.06 to 0.49 % over the corners.
+     - model at every corner in `signoff run`; the planted fault model_xt_sign fails model_f0_off at every corner (17.8 to 26.1 % on a patched copy); tests off-1 to off-14 in tests/model_fit.test.
    * - R15
      - The enable bench passes a filter with no gm, because it takes its final level from its own run.
      - Major

@@ -214,10 +214,14 @@ test trim-4 {a missing sample's log fails} -body {
     run [list build/signoff/copal/spec/trim/tt_sample_3/command.log DELETE]
 } -match glob -result {1 {*no build/signoff/copal/spec/trim/tt_sample_3/command.log*} * *}
 
-test model-1 {a line a corner: signed errors with their codes, the step's figures} -body {
+test model-1 {a line a corner: signed errors with their codes, the step's figures, the off-point error} -body {
     lassign [run] code output readme datasheet
     set lines [lrange [split [block $datasheet model] \n] 4 5]
-} -result {{| tt | -0.4182 | 15 | 0.462 | 15 | 1.732 / 1.7 | 192.06 / 192.13 |} {| slow | 0.5901 | 0 | -0.55 | 8 | 2.1 / 2.05 | 191.5 / 191.6 |}}
+} -result {{| tt | -0.4182 | 15 | 0.462 | 15 | 1.732 / 1.7 | 192.06 / 192.13 | -0.4889 (code 11, 67 C) |} {| slow | 0.5901 | 0 | -0.55 | 8 | 2.1 / 2.05 | 191.5 / 191.6 | 1.25 (code 4, 45 C) |}}
+
+test model-2 {a log without the off-point figures fails} -body {
+    run [edited build/signoff/copal/spec/model/tt/command.log "f0_off_err_temp_c = 67\n" ""]
+} -match glob -result {1 {*model/tt/command.log has no figure f0_off_err_temp_c*} * *}
 
 # -- Run sentence -------------------------------------------------------------
 

@@ -408,9 +408,12 @@ def table_model(run):
         rows.append([corner, get("f0_pole_err_signed_pct"), get("f0_pole_err_code"),
                      get("q_pole_err_signed_pct"), get("q_pole_err_code"),
                      f"{get('step_os_tr_pct')} / {get('step_os_model_pct')}",
-                     f"{get('step_tr_mv')} / {get('step_model_mv')}"])
+                     f"{get('step_tr_mv')} / {get('step_model_mv')}",
+                     f"{get('f0_off_err_signed_pct')} (code {get('f0_off_err_code')}, "
+                     f"{get('f0_off_err_temp_c')} C)"])
     return markdown(["Corner", "Worst f0 error (%)", "At code", "Worst Q error (%)", "At code",
-                     "Step overshoot, transistors / model (%)", "Step size, transistors / model (mV)"], rows)
+                     "Step overshoot, transistors / model (%)", "Step size, transistors / model (mV)",
+                     "Worst f0 error off the fit point (%)"], rows)
 
 
 def table_modes(run):
