@@ -10,7 +10,7 @@ comma := ,
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
 # -- Main job -----------------------------------------------------------------
-.PHONY: all env env-layout layout layout-png model test check bench plot curves headroom crossings records model-params doc-tables clean
+.PHONY: all env env-layout layout layout-png centroid model test check bench plot curves headroom crossings records model-params doc-tables clean
 all: env layout model
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
@@ -41,6 +41,21 @@ layout: env-layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/copal.tcl > copal.log 2>&1 || { tail -20 copal.log; echo "error: magic failed (build/layout/copal.log)" >&2; exit 1; }
 	@for f in copal.gds copal.lef; do test -s build/layout/$$f || { tail -20 build/layout/copal.log; echo "error: magic wrote no build/layout/$$f" >&2; exit 1; }; done
 	@echo "wrote build/layout/copal_core.gds, copal_bias.gds, and the macro's copal.gds and copal.lef"
+
+# -- Matching -----------------------------------------------------------------
+# Magic flattens and extracts each leaf's GDS, and tools/centroid.tcl checks
+# the matched groups' centroids on the devices it finds.
+DRAWN := copal_core copal_bias
+centroid: env-layout
+	@for c in $(DRAWN); do test -s build/layout/$$c.gds || { echo "error: no build/layout/$$c.gds; run 'make layout' first" >&2; exit 1; }; done
+	rm -rf build/centroid
+	for c in $(DRAWN); do \
+	  mkdir -p build/centroid/$$c; \
+	  (cd build/centroid/$$c && CENTROID_GDS=../../layout/$$c.gds CENTROID_CELL=$$c \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../../tools/centroid_extract.tcl > magic.log 2>&1) && \
+	  test -s build/centroid/$$c/$${c}_flat.ext || { tail -20 build/centroid/$$c/magic.log; echo "error: magic wrote no build/centroid/$$c/$${c}_flat.ext" >&2; exit 1; }; \
+	done
+	tclsh tools/centroid.tcl $(foreach c,$(DRAWN),$(c) build/centroid/$(c)/$(c)_flat.ext)
 
 # -- Model --------------------------------------------------------------------
 VA := $(wildcard model/*.va)
@@ -132,7 +147,7 @@ curves: env layout model
 # -- Continuous integration ---------------------------------------------------
 # The pending list is printed whatever the verdict, and the first failure's status
 # is make's.
-check: env layout model test
+check: env layout centroid model test
 	@test -n "$(CONFIGS)" || { echo "error: no sign-off configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/signoff; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
 	if [ "$$commit" = unknown ]; then changes=unknown; \
