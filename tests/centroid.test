@@ -132,7 +132,7 @@ test read-1 {a missing extraction fails} -body {
 
 test read-2 {a letter in a device's location fails} -body {
     centroid::read_ext [file join $cases centroid_garbled.ext]
-} -returnCodes error -match glob -result {*line 29: device location '163O 2000 1631 2001' is not four integers}
+} -returnCodes error -match glob -result {*line 28: device location '163O 2000 1631 2001' is not four integers}
 
 test read-3 {an extraction cut off inside a device record fails} -body {
     centroid::read_ext [file join $cases centroid_truncated.ext]

@@ -148,11 +148,9 @@ proc centroid::read_ext {path} {
     set lineno 0
     foreach line [split $text \n] {
         incr lineno
-        # Magic writes no comments, but a hand-made extraction may carry them.
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
-        set where "$path line $lineno"
         set fields [tokens $line]
+        if {[llength $fields] == 0} continue
+        set where "$path line $lineno"
         set kind [lindex $fields 0]
         switch -- $kind {
             tech { set tech [lindex $fields 1] }
