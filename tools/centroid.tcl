@@ -156,7 +156,8 @@ proc centroid::read_ext {path} {
             tech { set tech [lindex $fields 1] }
             scale {
                 set lscale [lindex $fields 3]
-                if {[llength $fields] != 4 || ![string is double -strict $lscale] || $lscale <= 0} {
+                if {[llength $fields] != 4 || ![string is double -strict $lscale]
+                        || $lscale <= 0} {
                     error "centroid: $where: scale record is not 'scale R C L'"
                 }
             }
@@ -170,7 +171,8 @@ proc centroid::read_ext {path} {
             }
             device { lappend devices [list $where {*}[lrange $fields 1 end]] }
             use - merge {
-                error "centroid: $where: hierarchical extraction ($kind); the cell must be flattened first"
+                error "centroid: $where: hierarchical extraction ($kind),\
+                    the cell must be flattened first"
             }
             default {
                 if {$kind ni $skipped} {
@@ -344,14 +346,15 @@ proc centroid::check {cell definition devices} {
     foreach {pair a b px py} [dict get $definition pairs] {
         set ma [members st $a]
         set mb [members st $b]
-        if {[lrange [dict get $definition groups $a] 0 2] ne [lrange [dict get $definition groups $b] 0 2]} {
+        set size_a [lrange [dict get $definition groups $a] 0 2]
+        if {$size_a ne [lrange [dict get $definition groups $b] 0 2]} {
             error "centroid: $cell: pair $pair holds groups of two models or sizes"
         }
         lassign [centre $ma] xa ya
         lassign [centre $mb] xb yb
         set dx [expr {$xa - $xb}]
         set dy [expr {$ya - $yb}]
-        # 1 nm of slack for the grid's rounding
+        # 1 nm of slack for rounding
         set ok [expr {abs($dx) <= $px + 0.001 && abs($dy) <= $py + 0.001}]
         lappend rows [list $cell $pair $a [llength $ma] $b [llength $mb] $dx $dy $px $py $ok]
     }
