@@ -286,7 +286,7 @@ fault that it catches. R12 and R13 are open, and their fixes are planned.
      - Open; the reference level comes from an operating point, and a wake bench carries a tone through the slot.
      - enable and wake at every corner with a planted dead-gm fault (planned).
    * - R16
-     - Nothing reads the drawn matching, so a pair drawn AAAABBBB passes DRC, LVS and every row.
+     - Nothing reads the drawn matching, so a pair drawn out of its common-centroid order passes DRC, LVS and every row.
      - Major
-     - Open; a centroid check on the extracted device positions runs in ``make check``.
-     - The centroid check on every drawn cell with a placement-only planted fault (planned).
+     - tools/centroid.tcl reads device positions from Magic's flat extraction of each drawn leaf, sorts the devices into groups by model, size and terminal nets, and fails when a group's centroid lies more than one placement pitch from its partner's on either axis. ``make check`` runs it on copal_core and copal_bias. With a one-pitch bound, C2's two units moved into one row of the 3 x 2 array would sit 0.75 pitch off and pass; such a move also changes the bottom plates' nets, which LVS sees.
+     - ``make centroid`` (15 groups within one pitch); tests/centroid.test; the planted fault buf_pair_aabb (BUF1's pair drawn AAABBBBA, which LVS matches) fails the check in signoff/core.toml's fault run.

@@ -354,13 +354,14 @@ The targets below the two main ones are listed in the following table.
 | Target | What it does |
 |---|---|
 | `make` | the drawn core, then ac, trim and func at tt on its extraction, and the plots doc/response.png and doc/trim.png |
-| `make check` | CI: the layout, the model, the test suites, `signoff run` on each configuration, the tables' check against the run, and the pending list |
+| `make check` | CI: the layout, the model, the test suites, the centroid check, `signoff run` on each configuration, the tables' check against the run, and the pending list |
 | `make bench B=NAME C=CORNER` | one bench at one corner through `signoff sim` |
 | `make layout` | the drawn core, bias block and macro into build/layout/ (copal_core.gds, copal_bias.gds, copal.gds and the macro's LEF copal.lef, never committed) |
 | `make layout-png` | the picture doc/layout.png of the whole macro from its GDS |
 | `make model` | the Verilog-A model through OpenVAF into build/model/ |
 | `make model-params` | the model bench at the five corners, each fit written to model/params/CORNER.spice |
 | `make test` | the Tcl test suites alone |
+| `make centroid` | the centroid check of the matched groups on Magic's flat extraction of copal_core and copal_bias (after `make layout`) |
 | `make doc-tables` | the tables of the README and this datasheet from the last `make check` |
 | `make curves` | the curves of sections 6, 10 and 11 |
 | `make headroom` | doc/headroom.md, Vds - Vdsat of the signal path at the corners and crossings (schematic) |
@@ -590,12 +591,23 @@ B3 the bits' 1, 2, 4 and 8 units and S the buffer line's 4 sink units.
 | 3 | D F S B3 D F D B3 S D F D |
 
 F, B1, B2, B3 and S share the array's centre exactly. The 19 diode units miss it by
-0.1 um across and 0.18 um up, and bit 0's single unit sits beside it, 2.0 um across and
-3.35 um down. The PMOS turnaround row interleaves its 10 copy and 9 diode units on one
+0.105 um across and 0.168 um up, and bit 0's single unit sits beside it, 2.0 um across
+and 3.2 um down (gate positions in Magic's extraction). The PMOS turnaround row interleaves its 10 copy and 9 diode units on one
 centre, and the buffer line's row holds its 13 copies, 3 diodes and 3 vcn charge units
 with the odd groups beside the centre. The vbt diode sits beside the vbt port, the vbb
 diode and its self-cascode apart from the array, and the pd buffers, code switches and
 clamp-release delay in three strips, each with its own guard rings.
+
+The matching is checked on the drawn layout by `make centroid`, which `make check`
+runs. It extracts each leaf with Magic, sorts the devices into their groups by model,
+size and terminal nets, and requires the centroid of every matched group to lie within
+one placement pitch of its partner's on both axes. The groups are each pair's halves,
+the 11 : 14 tails, C1 against C2, the DAC groups against the diode units and the PMOS
+mirrors' copies against their diodes. On the built layout the core's pairs, tails and
+capacitors share their partners' centres within 0.135 um, the DAC groups lie within
+0.2 um of the diode units except bit 0's single unit (2.1 um across, 3.4 um down, against
+a pitch of 4.0 x 6.7 um), and the PMOS mirrors' groups lie within 0.83 um of their
+diodes. The macro is not checked apart, because it places the two leaves unchanged.
 
 The core's floorplan is drawn below (um, x to the right and y up). Every block's
 lower-left corner sits at y = 2.
