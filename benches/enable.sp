@@ -14,12 +14,19 @@ Vpd pds 0 pwl(0 0 1u 0 1.0002u {vdd} 3u {vdd} 3.0002u 0)
 Iref vref iref pwl(0 10u 1u 10u 1.0002u 0 3u 0 3.0002u 10u)
 .control
 save v(out) v(in1) v(x1.rel) v(pd)
-tran 0.5n 6u 0 0.5n
 
-* final level, and out and in1 at the slot's end
-meas tran vfinal avg v(out) from=5.5u to=6u
+* The final level is the enabled filter's operating point, not the run's own
+* tail, so that a filter stuck at some other level after the slot fails.
+op
+let vop = v(out)
+set vdc = "$&vop"
+tran 0.5n 6u 0 0.5n
+let vfinal = $vdc
+
+* out and in1 at the slot's end, and the run's own tail against the DC level
 meas tran vslot find v(out) at=2.999u
 meas tran vin find v(in1) at=2.999u
+meas tran vtail avg v(out) from=5.5u to=6u
 
 * last exit from a 2 mV band after the edge, 0 if out never left it
 let err = abs(v(out) - vfinal)
@@ -32,11 +39,20 @@ end
 
 * rel's rise after the edge
 meas tran trel when v(x1.rel)=0.9 rise=1 td=3u
+
+* out's largest departure from in1 between the edge and the release
+let closed = (time gt 3u) * (time lt trel)
+let dip_mv = vecmax(abs(v(out) - v(in1)) * closed)*1e3
+
+* figures
 let rel_ns = (trel - 3u)*1e9
 let slot_mv = (vslot - vin)*1e3
+let tail_mv = (vtail - vfinal)*1e3
 echo "out_final_v = $&vfinal"
+echo "tail_err_mv = $&tail_mv"
 echo "clamp_out_mv = $&slot_mv"
 echo "rel_ns = $&rel_ns"
+echo "wake_dip_mv = $&dip_mv"
 echo "t_us = $&t_us"
 
 * waveforms for the plot: time, in1, out, pd, rel
