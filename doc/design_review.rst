@@ -281,10 +281,10 @@ fault that it catches. R12 and R13 are open, and their fixes are planned.
      - The model bench also runs both filters at codes 4 and 11, 40 K from the corner's temperature, and the project row model_f0_off holds their worst f0 error at 3 %. The clean model reads 0.06 to 0.49 % over the corners.
      - model at every corner in `signoff run`; the planted fault model_xt_sign fails model_f0_off at every corner (17.8 to 26.1 % on a patched copy); tests off-1 to off-14 in tests/model_fit.test.
    * - R15
-     - The enable bench passes a filter with no gm, because it takes its final level from its own run.
+     - The enable bench passes a filter with no gm, because it takes its final level from its own run: with both OTAs' tail gates on vss it read 0.125 us at tt, met.
      - Major
-     - Open; the reference level comes from an operating point, and a wake bench carries a tone through the slot.
-     - enable and wake at every corner with a planted dead-gm fault (planned).
+     - The enable bench takes its final level from an operating point of the enabled filter, and a wake bench carries the 2 MHz tone through a 1.5 us power-down slot and reads its gain from 1 us after the enable edge (project row wake_gain, -1 to +1 dB). The 56 to 87 mV dip of out while the clamps are still closed is explained in doc/failures.md (2.17) and left, because it moves neither row.
+     - enable and wake at every corner in `signoff run`; the planted fault ota_tails_dead fails wake_gain at every corner (-27.6 to -51.8 dB on a patched copy).
    * - R16
      - Nothing reads the drawn matching, so a pair drawn out of its common-centroid order passes DRC, LVS and every row.
      - Major

@@ -335,8 +335,17 @@ noise bench). Its integral from 1 kHz to 20 MHz is the row noise.
 In power-down the bias lines are pulled to the rails and the clamps tie z1, z2, w1 and
 out to in1. At the enable edge the bias comes up first. The clamp-release signal rel
 rises only after the tail line has settled, so the clamps open onto nodes that already
-sit at their level. The supply current in power-down is the row pd_current, and the
-settling from the enable edge is the row enable_settle.
+sit at their level. out settles within 2 mV of the enabled filter's DC level, taken from
+an operating point, within the row enable_settle. A 2 MHz tone carried through a
+power-down slot and read from 1 us after the enable edge passes with the same gain as
+from an operating point (wake bench, row wake_gain). The supply current in power-down
+is the row pd_current.
+
+While the clamps are still closed, about 0.11 us after the edge, DRV's input pair turns
+on as the buffer tail line comes up. The charge of its channels is drawn from z2 and out
+through the clamps, so out leaves in1's level for about 10 ns, by 56 to 87 mV over the
+corners (enable bench, wake_dip_mv, extracted). A next stage that samples out in the
+first 0.2 us after the enable edge sees this step.
 
 The drawing below shows a receive slot at mid code and tt: 1 us enabled, 2 us in
 power-down, then the enable edge (extracted, `make curves`, enable bench).

@@ -182,6 +182,20 @@ Every ngspice run of a trial OTA stopped with "Formula() error", because ln is n
 natural logarithm and a parameter of that name broke each expression in the subcircuit.
 The parameter was renamed.
 
+### 2.17 out left in1 by up to 87 mV while the clamps were closed
+
+About 0.11 us after the enable edge, with the clamps still closed, out falls below in1
+by 56 to 87 mV for about 10 ns (extracted core and bias, enable bench, wake_dip_mv). The
+buffer tail line vbb comes up and lifts DRV's common source from 0.66 to 0.96 V, then
+pulls it down to 0.33 V in about 10 ns, and the W 160 pair turns on within that time.
+The charge of its channels is drawn from z2 and out through their clamps, whose
+on-resistance is about 1 kohm. DRV's mirror gate, parked at vdd in power-down, adds
+about 7 mV. On the schematic at tt a clamp on out four times as wide halved the dip,
+and 10 kohm in series with DRV's tail gate took it to -28 mV. Neither is small: the
+clamps share one drawn device, and a slower vbb also moves the rel ramp. It is not
+mended, because the dip ends 0.2 us before the clamps open and moves neither
+enable_settle nor wake_gain.
+
 ## 3. Benches and measurements
 
 ### 3.1 BUF1's stability probe read the biquad's loop
@@ -252,6 +266,16 @@ design was centred again on the pair (section 5).
 The model fit stopped on "a1_hiNote: vsig: ..." where it expected 'name = number'.
 ngspice's notes go to stderr and the deck's echoes to stdout, both into one log. The model
 bench keeps stdout and stderr apart and checks both for errors.
+
+### 3.9 The enable bench passed a filter with no gm
+
+With both OTAs' tail gates on vss the enable bench read 0.125 us at tt, met. It took
+the final level from its own last 0.5 us, so a filter stuck at any level passed, and
+func runs only from an operating point. The final level is now the enabled filter's
+operating point, taken before the transient, and a wake bench carries the 2 MHz tone
+through a power-down slot and reads its gain from 1 us after the enable edge (row
+wake_gain). On the planted fault ota_tails_dead the wake row read -27.6 to -51.8 dB at
+the five corners and the enable bench 3 us at tt (patched copy, extracted).
 
 ## 4. The drawn core
 
