@@ -10,7 +10,7 @@ comma := ,
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
 # -- Main job -----------------------------------------------------------------
-.PHONY: all env env-layout layout layout-png centroid model test check bench plot curves headroom crossings records model-params doc-tables clean
+.PHONY: all env env-layout layout layout-png pictures centroid model test check bench plot curves headroom crossings records model-params doc-tables clean
 all: env layout model
 	signoff sim signoff/copal.toml ac --corner tt
 	signoff sim signoff/copal.toml trim --corner tt
@@ -85,13 +85,20 @@ model-params: env layout model
 doc-tables:
 	$(PYTHON_EXE) tools/doc_tables.py README.md doc/datasheet.md
 
+# The main job draws its pictures into build/pictures/, so a fresh clone stays
+# clean; `make pictures` redraws the committed ones in doc/.
+PICTURES ?= build/pictures
+pictures:
+	$(MAKE) plot layout-png PICTURES=doc
+
 # picture of the drawn macro
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 layout-png:
 	@test -s build/layout/copal.gds || { echo "error: no build/layout/copal.gds; run 'make layout' first" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.lay' 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
-	$(PYTHON_EXE) tools/layout_png.py build/layout/copal.gds doc/layout.png 1400
+	mkdir -p $(PICTURES)
+	$(PYTHON_EXE) tools/layout_png.py build/layout/copal.gds $(PICTURES)/layout.png 1400
 
 # -- Tests and sign-off -------------------------------------------------------
 test:
@@ -107,11 +114,12 @@ TRIM_LOG := build/signoff/copal.sim.trim/spec/trim/tt/command.log
 plot:
 	@test -s $(AC_DAT) || { echo "error: no ac response at tt; run 'make' first" >&2; exit 1; }
 	@test -s $(TRIM_LOG) || { echo "error: no trim run at tt; run 'make' first" >&2; exit 1; }
-	gnuplot -e "data='$(AC_DAT)'; out='doc/response.png'" tools/plot_response.gp
+	mkdir -p $(PICTURES)
+	gnuplot -e "data='$(AC_DAT)'; out='$(PICTURES)/response.png'" tools/plot_response.gp
 	awk '/^code +[0-9]+: f0 /{ sub(":", "", $$2); print $$2, $$4 }' $(TRIM_LOG) > build/trim_f0.dat
 	@test "$$(wc -l < build/trim_f0.dat)" -eq 16 || { echo "error: the trim run did not list 16 codes" >&2; exit 1; }
-	gnuplot -e "data='build/trim_f0.dat'; out='doc/trim.png'" tools/plot_trim.gp
-	@echo "wrote doc/response.png and doc/trim.png"
+	gnuplot -e "data='build/trim_f0.dat'; out='$(PICTURES)/trim.png'" tools/plot_trim.gp
+	@echo "wrote $(PICTURES)/response.png and $(PICTURES)/trim.png"
 
 # Every signoff sim empties its bench's folder, so each run's files are copied into
 # build/curves/ before the next run starts.

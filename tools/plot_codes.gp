@@ -56,6 +56,6 @@ set ylabel "phase (deg)"
 set yrange [-540:0]
 set ytics 90
 set key off
-set label 1 "extracted core, signoff sim trim, tt" at graph 0.02, graph 0.12 left font ",8"
+set label 1 "extracted core and bias, signoff sim trim, tt" at graph 0.02, graph 0.12 left font ",8"
 plot for [c in "0 8 15"] off = 0, last = 0, f(int(c)) using 1:(deg($2, $3)) with lines lw 2 title "code ".c
 unset multiplot

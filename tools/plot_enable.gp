@@ -49,7 +49,7 @@ set key default
 set key bottom right noenhanced
 unset label 3
 set label 1 sprintf("out within 2 mV of its final\nlevel %.2f us after pd falls", tus) at t_settle + 0.1, graph 0.5 left font ",8"
-set label 2 "extracted core, signoff sim enable (benches/enable.sp), tt" at graph 0.02, graph 0.08 left font ",8"
+set label 2 "extracted core and bias, signoff sim enable (benches/enable.sp), tt" at graph 0.02, graph 0.08 left font ",8"
 plot data using ($1*1e6):2 with lines lw 2 lc rgb "gray50" title "in1", \
      data using ($1*1e6):3 with lines lw 2 lc rgb "#000000" title "out"
 unset multiplot

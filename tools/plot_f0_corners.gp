@@ -23,7 +23,7 @@ set ytics 2
 set key top left reverse Left noenhanced
 set title "COPAL f0 against code at the five corners" font ",10"
 set object 1 rect from graph 0, first 19 to graph 1, first 21 fc rgb "#b0b0b0" fs solid 0.4 noborder behind
-set label 2 "extracted core, signoff sim trim (tools/trim.tcl), each corner" at graph 0.98, graph 0.04 right font ",8"
+set label 2 "extracted core and bias, signoff sim trim (tools/trim.tcl), each corner" at graph 0.98, graph 0.04 right font ",8"
 
 # every corner's data first
 do for [c in corners] {

@@ -21,5 +21,5 @@ set ylabel "output noise density (nV/sqrt(Hz))"
 set key off
 set title "COPAL output noise density, mid code (8), tt" font ",10"
 set label 1 sprintf("integrated 1 kHz - 20 MHz: %.1f uVrms", vn + 0) at graph 0.98, graph 0.92 right
-set label 2 "extracted core, signoff sim noise (benches/noise.sp), tt" at graph 0.98, graph 0.84 right font ",8"
+set label 2 "extracted core and bias, signoff sim noise (benches/noise.sp), tt" at graph 0.98, graph 0.84 right font ",8"
 plot data using 1:($2*1e9) with lines lw 2

@@ -20,6 +20,6 @@ set yrange [-60:10]
 set y2range [-360:0]
 set y2tics 45
 set key bottom left
-set title "COPAL out/in1, mid code, tt (extracted core, benches/ac.sp)"
+set title "COPAL out/in1, mid code, tt (extracted core and bias, benches/ac.sp)"
 plot data using 1:2 with lines lw 2 title "gain", \
      data using 3:4 axes x1y2 with lines lw 2 dt 2 title "phase"

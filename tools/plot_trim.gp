@@ -15,7 +15,7 @@ set ylabel "f0 (MHz)"
 set xrange [-0.5:15.5]
 set xtics 1
 set key top left
-set title "COPAL f0 against code, tt (extracted core, the trim bench)"
+set title "COPAL f0 against code, tt (extracted core and bias, the trim bench)"
 
 # least-squares line
 f(x) = a + b*x

@@ -129,7 +129,7 @@ Two commands do all of the work on a machine with the tools of section 6.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, the bias block and the macro, then runs the whole filter at typical on both leaves' extraction (ac, trim and func through `signoff sim`) and draws its response, trim and layout pictures |
+| `make` | draws the core, the bias block and the macro, then runs the whole filter at typical on both leaves' extraction (ac, trim and func through `signoff sim`) and draws its response, trim and layout pictures into build/pictures/ |
 | `make check` | CI: draws the layouts, compiles the model, runs the Tcl test suites and the centroid check of the drawn matching, then `signoff run` on each configuration in signoff/, checks the documents' tables against the run and prints signoff/pending |
 
 `.ci/run` installs what the checks need and calls `make check`. Without PDK_ROOT

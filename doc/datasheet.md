@@ -364,11 +364,12 @@ The targets below the two main ones are listed in the following table.
 
 | Target | What it does |
 |---|---|
-| `make` | the drawn core, then ac, trim and func at tt on its extraction, and the plots doc/response.png and doc/trim.png |
+| `make` | the drawn core, bias block and macro, then ac, trim and func at tt on their extraction, and the response, trim and layout pictures in build/pictures/ (the tree stays clean) |
 | `make check` | CI: the layout, the model, the test suites, the centroid check, `signoff run` on each configuration, the tables' check against the run, and the pending list |
 | `make bench B=NAME C=CORNER` | one bench at one corner through `signoff sim` |
 | `make layout` | the drawn core, bias block and macro into build/layout/ (copal_core.gds, copal_bias.gds, copal.gds and the macro's LEF copal.lef, never committed) |
-| `make layout-png` | the picture doc/layout.png of the whole macro from its GDS |
+| `make pictures` | the committed pictures doc/response.png, doc/trim.png and doc/layout.png, drawn again from the last `make` |
+| `make layout-png` | the picture of the whole macro from its GDS, into build/pictures/ |
 | `make model` | the Verilog-A model through OpenVAF into build/model/ |
 | `make model-params` | the model bench at the five corners, each fit written to model/params/CORNER.spice |
 | `make test` | the Tcl test suites alone |
