@@ -29,6 +29,10 @@ Each figure in this datasheet names its source.
 * Schematic: the hand-written SPICE of cells/, with junction areas.
 * Model: the Verilog-A model of model/, fitted from the same corner's block runs.
 
+The records kept outside CI (doc/records.md, doc/headroom.md and doc/crossings.md, with
+their pictures) were made with XCD at 102 fF and the bias block as a schematic. They
+predate the larger XCD (section 7) and the drawn bias block, and are not yet made again.
+
 ## 2. Block diagram and transfer function
 
 The diagram shows the macro's blocks and the nets between them.
