@@ -33,7 +33,7 @@ XDRV vdd vss z2 out fb2 vbb pdb copal_drv
 * C1 on z1, C2 on z2
 XCAPS z1 z2 in2 in3 copal_caps
 
-* ~200 fF from in1 to z1. OTA1's pair Cgs carries in1 into z2, a
+* ~180 fF from in1 to z1. OTA1's pair Cgs carries in1 into z2, a
 * right-half-plane zero pair that delays out/in1, and the lag of OTA1's Gm and
 * of BUF1 lies in the in1 path alone. The zero this capacitor adds takes that
 * lag back at mid code, where it also sets the depth of the band-stop's notch.

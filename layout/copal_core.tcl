@@ -30,7 +30,7 @@ namespace eval core {
     variable y_rel 55.0
     variable vdd_rail {40.3 42.3}
     variable vss_rail {0.0 1.2}
-    # XCD clear of every metal2, side s
+    # XCD's centre, clear of every metal2, and its side
     variable at_xcd {168.7 53.85}
     variable s_xcd 9.35
 }

@@ -244,6 +244,10 @@ test ratio-garbled {a garbled value fails} -body {
     run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log_garbled.txt] bp_peak_mhz
 } -match glob -result {1 *no positive frequency*}
 
+test ratio-overflow {a value that overflows to Inf fails} -body {
+    run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log_overflow.txt] bp_peak_mhz
+} -match glob -result {1 *no positive frequency*}
+
 test ratio-negative {a negative frequency fails} -body {
     run_pole [file join $cases pole_biquad_a.dat] --ratio [file join $cases modes_log_garbled.txt] bs_notch_mhz
 } -match glob -result {1 *no positive frequency*}

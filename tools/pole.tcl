@@ -30,6 +30,13 @@ proc pole::read_text {path kind} {
     return $text
 }
 
+# a finite number, as text. An overflowing literal such as 1e999 reads as Inf,
+# so the value is checked as well as the text.
+proc pole::is_finite {x} {
+    expr {[string is double -strict $x] && ![string match -nocase *nan* $x]
+          && ![string match -nocase *inf* $x] && abs(double($x)) <= 1.7976931348623157e308}
+}
+
 proc pole::read_sweep {path} {
     variable min_points
     set text [read_text $path sweep]
@@ -46,10 +53,7 @@ proc pole::read_sweep {path} {
         }
         set values {}
         foreach x $fields {
-            # An overflowing literal such as 1e999 reads as Inf, so the value is
-            # checked as well as the text.
-            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]
-                    || abs(double($x)) > 1.7976931348623157e308} {
+            if {![is_finite $x]} {
                 error "pole: $path line $lineno: '$x' is not a number"
             }
             lappend values [expr {double($x)}]
@@ -387,8 +391,7 @@ proc pole::logged_mhz {path name} {
     if {$value eq ""} {
         error "pole: $path has no line '$name = ...'"
     }
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value] || $value <= 0} {
+    if {![is_finite $value] || $value <= 0} {
         error "pole: $path: $name '$value' is no positive frequency"
     }
     return [expr {double($value)}]
