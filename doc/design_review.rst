@@ -157,7 +157,7 @@ findings and the repairs that the design carries.
    * - R5
      - A part trimmed at 27 C drifts about 15 % at -40 C with a constant reference.
      - Major
-     - None in the circuit, because the specification trims at each corner; the datasheet states the drift and the PTAT alternative.
+     - None in the circuit, because the specification trims at each corner; the datasheet states the drift and what a PTAT reference leaves of it (R17).
      - `make records` (doc/records.md).
    * - R6
      - The common-source capacitor modulates OTA1's tail, so THD at code 0 is -35.9 dBc.
@@ -254,7 +254,8 @@ with the modes bench, and the others wait for the differential version.
 
 The design centred on its pole pair was run on a clean clone and at the kit's
 skew corners. R14 to R16 are mended by checks that can fail, each with a planted
-fault that it catches. R12 and R13 are open, and their fixes are planned.
+fault that it catches. R12 and R13 are open, and their fixes are planned. R17 is
+mended in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +291,8 @@ fault that it catches. R12 and R13 are open, and their fixes are planned.
      - Major
      - tools/centroid.tcl reads device positions from Magic's flat extraction of each drawn leaf, sorts the devices into groups by model, size and terminal nets, and fails when a group's centroid lies more than one placement pitch from its partner's on either axis. ``make check`` runs it on copal_core and copal_bias. With a one-pitch bound, C2's two units moved into one row of the 3 x 2 array would sit 0.75 pitch off and pass; such a move also changes the bottom plates' nets, which LVS sees.
      - ``make centroid`` (15 groups within one pitch); tests/centroid.test; the planted fault buf_pair_aabb (BUF1's pair drawn AAABBBBA, which LVS matches) fails the check in signoff/core.toml's fault run.
+   * - R17
+     - The datasheet claimed 10 ns code-step settling and f0 held to -40 C by a PTAT reference; the drawn design takes tens of ns and reads 18.74 MHz.
+     - Minor
+     - Datasheet sections 3 and 9 mended.
+     - records.toml ac_ptat, r_m40c_1v8; scratch code-step deck.

@@ -100,9 +100,9 @@ The macro's pins are listed in the following table.
 
 COPAL has no clocked logic and no state. The code and pd pins are static CMOS inputs
 that drive inverters, the DAC's transmission gates and the power-down pull-ups and
-pull-downs. A code changed while the filter is enabled moved the tail line within
-about 10 ns in the first cut's bias characterisation (schematic, doc/failures.md,
-section 7).
+pull-downs. A code changed while the filter is enabled settles the tail line only after
+tens of nanoseconds on the drawn bias block, and at the carry from code 7 to 8 the line
+first moves the wrong way, so the code is best changed while the filter is in power-down.
 
 ## 4. Operating conditions
 
@@ -314,11 +314,13 @@ in the repository) gave the shares at 1 MHz in the following table.
 
 With a constant reference current, f0 at a fixed code falls as the temperature rises,
 because a weak-inversion pair's gm goes as 1/T. A part trimmed once therefore holds
-19 to 21 MHz only over a band of temperature around its trim point. It must either be
-trimmed again when its temperature has moved, or be fed from a reference current
-proportional to absolute temperature (PTAT), which holds f0 over the whole range without
-a second trim. Both cases are recorded in doc/records.md (`make records`, extracted core,
-and the model beside it), and f0 against temperature is drawn below.
+19 to 21 MHz only over a band of temperature around its trim point, and must be trimmed
+again when its temperature has moved. A reference current proportional to absolute
+temperature (PTAT) reduces the drift, but a part trimmed at 27 C and 1.8 V still falls
+below 19 MHz at -40 C (18.74 MHz at tt's code 7: ac_ptat of records/records.toml at
+r_m40c_1v8, extracted), so it must be trimmed again there as well. doc/records.md
+(`make records`) records both references on the earlier design of section 1, where the
+PTAT case met -40 C only on the limit, and f0 against temperature is drawn below.
 
 ![f0 against temperature at the code trimmed at tt](records_f0_temp.png)
 

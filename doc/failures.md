@@ -540,7 +540,7 @@ diode). The figures below therefore describe that cut, not the present block.
   reference current itself charges about 2 pF of mirror gates on the pin. rel rose 157 to
   261 ns after the edge over the corners and codes tried, always after vbt had settled.
 * A code step from 7 to 8 at tt moved vbt within 1 % of its step in 10 ns, with a glitch
-  of +5 and -1.4 mV.
+  of +5 and -1.4 mV (superseded by entry 8.7).
 * rel fell 0.8 ns and pdb 1.1 ns (into 100 fF) after pd rose, at tt.
 
 ## 8. The whole macro and the other responses
@@ -620,3 +620,21 @@ draws the layouts again (build = "make layout"), which the first clean-clone run
 it lacked. A unit drawn as a dummy in the middle of the array shorted iref to vss,
 because the array's gates are one line, so the units keep their gates on iref. On a
 patched copy the model bench read model_f0 at 14.0 to 14.1 % at every corner.
+
+### 8.7 The datasheet kept two claims of earlier designs
+
+The datasheet said that a code changed while the filter is enabled moved the tail line
+within about 10 ns, the first cut's figure (section 7), and that a PTAT reference held
+f0 from -40 to 85 C without a second trim, from the records made with XCD at 102 fF and
+the bias block as a schematic. Neither was run again when the bias block was drawn and
+XCD grew. On the present design:
+
+* A scratch deck on the extracted core and bias (tt, enabled, the code pins stepped
+  through 1 kohm, not kept) brought vbt within 10 % of its step 81 ns after the edge
+  from 7 to 8, having first moved 3.3 steps the wrong way, and 84 ns after the edge
+  from 8 to 7, having overshot by 6 steps.
+* ac_ptat of records/records.toml at code 7, the code trimmed at tt (extracted), read
+  f0 at 19.76 MHz at 27 C and 1.8 V, 18.74 MHz at -40 C and 1.8 V, and 18.36 MHz at
+  -40 C and 1.7 V. The earlier record's 19.00 MHz at -40 C already sat on the limit.
+
+The datasheet's sections 3 and 9 now say what the drawn design does.
